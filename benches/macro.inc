@@ -1,0 +1,22 @@
+* The macro on its bench: supplies, the reference current and the enables of gain code
+* {code}, as the sequencer's RTL gives them (spice/codes.spice). The deck that includes this
+* sets .param code and adds its own ports and analyses. Defaults for a hand run; signoff's
+* corner values (vdd, vddd) come later and win.
+.include ../spice/bomvar.spice
+.include ../spice/codes.spice
+.param vdd = 1.5 vddd = 1.2 iref = 160u
+.func bit(m, i) {floor(m / 2**i) - 2 * floor(m / 2**(i + 1))}
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdd irefp {iref}
+vs4 s4 0 {vddd * bit(sig_mask, 4)}
+vs3 s3 0 {vddd * bit(sig_mask, 3)}
+vs2 s2 0 {vddd * bit(sig_mask, 2)}
+vs1 s1 0 {vddd * bit(sig_mask, 1)}
+vs0 s0 0 {vddd * bit(sig_mask, 0)}
+vd4 d4 0 {vddd * bit(dump_mask, 4)}
+vd3 d3 0 {vddd * bit(dump_mask, 3)}
+vd2 d2 0 {vddd * bit(dump_mask, 2)}
+vd1 d1 0 {vddd * bit(dump_mask, 1)}
+vd0 d0 0 {vddd * bit(dump_mask, 0)}
+xdut rfin outp outn vdd vddd 0 irefp s4 s3 s2 s1 s0 d4 d3 d2 d1 d0 bomvar

@@ -1,0 +1,86 @@
+"""Command line: python3 python/reduce.py codes|noise|steps [--dir DIR] [--table]
+
+Prints one figure a line, ``name = number``, on stdout, and nothing else there
+but '#' comment lines (--table).  The run folder is --dir, else the
+environment's SIGNOFF_DIR, else the current folder.
+
+On any fault: a message naming the file on stderr, no figure lines at all,
+exit status 1 (2 for a usage error).  Figures are printed only after every
+one of them has been computed.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+
+from .errors import ReduceError
+from . import figures
+
+
+def format_figure(name: str, value: float) -> str:
+    """``name = number`` with a plain fixed-point float (no exponent, no -0)."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"figure {name} is {value}")
+    return f"{name} = {round(value, 6) + 0.0:.6f}"
+
+
+def _positive_float(text):
+    try:
+        v = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not (math.isfinite(v) and v > 0):
+        raise argparse.ArgumentTypeError(f"{text} must be above zero")
+    return v
+
+
+def build_parser():
+    p = argparse.ArgumentParser(
+        prog="reduce.py",
+        description="Reduce bomvar bench output (ngspice wrdata) to figures.")
+    p.add_argument("what", choices=["codes", "noise", "steps"],
+                   help="codes: codes_c0..5.txt; noise: noise.txt; "
+                        "steps: steps_c0..5.txt")
+    p.add_argument("--dir", default=None,
+                   help="run folder (default $SIGNOFF_DIR, else the current folder)")
+    p.add_argument("--table", action="store_true",
+                   help="also print a human table as '#' lines")
+    p.add_argument("--rs", type=_positive_float, default=50.0,
+                   help="noise: source resistance in ohm (default 50)")
+    return p
+
+
+def run_folder(arg):
+    if arg:
+        return arg
+    return os.environ.get("SIGNOFF_DIR") or os.getcwd()
+
+
+def main(argv=None) -> int:
+    args = build_parser().parse_args(argv)
+    folder = run_folder(args.dir)
+    prog = f"reduce.py {args.what}"
+    try:
+        if not os.path.isdir(folder):
+            raise ReduceError(folder, "run folder does not exist")
+        if args.what == "codes":
+            fig, table = figures.reduce_codes(folder)
+            lines = figures.codes_table_lines(table)
+        elif args.what == "noise":
+            fig, table = figures.reduce_noise(folder, args.rs)
+            lines = figures.noise_table_lines(table)
+        else:
+            fig, table = figures.reduce_steps(folder)
+            lines = figures.steps_table_lines(table)
+        out = [format_figure(k, v) for k, v in fig.items()]
+    except (ReduceError, ValueError) as exc:
+        print(f"{prog}: error: {exc}", file=sys.stderr)
+        return 1
+    if args.table:
+        out = lines + out
+    sys.stdout.write("\n".join(out) + "\n")
+    return 0

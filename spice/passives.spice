@@ -1,0 +1,58 @@
+* bomvar passives: lumped models of the parts outside the drawn core (not drawn).
+* Each spiral has Q = 10 at 24 GHz through a parallel R = Q * w0 * L, which vanishes at DC,
+* and only its own DC resistance in series (review R3: a series R = w0 L / Q would also be a
+* DC resistor and would debias the Vbe-referenced input pair).
+
+* Balun with centre tap: 50 ohm single-ended rfin to the differential input inp/inn.
+* cs tunes out the leakage inductance that the primary shows at 24 GHz and blocks DC at rfin.
+* The centre tap takes the input bias (vbias) through rfeed, and is damped to ground by the
+* series rcm + ccm, so the common mode of the untailed pair is terminated (review R8).
+.subckt bomvar_balun rfin inp inn vbias gnd
+.param w0 = {2 * 3.14159265 * 24e9}
+.param lp = 450p ls = 350p kps = 0.85 q = 10
+cs rfin pri 120f
+l1 pri p1 {lp}
+rdc1 p1 gnd 0.5
+rq1 pri gnd {q * w0 * lp}
+* the secondary as two tightly coupled halves (0.98), ls in all
+l2a inp s2a {ls / 4}
+rdc2a s2a ct 0.3
+l2b ct s2b {ls / 4}
+rdc2b s2b inn 0.3
+rq2 inp inn {q * w0 * ls}
+k1 l1 l2a {kps}
+k2 l1 l2b {kps}
+k3 l2a l2b 0.98
+rfeed vbias ct 20
+rcm ct ctm 25
+ccm ctm gnd 2p
+.ends bomvar_balun
+
+* Emitter degeneration pair Le: its real part w_T * Le sets the input resistance.
+.subckt bomvar_le ep en gnd
+.param w0 = {2 * 3.14159265 * 24e9}
+.param le = 60p q = 10
+lep ep mp {le}
+rdcp mp gnd 0.3
+rqp ep gnd {q * w0 * le}
+len en mn {le}
+rdcn mn gnd 0.3
+rqn en gnd {q * w0 * le}
+.ends bomvar_le
+
+* Load pair: L resonates the collector line (about 300 fF with the compensation junctions)
+* near 24 GHz; rl in parallel with the inductor's own Q loss (about 280 ohm) gives about
+* 145 ohm a side. A lower total R would cost gain; a higher one would make the output-node
+* phase more sensitive to the code (omega R dC).
+.subckt bomvar_load cp cn vdd gnd
+.param w0 = {2 * 3.14159265 * 24e9}
+.param lload = 185p q = 10 rl = 300
+llp vdd mp {lload}
+rdcp mp cp 0.5
+rqp vdd cp {q * w0 * lload}
+rlp vdd cp {rl}
+lln vdd mn {lload}
+rdcn mn cn 0.5
+rqn vdd cn {q * w0 * lload}
+rln vdd cn {rl}
+.ends bomvar_load

@@ -1,0 +1,79 @@
+"""(d) A file with an amplifier's ports swapped is refused: "ports swapped?".
+
+tests/cases/amp_swapped.cir is amp_codes.cir's amplifier at code 0 with the
+port numbers exchanged (portnum 1 on the 100 ohm output, 2 on the 50 ohm
+input), so its file shows |S12| = 11.6 dB and |S21| = 0.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from bomvar_rf import ReduceError, check_not_swapped, network_from_wrdata
+
+TESTS = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(TESTS)
+CASES = os.path.join(TESTS, "cases")
+FIGURE = re.compile(r"^\s*[A-Za-z0-9_]+\s*=")
+
+
+def run_deck(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the deck tests need it")
+    res = subprocess.run(["ngspice", "-b", os.path.join(CASES, deck)], cwd=folder,
+                         capture_output=True, text=True, timeout=120)
+    if res.returncode != 0:
+        pytest.fail(f"ngspice {deck} failed:\n{res.stdout}\n{res.stderr}")
+    return folder
+
+
+def reduce_cli(*args):
+    return subprocess.run([sys.executable, os.path.join("python", "reduce.py"), *args],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+@pytest.fixture
+def good_codes(tmp_path):
+    d = tmp_path / "good"
+    d.mkdir()
+    return run_deck("amp_codes.cir", d)
+
+
+@pytest.fixture
+def swapped_file(tmp_path):
+    d = tmp_path / "swapped"
+    d.mkdir()
+    run_deck("amp_swapped.cir", d)
+    return d / "codes_c0.txt"
+
+
+def test_check_passes_amplifier(good_codes):
+    check_not_swapped(network_from_wrdata(good_codes / "codes_c0.txt"))
+
+
+def test_check_passes_reciprocal_passive(tmp_path):
+    # |S12| = |S21| to the file's printed digits: not a swap.
+    run_deck("series_r_floating.cir", tmp_path)
+    check_not_swapped(network_from_wrdata(tmp_path / "series_r_floating.txt"))
+
+
+def test_check_refuses_swapped(swapped_file):
+    with pytest.raises(ReduceError, match=r"ports swapped\?") as exc:
+        check_not_swapped(network_from_wrdata(swapped_file), path=str(swapped_file))
+    assert "codes_c0.txt" in str(exc.value)
+
+
+@pytest.mark.parametrize("code", [0, 3])
+def test_cli_refuses_swapped(good_codes, swapped_file, code):
+    # The swapped file at code 0 (the brief's case) and at code 3 (every code
+    # file is checked).
+    shutil.copy(swapped_file, good_codes / f"codes_c{code}.txt")
+    res = reduce_cli("codes", "--dir", str(good_codes))
+    assert res.returncode != 0
+    assert "ports swapped?" in res.stderr
+    assert f"codes_c{code}.txt" in res.stderr
+    assert not [ln for ln in res.stdout.splitlines() if FIGURE.match(ln)]

@@ -1,0 +1,30 @@
+# Test cases for the reduction tools (python/bomvar_rf)
+
+All written by this project.  Two kinds:
+
+**ngspice decks** (`*.cir`), run by the tests in a scratch folder so the chain
+ngspice -> wrdata file -> reader is tested.  Each deck carries its answer,
+worked by hand, in its comments.
+
+| deck | what | answer at 24 GHz |
+|---|---|---|
+| attenuator_pi6.cir | 150 / 37.5 / 150 ohm pi, 50 ohm ports | S11 = 0, S21 = 0.5 (-6.0206 dB) |
+| series_r_grounded.cir | 30 ohm from a 50 ohm port to a grounded 100 ohm port | S11 = 80/180, S21 = 2 sqrt(5000)/180 = 0.785674, S22 = -20/180 |
+| series_r_floating.cir | the same through an ideal 1:1 transformer, port 2 floating | the same |
+| balun_floating.cir | ideal 1:1 balun, floating 100 ohm port | S11 = 1/3, S21 = 0.942809, S22 = -1/3 |
+| balun_3port.cir | ideal centre-tapped 1:1 balun, ports rfin, outp, outn at 50 ohm, DC blocks | single-ended matrix in the deck; mixed mode Sds = 0.942809, Scs = 0, Scc = -1 |
+| amp_codes.cir | gm amplifier, six codes 3 dB apart, floating 100 ohm port | S21_0 = 11.6272 dB, steps 3, range 15, spread 0, S11 = -20.828 dB |
+| amp_swapped.cir | amp_codes at code 0, port numbers swapped | refused: ports swapped? |
+| amp_steps.cir | amp_codes as the steps bench sees it (.ac, vd) | steps 3.000 dB |
+| noise_series_r.cir | noiseless 50 ohm source, noisy 25 ohm, noiseless load, 290 K | NF = 1.7609 dB (3.0103 dB with --rs 25) |
+
+**Hand-set files**, in ngspice's wrdata layout, written by `make_cases.py`
+(rerun it after editing; its output is committed):
+
+| folder / file | what | answer |
+|---|---|---|
+| codes_phase180/ | S21 12.0 9.0 6.1 3.0 0.2 -2.9 dB, phase 175 178 -179 177 -178 176 deg, S11 -12 -11 -10.5 -11.5 -13 -9.8 dB; 23 / 25 GHz rows 0.5 dB and 5 deg either side | steps 3.0 2.9 3.1 2.8 3.1; range 14.9; relative phase 0 3 6 2 7 1; spread 7 (not 357) |
+| codes_walk/ | the same with phase 30 90 150 -160 -140 -130 deg | relative phase 0 60 120 170 190 200; spread 200 (not 340) |
+| steps_known/ | vd 8.0 5.08 1.98 -0.94 -4.04 -6.96 dBV | steps 2.92 3.10 2.92 3.10 2.92 |
+| noise_known/ | inoise^2 = (10^0.4 - 1) x 4 k 290 K x 50 ohm | NF = 4.000 dB; 2.4451 dB with --rs 100 |
+| bad/ | one file for each fault the reader refuses (codes_*, noise_*, steps_*); test_bad_inputs.py lists each with the words its message must carry | exit non-zero, message naming the file, no figure |

@@ -18,7 +18,7 @@ corners_slow := slow_cold,slow_hot
 corners_fast := fast_cold,fast_hot
 SIM_CORNERS   = $(or $(corners_$(CORNER)),$(CORNER))
 
-.PHONY: all netlists codes sim mc unit stability kick test pytest logic logic-bench logic-synth \
+.PHONY: all netlists codes sim mc unit stability kick test pytest logic logic-run logic-bench logic-synth \
         vectors vectors-check signoff pending layout lvs pex model clean
 
 all: netlists
@@ -53,8 +53,13 @@ build/logic/tb_bomvar_seq.vvp: logic/bomvar_seq.sv logic/tb_bomvar_seq.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $^
 
-logic-bench: build/logic/tb_bomvar_seq.vvp
-	vvp -n $< | tee build/logic/tb_bomvar_seq.log
+# logic-run prints the bench's figure (failures = N) and fails only if the bench could not run;
+# logic-bench also fails on any failure.
+logic-run: build/logic/tb_bomvar_seq.vvp
+	@vvp -n $< | tee build/logic/tb_bomvar_seq.log
+	@tail -n 1 build/logic/tb_bomvar_seq.log | grep -qE '^failures = [0-9]+$$' || { echo "the logic bench printed no failure count" >&2; exit 1; }
+
+logic-bench: logic-run
 	@tail -n 1 build/logic/tb_bomvar_seq.log | grep -qx 'failures = 0'
 
 logic-synth:

@@ -4,7 +4,7 @@
 * corner values (vdd, vddd) come later and win.
 .include ../spice/bomvar.spice
 .include ../spice/codes.spice
-.param vdd = 1.5 vddd = 1.2 iref = 160u
+.param vdd = 1.5 vddd = 1.2 iref = 180u
 .func bit(m, i) {floor(m / 2**i) - 2 * floor(m / 2**(i + 1))}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

@@ -238,7 +238,7 @@ module tb_bomvar_seq;
     end
     if ($value$plusargs("vectors=%s", path)) write_vectors(path);
 
-    $display("checks = %0d, invariant checked on %0d cycles", checks, cycles);
+    $display("checks: %0d, invariant checked on %0d cycles", checks, cycles);
     $display("failures = %0d", failures);
     $finish(0);
   end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Launcher: python3 python/reduce.py codes|noise|steps [--dir DIR] [--table]
+"""Launcher: python3 python/reduce.py codes|noise|steps|stability|kick [--dir DIR] [--table]
 
 Run from the project root by the benches; puts its own folder on sys.path so
 the bomvar_rf package is found without installing it.  See bomvar_rf/cli.py.

@@ -1,7 +1,8 @@
 * bomvar passives: lumped models of the parts outside the drawn core (not drawn).
-* Each spiral has Q = 10 at 24 GHz through a parallel R = Q * w0 * L, which vanishes at DC,
-* and only its own DC resistance in series (review R3: a series R = w0 L / Q would also be a
-* DC resistor and would debias the Vbe-referenced input pair).
+* Each spiral has Q = 10 at 24 GHz: its own DC resistance rdc in series, and the rest of the
+* loss as a parallel R = qp * w0 * L, which vanishes at DC, with 1/qp = 1/Q - rdc/(w0 L) so that
+* the two together give Q (review R3: a series R = w0 L / Q would also be a DC resistor and
+* would debias the Vbe-referenced input pair).
 
 * Balun with centre tap: 50 ohm single-ended rfin to the differential input inp/inn.
 * cs tunes out the leakage inductance that the primary shows at 24 GHz and blocks DC at rfin.
@@ -13,13 +14,13 @@
 cs rfin pri 120f
 l1 pri p1 {lp}
 rdc1 p1 gnd 0.5
-rq1 pri gnd {q * w0 * lp}
+rq1 pri gnd {w0 * lp / (1 / q - 0.5 / (w0 * lp))}
 * the secondary as two tightly coupled halves (0.98), ls in all
 l2a inp s2a {ls / 4}
 rdc2a s2a ct 0.3
 l2b ct s2b {ls / 4}
 rdc2b s2b inn 0.3
-rq2 inp inn {q * w0 * ls}
+rq2 inp inn {w0 * ls / (1 / q - 0.6 / (w0 * ls))}
 k1 l1 l2a {kps}
 k2 l1 l2b {kps}
 k3 l2a l2b 0.98
@@ -34,10 +35,10 @@ ccm ctm gnd 2p
 .param le = 60p q = 10
 lep ep mp {le}
 rdcp mp gnd 0.3
-rqp ep gnd {q * w0 * le}
+rqp ep gnd {w0 * le / (1 / q - 0.3 / (w0 * le))}
 len en mn {le}
 rdcn mn gnd 0.3
-rqn en gnd {q * w0 * le}
+rqn en gnd {w0 * le / (1 / q - 0.3 / (w0 * le))}
 .ends bomvar_le
 
 * Load pair: L resonates the collector line (about 300 fF with the compensation junctions)
@@ -49,10 +50,10 @@ rqn en gnd {q * w0 * le}
 .param lload = 185p q = 10 rl = 300
 llp vdd mp {lload}
 rdcp mp cp 0.5
-rqp vdd cp {q * w0 * lload}
+rqp vdd cp {w0 * lload / (1 / q - 0.5 / (w0 * lload))}
 rlp vdd cp {rl}
 lln vdd mn {lload}
 rdcn mn cn 0.5
-rqn vdd cn {q * w0 * lload}
+rqn vdd cn {w0 * lload / (1 / q - 0.5 / (w0 * lload))}
 rln vdd cn {rl}
 .ends bomvar_load

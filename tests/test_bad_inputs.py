@@ -15,6 +15,8 @@ import pytest
 
 from bomvar_rf import ReduceError, read_wrdata, reduce_noise
 
+from decks import reduce_cli
+
 TESTS = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(TESTS)
 CASES = os.path.join(TESTS, "cases")
@@ -53,11 +55,6 @@ EXPECT = {
     "steps_no_vd.txt": "no vector 'vd'",
     "steps_two_24g.txt": "2 rows within 1 MHz of 24 GHz",
 }
-
-
-def reduce_cli(*args, env=None):
-    return subprocess.run([sys.executable, os.path.join("python", "reduce.py"), *args],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120, env=env)
 
 
 def assert_refused(res, *words):

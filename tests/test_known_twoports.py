@@ -13,18 +13,11 @@ import pytest
 
 from bomvar_rf import network_from_wrdata, read_wrdata, s_at
 
+from decks import run_deck
+
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
-def run_deck(deck, folder):
-    """Run tests/cases/<deck> in batch mode in folder; return the folder."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the deck tests need it")
-    res = subprocess.run(["ngspice", "-b", os.path.join(CASES, deck)], cwd=folder,
-                         capture_output=True, text=True, timeout=120)
-    if res.returncode != 0:
-        pytest.fail(f"ngspice {deck} failed:\n{res.stdout}\n{res.stderr}")
-    return folder
 
 
 def test_reader_on_ngspice_output(tmp_path):

@@ -26,6 +26,8 @@ import pytest
 
 from bomvar_rf import network_from_wrdata, reorder, s_at, three_port_to_diff
 
+from decks import run_deck
+
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 SE_HAND = np.array([[1 / 3, 2 / 3, -2 / 3],
                     [2 / 3, -2 / 3, -1 / 3],
@@ -34,14 +36,6 @@ SDS = 4 / 3 / math.sqrt(2)             # 0.942809
 WRONG_SDS = -1 / 3 / math.sqrt(2)      # -0.235702
 
 
-def run_deck(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the deck tests need it")
-    res = subprocess.run(["ngspice", "-b", os.path.join(CASES, deck)], cwd=folder,
-                         capture_output=True, text=True, timeout=120)
-    if res.returncode != 0:
-        pytest.fail(f"ngspice {deck} failed:\n{res.stdout}\n{res.stderr}")
-    return folder
 
 
 @pytest.fixture

@@ -25,25 +25,16 @@ import pytest
 
 from bomvar_rf import K_BOLTZMANN, nf_db, relative_phase_deg, step_db
 
+from decks import run_deck, reduce_cli
+
 TESTS = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(TESTS)
 CASES = os.path.join(TESTS, "cases")
 LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
 
 
-def run_deck(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the deck tests need it")
-    res = subprocess.run(["ngspice", "-b", os.path.join(CASES, deck)], cwd=folder,
-                         capture_output=True, text=True, timeout=120)
-    if res.returncode != 0:
-        pytest.fail(f"ngspice {deck} failed:\n{res.stdout}\n{res.stderr}")
-    return folder
 
 
-def reduce_cli(*args, env=None, cwd=ROOT):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "python", "reduce.py"), *args],
-                          cwd=cwd, capture_output=True, text=True, timeout=120, env=env)
 
 
 def figures(res):

@@ -15,25 +15,16 @@ import pytest
 
 from bomvar_rf import ReduceError, check_not_swapped, network_from_wrdata
 
+from decks import run_deck, reduce_cli
+
 TESTS = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(TESTS)
 CASES = os.path.join(TESTS, "cases")
 FIGURE = re.compile(r"^\s*[A-Za-z0-9_]+\s*=")
 
 
-def run_deck(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the deck tests need it")
-    res = subprocess.run(["ngspice", "-b", os.path.join(CASES, deck)], cwd=folder,
-                         capture_output=True, text=True, timeout=120)
-    if res.returncode != 0:
-        pytest.fail(f"ngspice {deck} failed:\n{res.stdout}\n{res.stderr}")
-    return folder
 
 
-def reduce_cli(*args):
-    return subprocess.run([sys.executable, os.path.join("python", "reduce.py"), *args],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
 @pytest.fixture

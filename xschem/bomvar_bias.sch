@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bomvar_bias: fed from iref (160 uA from the bench). QREF is one input unit at the input units'
+T {bomvar_bias: fed from iref (180 uA from the bench). QREF is one input unit at the input units'
 current, so vbias sets 0.16 mA in each of them through the balun centre tap; the cascode rails
 vb_on and vb_off hang from vdd on one mirrored unit current, held by MIM reservoirs.} -200 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=iref}
@@ -45,12 +45,12 @@ T {vbias bypass, about 1.3 pF} 360 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -240 0 0 {name=RX w=1e-6 l=0.45e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -270 2 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 700 -210 2 0 {name=l16 lab=vb_on}
-T {about 186 ohm: V_x = 30 mV at 0.16 mA, so
+T {about 186 ohm: V_x = 34 mV at 0.18 mA, so
 vb_on sits just under vdd (plan: 0 to 50 mV)} 760 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=ROFF w=1e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -130 2 0 {name=l17 lab=vb_on}
 C {lab_pin.sym} 700 -70 2 0 {name=l18 lab=vb_off}
-T {about 1.55 kohm: 0.25 V at 0.16 mA, so an off
+T {about 1.55 kohm: 0.28 V at 0.18 mA, so an off
 cascode carries under 1e-3 of an on one at 85 C} 760 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 60 0 0 {name=QVB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 680 60 0 0 {name=l19 lab=vbias}

@@ -6,7 +6,7 @@
     check_not_swapped    refuse |S12| > |S21|
     reduce_codes, reduce_noise, reduce_steps   run folder -> figures
 
-Launcher: python3 python/reduce.py codes|noise|steps [--dir DIR] [--table]
+Launcher: python3 python/reduce.py codes|noise|steps|stability|kick [--dir DIR] [--table]
 """
 
 from .errors import ReduceError

@@ -1,4 +1,4 @@
-"""Command line: python3 python/reduce.py codes|noise|steps [--dir DIR] [--table]
+"""Command line: python3 python/reduce.py codes|noise|steps|stability|kick [--dir DIR] [--table]
 
 Prints one figure a line, ``name = number``, on stdout, and nothing else there
 but '#' comment lines (--table).  The run folder is --dir, else the
@@ -17,7 +17,7 @@ import os
 import sys
 
 from .errors import ReduceError
-from . import figures
+from . import figures, stability
 
 
 def format_figure(name: str, value: float) -> str:
@@ -42,9 +42,10 @@ def build_parser():
     p = argparse.ArgumentParser(
         prog="reduce.py",
         description="Reduce bomvar bench output (ngspice wrdata) to figures.")
-    p.add_argument("what", choices=["codes", "noise", "steps"],
+    p.add_argument("what", choices=["codes", "noise", "steps", "stability", "kick"],
                    help="codes: codes_c0..5.txt; noise: noise.txt; "
-                        "steps: steps_c0..5.txt")
+                        "steps: steps_c0..5.txt; stability: stab_c0..5_*.txt; "
+                        "kick: kick_c0,5_t0..2.txt")
     p.add_argument("--dir", default=None,
                    help="run folder (default $SIGNOFF_DIR, else the current folder)")
     p.add_argument("--table", action="store_true",
@@ -73,6 +74,12 @@ def main(argv=None) -> int:
         elif args.what == "noise":
             fig, table = figures.reduce_noise(folder, args.rs)
             lines = figures.noise_table_lines(table)
+        elif args.what == "stability":
+            fig, table = stability.reduce_stability(folder)
+            lines = stability.stability_table_lines(table)
+        elif args.what == "kick":
+            fig, table = stability.reduce_kick(folder)
+            lines = stability.kick_table_lines(table)
         else:
             fig, table = figures.reduce_steps(folder)
             lines = figures.steps_table_lines(table)

@@ -1,0 +1,75 @@
+# bomvar
+
+A 24 GHz variable-gain LNA hard macro on IHP SG13G2 for a radar imaging sensor chip: 50 ohm
+single-ended in, 100 ohm differential out, six gain codes 3 dB apart, with the S21 phase held
+within 8 degrees over the codes so that an array's beam does not steer when its gain changes.
+
+Each of the steering array's 28 unit slices a side has a signal cascode and a dump cascode of
+equal size, driven by complementary bases, so every emitter node always sees one conducting
+device and its capacitance does not move with the code. What does move, the collector line's
+capacitance, is half cancelled by a junction per slice that appears when the slice is dumped.
+
+## Block diagram
+
+```
+                 vdd -- load L, R (Q=10) --+-- cp -------- [bomvar_buffer] -- MIM -- outp
+                                           |                                           > 100 ohm diff
+ rfin -- C --[balun]-- inp -- 28 input units -- xp -- 28 x R_u -- signal cascode -- cp  (cn, outn alike)
+ 50 ohm      (Q=10)     ^        |                             \- dump cascode --- vdd
+                  ct: vbias,     Le (Q=10)          segments of 8 6 4 3 2 units + 5 fixed
+                  R + C          |
+                                gnd
+ sig_en, dump_en (vddd) --> [bomvar_switch: level shift, invariant, PMOS selectors] --> sb[i], db[i]
+ iref --> [bomvar_bias] --> vbias (balun centre tap), vb_on, vb_off, vbuf (buffer sinks)
+ code, strobe --> [logic/bomvar_seq.sv] --> sig_en[4:0], dump_en[4:0]
+```
+
+Bit map, the same for sig_en, dump_en, sb and db: bit 0 = 8 units, bit 1 = 6, bit 2 = 4,
+bit 3 = 3, bit 4 = 2. Code k (0 = maximum gain) puts bits 0 .. k-1 on the dump path; code 5
+dumps all five. The RTL writes this map into spice/codes.spice, which every bench uses.
+
+| block | where | what |
+|---|---|---|
+| bomvar_core | xschem/bomvar_core.sch, bomvar_slice.sch | input stage and steering array (the drawn core, to come) |
+| bomvar_switch | xschem/bomvar_switch.sch | level shifters and sg13_hv PMOS selectors; keeps a dump base on whenever its signal base is off |
+| bomvar_bias | xschem/bomvar_bias.sch | iref mirror: input bias, vb_on, vb_off, buffer bias |
+| bomvar_buffer | xschem/bomvar_buffer.sch | emitter followers, 1.5 mA a side, MIM DC blocks |
+| passives | spice/passives.spice | balun with centre tap, Le pair, load pair (lumped, Q = 10, not drawn) |
+| top | spice/bomvar.spice | the macro: rfin outp outn vdd vddd gnd iref sig_en[4:0] dump_en[4:0] |
+| sequencer | logic/bomvar_seq.sv | latches the code on a strobe, decodes it (make-before-break to come) |
+
+## Results
+
+Schematic, first cut. Each figure names the run that made it; the whole table is made again
+by `signoff run signoff/bomvar.toml` (build/signoff/bomvar/spec/table.md). Rows not met, or not
+built yet, are in signoff/pending.
+
+RESULTS_TABLE
+
+## Set-up
+
+    make codes      # S21, phase and S11 per code at the typical corner, as a table
+    make test       # pytest, the logic bench, the vector-table check and signoff run
+
+Other user commands: `make sim CORNER=slow` (codes and noise at slow_cold and slow_hot; `fast`,
+`tt` or a corner's name), `make mc SEED=7` (the 30-sample mismatch run of the gain steps, with
+that draw), `make logic` (the Icarus bench and Yosys; the OpenROAD flow is not built yet and
+the target says so), `make vectors` (writes spice/codes.spice from the RTL). `make layout`,
+`make lvs`, `make pex` and `make model` stop with a message: those parts are not built yet.
+
+## Tools it needs
+
+- `signoff`: the project's sign-off (signoff/bomvar.toml). Its last line is the verdict: only
+  SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending
+  list, signoff/pending, which `make test` prints.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Icarus Verilog, Yosys (with
+  read_slang), GNU make, and Python 3 with numpy, scikit-rf and pytest.
+- `.ci/run` installs the Python packages and the Debian packages it needs, and runs `make test`.
+
+## Layout of the project
+
+xschem/ (leaf cells), spice/ (levels above, passives, the generated code table), benches/
+(ngspice decks), python/ (reduction tools) with tests/ (pytest; inputs in tests/cases/,
+planted faults in tests/faults/), logic/ (SystemVerilog and its bench), signoff/ (the
+configuration, the copy of the locked limits, pending), docs/ (review table, failures).
+model/ and layout/ come with later issues.

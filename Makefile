@@ -87,11 +87,12 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
+# The sign-off, then the pending list, whatever the verdict.
 signoff: netlists
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
 
 # Everything CI runs.
-test: netlists pytest logic-bench logic-synth vectors-check signoff pending
+test: netlists pytest logic-bench logic-synth vectors-check signoff
 
 layout lvs pex:
 	@echo "make $@: the drawn core is not built yet (a later issue: layout, LVS, extraction and the extracted rerun)." >&2

@@ -22,11 +22,13 @@ bomvar kick: ring-down after a kick, codes 0 and 5, output common mode open, 25 
 * kick takes each one's peak-to-peak, less a least-squares line, early (tk + 30 ps to
 * tk + 0.53 ns, after the pulse) and late (tk + 1.5 to tk + 2.0 ns), and prints
 *   ring_ratio_max = the largest pp_late / max(pp_early, 1 uV) over codes, terms and the six
-*                    signals; proposed limit <= 0.1. Over the 1.5 ns between the windows that
-*                    lets through a mode that decays at least tenfold, Q < about 50 at 24 GHz
-*                    and 200 at 100 GHz; one that rings on or grows reads about 1 or more.
-*   tank_ratio     = the reference tank's late / early, about 1 (proposed: >= 0.9); lower
-*                    means the bench damps a ringing by itself and ring_ratio_max is void.
+*                    signals; the project row ring holds it to 0.1. Over the 1.5 ns
+*                    between the windows that lets through a mode that decays at least
+*                    tenfold, Q < about 50 at 24 GHz and 200 at 100 GHz; one that rings
+*                    on or grows reads about 1 or more.
+*   tank_ratio     = the reference tank's late / early, about 1 (project row
+*                    kick_integrator: >= 0.9); lower means the bench damps a ringing by
+*                    itself and ring_ratio_max is void.
 * Codes 0 and 5 only (the extremes of the steering: every segment on the signal path, or
 * every one dumped): a case takes about 35 s at a 1 ps step, the six about 3.5 minutes.
 .param code = 0

@@ -17,7 +17,8 @@ T {vddd: the inputs' domain, a port only; nothing here draws from it} -420 -300 
 T {bomvar_switch: cascode base selectors, 5 segments (one vector instance a row)} -420 -900 0 0 0.4 0.4 {}
 T {sb[i] = vb_on iff sig_en[i];  db[i] = vb_on iff dump_en[i] | ~sig_en[i]  (invariant made here, on the vdd side)} -420 -860 0 0 0.3 0.3 {}
 T {vddd off: shifters read 0 -> sb at vb_off, db at vb_on (all segments dumped, code 5)} -420 -830 0 0 0.3 0.3 {}
-T {Break-before-make: each selector gate pair is a cross-coupled NAND pair} -420 -770 0 0 0.3 0.3 {}
+T {Break-before-make: each selector gate is a NAND of a level and its delayed copy (feed-forward,
+no latch): a selector turns off at once and on only after the slow inverter's delay} -420 -770 0 0 0.3 0.3 {}
 T {Static vdd current only in a ratioed shifter whose input is 1 (0.6-0.9 uA each, 10 at most)} -420 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -600 0 0 {name=MNS[4:0]
 l=0.45u
@@ -282,7 +283,7 @@ N 2180 -570 2180 -550 {lab=gsbon[4:0]}
 C {lab_pin.sym} 2180 -550 3 0 {name=p59 sig_type=std_logic lab=gsbon[4:0]}
 N 2180 -630 2180 -650 {lab=vdd}
 C {lab_pin.sym} 2180 -650 1 0 {name=p60 sig_type=std_logic lab=vdd}
-T {gsbon = NAND(s, gsboff): sb -> vb_on gate,} 2270 -640 0 0 0.2 0.2 {layer=4}
+T {gsbon = NAND(s, sd): sb -> vb_on gate,} 2270 -640 0 0 0.2 0.2 {layer=4}
 T {low only once sb -> vb_off is off} 2270 -624 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -400 0 0 {name=MPCB[4:0]
 l=0.4u
@@ -292,8 +293,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 2100 -400 2140 -400 {lab=gsboff[4:0]}
-C {lab_pin.sym} 2100 -400 0 0 {name=p61 sig_type=std_logic lab=gsboff[4:0]}
+N 2100 -400 2140 -400 {lab=sd[4:0]}
+C {lab_pin.sym} 2100 -400 0 0 {name=p61 sig_type=std_logic lab=sd[4:0]}
 N 2180 -400 2220 -400 {lab=vdd}
 C {lab_pin.sym} 2220 -400 2 0 {name=p62 sig_type=std_logic lab=vdd}
 N 2180 -370 2180 -350 {lab=gsbon[4:0]}
@@ -327,8 +328,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 2100 0 2140 0 {lab=gsboff[4:0]}
-C {lab_pin.sym} 2100 0 0 0 {name=p69 sig_type=std_logic lab=gsboff[4:0]}
+N 2100 0 2140 0 {lab=sd[4:0]}
+C {lab_pin.sym} 2100 0 0 0 {name=p69 sig_type=std_logic lab=sd[4:0]}
 N 2180 0 2220 0 {lab=gnd}
 C {lab_pin.sym} 2220 0 2 0 {name=p70 sig_type=std_logic lab=gnd}
 N 2180 -30 2180 -50 {lab=nc[4:0]}
@@ -352,7 +353,7 @@ N 2720 -570 2720 -550 {lab=gsboff[4:0]}
 C {lab_pin.sym} 2720 -550 3 0 {name=p75 sig_type=std_logic lab=gsboff[4:0]}
 N 2720 -630 2720 -650 {lab=vdd}
 C {lab_pin.sym} 2720 -650 1 0 {name=p76 sig_type=std_logic lab=vdd}
-T {gsboff = NAND(sn, gsbon): sb -> vb_off gate,} 2810 -640 0 0 0.2 0.2 {layer=4}
+T {gsboff = NAND(sn, sdn): sb -> vb_off gate,} 2810 -640 0 0 0.2 0.2 {layer=4}
 T {low only once sb -> vb_on is off} 2810 -624 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -400 0 0 {name=MPDB[4:0]
 l=0.4u
@@ -362,8 +363,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 2640 -400 2680 -400 {lab=gsbon[4:0]}
-C {lab_pin.sym} 2640 -400 0 0 {name=p77 sig_type=std_logic lab=gsbon[4:0]}
+N 2640 -400 2680 -400 {lab=sdn[4:0]}
+C {lab_pin.sym} 2640 -400 0 0 {name=p77 sig_type=std_logic lab=sdn[4:0]}
 N 2720 -400 2760 -400 {lab=vdd}
 C {lab_pin.sym} 2760 -400 2 0 {name=p78 sig_type=std_logic lab=vdd}
 N 2720 -370 2720 -350 {lab=gsboff[4:0]}
@@ -397,8 +398,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 2640 0 2680 0 {lab=gsbon[4:0]}
-C {lab_pin.sym} 2640 0 0 0 {name=p85 sig_type=std_logic lab=gsbon[4:0]}
+N 2640 0 2680 0 {lab=sdn[4:0]}
+C {lab_pin.sym} 2640 0 0 0 {name=p85 sig_type=std_logic lab=sdn[4:0]}
 N 2720 0 2760 0 {lab=gnd}
 C {lab_pin.sym} 2760 0 2 0 {name=p86 sig_type=std_logic lab=gnd}
 N 2720 -30 2720 -50 {lab=nd[4:0]}
@@ -422,7 +423,7 @@ N 3260 -570 3260 -550 {lab=gdbon[4:0]}
 C {lab_pin.sym} 3260 -550 3 0 {name=p91 sig_type=std_logic lab=gdbon[4:0]}
 N 3260 -630 3260 -650 {lab=vdd}
 C {lab_pin.sym} 3260 -650 1 0 {name=p92 sig_type=std_logic lab=vdd}
-T {gdbon = NAND(dx, gdboff): db -> vb_on gate} 3350 -640 0 0 0.2 0.2 {layer=4}
+T {gdbon = NAND(dx, dxd): db -> vb_on gate} 3350 -640 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -400 0 0 {name=MPEB[4:0]
 l=0.4u
 w=1u
@@ -431,8 +432,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 3180 -400 3220 -400 {lab=gdboff[4:0]}
-C {lab_pin.sym} 3180 -400 0 0 {name=p93 sig_type=std_logic lab=gdboff[4:0]}
+N 3180 -400 3220 -400 {lab=dxd[4:0]}
+C {lab_pin.sym} 3180 -400 0 0 {name=p93 sig_type=std_logic lab=dxd[4:0]}
 N 3260 -400 3300 -400 {lab=vdd}
 C {lab_pin.sym} 3300 -400 2 0 {name=p94 sig_type=std_logic lab=vdd}
 N 3260 -370 3260 -350 {lab=gdbon[4:0]}
@@ -466,8 +467,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 3180 0 3220 0 {lab=gdboff[4:0]}
-C {lab_pin.sym} 3180 0 0 0 {name=p101 sig_type=std_logic lab=gdboff[4:0]}
+N 3180 0 3220 0 {lab=dxd[4:0]}
+C {lab_pin.sym} 3180 0 0 0 {name=p101 sig_type=std_logic lab=dxd[4:0]}
 N 3260 0 3300 0 {lab=gnd}
 C {lab_pin.sym} 3300 0 2 0 {name=p102 sig_type=std_logic lab=gnd}
 N 3260 -30 3260 -50 {lab=ne[4:0]}
@@ -491,7 +492,7 @@ N 3800 -570 3800 -550 {lab=gdboff[4:0]}
 C {lab_pin.sym} 3800 -550 3 0 {name=p107 sig_type=std_logic lab=gdboff[4:0]}
 N 3800 -630 3800 -650 {lab=vdd}
 C {lab_pin.sym} 3800 -650 1 0 {name=p108 sig_type=std_logic lab=vdd}
-T {gdboff = NAND(dxn, gdbon): db -> vb_off gate} 3890 -640 0 0 0.2 0.2 {layer=4}
+T {gdboff = NAND(dxn, dxdn): db -> vb_off gate} 3890 -640 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3780 -400 0 0 {name=MPFB[4:0]
 l=0.4u
 w=1u
@@ -500,8 +501,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 3720 -400 3760 -400 {lab=gdbon[4:0]}
-C {lab_pin.sym} 3720 -400 0 0 {name=p109 sig_type=std_logic lab=gdbon[4:0]}
+N 3720 -400 3760 -400 {lab=dxdn[4:0]}
+C {lab_pin.sym} 3720 -400 0 0 {name=p109 sig_type=std_logic lab=dxdn[4:0]}
 N 3800 -400 3840 -400 {lab=vdd}
 C {lab_pin.sym} 3840 -400 2 0 {name=p110 sig_type=std_logic lab=vdd}
 N 3800 -370 3800 -350 {lab=gdboff[4:0]}
@@ -535,8 +536,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 3720 0 3760 0 {lab=gdbon[4:0]}
-C {lab_pin.sym} 3720 0 0 0 {name=p117 sig_type=std_logic lab=gdbon[4:0]}
+N 3720 0 3760 0 {lab=dxdn[4:0]}
+C {lab_pin.sym} 3720 0 0 0 {name=p117 sig_type=std_logic lab=dxdn[4:0]}
 N 3800 0 3840 0 {lab=gnd}
 C {lab_pin.sym} 3840 0 2 0 {name=p118 sig_type=std_logic lab=gnd}
 N 3800 -30 3800 -50 {lab=nf[4:0]}
@@ -616,3 +617,107 @@ C {lab_pin.sym} 4340 50 3 0 {name=p135 sig_type=std_logic lab=db[4:0]}
 N 4340 -30 4340 -50 {lab=vb_off}
 C {lab_pin.sym} 4340 -50 1 0 {name=p136 sig_type=std_logic lab=vb_off}
 T {selector db -> vb_off (sized as MSON)} 4430 -40 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -600 0 0 {name=MPSD[4:0]
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4980 -600 0 0 {name=p901 sig_type=std_logic lab=s[4:0]}
+C {lab_pin.sym} 5020 -630 2 0 {name=p902 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 -600 2 0 {name=p903 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 -570 2 0 {name=p904 sig_type=std_logic lab=sdn[4:0]}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -400 0 0 {name=MNSD[4:0]
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4980 -400 0 0 {name=p905 sig_type=std_logic lab=s[4:0]}
+C {lab_pin.sym} 5020 -430 2 0 {name=p906 sig_type=std_logic lab=sdn[4:0]}
+C {lab_pin.sym} 5020 -400 2 0 {name=p907 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5020 -370 2 0 {name=p908 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -200 0 0 {name=MPSE[4:0]
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4980 -200 0 0 {name=p909 sig_type=std_logic lab=sdn[4:0]}
+C {lab_pin.sym} 5020 -230 2 0 {name=p910 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 -200 2 0 {name=p911 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 -170 2 0 {name=p912 sig_type=std_logic lab=sd[4:0]}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 0 0 0 {name=MNSE[4:0]
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4980 0 0 0 {name=p913 sig_type=std_logic lab=sdn[4:0]}
+C {lab_pin.sym} 5020 -30 2 0 {name=p914 sig_type=std_logic lab=sd[4:0]}
+C {lab_pin.sym} 5020 0 2 0 {name=p915 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5020 30 2 0 {name=p916 sig_type=std_logic lab=gnd}
+T {sdn = ~s through a slow inverter (0.3u/4u each side:
+about 3 ns into the gates it drives), sd = ~sdn:
+the delayed copy of s that the selector NANDs wait for,
+longer than a selector's turn-off (about 0.8 ns)} 5080 -700 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -600 0 0 {name=MPXD[4:0]
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5680 -600 0 0 {name=p917 sig_type=std_logic lab=dx[4:0]}
+C {lab_pin.sym} 5720 -630 2 0 {name=p918 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5720 -600 2 0 {name=p919 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5720 -570 2 0 {name=p920 sig_type=std_logic lab=dxdn[4:0]}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 -400 0 0 {name=MNXD[4:0]
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5680 -400 0 0 {name=p921 sig_type=std_logic lab=dx[4:0]}
+C {lab_pin.sym} 5720 -430 2 0 {name=p922 sig_type=std_logic lab=dxdn[4:0]}
+C {lab_pin.sym} 5720 -400 2 0 {name=p923 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5720 -370 2 0 {name=p924 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -200 0 0 {name=MPXE[4:0]
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5680 -200 0 0 {name=p925 sig_type=std_logic lab=dxdn[4:0]}
+C {lab_pin.sym} 5720 -230 2 0 {name=p926 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5720 -200 2 0 {name=p927 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5720 -170 2 0 {name=p928 sig_type=std_logic lab=dxd[4:0]}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 0 0 0 {name=MNXE[4:0]
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5680 0 0 0 {name=p929 sig_type=std_logic lab=dxdn[4:0]}
+C {lab_pin.sym} 5720 -30 2 0 {name=p930 sig_type=std_logic lab=dxd[4:0]}
+C {lab_pin.sym} 5720 0 2 0 {name=p931 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5720 30 2 0 {name=p932 sig_type=std_logic lab=gnd}
+T {dxdn = ~dx through a slow inverter (0.3u/4u each side:
+about 3 ns into the gates it drives), dxd = ~dxdn:
+the delayed copy of dx that the selector NANDs wait for,
+longer than a selector's turn-off (about 0.8 ns)} 5780 -700 0 0 0.2 0.2 {layer=4}

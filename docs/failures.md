@@ -28,28 +28,55 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
    same self-heating stall. Fix: the five-terminal npn13G2_5t with its thermal node on gnd
    (a junction that carries no current has no self-heating to model).
 
-5. **One mismatch sample in 30 still failed its operating point** (tt, sample 13). Fix:
-   `rshunt=1e12` in the simulator options (1 Tohm from every node to ground: far above every
-   impedance in the macro, and its noise is negligible).
+5. **Mismatch samples still failed their operating point.** One in 30 at tt (sample 13):
+   fixed by `rshunt=1e12` (1 Tohm from every node to ground: far above every impedance in
+   the macro, its noise negligible). Then, over all five corners, 3 of 150 (slow_cold and
+   fast_hot), each after several minutes of gmin and source stepping; the same runs with
+   the switch cell replaced by ideal sources converged at once, so the switch cell's MOS
+   network was the hard part. Fix: `gmin=1e-10` and `pivtol=1e-15 pivrel=1e-5` in the
+   simulator options (signoff/bomvar.toml); the failed samples then converged in 30 to 40 s.
 
 6. **Switch cell shorted vb_on to vb_off at each change.** The first cut drove each base net's
    two PMOS selectors from plain inverters, so both conducted during a change: 0.37 to 0.54 mA
    peak, about 1.7 pC a sig on/off pair against 0.5 pC of base-net charge (review R7's rail
    dip). Fix: a cross-coupled NAND pair per base net (break-before-make); the leakage is now
-   about 0.015 pC.
+   about 0.015 pC. (Replaced later by a feed-forward form: 13.)
+
+7. **S21 at slow_hot 9.66 dB, below the 10 dB row** (signoff run, schematic, iref 160 uA,
+   4.2 mA a side). Cause: the input pair ran below the plan's 4.5 mA a side, and slow_hot
+   has the lowest fT. Fix: iref 180 uA (4.5 mA a side): S21 10.40 dB and NF 5.21 dB at
+   slow_hot, 18.9 mW at tt (`signoff sim signoff/bomvar.toml codes noise power --corner
+   slow_hot,tt --at iref=180e-6`, before the change was made in benches/macro.inc).
 
 ## Benches and tools
 
-7. **Power bench.** ngspice's control language cannot read `.param` values (`vdd`), and a
+8. **Power bench.** ngspice's control language cannot read `.param` values (`vdd`), and a
    B source cannot sense an inductor's current. Fix: the power is a B source on
    v(vdd) i(vdd) + v(vddd) i(vddd), averaged by `.meas`; the input-stage currents are `.meas`
    of the Le branch currents.
 
-8. **Logic bench's last line.** `$finish` with no argument prints its own line after
+9. **Logic bench's last line.** `$finish` with no argument prints its own line after
    `failures = N`. Fix: `$finish(0)`.
 
-9. **Switch bench.** In a `.control` block, `let a = b > 0.5` is read as output redirection.
+10. **Switch bench.** In a `.control` block, `let a = b > 0.5` is read as output redirection.
    Fix: `gt`.
 
-10. **A test of the reduction tools** checked a lone series resistor through its Z matrix,
+11. **A test of the reduction tools** checked a lone series resistor through its Z matrix,
     which does not exist for that network (it read 2.88 ohm). Fix: the Y matrix against 1/R.
+
+12. **Stability bench ports on the enable nets.** The first stability deck named its port
+    nodes d2 to d4, which benches/macro.inc already uses, as global nets, for the dump
+    enables: the ports were silently tied to them and gave plausible, wrong S-parameters.
+    Fix: the port nodes are pt2 to pt4.
+
+## Corners (first full sign-off run)
+
+13. **Operating points lost at fast_hot, even without mismatch** (CI run of the first cut:
+    the stability bench at fast_hot, one of 24 operating points; one steps sample). Every
+    operating point needed gmin stepping; with the switch cell's cross-coupled NAND pairs
+    cut open, all converged and the run took 146 s in place of 360 s, so the regenerative
+    loops of the break-before-make drive were the cause. Fix: each selector gate is now a
+    NAND of a level and its copy delayed by a slow inverter (0.3u/4u), feed-forward with no
+    latch: a selector still turns off at once and on only after the delay. The failing
+    fast_hot stability run then converged at every point with no failed gmin stepping, and
+    the switch bench holds (no faults; 7.2, 5.6 and 8.6 uA at tt, slow_cold and fast_hot).

@@ -40,11 +40,36 @@ dumps all five. The RTL writes this map into spice/codes.spice, which every benc
 
 ## Results
 
-Schematic, first cut. Each figure names the run that made it; the whole table is made again
-by `signoff run signoff/bomvar.toml` (build/signoff/bomvar/spec/table.md). Rows not met, or not
-built yet, are in signoff/pending.
+Schematic, first cut. The whole table is made again by `signoff run signoff/bomvar.toml`
+(build/signoff/bomvar/spec/table.md and values.csv). Rows not met, or not built yet, are in
+signoff/pending.
 
-RESULTS_TABLE
+Run: `signoff run signoff/bomvar.toml` through `make test` (`.ci/run` on a fresh clone, after
+the switch cell's feed-forward change, 2026-12-21), on the schematic: the core is not drawn yet. "tt" is the typical
+corner's figure, "worst" the worst of the five corners (tt, slow_cold, slow_hot, fast_cold,
+fast_hot) and where it fell; the step sigmas are over 30 fixed-seed mismatch samples.
+
+| row | limit | tt | worst (corner) |
+|---|---|---|---|
+| S21 at code 0 | >= 10 dB | 14.67 dB | 10.40 dB (slow_hot) |
+| smallest step | 2.5 to 3.5 dB | 2.93 dB | 2.92 dB (slow_hot) |
+| largest step | 2.5 to 3.5 dB | 3.16 dB | 3.17 dB (slow_cold) |
+| range, code 0 less code 5 | 14 to 16 dB | 15.20 dB | 15.05 / 15.23 dB (fast_cold / slow_cold) |
+| S21 phase spread over the codes | <= 8 deg | 0.85 deg | 1.22 deg (fast_cold) |
+| S11, worst code | <= -7 dB | -26.1 dB | -18.0 dB (fast_cold) |
+| NF at code 0 | <= 5.5 dB | 3.62 dB | 5.21 dB (slow_hot) |
+| step sigma, worst of the five steps | <= 0.2 dB | 0.044 dB | 0.047 dB (fast_hot) |
+| supply power (tt only) | <= 22 mW | 18.9 mW | |
+| model S21 error | <= 0.5 dB | not built | |
+| input P1dB (stretch) | >= -20 dBm | not built | |
+| one slice's on minus off output capacitance (project row) | within 0.15 fF | 0.088 fF | 0.126 fF (slow_hot) |
+| K, 0.1 to 100 GHz (project row) | >= 1 | 364 | 310 (slow_hot) |
+| mu (project row) | >= 1 | 1.0017 | 1.0011 (fast_cold), at 0.1 GHz, set by the DC blocks |
+| kick ring-down, late over early (project row) | <= 0.1 | 3.1e-4 | 4.2e-4 (fast_hot) |
+| switch cell: nets off their rail; static current (project rows) | 0; <= 30 uA | 0; 7.2 uA | 0; 11.2 uA (fast_cold) |
+| sequencer bench failures (project row) | 0 | 0 | |
+
+Verdict of that run: SIGNOFF OPEN (everything failing is on signoff/pending: the model row).
 
 ## Set-up
 

@@ -80,3 +80,6 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     latch: a selector still turns off at once and on only after the delay. The failing
     fast_hot stability run then converged at every point with no failed gmin stepping, and
     the switch bench holds (no faults; 7.2, 5.6 and 8.6 uA at tt, slow_cold and fast_hot).
+    A transient of the switch cell alone (scratch, not a bench yet: segment 0 on and off,
+    1 pF a base net) drew 0.513 pC (ff, 85 C) and 0.515 pC (ss, -20 C) through vb_off
+    against the 0.5 pC that the two base nets move, as little as the latch form.

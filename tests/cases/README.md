@@ -17,6 +17,7 @@ worked by hand, in its comments.
 | amp_swapped.cir | amp_codes at code 0, port numbers swapped | refused: ports swapped? |
 | amp_steps.cir | amp_codes as the steps bench sees it (.ac, vd) | steps 3.000 dB |
 | noise_series_r.cir | noiseless 50 ohm source, noisy 25 ohm, noiseless load, 290 K | NF = 1.7609 dB (3.0103 dB with --rs 25) |
+| passives_dc_rf.cir | spice/passives.spice's Le and load models alone, 1 V at DC and 1 V at 24 GHz (load's rl set to 1 Tohm) | R 0.3 and 0.5 ohm at DC (less the Q resistor across, under 1 %); Q = 10 at 24 GHz |
 
 **Hand-set files**, in ngspice's wrdata layout, written by `make_cases.py`
 (rerun it after editing; its output is committed):

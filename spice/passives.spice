@@ -10,17 +10,17 @@
 * series rcm + ccm, so the common mode of the untailed pair is terminated (review R8).
 .subckt bomvar_balun rfin inp inn vbias gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lp = 450p ls = 350p kps = 0.85 q = 10
+.param lp = 450p ls = 350p kps = 0.85 q = 10 rdcp = 0.5 rdcs = 0.3
 cs rfin pri 120f
 l1 pri p1 {lp}
-rdc1 p1 gnd 0.5
-rq1 pri gnd {w0 * lp / (1 / q - 0.5 / (w0 * lp))}
+rdc1 p1 gnd {rdcp}
+rq1 pri gnd {w0 * lp / (1 / q - rdcp / (w0 * lp))}
 * the secondary as two tightly coupled halves (0.98), ls in all
 l2a inp s2a {ls / 4}
-rdc2a s2a ct 0.3
+rdc2a s2a ct {rdcs}
 l2b ct s2b {ls / 4}
-rdc2b s2b inn 0.3
-rq2 inp inn {w0 * ls / (1 / q - 0.6 / (w0 * ls))}
+rdc2b s2b inn {rdcs}
+rq2 inp inn {w0 * ls / (1 / q - 2 * rdcs / (w0 * ls))}
 k1 l1 l2a {kps}
 k2 l1 l2b {kps}
 k3 l2a l2b 0.98
@@ -32,28 +32,28 @@ ccm ctm gnd 2p
 * Emitter degeneration pair Le: its real part w_T * Le sets the input resistance.
 .subckt bomvar_le ep en gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param le = 60p q = 10
+.param le = 60p q = 10 rdc = 0.3
 lep ep mp {le}
-rdcp mp gnd 0.3
-rqp ep gnd {w0 * le / (1 / q - 0.3 / (w0 * le))}
+rdcp mp gnd {rdc}
+rqp ep gnd {w0 * le / (1 / q - rdc / (w0 * le))}
 len en mn {le}
-rdcn mn gnd 0.3
-rqn en gnd {w0 * le / (1 / q - 0.3 / (w0 * le))}
+rdcn mn gnd {rdc}
+rqn en gnd {w0 * le / (1 / q - rdc / (w0 * le))}
 .ends bomvar_le
 
 * Load pair: L resonates the collector line (about 300 fF with the compensation junctions)
-* near 24 GHz; rl in parallel with the inductor's own Q loss (about 280 ohm) gives about
-* 145 ohm a side. A lower total R would cost gain; a higher one would make the output-node
+* near 24 GHz; rl in parallel with the inductor's own Q loss (about 340 ohm) gives about
+* 160 ohm a side. A lower total R would cost gain; a higher one would make the output-node
 * phase more sensitive to the code (omega R dC).
 .subckt bomvar_load cp cn vdd gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lload = 185p q = 10 rl = 300
+.param lload = 185p q = 10 rl = 300 rdc = 0.5
 llp vdd mp {lload}
-rdcp mp cp 0.5
-rqp vdd cp {w0 * lload / (1 / q - 0.5 / (w0 * lload))}
+rdcp mp cp {rdc}
+rqp vdd cp {w0 * lload / (1 / q - rdc / (w0 * lload))}
 rlp vdd cp {rl}
 lln vdd mn {lload}
-rdcn mn cn 0.5
-rqn vdd cn {w0 * lload / (1 / q - 0.5 / (w0 * lload))}
+rdcn mn cn {rdc}
+rqn vdd cn {w0 * lload / (1 / q - rdc / (w0 * lload))}
 rln vdd cn {rl}
 .ends bomvar_load

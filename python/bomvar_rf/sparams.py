@@ -85,7 +85,16 @@ def reorder(ntwk: skrf.Network, order) -> skrf.Network:
 
 
 def three_port_to_diff(ntwk: skrf.Network, port_names) -> skrf.Network:
-    """Single-ended three-port (rfin, outp, outn) -> the macro's two-port.
+    """Single-ended three-port (rfin, outp, outn) -> the macro's two-port: ports
+    rfin and differential of three_port_to_mixed, the common mode dropped.
+    Like it, it needs a deck with DC blocks between the outputs and the ports
+    (review R4: a grounded port's z0 is stamped at DC too)."""
+    return reorder(three_port_to_mixed(ntwk, port_names), [0, 1])
+
+
+def three_port_to_mixed(ntwk: skrf.Network, port_names) -> skrf.Network:
+    """Single-ended three-port (rfin, outp, outn) -> mixed-mode three-port
+    (rfin, differential, common).
 
     port_names names the ports of ntwk in its order, e.g. ('rfin', 'outp',
     'outn') for portnum 1, 2, 3.  They must be exactly rfin, outp and outn, in
@@ -94,9 +103,9 @@ def three_port_to_diff(ntwk: skrf.Network, port_names) -> skrf.Network:
     differential pair: left with rfin first it would pair rfin with outp and
     return a plausible-looking but wrong answer (design review R4).
 
-    Returns a two-port: port 1 rfin (its own z0, 50 ohm), port 2 the
+    Returns a three-port: port 1 rfin (its own z0, 50 ohm), port 2 the
     differential mode of outp/outn (z0 = 2 x their single-ended z0, 100 ohm
-    for two 50 ohm ports).  The common mode is dropped.
+    for two 50 ohm ports), port 3 their common mode (z0 / 2, 25 ohm).
 
     The three-port form is not the same circuit as the benches' floating
     100 ohm port.  ngspice stamps each port's z0 at DC too: two grounded 50 ohm
@@ -107,17 +116,17 @@ def three_port_to_diff(ntwk: skrf.Network, port_names) -> skrf.Network:
     """
     names = [str(p) for p in port_names]
     if ntwk.nports != 3:
-        raise ValueError(f"three_port_to_diff: network has {ntwk.nports} ports, "
+        raise ValueError(f"three_port_to_mixed: network has {ntwk.nports} ports, "
                          f"expected 3")
     if len(names) != 3 or sorted(names) != sorted(THREE_PORT_ORDER):
-        raise ValueError(f"three_port_to_diff: port names {names} must be "
+        raise ValueError(f"three_port_to_mixed: port names {names} must be "
                          f"exactly outp, outn and rfin")
     net = reorder(ntwk, [names.index(p) for p in THREE_PORT_ORDER])
     if not np.allclose(net.z0[:, 0], net.z0[:, 1]):
-        raise ValueError("three_port_to_diff: outp and outn have different z0")
+        raise ValueError("three_port_to_mixed: outp and outn have different z0")
     mm = net.copy()
     mm.se2gmm(p=1)        # ports now: 0 differential, 1 common, 2 rfin
-    return reorder(mm, [2, 0])
+    return reorder(mm, [2, 0, 1])
 
 
 def s_at(ntwk: skrf.Network, f0: float, tol: float = 1e6, path=None) -> np.ndarray:

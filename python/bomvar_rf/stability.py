@@ -35,6 +35,7 @@ import numpy as np
 import skrf
 
 from .errors import ReduceError
+from .sparams import three_port_to_mixed
 from .wrdata import read_wrdata
 
 N_CODES = 6
@@ -98,9 +99,8 @@ def load_floating(path):
 def load_se(path):
     """The single-ended file -> (f, mixed-mode S, 3 x 3): rfin, differential, common.
 
-    Ports 1, 3 and 4 of the deck are rfin, outp and outn at 50 ohm.  They are put
-    in the order outp, outn, rfin for scikit-rf's se2gmm (it pairs ports 0 and 1),
-    which gives differential (100 ohm), common (25 ohm), rfin.
+    Ports 1, 3 and 4 of the deck are rfin, outp and outn at 50 ohm;
+    sparams.three_port_to_mixed pairs outp and outn (review R4).
     """
     data = read_wrdata(path)
     f = _sweep(data)
@@ -109,15 +109,12 @@ def load_se(path):
     for i, p in enumerate(ports):
         for j, q in enumerate(ports):
             s[:, i, j] = data.complex(f"s_{p}_{q}")
-    order = [1, 2, 0]
-    net = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"),
-                       s=s[:, order][:, :, order], z0=50.0)
-    net.se2gmm(p=1)
-    z0 = net.z0[0].real
-    if not np.allclose(z0, (100.0, 25.0, 50.0)):
-        raise data.fail(f"mixed-mode z0 {z0.tolist()}, expected 100, 25, 50")
-    mm = net.s[:, [2, 0, 1]][:, :, [2, 0, 1]]
-    return f, mm
+    net = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s, z0=50.0)
+    mm = three_port_to_mixed(net, ("rfin", "outp", "outn"))
+    z0 = mm.z0[0].real
+    if not np.allclose(z0, (50.0, 100.0, 25.0)):
+        raise data.fail(f"mixed-mode z0 {z0.tolist()}, expected 50, 100, 25")
+    return f, mm.s
 
 
 def stability_case(path, f, s2):

@@ -1,0 +1,274 @@
+# bomvar_core: the drawn core of bomvar, with the kit's PCells (SG13_dev: npn13G2, rppd, cap_cmim,
+# via_stack, ptap1). Run by make layout:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bomvar_core.py \
+#     -rd out=build/layout/bomvar_core.gds [-rd cell=bomvar_slice] [-rd wiring=layout/bomvar_wiring.spice]
+#
+# Floor plan (um; P half drawn at y > 0, N half its mirror image about y = 0):
+#   y  0        base bus: one Metal3 track per base net, shared by P and N
+#   y 10.4      signal | dump cascodes side by side, bases toward the bus
+#   y 16, 18.6  collector line cp, dump collector line vdd
+#   y 23.5      compensation junction (collector line to db)
+#   y 28.8      ballast rppd
+#   y 31.5      shared line xp
+#   y 36.6      input unit, collector toward xp
+#   y 41, 43.5  input line inp, emitter line ep
+# 28 columns a side in the common-centroid order below, a dummy column at each end, a Metal5
+# gnd frame on substrate taps around it all, and the ten base-net MIMs in a row under the N half.
+# Metal1/Metal2 are local, Metal3 runs along the rows, Metal4 crosses them.
+import pya
+
+# ---- sizes: the schematic's (xschem/bomvar_slice.sch, bomvar_core.sch); change them here --------
+NPN_NX = 1          # input unit, signal and dump cascodes: npn13G2 Nx=1
+COMP_NX = 2         # compensation junction: npn13G2(_5t) Nx=2, collector and base both on db
+R_W = "1.15u"       # ballast rppd width and length: 173 ohm, as 1 um x 0.4 um was; 0.5 um is the
+R_L = "0.5u"        # kit's least length (Rppd.e, SalBlock length), so 0.4 um can't be drawn
+R_B = "0"           # rppd bends: 'bar 0'
+MIM_W = "18u"       # base-net bypass cap_cmim, 18 um square
+SEGMENTS = {"0": 8, "1": 6, "2": 4, "3": 3, "4": 2, "F": 5}   # units per segment
+# Common-centroid order of the 28 columns: each segment mirrored about the centre; the odd
+# segments 3 and F put one unit each on the two centre columns (centroids 0.17 and 0.1 column off).
+LEFT = ["0", "1", "2", "F", "0", "1", "3", "0", "2", "1", "4", "0", "F"]
+ORDER = LEFT + ["3", "F"] + LEFT[::-1]
+# Base nets of each segment (signal base, dump base); F is the fixed share on vb_on / vb_off.
+BASES = {s: ("sb[%s]" % s, "db[%s]" % s) for s in "01234"}
+BASES["F"] = ("vb_on", "vb_off")
+# Bus tracks, bottom to top (P and N cascodes tap the same track), and the nets with a MIM.
+TRACKS = ["sb[4]", "sb[3]", "sb[2]", "sb[1]", "sb[0]", "vb_on",
+          "vb_off", "db[0]", "db[1]", "db[2]", "db[3]", "db[4]"]
+MIMS = ["sb[0]", "sb[1]", "sb[2]", "sb[3]", "sb[4]", "db[0]", "db[1]", "db[2]", "db[3]", "db[4]"]
+
+# ---- placement (um) ------------------------------------------------------------------------------
+CP = 11.6           # column pitch: two Nx=1 devices whose 0.5 um Activ rings are shared (5.8 each)
+DXS, DXD = -2.9, 2.9  # signal and dump cascode centres from the column centre (ring shared at 0)
+TP, TW = 1.2, 0.6   # bus track pitch and width (Metal3 0.21 space rule, with room for 1x1 vias)
+Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by 0.2
+Y_CP, W_CP = 16.0, 2.0    # collector line: wide for low R and L, its C is the load's own
+Y_VDD, W_VDD = 18.6, 2.0  # dump collectors' supply line, 0.6 from cp
+Y_K = 23.5          # compensation device: its pSD clears the vdd line
+DXK = 1.5           # its origin from the column centre: its emitter Metal2 stays 0.4 from the
+                    # up strap at the column centre and its db via 0.28 from its own emitter
+Y_R = 28.8          # ballast: its poly 0.8 above the compensation device's Activ ring
+Y_XP, W_XP = 31.5, 1.5    # shared line
+Y_I = 36.6          # input unit (mirrored: collector down); its pSD 0.5 above xp
+Y_INP, W_INP = 41.0, 1.0  # input line (base current only)
+Y_EP, W_EP = 43.5, 3.0    # emitter line: all 28 emitters' current, widest
+Y_TOP = 46.0        # gnd frame (Metal5, 2 um) above the ep line
+MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um gap
+Y_LAND = -47.6      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
+Y_MIM = -69.0       # MIM origin: its Metal5 top (-50.4) 1.9 um below the landing pads
+STRAP = 0.3         # Metal2 strap width (0.2 least)
+M4W = 0.4           # Metal4 strap width
+
+LIB = "SG13_dev"
+L = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0)}
+PIN = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2)}
+TXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25), "TM1": (126, 25)}
+VIA_NAME = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
+            "TM1": "TopMetal1"}
+
+cellname = globals().get("cell") or "bomvar_core"
+out = globals().get("out") or "build/layout/%s.gds" % cellname
+wiring = globals().get("wiring") or ""
+if cellname == "bomvar_slice":
+    # One slice, both sides, for a first LVS against xschem/bomvar_slice.sch: one column of
+    # segment S between two dummies, two bus tracks, no MIM; xp and xn are its ports.
+    ORDER = ["S"]
+    BASES = {"S": ("sb", "db")}
+    TRACKS = ["sb", "db"]
+    MIMS = []
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell(cellname)
+lib = pya.Library.library_by_name(LIB)
+if lib is None:
+    raise SystemExit("the kit's PCell library %s is not loaded: set KLAYOUT_PATH" % LIB)
+layer = {k: ly.layer(*v) for k, v in L.items()}
+pinlayer = {k: ly.layer(*v) for k, v in PIN.items()}
+txtlayer = {k: ly.layer(*v) for k, v in TXT.items()}
+_variants = {}
+
+
+def pcell(name, **params):
+    """One variant per parameter set: IHP's PCells are made once each, one at a time."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in _variants:
+        pid = lib.layout().pcell_id(name)
+        _variants[key] = ly.add_pcell_variant(lib, pid, params)
+    return _variants[key]
+
+
+def place(ci, x, y, mirror=False):
+    t = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
+    top.insert(pya.DCellInstArray(ci, t))
+
+
+def box(lay, x1, y1, x2, y2):
+    top.shapes(layer[lay]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(b, t, x, y, n=1):
+    place(pcell("via_stack", b_layer=VIA_NAME[b], t_layer=VIA_NAME[t], vn_columns=n, vn_rows=n), x, y)
+
+
+def vstrap(lay, x, y1, y2, w):
+    box(lay, x - w / 2, y1, x + w / 2, y2)
+
+
+def label(lay, name, x, y):
+    top.shapes(pinlayer[lay]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(pinlayer[lay]).insert(pya.DText(name, x, y))
+    top.shapes(txtlayer[lay]).insert(pya.DText(name, x, y))
+
+
+NPN = pcell("npn13G2", model="npn13G2", Nx=NPN_NX)
+COMP = pcell("npn13G2", model="npn13G2", Nx=COMP_NX)
+RES = pcell("rppd", w=R_W, l=R_L, b=R_B)
+PTAP = pcell("ptap1")
+RL, RW = float(R_L.rstrip("u")), float(R_W.rstrip("u"))
+# Pin centres of the kit's npn13G2 (local, unmirrored): collector Metal1 above, base Metal1
+# below, emitter Metal2 in the middle; the compensation device's pins (Nx=2) sit 0.1 higher.
+YC_PIN, YB_PIN, YC2_PIN = 1.13, -1.14, 1.24
+
+ncol = len(ORDER) + 2                       # a dummy column at each end
+XC = [j * CP for j in range(ncol)]
+X0, X1 = XC[0] - CP / 2, XC[-1] + CP / 2      # the rows' lines span every column, dummies too
+XMID = (XC[0] + XC[-1]) / 2
+XF0, XF1 = X0 - 3.2, X1 + 3.2               # gnd frame centre lines, left and right
+ytrack = {n: (i - (len(TRACKS) - 1) / 2) * TP for i, n in enumerate(TRACKS)}
+lines = []                                  # (net, y, width, x1, x2) for the wiring netlist
+
+
+def line(net, y, w):
+    box("M3", X0, y - w / 2, X1, y + w / 2)
+    lines.append((net, y, w, X0, X1))
+
+
+# ---- the bus ---------------------------------------------------------------------------------
+for n, y in ytrack.items():
+    box("M3", X0, y - TW / 2, X1, y + TW / 2)
+    label("M3", n, XMID + CP / 2, y)
+
+# ---- the two halves ----------------------------------------------------------------------------
+HALF = {1: dict(cp="cp", inp="inp", ep="ep", xp="xp"), -1: dict(cp="cn", inp="inn", ep="en", xp="xn")}
+for s, net in HALF.items():
+    m = s < 0                                   # the N half is the P half mirrored about y = 0
+    line(net["cp"], s * Y_CP, W_CP)
+    line("vdd", s * Y_VDD, W_VDD)
+    line(net["xp"], s * Y_XP, W_XP)
+    line(net["inp"], s * Y_INP, W_INP)
+    line(net["ep"], s * Y_EP, W_EP)
+    for n, y in ((net["cp"], Y_CP), ("vdd", Y_VDD), (net["inp"], Y_INP), (net["ep"], Y_EP)):
+        label("M3", n, XMID, s * y)
+    if cellname == "bomvar_slice":
+        label("M3", net["xp"], XMID, s * Y_XP)
+    for j, x in enumerate(XC):
+        dummy = j == 0 or j == ncol - 1
+        place(NPN, x + DXS, s * Y_C, m)             # signal cascode
+        place(NPN, x + DXD, s * Y_C, m)             # dump cascode, its twin
+        place(COMP, x + DXK, s * Y_K, m)            # compensation junction
+        place(RES, x - RW / 2, s * Y_R, m)          # ballast, centred
+        place(NPN, x, s * Y_I, not m)               # input unit, collector toward xp
+        if dummy:
+            # Every pin on gnd: Metal2 over each device's pins, a bar out to the frame's taps.
+            out_x = XF0 if j == 0 else XF1
+            for dx in (DXS, DXD):
+                via("M1", "M2", x + dx, s * (Y_C + YB_PIN))
+                via("M1", "M2", x + dx, s * (Y_C + YC_PIN))
+                vstrap("M2", x + dx, s * (Y_C + YB_PIN - 0.1), s * (Y_C + YC_PIN + 0.1), 0.7)
+            xk = x + DXK + 0.925                    # the compensation device's emitter centre
+            via("M1", "M2", xk, s * (Y_K + YB_PIN))
+            via("M1", "M2", xk, s * (Y_K + YC2_PIN))
+            vstrap("M2", xk, s * (Y_K + YB_PIN - 0.1), s * (Y_K + YC2_PIN + 0.1), 0.7)
+            box("M1", x - RW / 2 + 0.02, s * (Y_R - 0.43), x + RW / 2 - 0.02, s * (Y_R + RL + 0.43))
+            via("M1", "M2", x, s * (Y_R + RL / 2))
+            via("M1", "M2", x, s * (Y_I - YC_PIN))
+            via("M1", "M2", x, s * (Y_I - YB_PIN))
+            vstrap("M2", x, s * (Y_I - YC_PIN - 0.1), s * (Y_I - YB_PIN + 0.1), 0.7)
+            for y, xin in ((Y_C, x + DXD if j == 0 else x + DXS), (Y_K, xk), (Y_R + RL / 2, x),
+                           (Y_I, x)):
+                box("M2", xin, s * y - 0.2, out_x, s * y + 0.2)
+                place(PTAP, out_x - 0.39, s * y - 0.39)
+                via("M1", "M5", out_x, s * y, 2)
+            continue
+        sb, db = BASES[ORDER[j - 1]]
+        # cascode emitters joined (node up), and up to the ballast up the column's centre
+        box("M2", x + DXS, s * Y_C - 0.3, x + DXD, s * Y_C + 0.3)
+        vstrap("M2", x, s * Y_C, s * (Y_R - 0.28), STRAP)
+        via("M1", "M2", x, s * (Y_R - 0.28))
+        # bases down to the bus (the strap runs on to the N half's base: same net)
+        for dx in (DXS, DXD):
+            via("M1", "M2", x + dx, s * (Y_C + YB_PIN))
+            vstrap("M2", x + dx, 0, s * (Y_C + YB_PIN), STRAP)
+        # collectors: signal to cp, dump to vdd
+        for dx, y in ((DXS, Y_CP), (DXD, Y_VDD)):
+            via("M1", "M2", x + dx, s * (Y_C + YC_PIN))
+            vstrap("M2", x + dx, s * (Y_C + YC_PIN), s * y, STRAP)
+            via("M2", "M3", x + dx, s * y)
+        # compensation: emitter to the collector line, base and collector tied to db
+        vstrap("M2", x + 1.0, s * Y_K, s * Y_CP, STRAP)
+        via("M2", "M3", x + 1.0, s * Y_CP)
+        box("M1", x + DXK + 2.7, s * (Y_K + YB_PIN - 0.12), x + DXK + 3.6, s * (Y_K + YC2_PIN + 0.22))
+        via("M1", "M4", x + DXK + 3.2, s * Y_K)
+        for lay in ("M2", "M3"):                # a 1x1 via's pads are under the 0.144 um2 least area
+            box(lay, x + DXK + 3.02, s * Y_K - 0.22, x + DXK + 3.38, s * Y_K + 0.22)
+        vstrap("M4", x + DXK + 3.2, 0, s * Y_K, M4W)
+        # ballast top to xp, input collector to xp, base to inp, emitter to ep
+        via("M1", "M2", x, s * (Y_R + RL + 0.28))
+        vstrap("M2", x, s * (Y_R + RL + 0.28), s * (Y_I - YC_PIN), STRAP)
+        via("M2", "M3", x, s * Y_XP)
+        via("M1", "M2", x, s * (Y_I - YC_PIN))
+        via("M1", "M2", x - 0.6, s * (Y_I - YB_PIN))
+        vstrap("M2", x - 0.6, s * (Y_I - YB_PIN), s * Y_INP, STRAP)
+        via("M2", "M3", x - 0.6, s * Y_INP)
+        vstrap("M2", x + 0.4, s * Y_I, s * Y_EP, STRAP)
+        via("M2", "M3", x + 0.4, s * Y_EP)
+
+# bus taps, once for both halves
+for j, x in enumerate(XC[1:-1], start=1):
+    sb, db = BASES[ORDER[j - 1]]
+    via("M2", "M3", x + DXS, ytrack[sb])
+    via("M2", "M3", x + DXD, ytrack[db])
+    via("M3", "M4", x + DXK + 3.2, ytrack[db])
+
+# vdd: the P and N lines joined across the bus on Metal4 at both ends (dummy columns)
+for x in (XC[0] - 4.5, XC[-1] + 4.5):
+    vstrap("M4", x, -Y_VDD, Y_VDD, 1.0)
+    for s in (1, -1):
+        via("M3", "M4", x, s * Y_VDD, 2)
+
+# ---- MIMs: a row under the N half, each fed from its track by a Metal4 strap -------------------
+busy = [x + DXK + 3.2 for x in XC[1:-1]]        # the compensation db straps, also on Metal4
+MIM = pcell("cmim", model="cap_cmim", w=MIM_W, l=MIM_W) if MIMS else None
+mw = float(MIM_W.rstrip("u"))
+xm0 = XMID - MIM_PITCH * len(MIMS) / 2
+for k, n in enumerate(MIMS):
+    xm = xm0 + k * MIM_PITCH + (MIM_PITCH - mw) / 2
+    place(MIM, xm, Y_MIM)
+    xs = xm + mw / 2
+    while any(abs(xs - b) < 1.2 for b in busy):     # keep 1.2 um from any db strap
+        xs += 0.5
+    via("M3", "M4", xs, ytrack[n])
+    vstrap("M4", xs, ytrack[n], Y_LAND, M4W)
+    via("M4", "TM1", xs, Y_LAND, 2)
+    vstrap("TM1", xs, Y_LAND, Y_MIM + mw - 1.0, 2.0)    # lead into the top plate
+
+# ---- gnd frame: Metal5 on substrate taps; the MIMs' bottom plates join its lower side -----------
+y_bot = Y_MIM - 2.0 if MIMS else -Y_TOP - 2.0
+box("M5", XF0 - 1.0, Y_TOP, XF1 + 1.0, Y_TOP + 2.0)
+box("M5", XF0 - 1.0, y_bot, XF1 + 1.0, y_bot + 2.0)
+box("M5", XF0 - 1.0, y_bot, XF0 + 1.0, Y_TOP + 2.0)
+box("M5", XF1 - 1.0, y_bot, XF1 + 1.0, Y_TOP + 2.0)
+if MIMS:
+    box("M5", xm0, y_bot + 1.0, xm0 + MIM_PITCH * len(MIMS), Y_MIM + 0.5)
+label("M5", "gnd", XMID, Y_TOP + 1.0)
+nt = int((XF1 - XF0) // 20)
+for i in range(nt + 1):                         # a tap every 20 um along the top and bottom
+    x = XF0 + i * (XF1 - XF0) / nt
+    for y in (Y_TOP + 1.0, y_bot + 1.0):
+        place(PTAP, x - 0.39, y - 0.39)
+        via("M1", "M5", x, y, 2)
+
+ly.write(out)
+print("wrote %s: %s, %.1f x %.1f um" % (out, cellname, top.dbbox().width(), top.dbbox().height()))

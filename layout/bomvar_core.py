@@ -6,12 +6,12 @@
 # Floor plan (um; P half drawn at y > 0, N half its mirror image about y = 0):
 #   y  0        base bus: one Metal3 track per base net, shared by P and N
 #   y 10.4      signal | dump cascodes side by side, bases toward the bus
-#   y 16, 18.6  collector line cp, dump collector line vdd
-#   y 23.5      compensation junction (collector line to db)
-#   y 28.8      ballast rppd
-#   y 31.5      shared line xp
-#   y 36.6      input unit, collector toward xp
-#   y 41, 43.5  input line inp, emitter line ep
+#   y 15.6, 19.2  collector line cp, dump collector line vdd
+#   y 23.9      compensation junction (collector line to db)
+#   y 29.2      ballast rppd
+#   y 31.9      shared line xp
+#   y 36.8      input unit, collector toward xp
+#   y 41.2, 45.2  input line inp, emitter line ep
 # 28 columns a side in the common-centroid order below, a dummy column at each end, a Metal5
 # gnd frame on substrate taps around it all, and the ten base-net MIMs in a row under the N half.
 # Metal1/Metal2 are local, Metal3 runs along the rows, Metal4 crosses them.
@@ -42,21 +42,24 @@ CP = 11.6           # column pitch: two Nx=1 devices whose 0.5 um Activ rings ar
 DXS, DXD = -2.9, 2.9  # signal and dump cascode centres from the column centre (ring shared at 0)
 TP, TW = 1.2, 0.6   # bus track pitch and width (Metal3 0.21 space rule, with room for 1x1 vias)
 Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by 0.2
-Y_CP, W_CP = 16.0, 2.0    # collector line: wide for low R and L, its C is the load's own
-Y_VDD, W_VDD = 18.6, 2.0  # dump collectors' supply line, 0.6 from cp
-Y_K = 23.5          # compensation device: its pSD clears the vdd line
-DXK = 1.5           # its origin from the column centre: its emitter Metal2 stays 0.4 from the
+Y_CP, W_CP = 15.6, 1.2    # collector line: its C is the load's own, so no wider than R and L need
+Y_VDD, W_VDD = 19.2, 1.6  # dump collectors' supply: 2.2 um from cp, a third of the side coupling at 0.6
+Y_K = 23.9          # compensation device: its pSD 0.5 above the vdd line
+DXK = 2.5           # its origin from the column centre: its emitter Metal2 stays 1.4 from the
                     # up strap at the column centre and its db via 0.28 from its own emitter
-Y_R = 28.8          # ballast: its poly 0.8 above the compensation device's Activ ring
-Y_XP, W_XP = 31.5, 1.5    # shared line
-Y_I = 36.6          # input unit (mirrored: collector down); its pSD 0.5 above xp
-Y_INP, W_INP = 41.0, 1.0  # input line (base current only)
-Y_EP, W_EP = 43.5, 3.0    # emitter line: all 28 emitters' current, widest
-Y_TOP = 46.0        # gnd frame (Metal5, 2 um) above the ep line
+XKE = 3.9           # its emitter's strap down to cp, far from the up strap, 0.7 from the dump's
+Y_R = 29.2          # ballast: its poly 0.8 above the compensation device's Activ ring
+Y_XP, W_XP = 31.9, 1.2    # shared line
+Y_I = 36.8          # input unit (mirrored: collector down); its pSD 0.5 above xp
+Y_INP, W_INP = 41.2, 1.0  # input line (base current only)
+Y_EP, W_EP = 45.2, 3.0    # emitter line: all 28 emitters' current, widest; 2 um from inp, whose
+                          # coupling to it is across the input units' Cbe
+Y_TOP = 47.7        # gnd frame (Metal5, 2 um) above the ep line
 MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um gap
-Y_LAND = -47.6      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
-Y_MIM = -69.0       # MIM origin: its Metal5 top (-50.4) 1.9 um below the landing pads
+Y_LAND = -49.3      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
+Y_MIM = -70.2       # MIM origin: its Metal5 top (-51.6) 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
+JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 
 LIB = "SG13_dev"
@@ -195,7 +198,14 @@ for s, net in HALF.items():
         sb, db = BASES[ORDER[j - 1]]
         # cascode emitters joined (node up), and up to the ballast up the column's centre
         box("M2", x + DXS, s * Y_C - 0.3, x + DXD, s * Y_C + 0.3)
-        vstrap("M2", x, s * Y_C, s * (Y_R - 0.28), STRAP)
+        # It passes under cp on Metal1, below a Metal2 patch tied to the dump collector's vdd
+        # strap, so that cp sees vdd there and not up.
+        vstrap("M2", x, s * Y_C, s * (Y_CP - JUMP), STRAP)
+        vstrap("M2", x, s * (Y_CP + JUMP), s * (Y_R - 0.28), STRAP)
+        for y in (Y_CP - JUMP, Y_CP + JUMP):
+            via("M1", "M2", x, s * y)
+        vstrap("M1", x, s * (Y_CP - JUMP), s * (Y_CP + JUMP), STRAP)
+        box("M2", x - 0.8, s * (Y_CP - W_CP / 2 - 0.6), x + DXD, s * (Y_CP + W_CP / 2 + 0.6))
         via("M1", "M2", x, s * (Y_R - 0.28))
         # bases down to the bus (the strap runs on to the N half's base: same net)
         for dx in (DXS, DXD):
@@ -207,8 +217,10 @@ for s, net in HALF.items():
             vstrap("M2", x + dx, s * (Y_C + YC_PIN), s * y, STRAP)
             via("M2", "M3", x + dx, s * y)
         # compensation: emitter to the collector line, base and collector tied to db
-        vstrap("M2", x + 1.0, s * Y_K, s * Y_CP, STRAP)
-        via("M2", "M3", x + 1.0, s * Y_CP)
+        # (3.9 um from the up strap: a unit's up node carries its signal when dumped too, so
+        # any up-to-cp capacitance leaks the dumped current into cp, and moves the phase)
+        vstrap("M2", x + XKE, s * Y_K, s * Y_CP, STRAP)
+        via("M2", "M3", x + XKE, s * Y_CP)
         box("M1", x + DXK + 2.7, s * (Y_K + YB_PIN - 0.12), x + DXK + 3.6, s * (Y_K + YC2_PIN + 0.22))
         via("M1", "M4", x + DXK + 3.2, s * Y_K)
         for lay in ("M2", "M3"):                # a 1x1 via's pads are under the 0.144 um2 least area
@@ -265,7 +277,7 @@ if MIMS:
 label("M5", "gnd", XMID, Y_TOP + 1.0)
 nt = int((XF1 - XF0) // 20)
 for i in range(nt + 1):                         # a tap every 20 um along the top and bottom
-    x = XF0 + i * (XF1 - XF0) / nt
+    x = round(XF0 + i * (XF1 - XF0) / nt, 1)     # on the 5 nm grid
     for y in (Y_TOP + 1.0, y_bot + 1.0):
         place(PTAP, x - 0.39, y - 0.39)
         via("M1", "M5", x, y, 2)

@@ -117,18 +117,3 @@ T {one MIM bypass per base net, 18 um square,
 about 0.5 pF: 13 ohm at 24 GHz. P and N share
 each base net, so the differential base currents
 cancel there and the MIM sees common mode only} 1180 580 0 0 0.2 0.2 {}
-C {capa.sym} 1200 800 0 0 {name=CWXP value=10f m=1}
-C {lab_pin.sym} 1200 770 2 0 {name=l905 lab=xp}
-C {lab_pin.sym} 1200 830 2 0 {name=l906 lab=gnd}
-C {capa.sym} 1300 800 0 0 {name=CWXN value=10f m=1}
-C {lab_pin.sym} 1300 770 2 0 {name=l907 lab=xn}
-C {lab_pin.sym} 1300 830 2 0 {name=l908 lab=gnd}
-C {capa.sym} 1400 800 0 0 {name=CWCP value=20f m=1}
-C {lab_pin.sym} 1400 770 2 0 {name=l909 lab=cp}
-C {lab_pin.sym} 1400 830 2 0 {name=l910 lab=gnd}
-C {capa.sym} 1500 800 0 0 {name=CWCN value=20f m=1}
-C {lab_pin.sym} 1500 770 2 0 {name=l911 lab=cn}
-C {lab_pin.sym} 1500 830 2 0 {name=l912 lab=gnd}
-T {wire loads, estimated until the core is drawn: shared nodes
-10 fF (a 140 um line over 28 columns), collector lines 20 fF.
-Removed once the layout exists} 1180 870 0 0 0.2 0.2 {}

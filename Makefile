@@ -94,9 +94,30 @@ signoff: netlists
 # Everything CI runs.
 test: netlists pytest logic-bench logic-synth vectors-check signoff
 
-layout lvs pex:
-	@echo "make $@: the drawn core is not built yet (a later issue: layout, LVS, extraction and the extracted rerun)." >&2
-	@exit 1
+# The drawn core: the KLayout script draws build/layout/bomvar_core.gds with the kit's PCells and
+# writes the lines' series R and L (layout/bomvar_wiring.spice, committed). PNG=docs/layout.png
+# also renders the layout's picture. lvs runs signoff's DRC and LVS on it (signoff/core.toml);
+# pex adds the extraction whose netlist the core's rows simulate (build/extracted by signoff).
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PDK_ROOT     ?= /opt/pdk
+CORE_CONFIG  := signoff/core.toml
+PNG          ?=
+export PDK_ROOT
+
+layout: build/layout/bomvar_core.gds
+
+build/layout/bomvar_core.gds: layout/bomvar_core.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bomvar_core.py -rd out=$@ \
+	  -rd wiring=layout/bomvar_wiring.spice $(if $(PNG),-rd png=$(PNG))
+
+lvs: layout netlists
+	signoff run $(CORE_CONFIG) --only drc,lvs
+
+pex: layout netlists
+	signoff run $(CORE_CONFIG) --only drc,lvs,pex
+	signoff extract $(CORE_CONFIG) bomvar_core
 
 model:
 	@echo "make model: the Verilog-A model is not built yet (a later issue)." >&2

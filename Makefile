@@ -1,27 +1,39 @@
-# bomvar: 24 GHz variable-gain LNA hard macro on IHP SG13G2.
+# ------------------------------------------------------------------------------
+# bomvar: the build, the benches and the sign-off (make codes, make test; README, 2)
+# ------------------------------------------------------------------------------
 # Netlists come from the xschem leaf cells into build/netlist; every simulation runs through
 # signoff (signoff/bomvar.toml), which supplies the kit's models, the corner and the cells.
+# Before its first Python step make installs requirements.txt into $(PYTHON), so that a fresh
+# clone needs no set-up of its own (docs/design.md, 6).
 
 SHELL     := /bin/bash
 CONFIG    := signoff/bomvar.toml
 CORNER    ?= tt
 SEED      ?= 7
 PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
 export PDK := ihp-sg13g2
+export PDK_ROOT
 
 CELLS     := bomvar_core bomvar_switch bomvar_bias bomvar_buffer bomvar_slice
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 XSCHEM    := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+PIP       := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
 # make sim CORNER=slow runs both slow corners, fast both fast ones; a corner's own name runs it alone.
 corners_slow := slow_cold,slow_hot
 corners_fast := fast_cold,fast_hot
 SIM_CORNERS   = $(or $(corners_$(CORNER)),$(CORNER))
 
-.PHONY: all netlists codes sim mc unit stability kick test pytest logic logic-run logic-bench logic-synth \
-        vectors vectors-check signoff pending layout lvs pex model clean
+.PHONY: all python-deps netlists codes sim mc unit stability kick test pytest logic logic-run \
+        logic-synth vectors signoff pending layout lvs pex model clean
 
 all: netlists
+
+# What the reduction tools and the tests import, at the pinned versions. pip leaves a package
+# that is already at its pin alone, so this costs a second when nothing is missing.
+python-deps:
+	@$(PIP) -r requirements.txt || { echo "make: could not install requirements.txt into $(PYTHON)" >&2; exit 1; }
 
 netlists: $(NETLISTS)
 
@@ -33,19 +45,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 build/netlist/bomvar_core.spice: xschem/bomvar_slice.sch xschem/bomvar_slice.sym
 
 # The main job: S21, phase and S11 per code at the typical corner, as a table.
-codes: netlists
+codes: python-deps netlists
 	signoff sim $(CONFIG) codes --corner tt
 	$(PYTHON) python/reduce.py codes --table --dir build/signoff/bomvar.sim.codes/spec/codes/tt
 
 # .sp and .noise over all codes at a corner (slow, fast, tt or one corner's name).
-sim: netlists
+sim: python-deps netlists
 	signoff sim $(CONFIG) codes noise --corner $(SIM_CORNERS)
 
 # Fixed-seed mismatch of the gain steps: 30 samples at tt; SEED picks the draw.
-mc: netlists
+mc: python-deps netlists
 	signoff sim $(CONFIG) steps --corner tt --seed $(SEED)
 
-unit stability kick: netlists
+unit stability kick: python-deps netlists
 	signoff sim $(CONFIG) $@ --corner $(SIM_CORNERS)
 
 # The sequencer's RTL bench (Icarus) and its synthesis check (Yosys).
@@ -53,33 +65,31 @@ build/logic/tb_bomvar_seq.vvp: logic/bomvar_seq.sv logic/tb_bomvar_seq.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $^
 
-# logic-run prints the bench's figure (failures = N) and fails only if the bench could not run;
-# logic-bench also fails on any failure.
+# The logic bench as signoff runs it (bench logic): it prints the bench's figure, failures = N,
+# which the logic_failures row judges, and writes the code table that the RTL gives into
+# build/logic/codes.spice, which the [[rebuilt]] entry compares with spice/codes.spice. It fails
+# only if the bench could not run: no failure count, or no table.
 logic-run: build/logic/tb_bomvar_seq.vvp
-	@vvp -n $< | tee build/logic/tb_bomvar_seq.log
+	@rm -f build/logic/codes.spice.new
+	@set -o pipefail; vvp -n $< +vectors=build/logic/codes.spice.new | tee build/logic/tb_bomvar_seq.log
 	@tail -n 1 build/logic/tb_bomvar_seq.log | grep -qE '^failures = [0-9]+$$' || { echo "the logic bench printed no failure count" >&2; exit 1; }
-
-logic-bench: logic-run
-	@tail -n 1 build/logic/tb_bomvar_seq.log | grep -qx 'failures = 0'
+	@test -s build/logic/codes.spice.new || { echo "the logic bench wrote no code table" >&2; exit 1; }
+	@mv build/logic/codes.spice.new build/logic/codes.spice
 
 logic-synth:
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang logic/bomvar_seq.sv; synth -top bomvar_seq; check -assert; stat"
 
-logic: logic-bench logic-synth
-	@echo "make logic: the OpenROAD flow of the sequencer is not built yet (a later issue); the Icarus bench and Yosys ran." >&2
+logic: logic-run logic-synth
+	@echo "make logic: the OpenROAD flow of the sequencer is not built yet (signoff/pending, sequencer); the Icarus bench and Yosys ran." >&2
 	@exit 1
 
 # spice/codes.spice is written by the RTL bench: the code-to-enable map the benches use.
 vectors: build/logic/tb_bomvar_seq.vvp
 	vvp -n $< +vectors=spice/codes.spice > build/logic/vectors.log
 
-vectors-check: build/logic/tb_bomvar_seq.vvp
-	@mkdir -p build/logic
-	vvp -n $< +vectors=build/logic/codes.spice > build/logic/vectors.log
-	@diff -u spice/codes.spice build/logic/codes.spice || { echo "spice/codes.spice differs from what the RTL gives: run make vectors" >&2; exit 1; }
-
-pytest:
+# pytest's exit 5 (it collected no tests) is a failure here, not a pass.
+pytest: python-deps
 	$(PYTHON) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests: that is a failure" >&2; exit 1; fi; exit $$status
 
@@ -87,19 +97,20 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# The sign-off, then the pending list, whatever the verdict.
-signoff: netlists
+# The sign-off, then the pending list, whatever the verdict. logic-run writes the RTL's code
+# table first, so that the rebuilt check has it even when it runs alone (--only rebuilt).
+signoff: python-deps netlists logic-run
 	signoff run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
 
-# Everything CI runs.
-test: netlists pytest logic-bench logic-synth vectors-check signoff
+# Everything CI runs (README, 2).
+test: netlists pytest logic-synth signoff
 
 layout lvs pex:
-	@echo "make $@: the drawn core is not built yet (a later issue: layout, LVS, extraction and the extracted rerun)." >&2
+	@echo "make $@: the drawn core is not built yet (signoff/pending, layout: layout, LVS, extraction and the extracted rerun)." >&2
 	@exit 1
 
 model:
-	@echo "make model: the Verilog-A model is not built yet (a later issue)." >&2
+	@echo "make model: the Verilog-A model is not built yet (signoff/pending, model)." >&2
 	@exit 1
 
 clean:

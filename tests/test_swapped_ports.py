@@ -5,6 +5,7 @@ port numbers exchanged (portnum 1 on the 100 ohm output, 2 on the 50 ohm
 input), so its file shows |S12| = 11.6 dB and |S21| = 0.
 """
 
+import math
 import os
 import re
 import shutil
@@ -13,7 +14,7 @@ import sys
 
 import pytest
 
-from bomvar_rf import ReduceError, check_not_swapped, network_from_wrdata
+from bomvar_rf import ReduceError, check_not_swapped, network_from_wrdata, s_at
 
 from decks import run_deck, reduce_cli
 
@@ -43,13 +44,34 @@ def swapped_file(tmp_path):
 
 
 def test_check_passes_amplifier(good_codes):
-    check_not_swapped(network_from_wrdata(good_codes / "codes_c0.txt"))
+    # amp_codes.cir at code 0: |S21| 11.6272 dB, S12 = 0; the check lets it through.
+    net = network_from_wrdata(good_codes / "codes_c0.txt")
+    s = s_at(net, 24e9)
+    assert 20 * math.log10(abs(s[1, 0])) == pytest.approx(11.6272, abs=1e-3)
+    assert abs(s[0, 1]) < 1e-6
+    assert check_not_swapped(net) is None
 
 
 def test_check_passes_reciprocal_passive(tmp_path):
     # |S12| = |S21| to the file's printed digits: not a swap.
     run_deck("series_r_floating.cir", tmp_path)
-    check_not_swapped(network_from_wrdata(tmp_path / "series_r_floating.txt"))
+    net = network_from_wrdata(tmp_path / "series_r_floating.txt")
+    s = s_at(net, 24e9)
+    assert abs(s[0, 1]) == pytest.approx(abs(s[1, 0]), rel=1e-8)
+    assert check_not_swapped(net) is None
+
+
+@pytest.mark.parametrize("ratio,refused", [(1.0 + 0.5e-6, False), (1.0 + 2e-6, True)])
+def test_check_tolerance_edge(tmp_path, ratio, refused):
+    # |S12| a hair over |S21|: within rtol = 1e-6 it passes, past it it is refused.
+    run_deck("series_r_floating.cir", tmp_path)
+    net = network_from_wrdata(tmp_path / "series_r_floating.txt")
+    net.s[:, 0, 1] = net.s[:, 1, 0] * ratio
+    if refused:
+        with pytest.raises(ReduceError, match=r"ports swapped\?"):
+            check_not_swapped(net, path="edge.txt")
+    else:
+        assert check_not_swapped(net, path="edge.txt") is None
 
 
 def test_check_refuses_swapped(swapped_file):

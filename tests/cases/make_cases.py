@@ -147,6 +147,158 @@ def bad_cases():
         write(f"bad/{name}", text)
 
 
+# ---------------------------------------------------------------------------
+# stability: K and mu worked by hand (README.md).  Every two-port of a folder is
+#   S11 = 0.5, S22 = 0.4, S21 = 3, S12 = x (all real),  D = 0.2 - 3x,
+#   K = (0.59 + (0.2 - 3x)^2) / (6x),  mu = 0.75 / (0.3 + 4.5x)   (x <= 0.0667),
+# both falling as x rises.  One point of a folder has x = 0.05 (K = 1.975,
+# mu = 0.75 / 0.525 = 1.428571); every other point has x at most 0.029
+# (K >= 3.46, mu >= 1.742).
+STAB_F = (0.1e9, 24e9, 100e9)
+STAB_TERMS = ("open", "cm25", "short")
+STAB_X_WORST = 0.05
+
+
+def stab_x(code, case, row, worst):
+    """The loop x at one point; worst = (code, case, row) holds STAB_X_WORST.
+    case 0..2 are the floating files, 3 the single-ended file's common mode."""
+    if (code, case, row) == worst:
+        return STAB_X_WORST
+    return 0.010 + 0.003 * code + 0.001 * case + 0.0005 * row
+
+
+def two_port(x):
+    return [[0.5, x], [3.0, 0.4]]
+
+
+def mixed_to_single(mm):
+    """Mixed-mode (rfin, d, c) -> single-ended (rfin, outp, outn), 50 ohm each:
+    d = (p - n) / sqrt 2, c = (p + n) / sqrt 2, so S_se = T' S_mm T."""
+    r = 1 / math.sqrt(2)
+    t = [[1, 0, 0], [0, r, -r], [0, r, r]]
+    return [[sum(t[a][i] * mm[a][b] * t[b][j] for a in range(3) for b in range(3))
+             for j in range(3)] for i in range(3)]
+
+
+def s_file(freqs, mats, ports):
+    """A wrdata S file: mats[row][i][j] real, written as complex vectors s_p_q."""
+    names = ["frequency"] + [n for p in ports for q in ports
+                             for n in (f"s_{p}_{q}", f"s_{p}_{q}")]
+    text = header(names)
+    for f, m in zip(freqs, mats):
+        vals = [f]
+        for i in range(len(ports)):
+            for j in range(len(ports)):
+                vals += [m[i][j], 0.0]
+        text += row(vals)
+    return text
+
+
+def stab_folder(folder, worst):
+    for c in range(6):
+        for i, term in enumerate(STAB_TERMS):
+            mats = [two_port(stab_x(c, i, r, worst)) for r in range(3)]
+            write(f"{folder}/stab_c{c}_{term}.txt", s_file(STAB_F, mats, (1, 2)))
+        mats = []
+        for r in range(3):
+            dd, cc = two_port(stab_x(c, 1, r, worst)), two_port(stab_x(c, 3, r, worst))
+            mats.append(mixed_to_single([[0.5, dd[0][1], cc[0][1]],
+                                         [dd[1][0], dd[1][1], 0.0],
+                                         [cc[1][0], 0.0, cc[1][1]]]))
+        write(f"{folder}/stab_c{c}_se.txt", s_file(STAB_F, mats, (1, 3, 4)))
+
+
+# ---------------------------------------------------------------------------
+# kick: each signal is offset + slope t + w(t), w a pulse even about the centre
+# of each window: +A/2 within 100 ps of the centre, -A/2 elsewhere, 2 ps edges.
+# The line taken off is then offset + slope t + mean(w), and pp = A exactly
+# (to the 0.25 ps by which the resampling grid's centre may miss the pulse's).
+KICK_T = 0.2e-9
+KICK_EARLY = (KICK_T + 30e-12, KICK_T + 0.53e-9)
+KICK_LATE = (KICK_T + 1.5e-9, KICK_T + 2.0e-9)
+KICK_SIGNALS = ("in_s", "in_d", "col_s", "col_d", "out_s", "out_d")
+KICK_A_EARLY = 1e-3          # V
+KICK_RATIO = 0.01            # late / early everywhere but the worst point
+KICK_RATIO_WORST = 0.2
+KICK_TANK = 0.95             # the tank's late / early, but one file's 0.9
+
+
+def pulse_points(window, amp):
+    t0, t1 = window
+    c = (t0 + t1) / 2
+    pts = [(t0 - 5e-12, -amp / 2), (c - 102e-12, -amp / 2), (c - 100e-12, amp / 2),
+           (c + 100e-12, amp / 2), (c + 102e-12, -amp / 2), (t1 + 5e-12, -amp / 2)]
+    return pts
+
+
+def kick_file(ratios, tank_ratio, tank_early=1e-3, end=2.3e-9):
+    """ratios: signal -> late / early; the tank's early swing is tank_early (V)."""
+    amps = {s: (KICK_A_EARLY, KICK_A_EARLY * ratios[s]) for s in KICK_SIGNALS}
+    amps["tank"] = (tank_early, tank_early * tank_ratio)
+    times = [0.0] + [t for t, _ in pulse_points(KICK_EARLY, 1)] \
+        + [t for t, _ in pulse_points(KICK_LATE, 1)] + [end]
+    cols = {}
+    for k, (name, (ae, al)) in enumerate(amps.items()):
+        offset, slope = 0.5 + 0.1 * k, 2e7 * (k - 3)     # V, V/s
+        pts = [(0.0, -ae / 2)] + pulse_points(KICK_EARLY, ae) + pulse_points(KICK_LATE, al) \
+            + [(end, -al / 2)]
+        cols[name] = [v + offset + slope * t for t, v in pts]
+    text = header(["time"] + list(amps))
+    for r, t in enumerate(times):
+        text += row([t] + [cols[n][r] for n in amps])
+    return text
+
+
+def kick_folder(folder, worst, tank_worst):
+    """worst = (code, term, signal) with KICK_RATIO_WORST; tank_worst = (code, term)."""
+    for c in (0, 5):
+        for i in range(3):
+            ratios = {s: KICK_RATIO_WORST if (c, i, s) == worst else KICK_RATIO
+                      for s in KICK_SIGNALS}
+            tank = 0.9 if (c, i) == tank_worst else KICK_TANK
+            write(f"{folder}/kick_c{c}_t{i}.txt", kick_file(ratios, tank))
+
+
+def stability_kick_cases():
+    stab_folder("stab_first", (0, 0, 0))       # code 0, open, 0.1 GHz
+    stab_folder("stab_last", (5, 3, 2))        # code 5, common mode, 100 GHz
+    stab_folder("stab_middle", (3, 2, 1))      # code 3, short, 24 GHz
+    kick_folder("kick_first", (0, 0, "in_s"), (0, 0))
+    kick_folder("kick_last", (5, 2, "out_d"), (5, 2))
+    kick_folder("kick_middle", (5, 0, "col_d"), (0, 2))
+
+    # Bad files for the stability and kick reductions: test_stability.py puts each in
+    # place of one file of stab_first or kick_first.
+    good = [two_port(0.02)] * 3
+    bad = {
+        "stab_short_sweep.txt": s_file((0.1e9, 24e9, 50e9), good, (1, 2)),
+        "stab_low_start.txt": s_file((1e9, 24e9, 100e9), good, (1, 2)),
+        "stab_not_increasing.txt": s_file((0.1e9, 100e9, 24e9), good, (1, 2)),
+        "stab_zero_loop.txt": s_file(STAB_F, [two_port(0.02), two_port(0.0), two_port(0.02)], (1, 2)),
+        "stab_no_s22.txt": s_file(STAB_F, good, (1, 2)).replace("s_2_2", "s_2_9"),
+        "stab_nan.txt": s_file(STAB_F, [two_port(0.02), [[0.5, float("nan")], [3.0, 0.4]],
+                                        two_port(0.02)], (1, 2)),
+    }
+    # The single-ended file with outp and outn swapped: its differential mode is the
+    # negative of the cm25 file's, so the two runs of one circuit disagree.
+    mm = [[0.5, -0.02, 0.02], [-3.0, 0.4, 0.0], [3.0, 0.0, 0.4]]
+    bad["stab_se_swapped.txt"] = s_file(STAB_F, [mixed_to_single(mm)] * 3, (1, 3, 4))
+    mm = [[0.5, 0.02, 0.02], [3.0, 0.4, 0.0], [3.0, 0.0, 0.4]]
+    bad["stab_se_other_f.txt"] = s_file((0.1e9, 25e9, 100e9), [mixed_to_single(mm)] * 3, (1, 3, 4))
+    flat = {s: KICK_RATIO for s in KICK_SIGNALS}
+    text = kick_file(flat, KICK_TANK)
+    lines = text.splitlines(keepends=True)
+    bad["kick_cut_short.txt"] = lines[0] + "".join(ln for ln in lines[1:] if float(ln.split()[0]) < 2.1e-9)
+    bad["kick_no_tank.txt"] = header(["time"] + list(KICK_SIGNALS)) + "".join(
+        " " + "  ".join(ln.split()[:-1]) + " \n" for ln in lines[1:])
+    bad["kick_tank_still.txt"] = kick_file(flat, 1.0, tank_early=0.5e-6)
+    bad["kick_not_increasing.txt"] = lines[0] + lines[1] + lines[3] + lines[2] + "".join(lines[4:])
+    bad["kick_frequency.txt"] = lines[0].replace("time     ", "frequency", 1) + "".join(lines[1:])
+    for name, body in bad.items():
+        write(f"bad_stability/{name}", body)
+
+
 if __name__ == "__main__":
     good_cases()
     bad_cases()
+    stability_kick_cases()

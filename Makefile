@@ -4,7 +4,8 @@
 # Netlists come from the xschem leaf cells into build/netlist; every simulation runs through
 # signoff (signoff/bomvar.toml), which supplies the kit's models, the corner and the cells.
 # Before its first Python step make installs requirements.txt into $(PYTHON), so that a fresh
-# clone needs no set-up of its own (docs/design.md, 6).
+# clone needs no set-up of its own (docs/design.md, 6). JOBS=N limits signoff to N cores
+# (default: all the process may use).
 
 SHELL     := /bin/bash
 CONFIG    := signoff/bomvar.toml
@@ -12,6 +13,8 @@ CORNER    ?= tt
 SEED      ?= 7
 PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk
+JOBS      ?=
+SIGNOFF_J := $(if $(JOBS),-j $(JOBS))
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
@@ -46,19 +49,19 @@ build/netlist/bomvar_core.spice: xschem/bomvar_slice.sch xschem/bomvar_slice.sym
 
 # The main job: S21, phase and S11 per code at the typical corner, as a table.
 codes: python-deps netlists
-	signoff sim $(CONFIG) codes --corner tt
+	signoff sim $(CONFIG) codes --corner tt $(SIGNOFF_J)
 	$(PYTHON) python/reduce.py codes --table --dir build/signoff/bomvar.sim.codes/spec/codes/tt
 
 # .sp and .noise over all codes at a corner (slow, fast, tt or one corner's name).
 sim: python-deps netlists
-	signoff sim $(CONFIG) codes noise --corner $(SIM_CORNERS)
+	signoff sim $(CONFIG) codes noise --corner $(SIM_CORNERS) $(SIGNOFF_J)
 
 # Fixed-seed mismatch of the gain steps: 30 samples at tt; SEED picks the draw.
 mc: python-deps netlists
-	signoff sim $(CONFIG) steps --corner tt --seed $(SEED)
+	signoff sim $(CONFIG) steps --corner tt --seed $(SEED) $(SIGNOFF_J)
 
 unit stability kick: python-deps netlists
-	signoff sim $(CONFIG) $@ --corner $(SIM_CORNERS)
+	signoff sim $(CONFIG) $@ --corner $(SIM_CORNERS) $(SIGNOFF_J)
 
 # The sequencer's RTL bench (Icarus) and its synthesis check (Yosys).
 build/logic/tb_bomvar_seq.vvp: logic/bomvar_seq.sv logic/tb_bomvar_seq.sv
@@ -100,7 +103,7 @@ pending:
 # The sign-off, then the pending list, whatever the verdict. logic-run writes the RTL's code
 # table first, so that the rebuilt check has it even when it runs alone (--only rebuilt).
 signoff: python-deps netlists logic-run
-	signoff run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
+	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(MAKE) -s pending; exit $$status
 
 # Everything CI runs (README, 2).
 test: netlists pytest logic-synth signoff

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# bomvar: the reduction command the benches run (python/reduce.py WHAT)
+# ------------------------------------------------------------------------------
 """Launcher: python3 python/reduce.py codes|noise|steps|stability|kick [--dir DIR] [--table]
 
 Run from the project root by the benches; puts its own folder on sys.path so

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# bomvar: test helpers: running the case decks and the reduction command
+# ------------------------------------------------------------------------------
 """Shared by the tests: running the decks of tests/cases/ and the reduction command."""
 
 import os

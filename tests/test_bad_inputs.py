@@ -1,4 +1,7 @@
-"""(f) Every bad-input path: exit status non-zero, a message on stderr that
+# ------------------------------------------------------------------------------
+# bomvar: tests: every bad input of the codes, noise and steps reductions is refused
+# ------------------------------------------------------------------------------
+"""Every bad-input path: exit status non-zero, a message on stderr that
 names the file, and no figure line on stdout.
 
 Each bad file in tests/cases/bad/ (written by make_cases.py) is put in place

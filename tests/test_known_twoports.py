@@ -1,6 +1,9 @@
+# ------------------------------------------------------------------------------
+# bomvar: tests: known two-port answers through ngspice and the reader
+# ------------------------------------------------------------------------------
 """Known two-port answers, through the whole chain: ngspice deck -> wrdata file
 -> read_wrdata -> network_from_wrdata.  The decks are in tests/cases/; each
-carries its answer worked by hand in its comments, repeated here.
+carries its answer, worked out in its comments, repeated here.
 """
 
 import math
@@ -33,7 +36,7 @@ def test_reader_on_ngspice_output(tmp_path):
 
 
 def test_attenuator_pi_6db(tmp_path):
-    # (a) 6.02 dB pi, 150 / 37.5 / 150 ohm, both ports 50 ohm grounded.
+    # A 6.02 dB pi, 150 / 37.5 / 150 ohm, both ports 50 ohm grounded.
     # Port 2 terminated: 150 || 50 = 37.5, + 37.5 = 75, 75 || 150 = 50: S11 = 0.
     # V(p1) = Vs/2, V(p2) = V(p1) 37.5/75 = Vs/4; equal references: S21 = 2 V(p2)/Vs = 0.5.
     run_deck("attenuator_pi6.cir", tmp_path)
@@ -44,7 +47,7 @@ def test_attenuator_pi_6db(tmp_path):
 
 
 R = 30.0
-# (b) series R between a 50 ohm and a 100 ohm port, power waves, real references:
+# A series R between a 50 ohm and a 100 ohm port, power waves, real references:
 #   Zin = R + 100, S11 = (Zin - 50)/(Zin + 50) = (R + 50)/(R + 150) = 80/180
 #   a1 = Vs/(2 sqrt 50), V2 = Vs 100/(R + 150), b2 = V2/sqrt 100
 #   S21 = b2/a1 = 2 sqrt(50 x 100)/(R + 150) = 0.785674 = S12

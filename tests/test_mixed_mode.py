@@ -1,7 +1,10 @@
-"""(c) A known single-ended to differential three-port: an ideal centre-tapped
+# ------------------------------------------------------------------------------
+# bomvar: tests: a known single-ended to differential three-port, and the port order
+# ------------------------------------------------------------------------------
+"""A known single-ended to differential three-port: an ideal centre-tapped
 1:1 balun, tests/cases/balun_3port.cir, ports rfin, outp, outn, all 50 ohm.
 
-Single-ended S, worked by hand in the deck (port order rfin, outp, outn):
+Single-ended S, worked out in the deck (port order rfin, outp, outn):
 
             rfin   outp   outn
     rfin [  1/3    2/3   -2/3 ]
@@ -79,7 +82,7 @@ def test_equals_floating_port_two_port(balun3, tmp_path):
 
 
 def test_wrong_order_gives_wrong_answer(balun3):
-    # What review R4 warns of: se2gmm straight on ngspice's order (rfin first)
+    # What the design review, R4, warns of: se2gmm straight on ngspice's order (rfin first)
     # pairs rfin with outp.  The result looks like a two-port but is wrong.
     wrong = balun3.copy()
     wrong.se2gmm(p=1)                          # pairs ports 0 (rfin) and 1 (outp)
@@ -120,5 +123,5 @@ def test_refuses_two_port(tmp_path):
 
 
 def test_docstring_names_dc_blocks():
-    # Review R4: the three-port form needs DC blocks; the function says so.
+    # The design review, R4: the three-port form needs DC blocks; the function says so.
     assert "DC blocks" in three_port_to_diff.__doc__

@@ -1,7 +1,10 @@
-"""(e) The reductions: steps, range, unwrapped phase spread across the 180
+# ------------------------------------------------------------------------------
+# bomvar: tests: the codes, noise and steps reductions on known answers
+# ------------------------------------------------------------------------------
+"""The reductions: steps, range, unwrapped phase spread across the 180
 degree boundary, NF from a known inoise; and the output format.
 
-Hand-set cases (tests/cases/README.md, written by make_cases.py):
+Cases set in closed form (the test-case list in tests/cases, written by make_cases.py):
   codes_phase180  S21 12.0 9.0 6.1 3.0 0.2 -2.9 dB, phase 175 178 -179 177 -178 176 deg,
                   S11 -12 -11 -10.5 -11.5 -13 -9.8 dB
                   -> steps 3.0 2.9 3.1 2.8 3.1, min 2.8, max 3.1, range 14.9,

@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
 # bomvar: tests of the stability and kick reductions (K, mu, ring-down ratio)
 # ------------------------------------------------------------------------------
-"""K and mu (python/bomvar_rf/stability.py) on two-ports worked by hand; the
+"""K and mu (python/bomvar_rf/stability.py) on two-ports worked out in closed form; the
 stability and kick reductions on run folders with known answers, the worst
 point set first, last and inside; and each garbled input refused.
 
-Cases (tests/cases/README.md, written by make_cases.py):
+Cases (the test-case list in tests/cases, written by make_cases.py):
   stab_first, stab_last, stab_middle  every two-port S11 0.5, S22 0.4, S21 3,
       S12 x; one point x = 0.05 (K 1.975, mu 1.428571), all others x <= 0.029
       (K >= 3.46, mu >= 1.742): at code 0, open, 0.1 GHz / code 5, common mode,

@@ -1,4 +1,7 @@
-"""(d) A file with an amplifier's ports swapped is refused: "ports swapped?".
+# ------------------------------------------------------------------------------
+# bomvar: tests: a file with the amplifier's ports swapped is refused
+# ------------------------------------------------------------------------------
+"""A file with an amplifier's ports swapped is refused: "ports swapped?".
 
 tests/cases/amp_swapped.cir is amp_codes.cir's amplifier at code 0 with the
 port numbers exchanged (portnum 1 on the 100 ohm output, 2 on the 50 ohm
@@ -82,7 +85,7 @@ def test_check_refuses_swapped(swapped_file):
 
 @pytest.mark.parametrize("code", [0, 3])
 def test_cli_refuses_swapped(good_codes, swapped_file, code):
-    # The swapped file at code 0 (the brief's case) and at code 3 (every code
+    # The swapped file at code 0 and at code 3 (every code
     # file is checked).
     shutil.copy(swapped_file, good_codes / f"codes_c{code}.txt")
     res = reduce_cli("codes", "--dir", str(good_codes))

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# bomvar: the reduction package: ngspice output to S-parameters and figures
+# ------------------------------------------------------------------------------
 """bomvar_rf: ngspice output of the bomvar benches -> S-parameters and figures.
 
     read_wrdata          one wrdata file (set wr_singlescale, wr_vecnames)

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# bomvar: the reduction command line: figures as name = number
+# ------------------------------------------------------------------------------
 """Command line: python3 python/reduce.py codes|noise|steps|stability|kick [--dir DIR] [--table]
 
 Prints one figure a line, ``name = number``, on stdout, and nothing else there

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# bomvar: the reduction tools' one error, naming the file
+# ------------------------------------------------------------------------------
 """The one error the reduction tools raise: a fault in an input file."""
 
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# bomvar: the codes, noise and steps reductions
+# ------------------------------------------------------------------------------
 """Reductions: the benches' files in a run folder -> the sign-off figures.
 
 codes   codes_c0.txt .. codes_c5.txt, sp at 23, 24 and 25 GHz, two-port

@@ -1,6 +1,9 @@
+# ------------------------------------------------------------------------------
+# bomvar: S-parameters from ngspice sp output, as scikit-rf Networks
+# ------------------------------------------------------------------------------
 """S-parameters from ngspice ``sp`` output, as scikit-rf Networks.
 
-Port convention of the macro (architecture.md, "Benches"):
+Port convention of the macro (bomvar design, 2):
 
     port 1  rfin, single-ended, 50 ohm
     port 2  outp - outn, one floating port, 100 ohm differential
@@ -88,7 +91,7 @@ def three_port_to_diff(ntwk: skrf.Network, port_names) -> skrf.Network:
     """Single-ended three-port (rfin, outp, outn) -> the macro's two-port: ports
     rfin and differential of three_port_to_mixed, the common mode dropped.
     Like it, it needs a deck with DC blocks between the outputs and the ports
-    (review R4: a grounded port's z0 is stamped at DC too)."""
+    (the design review, R4: a grounded port's z0 is stamped at DC too)."""
     return reorder(three_port_to_mixed(ntwk, port_names), [0, 1])
 
 
@@ -101,7 +104,7 @@ def three_port_to_mixed(ntwk: skrf.Network, port_names) -> skrf.Network:
     any order; anything else is refused.  The ports are first put in the order
     outp, outn, rfin, because scikit-rf's se2gmm pairs ports 0 and 1 as the
     differential pair: left with rfin first it would pair rfin with outp and
-    return a plausible-looking but wrong answer (design review R4).
+    return a plausible-looking but wrong answer (the design review, R4).
 
     Returns a three-port: port 1 rfin (its own z0, 50 ohm), port 2 the
     differential mode of outp/outn (z0 = 2 x their single-ended z0, 100 ohm
@@ -110,7 +113,7 @@ def three_port_to_mixed(ntwk: skrf.Network, port_names) -> skrf.Network:
     The three-port form is not the same circuit as the benches' floating
     100 ohm port.  ngspice stamps each port's z0 at DC too: two grounded 50 ohm
     ports on the buffer's emitters (about 0.6 V) would each sink about 12 mA
-    against the 1.5 mA sink and move bias, gain and power (review R4).  A deck
+    against the 1.5 mA sink and move bias, gain and power (the design review, R4).  A deck
     that uses this form must put DC blocks between the outputs and the ports
     (the buffer's MIM blocks, or ideal capacitors in the bench).
     """

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# bomvar: the stability (K, mu) and kick (ring-down) reductions
+# ------------------------------------------------------------------------------
 """Stability reductions: the stability and kick benches' files -> figures.
 
 stability   benches/stability.sp, sp from 0.1 to 100 GHz for codes 0..5:
@@ -100,7 +103,7 @@ def load_se(path):
     """The single-ended file -> (f, mixed-mode S, 3 x 3): rfin, differential, common.
 
     Ports 1, 3 and 4 of the deck are rfin, outp and outn at 50 ohm;
-    sparams.three_port_to_mixed pairs outp and outn (review R4).
+    sparams.three_port_to_mixed pairs outp and outn (the design review, R4).
     """
     data = read_wrdata(path)
     f = _sweep(data)

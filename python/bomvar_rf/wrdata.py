@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# bomvar: the reader of ngspice wrdata files
+# ------------------------------------------------------------------------------
 """Reader for ngspice ``wrdata`` files.
 
 The benches write with ``set wr_singlescale`` and ``set wr_vecnames``:

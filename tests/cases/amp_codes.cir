@@ -1,7 +1,10 @@
+* ------------------------------------------------------------------------------
+* bomvar: test case: a six-code amplifier with a known answer
+* ------------------------------------------------------------------------------
 * Six-code transconductance amplifier, 50 ohm in, floating 100 ohm out: the
 * codes bench's file set (codes_c0..c5.txt) from a circuit whose answer is known.
 * Code k: gm_k = 0.1 S x 10^(-3k/20), so every step is 3 dB exactly.
-* By hand (power waves, z0 50 and 100):
+* Worked out (power waves, z0 50 and 100):
 *   rin = 60:  S11 = (60 - 50)/(60 + 50) = 1/11 = -20.8279 dB at every code
 *   V(in) = Vs 60/110; the output sees rl || port = 50 ohm || cout (20 fF)
 *   Z = 50/(1 + j w 50 cout), w 50 cout = 2 pi 24e9 x 50 x 20e-15 = 0.150796

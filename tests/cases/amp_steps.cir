@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* bomvar: test case: the six-code amplifier as the steps bench sees it
+* ------------------------------------------------------------------------------
 * amp_codes.cir's amplifier as the steps bench sees it: .ac at 24 GHz only,
 * 50 ohm source, 100 ohm differential load, vd = v(op) - v(on) per code.
 * gm_k = 0.1 S x 10^(-3k/20): step1..step5 = 3 dB exactly (the load and the

@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* bomvar: test case: the amplifier at code 0 with its ports swapped
+* ------------------------------------------------------------------------------
 * amp_codes.cir at code 0 with its port numbers swapped: portnum 1 on the
 * 100 ohm output, portnum 2 on the 50 ohm input.  Written as codes_c0.txt it is
 * a file that the codes reduction must refuse: |S12| = 11.6 dB > |S21| = 0.

@@ -1,12 +1,15 @@
-* Ideal centre-tapped 1:1 balun as a single-ended three-port (known three-port c).
+* ------------------------------------------------------------------------------
+* bomvar: test case: an ideal centre-tapped balun as a three-port
+* ------------------------------------------------------------------------------
+* Ideal centre-tapped 1:1 balun as a single-ended three-port.
 * Ports in ngspice's numbering: 1 rfin, 2 outp, 3 outn, all grounded 50 ohm.
 * Each half-winding: V(half) = g V(in), g = 1/2 (1:1 overall, centre tap ct at
 * ground); the primary draws g times each half's current (ampere-turns).
-* The DC blocks cbp, cbn are what review R4 asks of any deck in this form: a
+* The DC blocks cbp, cbn are what the design review, R4, asks of any deck in this form: a
 * grounded port stamps its z0 at DC, so on the macro it would sink bias current.
 * Here there is no bias, and 1 uF is a short at 24 GHz (7e-9 ohm).
 *
-* Single-ended S by hand (drive rfin: V(in) = Vs 100/150, V(outp) = -V(outn) = Vs/3;
+* Single-ended S, worked out (drive rfin: V(in) = Vs 100/150, V(outp) = -V(outn) = Vs/3;
 * drive outn: V(in) = -Vs/3, V(outp) = -Vs/6, V(outn) = Vs/6; outp likewise):
 *            rfin   outp   outn
 *   rfin  [  1/3    2/3   -2/3 ]

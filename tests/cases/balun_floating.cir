@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* bomvar: test case: an ideal balun into a floating 100 ohm port
+* ------------------------------------------------------------------------------
 * Ideal 1:1 balun, 50 ohm single-ended in, floating 100 ohm port out.
 * The two-port that the three-port deck (balun_3port.cir) must reduce to.
 * Secondary n = 1, load 100: Zin = 100/n^2 = 100.

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the hand-set wrdata cases in this folder, in ngspice's own layout.
+# ------------------------------------------------------------------------------
+# bomvar: writes the test cases set in closed form (wrdata files)
+# ------------------------------------------------------------------------------
+"""Writes the wrdata cases set in closed form in this folder, in ngspice's own layout.
 
 The ngspice-made cases are the decks (*.cir) beside this script, run by the
-tests.  The cases below have answers chosen by hand (see README.md) that no
+tests.  The cases below have answers chosen in closed form (the test-case list) that no
 small deck gives as directly: phases across +-180 degrees, uneven steps, a
 known inoise, and one bad file for each fault the reader must refuse.
 Run it from anywhere: python3 tests/cases/make_cases.py
@@ -57,7 +60,7 @@ PH180_S21_DEG = [175.0, 178.0, -179.0, 177.0, -178.0, 176.0]
 PH180_S11_DB = [-12.0, -11.0, -10.5, -11.5, -13.0, -9.8]
 # codes_walk: the phase relative to code 0 itself walks through 180 deg.
 WALK_S21_DEG = [30.0, 90.0, 150.0, -160.0, -140.0, -130.0]
-# steps_known: the architecture's nominal steps.
+# steps_known: the design's nominal steps (bomvar design, 1).
 STEPS_VD_DB = [8.0, 5.08, 1.98, -0.94, -4.04, -6.96]
 STEPS_VD_DEG = [170.0, -175.0, 160.0, 179.0, -179.0, 0.0]
 # noise_known: NF = 4.000 dB with Rs = 50 ohm.
@@ -148,7 +151,7 @@ def bad_cases():
 
 
 # ---------------------------------------------------------------------------
-# stability: K and mu worked by hand (README.md).  Every two-port of a folder is
+# stability: K and mu worked out in closed form (the test-case list).  Every two-port of a folder is
 #   S11 = 0.5, S22 = 0.4, S21 = 3, S12 = x (all real),  D = 0.2 - 3x,
 #   K = (0.59 + (0.2 - 3x)^2) / (6x),  mu = 0.75 / (0.3 + 4.5x)   (x <= 0.0667),
 # both falling as x rises.  One point of a folder has x = 0.05 (K = 1.975,

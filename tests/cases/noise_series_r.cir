@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* bomvar: test case: a known noise figure from a series resistor
+* ------------------------------------------------------------------------------
 * Known noise figure: noiseless 50 ohm source, a noisy 25 ohm series resistor,
 * a noiseless 100 ohm termination (noisy=0, as in the noise bench), at 290 K.
 * Referred to the input, the 25 ohm adds 4 k T0 x 25 to the source's 4 k T0 x 50:

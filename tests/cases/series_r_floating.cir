@@ -1,5 +1,8 @@
+* ------------------------------------------------------------------------------
+* bomvar: test case: a series resistor into a floating 100 ohm port
+* ------------------------------------------------------------------------------
 * Series R = 30 ohm to a floating 100 ohm port, through an ideal 1:1 transformer
-* (known two-port b, differential form: the port sits between op and on, as
+* (the differential form: the port sits between op and on, as
 * in the codes bench).  The transformer is two controlled sources:
 *   e1: V(a, on) = n V(in)       the secondary winding
 *   f1: I(in -> 0) = n I(vs)     the primary draws n times the secondary current

@@ -1,5 +1,8 @@
-* Series R = 30 ohm from a 50 ohm port to a grounded 100 ohm port (known two-port b)
-* By hand (power waves, real references z01 = 50, z02 = 100):
+* ------------------------------------------------------------------------------
+* bomvar: test case: a series resistor into a grounded 100 ohm port
+* ------------------------------------------------------------------------------
+* Series R = 30 ohm from a 50 ohm port to a grounded 100 ohm port
+* Worked out (power waves, real references z01 = 50, z02 = 100):
 *   Zin = R + 100 = 130         S11 = (Zin - 50)/(Zin + 50) = (R + 50)/(R + 150) = 80/180 = 0.444444
 *   a1 = Vs / (2 sqrt 50), V2 = Vs 100/(R + 150), b2 = V2 / sqrt 100
 *   S21 = b2/a1 = 2 sqrt(50 x 100)/(R + 150) = 141.4214/180 = 0.785674

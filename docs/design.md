@@ -1,0 +1,230 @@
+# bomvar design
+
+The design document of bomvar, a 24 GHz variable-gain LNA hard macro on IHP SG13G2: 50 ohm
+single-ended in, 100 ohm differential out, six gain codes 3 dB apart, and an S21 phase held
+within 8 degrees over the codes, so that an array's beam does not steer when its gain
+changes. The limits are the specification's (its rows are checked by signoff from the locked
+signoff/bomvar.limits.toml); this document fixes the blocks, ports, bit map, budgets and
+layout, and the form of the project's files. Sizes and the reasons for them stand beside the
+devices in the cells. Two reviews shaped it: the design review (findings R1 to R9) and the
+review of the first cut (findings F1 to F11); the review table (docs/review.md) names the test
+or run that guards each finding.
+
+## 1. Blocks
+
+Each block is one leaf cell: an xschem schematic for the transistor-level cells, SPICE for
+the levels above them, SystemVerilog for the sequencer. The signal path:
+
+```
+                 vdd -- Lload, R_L (Q=10) --+-- cp ---------- [buffer] -- Cblk -- outp
+                                            |                                      > 100 ohm diff
+ rfin --[balun]-- inp -- Q_in (28 units) -- shared node (x)  (cn, outn likewise) -- outn
+ 50 ohm (Q=10)     ^          |                 |
+             ct: bias, R+C    Le (Q=10)      R_u -- node_u --+-- sig cascode  (base sb[i]) -- cp
+                              |                              +-- dump cascode (base db[i]) -- vdd
+                             gnd             (x 28 unit slices a side: 8 6 4 3 2 + 5 fixed)
+ sig_en, dump_en (vddd) --> [level shift, invariant, PMOS selectors] --> sb[i], db[i]
+ iref --> [bias mirror] --> balun centre tap, vb_on, vb_off (low-impedance), buffer sinks
+```
+
+The blocks, their cells and what each holds:
+
+| block | leaf cell | contents |
+|---|---|---|
+| input stage and steering array (the drawn core) | bomvar_core, bomvar_slice | 2 x 28 input units npn13G2 Nx=1, collectors tied per side; per unit a ballast R_u, a signal and a dump cascode (npn13G2 Nx=1, equal) and a phase-compensation capacitance; dummy units at both ends of each row; one MIM bypass per base net |
+| cascode switches | bomvar_switch | per segment: level shifters vddd to vdd, the signal/dump invariant, two sg13_hv_pmos selectors per base net |
+| bias mirror | bomvar_bias | iref into an npn13G2 reference: the input base bias (balun centre tap), vb_on and vb_off as low-impedance followers, the buffer sinks' bias |
+| output buffer | bomvar_buffer | differential emitter follower, 1.5 mA a side, npn13G2 sinks, small base stoppers, MIM DC blocks at the outputs |
+| passives (not drawn) | spice/passives.spice | balun with centre tap, Le pair, load pair; Q = 10 at 24 GHz, with no DC drop beyond a real spiral's |
+| top | spice/bomvar.spice | the cells above, wired; the macro's ports |
+| sequencer | logic/bomvar_seq.sv | latches the code on a strobe; thermometer decode; make-before-break, one segment a slot |
+
+**Segments.** Unit slices, not weighted devices, so every node of every segment is the same
+per unit. 28 units a side: segments of 8, 6, 4, 3 and 2 units and a fixed share of 5 (weights
+0.286, 0.214, 0.143, 0.107, 0.071 and 0.179, within 0.006 of the specification's 0.292,
+0.208, 0.146, 0.104, 0.073 and 0.177; the exact three-digit weights would need 96 units a side,
+too little current each). Nominal steps 2.92, 3.10, 2.92, 3.10 and 2.92 dB, range 14.96 dB.
+The P and N sides share the base nets. The fixed share's dump cascode sits at vb_off for ever,
+so its slices match the others.
+
+**Ballast.** The kit's npn13G2 mismatch is a 10 % (1 sigma) area draw per instance, whatever
+Nx: without ballast the smallest step (2 units on 5) has a sigma near 0.21 dB. A poly R_u with
+I_u R_u about 1 V_T between the shared node and each unit's cascode pair halves the HBT term
+(rppd draws 1.5 %): step sigma about 0.11 dB. It also raises the shared node's impedance to
+about 13 ohm, so the input devices' Cmu is multiplied by about 3 (about 170 fF a side); the
+gain, noise and match budgets carry it (the design review, R2). Every unit is its own
+instance, never m=, since copies made with m share one mismatch draw.
+
+**Complementary drive.** A signal base at vb_on and its dump base at vb_off, or the reverse;
+vb_off = vb_on - 0.25 V leaves an off device below 1e-3 of the on one's current at 85 C.
+vb_off is about 1.1 V, where an NMOS has 0.4 V of gate drive, so both selectors are PMOS. The
+switch cell keeps the invariant itself: a dump base is at vb_on whenever its signal base is
+not, for every input state and with vddd absent (the design review, R6). Unpowered and reset
+both give code 5, every segment dumped (R5).
+
+**Output-node phase.** The emitter nodes are constant by construction; the collector line is
+not. An on signal cascode turns its Cbc current back into collector current through rb
+(gm_eff x rb x Cbc), so on minus off is about 0.2 fF a unit, about 5 fF a side at code 5, and
+costs omega x R_L x dC, about 5 deg at R_L = 120 ohm (the design review, R1). Each unit
+carries a compensation capacitance that appears when the unit is dumped: an npn13G2 junction
+from the collector line to db[i], whose reverse bias falls by 0.25 V when the unit is dumped.
+It is sized from a one-unit bench (Im Y22 / omega, on minus off, every corner) against the
+phase row and the drawn capacitance together, no larger than the row needs, since it takes
+tuning range (the review of the first cut, F3).
+
+**Tuning.** The load resonates the collector line: compensation, cascode and buffer
+capacitance and the wiring. The resonance is centred over the corners with the drawn
+capacitance counted; the first cut peaked at 22.2 GHz at slow_hot and 25.4 GHz at fast_cold
+(the review of the first cut, F2). Every long net carries an estimated wire load until its
+cell is drawn (F4), and every plain resistor and capacitor of the macro is a kit device (F5).
+
+**Reference.** iref comes from the chip's PMOS mirror at vdd. The pin sits at about one Vbe,
+at least 0.3 V below vdd at every corner, and the benches feed it from a kit sg13_hv_pmos
+mirror at vdd, never from an ideal source straight into the pin (the review of the first cut,
+F1).
+
+**Passives.** Q = 10 at 24 GHz, but a series R = omega L / Q is also a DC resistor: 1 ohm
+under Le carries 4.5 mA and debiases the Vbe-referenced input pair by 10 to 20 %. The loss
+is modelled so that it vanishes at DC (R across each L), with only a real spiral's DC
+resistance in series (the design review, R3); each spiral carries its own capacitance.
+
+**Headroom** (slow_cold: 1.425 V, -20 C, Vbe about 0.86 V). vb_on = vdd - V_x, V_x 0 to
+0.05 V; the shared node is vb_on - Vbe - I_u R_u; the input device needs Vce >= 0.4 V there,
+during a code change too. The buffer's emitters near 0.6 V leave >= 0.3 V on its sinks.
+
+**Code changes.** The sequencer moves one segment per overlap slot. vb_on and vb_off are
+driven by followers or held by reservoirs of at least 20 times the switched base-net
+capacitance, so a make does not pull vb_on down (five nets at once would take 0.1 V off the
+input Vce; the design review, R7). Gain within 0.1 dB of its final value 300 ns after the
+strobe; overlap >= 5 tau of a base net, its rail's source impedance included.
+
+**Stability.** The pair has no tail, so its common-mode gain is about its differential gain,
+and a floating 100 ohm port leaves the output common mode open, where an emitter follower
+driving only capacitance shows a negative input resistance. The balun's centre tap has a
+series R + C and the followers have base stoppers. K and mu > 1 from 0.1 to 100 GHz,
+differential and common mode, with the output common mode open, at 25 ohm and shorted, at
+every corner (the design review, R8); a kick bench checks that a mode inside the macro, which
+K and mu at the ports cannot show, decays.
+
+## 2. Ports
+
+The macro's ports, at the top level (spice/bomvar.spice):
+
+| port | direction | what |
+|---|---|---|
+| rfin | in | RF input, 50 ohm single-ended, AC-coupled |
+| outp, outn | out | RF output, 100 ohm differential, MIM DC blocks inside |
+| vdd | supply | 1.5 V +- 5 % analog supply |
+| vddd | supply | 1.2 V +- 10 % logic supply: the level shifters' input side and the sequencer |
+| gnd | supply | ground |
+| iref | in | reference current from the chip's PMOS mirror at vdd; the pin sits about one Vbe above gnd |
+| sig_en[4:0], dump_en[4:0] | in (vddd) | per segment: signal path on, dump path on (section 3) |
+
+The sequencer's ports (logic/bomvar_seq.sv), synchronous to a 100 MHz clock at 1.2 V:
+
+| port | direction | what |
+|---|---|---|
+| clk | in | 100 MHz clock |
+| rst_n | in | asynchronous reset, released through a synchroniser |
+| strobe | in | chirp-boundary strobe: latch code |
+| code[2:0] | in | gain code, 0 = maximum gain, 5 = minimum; 6 and 7 are refused |
+| sig_en[4:0], dump_en[4:0] | out | to the macro's ports of the same names |
+| busy | out | high while a change is moving segments |
+| code_err | out | high after a refused code, until the next valid strobe |
+
+The benches' port convention: port 1 is rfin at 50 ohm; port 2 is a floating 100 ohm port
+between outp and outn. Two grounded 50 ohm ports would pull the followers at DC, since a
+port's z0 is stamped at DC too; where the single-ended form is needed (the stability bench's
+common mode), the outputs go through DC blocks and the ports are paired as outp, outn before
+rfin for scikit-rf's mixed-mode conversion (the design review, R4).
+
+## 3. Bit map
+
+One map, the same for sig_en, dump_en, sb and db, stated here and in the cells that use it:
+
+| bit | segment | units a side |
+|---|---|---|
+| 0 | largest | 8 |
+| 1 | | 6 |
+| 2 | | 4 |
+| 3 | | 3 |
+| 4 | smallest | 2 |
+| (none) | fixed share, always on the signal path | 5 |
+
+Code k (0 = maximum gain) puts bits 0 to k-1 on the dump path; code 5 dumps all five. The
+units on the signal path are then 28, 20, 14, 10, 7 and 5. Reset and power-up give code 5. For
+every bit, sig_en[i] | dump_en[i] holds at every cycle, reset included. The sequencer's RTL
+bench writes this map, as the RTL outputs it, into spice/codes.spice, which every SPICE bench
+includes; signoff's rebuilt check compares the committed table with the one the RTL gives.
+
+## 4. Budgets
+
+Each figure's target at the typical corner, its allowance at the worst corner, the
+specification's limit and where the margin goes:
+
+| figure | target tt | worst corner | limit | where it goes |
+|---|---|---|---|---|
+| S21 at code 0 | 13 dB | >= 11 dB (slow_hot) | >= 10 dB | R_L about 120 ohm; the Cmu Miller term costs about 1 dB |
+| each step | 3.0 +- 0.15 dB | +- 0.25 dB | 3 +- 0.5 dB | quantisation 0.10, off leakage 0.01, residue 0.1 |
+| range | 14.96 dB | 14.5 to 15.5 dB | 15 +- 1 dB | |
+| phase spread | <= 2.5 deg | <= 4 deg extracted | <= 8 deg | output node residual 1.5, unit node symmetry 1, layout 1, leakage 0.1 |
+| S11, every code | <= -12 dB | <= -9 dB | <= -7 dB | the input devices never switch; the match absorbs Cpi and the Miller Cmu |
+| NF at code 0 | 4.0 dB | <= 4.8 dB (slow_hot) | <= 5.5 dB | balun 1.0, input stage 2.7 (Miller included), rest 0.3 |
+| step sigma (30 samples) | <= 0.11 dB | <= 0.13 dB | <= 0.2 dB | ballast at 1 V_T |
+| power (tt) | 18.8 mW | about 21 mW at fast_hot (no row) | <= 22 mW | input 2 x 4.5 mA, buffer 2 x 1.5 mA, bias <= 0.5 mA with iref; switches and logic static about 0 |
+| input P1dB (stretch) | about -22.5 dBm | | >= -20 dBm | out of reach with the specification's 1.5 mA buffer, which clips at 150 mV into 100 ohm, about -11 dBm out; printed, unmet (the design review, R9) |
+| model S21 error | <= 0.2 dB | <= 0.3 dB | <= 0.5 dB | |
+
+## 5. Layout
+
+The drawn core is the input units, ballasts, cascode pairs, compensation, bypass MIMs and
+dummies: common-centroid over the 28 columns of each side, the P and N rows mirrored, each
+unit's signal and dump device side by side and wired alike, the collector line the same for
+every segment. One KLayout script places the kit's PCells; extraction is capacitance only,
+and DRC and LVS are signoff's. Extraction gives no wire inductance or resistance, yet 140 um
+of collector or emitter line is about 70 pH, near the load's own reactance: the script that
+draws the lines also gives each column's series R and L from drawn length and width, and every
+row is run with them (the second review of the design, case 3). The passives stay lumped
+models outside the drawn core.
+
+## 6. Files, set-up and tests
+
+The project's files, by kind:
+
+| kind | where | form |
+|---|---|---|
+| leaf cells | xschem/ | xschem schematics, netlisted into build/netlist by make |
+| levels above, passives, code table | spice/ | hand-written SPICE subcircuits; spice/codes.spice is generated by the RTL bench (make vectors) and says so |
+| benches | benches/ | plain ngspice decks, run through signoff (signoff/bomvar.toml); each prints its figures as name = number |
+| reductions | python/ | the bomvar_rf package and python/reduce.py, which turn the benches' wrdata files into figures |
+| tests | tests/ | pytest; the inputs the project writes in tests/cases/, planted faults in tests/faults/ |
+| logic | logic/ | synthesisable SystemVerilog and its Icarus bench |
+| sign-off | signoff/ | the configuration, the copy of the locked limits, the pending list |
+| documents | README.md, docs/ | the datasheet, this document, the review table, the failure notes |
+
+**Banner.** Every source file opens with one ruled banner of three lines: a ruled line of
+dashes in the file's comment form, one line `bomvar: <what the file is>`, and a second ruled
+line. In SPICE:
+
+```
+* ------------------------------------------------------------------------------
+* bomvar: the macro's top level
+* ------------------------------------------------------------------------------
+```
+
+and the same with `#` (Python, Makefile, shell, TOML, pytest.ini, requirements), `//`
+(SystemVerilog) or, in an xschem schematic, as the first lines of its description text. A
+file run as a program keeps its `#!` line above the banner; a bench deck's banner is its
+title line. What follows the banner is the file's own matter: the reasons for its sizes, the
+equations of a reduction; benches and RTL carry no opening summary beyond the banner.
+
+**Set-up.** `make codes` and `make test` from a fresh clone do all the set-up themselves:
+make installs the pinned packages of requirements.txt into `$(PYTHON)` (python3 unless set)
+before its first Python step, and the xschem netlists are made into build/netlist. CI (.ci/run)
+installs the Debian packages it needs and runs `make test`, the datasheet's test command.
+
+**Tests.** Worst-of figures are tested with unequal values in more than one order, so that a
+pick by position or a min taken for a max fails; each reduction has known answers and refuses
+each garbled input with a message that names the file (the review of the first cut, F8). The
+project judges nothing that signoff judges: the logic row judges the sequencer bench's
+failures, and the rebuilt check the generated code table (F9).

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bomvar: the build, the benches and the sign-off (make codes, make test; README, 2)
+# bomvar: the build, the benches and the sign-off (make codes, make test; the datasheet, 2)
 # ------------------------------------------------------------------------------
 # Netlists come from the xschem leaf cells into build/netlist; every simulation runs through
 # signoff (signoff/bomvar.toml), which supplies the kit's models, the corner and the cells.
@@ -105,7 +105,7 @@ pending:
 signoff: python-deps netlists logic-run
 	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(MAKE) -s pending; exit $$status
 
-# Everything CI runs (README, 2).
+# Everything CI runs (the datasheet, 2).
 test: netlists pytest logic-synth signoff
 
 layout lvs pex:

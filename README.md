@@ -1,15 +1,18 @@
-# bomvar
+# bomvar: 24 GHz variable-gain LNA macro on IHP SG13G2, datasheet
 
-A 24 GHz variable-gain LNA hard macro on IHP SG13G2 for a radar imaging sensor chip: 50 ohm
-single-ended in, 100 ohm differential out, six gain codes 3 dB apart, with the S21 phase held
-within 8 degrees over the codes so that an array's beam does not steer when its gain changes.
+## 1. Overview
+
+bomvar is a variable-gain LNA hard macro for a radar imaging sensor chip on IHP SG13G2:
+50 ohm single-ended in, 100 ohm differential out, six gain codes 3 dB apart, with the S21
+phase held within 8 degrees over the codes so that an array's beam does not steer when its
+gain changes.
 
 Each of the steering array's 28 unit slices a side has a signal cascode and a dump cascode of
 equal size, driven by complementary bases, so every emitter node always sees one conducting
 device and its capacitance does not move with the code. What does move, the collector line's
-capacitance, is half cancelled by a junction per slice that appears when the slice is dumped.
-
-## Block diagram
+capacitance, is cancelled in part by a junction per slice that appears when the slice is
+dumped. The blocks, ports, bit map, budgets and layout are set out in the design document,
+bomvar design (docs/design.md).
 
 ```
                  vdd -- load L, R (Q=10) --+-- cp -------- [bomvar_buffer] -- MIM -- outp
@@ -24,9 +27,42 @@ capacitance, is half cancelled by a junction per slice that appears when the sli
  code, strobe --> [logic/bomvar_seq.sv] --> sig_en[4:0], dump_en[4:0]
 ```
 
-Bit map, the same for sig_en, dump_en, sb and db: bit 0 = 8 units, bit 1 = 6, bit 2 = 4,
-bit 3 = 3, bit 4 = 2. Code k (0 = maximum gain) puts bits 0 .. k-1 on the dump path; code 5
-dumps all five. The RTL writes this map into spice/codes.spice, which every bench uses.
+## 2. Set-up and test
+
+On a fresh machine, from a fresh clone, these two commands do all the set-up themselves
+(make installs the pinned Python packages of requirements.txt into `$(PYTHON)`, python3
+unless set, and netlists the xschem cells into build/netlist):
+
+    make codes      # S21, phase and S11 per code at the typical corner, as a table
+    make test       # pytest, the logic synthesis check, signoff run, then the pending list
+
+`make test` is the test command that CI (.ci/run) runs. The other user commands are listed
+in the table below; `JOBS=N` limits signoff to N cores in any of them.
+
+| command | what it does |
+|---|---|
+| `make sim CORNER=slow` | codes and noise at slow_cold and slow_hot (`fast`, `tt` or a corner's name also work) |
+| `make mc SEED=7` | the 30-sample mismatch run of the gain steps, with that draw |
+| `make logic` | the Icarus bench and Yosys; it stops with a message, since the OpenROAD flow is not built yet |
+| `make vectors` | writes spice/codes.spice, the code table, from the RTL |
+| `make layout`, `make lvs`, `make pex`, `make model` | stop with a message: those parts are not built yet (signoff/pending) |
+
+## 3. Tools it needs
+
+The project needs the tools below; CI installs the Debian packages and make the Python
+packages, and the rest come with the machine.
+
+| tool | what for |
+|---|---|
+| `signoff` | the project's sign-off (signoff/bomvar.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, signoff/pending, which `make test` prints |
+| ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` | every bench |
+| xschem | the leaf cells' netlists |
+| Icarus Verilog, Yosys (with read_slang) | the sequencer's bench and synthesis check |
+| GNU make, Python 3 with pip | the build; numpy, scikit-rf and pytest at the versions in requirements.txt |
+
+## 4. Blocks
+
+The macro's blocks and the files that hold them:
 
 | block | where | what |
 |---|---|---|
@@ -38,16 +74,24 @@ dumps all five. The RTL writes this map into spice/codes.spice, which every benc
 | top | spice/bomvar.spice | the macro: rfin outp outn vdd vddd gnd iref sig_en[4:0] dump_en[4:0] |
 | sequencer | logic/bomvar_seq.sv | latches the code on a strobe, decodes it (make-before-break to come) |
 
-## Results
+The bit map is the same for sig_en, dump_en, sb and db: bit 0 = 8 units, bit 1 = 6, bit 2 =
+4, bit 3 = 3, bit 4 = 2. Code k (0 = maximum gain) puts bits 0 to k-1 on the dump path; code
+5 dumps all five (bomvar design, 3). The RTL writes this map into spice/codes.spice, which
+every bench uses, and signoff's rebuilt check compares the committed table with the one the
+RTL gives.
 
-Schematic, first cut. The whole table is made again by `signoff run signoff/bomvar.toml`
+## 5. Results
+
+These figures are the schematic's first cut, from the run named below; they are to be remade
+from the next CI run. The whole table is made again by `signoff run signoff/bomvar.toml`
 (build/signoff/bomvar/spec/table.md and values.csv). Rows not met, or not built yet, are in
 signoff/pending.
 
 Run: `signoff run signoff/bomvar.toml` through `make test` (`.ci/run` on a fresh clone, after
-the switch cell's feed-forward change, 2026-12-21), on the schematic: the core is not drawn yet. "tt" is the typical
-corner's figure, "worst" the worst of the five corners (tt, slow_cold, slow_hot, fast_cold,
-fast_hot) and where it fell; the step sigmas are over 30 fixed-seed mismatch samples.
+the switch cell's feed-forward change, 2026-12-21), on the schematic: the core is not drawn
+yet. In the table below, "tt" is the typical corner's figure and "worst" the worst of the five
+corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and where it fell; the step sigmas are
+over 30 fixed-seed mismatch samples.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
@@ -71,30 +115,19 @@ fast_hot) and where it fell; the step sigmas are over 30 fixed-seed mismatch sam
 
 Verdict of that run: SIGNOFF OPEN (everything failing is on signoff/pending: the model row).
 
-## Set-up
+## 6. Layout of the project
 
-    make codes      # S21, phase and S11 per code at the typical corner, as a table
-    make test       # pytest, the logic bench, the vector-table check and signoff run
+The project's folders:
 
-Other user commands: `make sim CORNER=slow` (codes and noise at slow_cold and slow_hot; `fast`,
-`tt` or a corner's name), `make mc SEED=7` (the 30-sample mismatch run of the gain steps, with
-that draw), `make logic` (the Icarus bench and Yosys; the OpenROAD flow is not built yet and
-the target says so), `make vectors` (writes spice/codes.spice from the RTL). `make layout`,
-`make lvs`, `make pex` and `make model` stop with a message: those parts are not built yet.
+| folder | what |
+|---|---|
+| xschem/ | the leaf cells |
+| spice/ | the levels above, the passives, the generated code table |
+| benches/ | the ngspice decks |
+| python/ | the reduction tools (bomvar_rf, reduce.py) |
+| tests/ | pytest; inputs in tests/cases/, planted faults in tests/faults/ |
+| logic/ | the sequencer's SystemVerilog and its bench |
+| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| docs/ | the design document, the review table, the failure notes |
 
-## Tools it needs
-
-- `signoff`: the project's sign-off (signoff/bomvar.toml). Its last line is the verdict: only
-  SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending
-  list, signoff/pending, which `make test` prints.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Icarus Verilog, Yosys (with
-  read_slang), GNU make, and Python 3 with numpy, scikit-rf and pytest.
-- `.ci/run` installs the Python packages and the Debian packages it needs, and runs `make test`.
-
-## Layout of the project
-
-xschem/ (leaf cells), spice/ (levels above, passives, the generated code table), benches/
-(ngspice decks), python/ (reduction tools) with tests/ (pytest; inputs in tests/cases/,
-planted faults in tests/faults/), logic/ (SystemVerilog and its bench), signoff/ (the
-configuration, the copy of the locked limits, pending), docs/ (review table, failures).
-model/ and layout/ come with later issues.
+model/ and layout/ are not built yet (signoff/pending).

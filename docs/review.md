@@ -48,7 +48,7 @@ set, and "not yet" stands until they are in this tree.
 | F5 | Plain R and C inside the macro follow no corner or mismatch; the spirals have no capacitance | kit devices (cap_cmim, rppd, rhigh) and a spiral's own capacitance; every row | not yet |
 | F6 | Benches with ideal stand-ins around the block (switch and unit benches) | switch and unit benches with rails from the bias cell, enables through real drivers, base nets loaded by the core | not yet |
 | F7 | Every operating point needs dynamic gmin stepping; CI about 80 min on 2 cores | CI time on 8 cores and on 2 (.ci/run within 30 minutes on 8) | not yet |
-| F8 | Worst-of picks untested; stability and kick reductions without known answers or garbled inputs; two tests assert nothing | pytest: tests/test_worst_of.py (S11 over the codes, smallest and largest step, phase spread, with unequal values rising, falling and with the worst inside); tests/test_stability.py (K and mu known answers, the worst point first, last and inside, the kick's worst ratio and tank, garbled and missing files); the two swapped-port tests now assert the figures they pass. Each of the four mutations named (s11_max from the last code, step_max from the last step, k_min as a max, the kick's worst as a min) fails at least two tests on a scratch copy | yes |
+| F8 | Worst-of picks untested; stability and kick reductions without known answers or garbled inputs; two tests assert nothing | pytest: tests/test_worst_of.py (S11 over the codes, smallest and largest step, phase spread, with unequal values rising, falling and with the worst inside); tests/test_stability.py (K and mu known answers, the worst point first, last and inside, the kick's worst ratio and tank, garbled and missing files); the two swapped-port tests now assert the figures they pass, and tests/test_every_test_asserts.py finds any test function without an assertion. Each of the four mutations named (s11_max from the last code, step_max from the last step, k_min as a max, the kick's worst as a min) fails at least two tests on a scratch copy | yes |
 | F9 | The project judged what signoff judges: the Makefile grepped 'failures = 0' and diffed the generated table | the locked row logic_failures judges the bench's `failures`; `make logic-run` fails only when the bench could not run; a [[rebuilt]] entry in signoff/bomvar.toml compares spice/codes.spice with the table the RTL writes (build/logic/codes.spice); `signoff run signoff/bomvar.toml --only rebuilt,lock` | yes |
 | F10 | make codes failed on a fresh machine ('No module named skrf') | requirements.txt, pinned; make installs it into `$(PYTHON)` before its first Python step; `make codes` and `make netlists pytest logic-run` run in a fresh clone with a new venv and an empty HOME (`env -i`) | yes |
 | F11 | Words and style: files named outside documents, no banner, opening summaries in benches and RTL, switch-cell net names, unnumbered README | bomvar design (docs/design.md) with numbered sections and the banner form; a banner on every file of the tests, tools, Makefile, CI and RTL bench; the datasheet (README) with numbered sections; reading, and a `git grep` for the finding's words, clean over these files | in part: the files of the tests, tools, build, CI, the RTL bench and the documents here; the cells, benches, spice/, signoff/bomvar.toml and the sequencer RTL not yet |

@@ -49,7 +49,7 @@ in the table below; `JOBS=N` limits signoff to N cores in any of them.
 
 ## 3. Tools it needs
 
-The project needs the tools below; CI installs the Debian packages and make the Python
+The project needs the tools below: CI installs the Debian packages, make installs the Python
 packages, and the rest come with the machine.
 
 | tool | what for |

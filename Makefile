@@ -96,14 +96,16 @@ pytest: python-deps
 	$(PYTHON) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests: that is a failure" >&2; exit 1; fi; exit $$status
 
+SHOW_PENDING := echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+
 pending:
-	@echo "== signoff/pending: what is not met or not built yet"
-	@cat signoff/pending
+	@$(SHOW_PENDING)
 
 # The sign-off, then the pending list, whatever the verdict. logic-run writes the RTL's code
 # table first, so that the rebuilt check has it even when it runs alone (--only rebuilt).
+# (No recursive make on this line: make -n would run it.)
 signoff: python-deps netlists logic-run
-	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(MAKE) -s pending; exit $$status
+	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); exit $$status
 
 # Everything CI runs (the datasheet, 2).
 test: netlists pytest logic-synth signoff

@@ -83,3 +83,12 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     A transient of the switch cell alone (scratch, not a bench yet: segment 0 on and off,
     1 pF a base net) drew 0.513 pC (ff, 85 C) and 0.515 pC (ss, -20 C) through vb_off
     against the 0.5 pC that the two base nets move, as little as the latch form.
+
+## Tests and set-up
+
+T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant only to print
+    the commands, started `signoff run signoff/bomvar.toml`; with no netlists built it ended
+    at once (every row an error, no simulation). Cause: the signoff target's line called
+    `$(MAKE) -s pending` to print the pending list, and make runs any line that calls
+    `$(MAKE)` even under -n. Fix: the line prints the pending list itself (SHOW_PENDING);
+    `make -n test` now only prints.

@@ -29,8 +29,10 @@ bomvar kick: ring-down after a kick, codes 0 and 5, output common mode open, 25 
 *   tank_ratio     = the reference tank's late / early, about 1 (project row
 *                    kick_integrator: >= 0.9); lower means the bench damps a ringing by
 *                    itself and ring_ratio_max is void.
-* Codes 0 and 5 only (the extremes of the steering: every segment on the signal path, or
-* every one dumped): a case takes about 35 s at a 1 ps step, the six about 3.5 minutes.
+* Cases: codes 0 and 5 (every segment on the signal path, or every one dumped) at all three
+* terminations, and codes 1 to 4 at the open one, where the outputs ring longest (first cut,
+* fast_cold: out_s late/early 4.2e-5 open, 1.7e-5 at 25 ohm, 2.6e-6 shorted; the input
+* common mode rang alike, within 5 %, at all three). Ten cases, about 13 s each.
 .param code = 0
 .include macro.inc
 .param term = 0
@@ -55,9 +57,16 @@ iktank 0 tank pulse(0 {ik} {tk} 1p 1p 5p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-foreach k 0 5
+foreach k 0 1 2 3 4 5
   alterparam code = $k
-  foreach t 0 1 2
+  set terms = ( 0 )
+  if $k eq 0
+    set terms = ( 0 1 2 )
+  end
+  if $k eq 5
+    set terms = ( 0 1 2 )
+  end
+  foreach t $terms
     alterparam term = $t
     reset
     let v0 = @vdd[dc]

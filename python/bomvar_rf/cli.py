@@ -45,7 +45,7 @@ def build_parser():
     p.add_argument("what", choices=["codes", "noise", "steps", "stability", "kick"],
                    help="codes: codes_c0..5.txt; noise: noise.txt; "
                         "steps: steps_c0..5.txt; stability: stab_c0..5_*.txt; "
-                        "kick: kick_c0,5_t0..2.txt")
+                        "kick: kick_c0..5_t0..2.txt (stability.KICK_CASES)")
     p.add_argument("--dir", default=None,
                    help="run folder (default $SIGNOFF_DIR, else the current folder)")
     p.add_argument("--table", action="store_true",

@@ -44,8 +44,10 @@ STAB_F_MIN = 0.1e9                           # the sweep must reach both ends
 STAB_F_MAX = 100e9
 MM_TOL = 1e-3                                # |S| agreement, cm25 against mixed mode
 
-KICK_CODES = (0, 5)
 KICK_TERMS = ("open", "cm25", "short")       # t0, t1, t2 in the file names
+# (code, term index): codes 0 and 5 at every termination, codes 1 to 4 open (kick.sp)
+KICK_CASES = tuple((c, t) for c in range(N_CODES)
+                   for t in (range(len(KICK_TERMS)) if c in (0, N_CODES - 1) else (0,)))
 KICK_SIGNALS = ("in_s", "in_d", "col_s", "col_d", "out_s", "out_d")
 T_KICK = 0.2e-9                              # the kick's start (kick.sp, tk)
 EARLY = (T_KICK + 30e-12, T_KICK + 0.53e-9)  # after the 7 ps pulse, 0.5 ns
@@ -213,17 +215,16 @@ def kick_case(path):
     return rows, tank
 
 
-def reduce_kick(folder, codes=KICK_CODES):
+def reduce_kick(folder, cases=KICK_CASES):
     """Run folder -> ({'ring_ratio_max', 'tank_ratio'}, table rows)."""
     table = []
     tanks = []
-    for c in codes:
-        for i, term in enumerate(KICK_TERMS):
-            path = os.path.join(folder, f"kick_c{c}_t{i}.txt")
-            rows, tank = kick_case(path)
-            tanks.append(tank)
-            for name, e, late, r in rows:
-                table.append((c, term, name, e, late, r))
+    for c, i in cases:
+        path = os.path.join(folder, f"kick_c{c}_t{i}.txt")
+        rows, tank = kick_case(path)
+        tanks.append(tank)
+        for name, e, late, r in rows:
+            table.append((c, KICK_TERMS[i], name, e, late, r))
     worst = max(r[5] for r in table)
     return {"ring_ratio_max": worst, "tank_ratio": min(tanks)}, table
 

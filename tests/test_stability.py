@@ -125,12 +125,12 @@ def test_pp_detrended_refuses_an_uncovered_window():
 @pytest.mark.parametrize("folder,code,term,signal,tank", [
     ("kick_first", 0, "open", "in_s", (0, "open")),
     ("kick_last", 5, "short", "out_d", (5, "short")),
-    ("kick_middle", 5, "open", "col_d", (0, "short"))])
+    ("kick_middle", 3, "open", "col_d", (0, "short"))])
 def test_kick_worst_ratio(folder, code, term, signal, tank):
     fig, table = reduce_kick(os.path.join(CASES, folder))
     assert fig["ring_ratio_max"] == pytest.approx(0.2, rel=5e-3)
     assert fig["tank_ratio"] == pytest.approx(0.9, rel=5e-3)
-    assert len(table) == 36                     # two codes, three terminations, six signals
+    assert len(table) == 60                     # ten cases (kick.sp), six signals
     worst = [r for r in table if r[5] > 0.1]
     assert [r[:3] for r in worst] == [(code, term, signal)]
     assert worst[0][3] == pytest.approx(1e-3, rel=5e-3)

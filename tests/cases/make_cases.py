@@ -254,12 +254,13 @@ def kick_file(ratios, tank_ratio, tank_early=1e-3, end=2.3e-9):
 
 def kick_folder(folder, worst, tank_worst):
     """worst = (code, term, signal) with KICK_RATIO_WORST; tank_worst = (code, term)."""
-    for c in (0, 5):
-        for i in range(3):
-            ratios = {s: KICK_RATIO_WORST if (c, i, s) == worst else KICK_RATIO
-                      for s in KICK_SIGNALS}
-            tank = 0.9 if (c, i) == tank_worst else KICK_TANK
-            write(f"{folder}/kick_c{c}_t{i}.txt", kick_file(ratios, tank))
+    # codes 0 and 5 at all three terminations, codes 1 to 4 open only (benches/kick.sp)
+    cases = [(c, i) for c in range(6) for i in (range(3) if c in (0, 5) else (0,))]
+    for c, i in cases:
+        ratios = {s: KICK_RATIO_WORST if (c, i, s) == worst else KICK_RATIO
+                  for s in KICK_SIGNALS}
+        tank = 0.9 if (c, i) == tank_worst else KICK_TANK
+        write(f"{folder}/kick_c{c}_t{i}.txt", kick_file(ratios, tank))
 
 
 def stability_kick_cases():
@@ -268,7 +269,7 @@ def stability_kick_cases():
     stab_folder("stab_middle", (3, 2, 1))      # code 3, short, 24 GHz
     kick_folder("kick_first", (0, 0, "in_s"), (0, 0))
     kick_folder("kick_last", (5, 2, "out_d"), (5, 2))
-    kick_folder("kick_middle", (5, 0, "col_d"), (0, 2))
+    kick_folder("kick_middle", (3, 0, "col_d"), (0, 2))
 
     # Bad files for the stability and kick reductions: test_stability.py puts each in
     # place of one file of stab_first or kick_first.

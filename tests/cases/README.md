@@ -30,7 +30,7 @@ worked out in its comments.  The decks:
 | noise_known/ | inoise^2 = (10^0.4 - 1) x 4 k 290 K x 50 ohm | NF = 4.000 dB; 2.4451 dB with --rs 100 |
 | bad/ | one file for each fault the reader refuses (codes_*, noise_*, steps_*); test_bad_inputs.py lists each with the words its message must carry | exit non-zero, message naming the file, no figure |
 | stab_first/, stab_last/, stab_middle/ | the stability bench's 24 files (codes 0 to 5: open, cm25, short and the single-ended se file) at 0.1, 24 and 100 GHz; every two-port S11 0.5, S22 0.4, S21 3, S12 x; one point with x = 0.05, all others x at most 0.029 | k_min 1.975, mu_min 1.428571, at code 0 / open / 0.1 GHz, code 5 / common mode / 100 GHz, and code 3 / short / 24 GHz |
-| kick_first/, kick_last/, kick_middle/ | the kick bench's six files (codes 0 and 5, terminations t0 to t2); each signal a ramp plus a pulse even about each window's centre; late over early 0.01 everywhere but one signal at 0.2; the tank 0.95 but one file at 0.9 | ring_ratio_max 0.2 (at code 0 / open / in_s, code 5 / short / out_d, code 5 / open / col_d); tank_ratio 0.9 |
+| kick_first/, kick_last/, kick_middle/ | the kick bench's ten files (codes 0 and 5 at terminations t0 to t2, codes 1 to 4 at t0); each signal a ramp plus a pulse even about each window's centre; late over early 0.01 everywhere but one signal at 0.2; the tank 0.95 but one file at 0.9 | ring_ratio_max 0.2 (at code 0 / open / in_s, code 5 / short / out_d, code 3 / open / col_d); tank_ratio 0.9 |
 | bad_stability/ | one garbled file each for the stability and kick reductions (sweep short of 0.1 or 100 GHz, frequencies out of order, S12 S21 = 0, a missing vector, NaN, outp and outn swapped in the se file, other frequencies in it; a kick file cut short, without the tank, with a still tank, out of order, or with a frequency scale); test_stability.py lists each with the file it replaces and the words its message must carry | exit non-zero, message naming the file, no figure |
 
 The worst-of picks of the codes reduction (S11 over the codes, the smallest and largest

@@ -4,9 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {bomvar_bias: fed from iref (180 uA from the bench). QREF is one input unit at the input units'
-current, so vbias sets 0.16 mA in each of them through the balun centre tap; the cascode rails
-vb_on and vb_off hang from vdd on one mirrored unit current, held by MIM reservoirs.} -200 -520 0 0 0.3 0.3 {}
+T {bomvar_bias: iref (the chip's PMOS mirror) into QREF's collector. The pin sits at one Vbe,
+QH's: QH senses it and, through the PMOS mirror MH1/MH2, drives vbias until QREF takes iref,
+so the 57 bases on vbias are fed from vdd, not from the pin. vbias sets each input unit at
+QREF's current through the balun centre tap; vb_on and vb_off hang from vdd on one mirrored
+unit current, held by MIM reservoirs.} -200 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=iref}
 C {opin.sym} -300 -370 0 0 {name=p2 lab=vbias}
 C {opin.sym} -300 -340 0 0 {name=p3 lab=vb_on}
@@ -20,24 +22,18 @@ C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 30 2 0 {name=l3 lab=eref}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=gnd}
 T {reference, Nx=1 like an input unit, at iref:
-its Vbe is the one each input unit needs} 60 -50 0 0 0.2 0.2 {}
+its Vbe is the one each input unit needs;
+Vce = the pin, one Vbe} 60 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 160 0 0 {name=RREF w=2e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 130 2 0 {name=l5 lab=eref}
 C {lab_pin.sym} 0 190 2 0 {name=l6 lab=gnd}
 T {rsil, about 8 ohm: the DC resistance of Le (0.3 ohm)
 seen by one unit of 28, so the mirror keeps its ratio} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 -200 0 0 {name=QBH model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 280 -200 0 0 {name=l7 lab=iref}
-C {lab_pin.sym} 320 -230 2 0 {name=l8 lab=vdd}
-C {lab_pin.sym} 320 -170 2 0 {name=l9 lab=vbias}
-C {lab_pin.sym} 320 -200 2 0 {name=l10 lab=gnd}
-T {beta helper: feeds the 56 input bases (15 uA)
-so that iref is not robbed of it} 360 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=RPD w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 2 0 {name=l11 lab=vbias}
 C {lab_pin.sym} 300 30 2 0 {name=l12 lab=gnd}
-T {helper's pull-down, about 23 kohm: 37 uA
-keeps it on when the bases draw little} 360 -20 0 0 0.2 0.2 {}
+T {vbias pull-down, about 23 kohm: 37 uA keeps MH2
+sourcing when the bases draw little} 360 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 160 0 0 {name=CVB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 130 2 0 {name=l13 lab=vbias}
 C {lab_pin.sym} 300 190 2 0 {name=l14 lab=gnd}
@@ -79,3 +75,41 @@ C {lab_pin.sym} 1250 70 2 0 {name=l31 lab=vbuf}
 C {lab_pin.sym} 1250 130 2 0 {name=l32 lab=gnd}
 T {vbuf: vbias through about 225 ohm and 1.3 pF,
 so the output sinks do not ring into the input bias} 1080 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 -260 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 -260 0 0 {name=l33 lab=iref}
+C {lab_pin.sym} 320 -290 2 0 {name=l34 lab=hd}
+C {lab_pin.sym} 320 -230 2 0 {name=l35 lab=eh}
+C {lab_pin.sym} 320 -260 2 0 {name=l36 lab=gnd}
+T {helper sense, Nx=1 at about 60 uA: the pin sits at its
+Vbe plus 60 mV on RH; only its 0.1 uA base current is
+taken from iref} 360 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -400 0 0 {name=RH w=1e-6 l=3.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -430 2 0 {name=l47 lab=eh}
+C {lab_pin.sym} 700 -370 2 0 {name=l48 lab=gnd}
+T {degeneration, about 1 kohm: QH's gm to 0.7 mS, so
+CC holds the loop with margin} 760 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -440 0 0 {name=MH1 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -440 0 0 {name=l37 lab=hd}
+C {lab_pin.sym} 320 -470 2 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 320 -410 2 0 {name=l39 lab=hd}
+C {lab_pin.sym} 320 -440 2 0 {name=l40 lab=vdd}
+T {mirror diode, 20u/1u: Vsg small enough that
+QH keeps Vce >= 0.4 V at slow_cold} 360 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -440 0 0 {name=MH2 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -440 0 0 {name=l41 lab=hd}
+C {lab_pin.sym} 520 -470 2 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 520 -410 2 0 {name=l43 lab=vbias}
+C {lab_pin.sym} 520 -440 2 0 {name=l44 lab=vdd}
+T {1:1, sources the bases' 20 uA and RPD's 37 uA} 560 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=CC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -330 2 0 {name=l45 lab=iref}
+C {lab_pin.sym} 500 -270 2 0 {name=l46 lab=vbias}
+T {loop compensation, 40 um square, about 2.4 pF across QREF
+(Miller): the loop crosses at gm(QH) / CC, about 50 MHz,
+under vbias's second pole, gm(QREF) / C(vbias)} 560 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 -260 0 0 {name=RST w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -290 2 0 {name=l49 lab=iref}
+C {lab_pin.sym} 700 -230 2 0 {name=l50 lab=vbias}
+T {start, about 23 kohm pin to vbias: a DC path that
+leaves the loop no all-off state, so the operating
+point converges directly; 1 uA (27 mV across it)} 760 -280 0 0 0.2 0.2 {}

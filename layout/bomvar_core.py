@@ -20,7 +20,7 @@ import pya
 
 # ---- sizes: the schematic's (xschem/bomvar_slice.sch, bomvar_core.sch); change them here --------
 NPN_NX = 1          # input unit, signal and dump cascodes: npn13G2 Nx=1
-COMP_NX = 2         # compensation junction: npn13G2(_5t) Nx=2, collector and base both on db
+COMP_NX = 1         # compensation junction: npn13G2 Nx=1, collector and base both on db
 R_W = "1.15u"       # ballast rppd width and length: 173 ohm, as 1 um x 0.4 um was; 0.5 um is the
 R_L = "0.5u"        # kit's least length (Rppd.e, SalBlock length), so 0.4 um can't be drawn
 R_B = "0"           # rppd bends: 'bar 0'
@@ -52,8 +52,8 @@ Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by
 Y_CP, W_CP = 15.6, 1.2    # collector line: its C is the load's own, so no wider than R and L need
 Y_VDD, W_VDD = 19.2, 1.6  # dump collectors' supply: 2.2 um from cp, a third of the side coupling at 0.6
 Y_K = 23.9          # compensation device: its pSD 0.5 above the vdd line
-DXK = 2.5           # its origin from the column centre: its emitter Metal2 stays 1.4 from the
-                    # up strap at the column centre and its db via 0.28 from its own emitter
+DXK = 3.5 - (COMP_NX - 1) * 1.85   # its origin from the column centre: its emitter spans the
+                    # cp strap below and stays 2.5 from the up strap at the column centre
 XKE = 3.9           # its emitter's strap down to cp, far from the up strap, 0.7 from the dump's
 Y_R = 29.2          # ballast: its poly 0.8 above the compensation device's Activ ring
 Y_XP, W_XP = 31.9, 1.2    # shared line
@@ -139,7 +139,10 @@ PTAP = pcell("ptap1")
 RL, RW = float(R_L.rstrip("u")), float(R_W.rstrip("u"))
 # Pin centres of the kit's npn13G2 (local, unmirrored): collector Metal1 above, base Metal1
 # below, emitter Metal2 in the middle; the compensation device's pins (Nx=2) sit 0.1 higher.
-YC_PIN, YB_PIN, YC2_PIN = 1.13, -1.14, 1.24
+YC_PIN, YB_PIN = 1.13, -1.14
+YC2_PIN = 1.13 if COMP_NX == 1 else 1.24
+KE = (COMP_NX - 1) * 0.925      # the compensation emitter's centre, from its origin
+KT = (COMP_NX - 1) * 1.85 + 0.85  # its db tie's left edge (0.9 wide, on the pins' right ends)
 
 ncol = len(ORDER) + 2                       # a dummy column at each end
 XC = [j * CP for j in range(ncol)]
@@ -187,7 +190,7 @@ for s, net in HALF.items():
                 via("M1", "M2", x + dx, s * (Y_C + YB_PIN))
                 via("M1", "M2", x + dx, s * (Y_C + YC_PIN))
                 vstrap("M2", x + dx, s * (Y_C + YB_PIN - 0.1), s * (Y_C + YC_PIN + 0.1), 0.7)
-            xk = x + DXK + 0.925                    # the compensation device's emitter centre
+            xk = x + DXK + KE                       # the compensation device's emitter centre
             via("M1", "M2", xk, s * (Y_K + YB_PIN))
             via("M1", "M2", xk, s * (Y_K + YC2_PIN))
             vstrap("M2", xk, s * (Y_K + YB_PIN - 0.1), s * (Y_K + YC2_PIN + 0.1), 0.7)
@@ -228,11 +231,11 @@ for s, net in HALF.items():
         # any up-to-cp capacitance leaks the dumped current into cp, and moves the phase)
         vstrap("M2", x + XKE, s * Y_K, s * Y_CP, STRAP)
         via("M2", "M3", x + XKE, s * Y_CP)
-        box("M1", x + DXK + 2.7, s * (Y_K + YB_PIN - 0.12), x + DXK + 3.6, s * (Y_K + YC2_PIN + 0.22))
-        via("M1", "M4", x + DXK + 3.2, s * Y_K)
+        box("M1", x + DXK + KT, s * (Y_K + YB_PIN - 0.12), x + DXK + KT + 0.9, s * (Y_K + YC2_PIN + 0.22))
+        via("M1", "M4", x + DXK + KT + 0.5, s * Y_K)
         for lay in ("M2", "M3"):                # a 1x1 via's pads are under the 0.144 um2 least area
-            box(lay, x + DXK + 3.02, s * Y_K - 0.22, x + DXK + 3.38, s * Y_K + 0.22)
-        vstrap("M4", x + DXK + 3.2, 0, s * Y_K, M4W)
+            box(lay, x + DXK + KT + 0.32, s * Y_K - 0.22, x + DXK + KT + 0.68, s * Y_K + 0.22)
+        vstrap("M4", x + DXK + KT + 0.5, 0, s * Y_K, M4W)
         # ballast top to xp, input collector to xp, base to inp, emitter to ep
         via("M1", "M2", x, s * (Y_R + RL + 0.28))
         vstrap("M2", x, s * (Y_R + RL + 0.28), s * (Y_I - YC_PIN), STRAP)
@@ -249,7 +252,7 @@ for j, x in enumerate(XC[1:-1], start=1):
     sb, db = BASES[ORDER[j - 1]]
     via("M2", "M3", x + DXS, ytrack[sb])
     via("M2", "M3", x + DXD, ytrack[db])
-    via("M3", "M4", x + DXK + 3.2, ytrack[db])
+    via("M3", "M4", x + DXK + KT + 0.5, ytrack[db])
 
 # vdd: the P and N lines joined across the bus on Metal4 at both ends (dummy columns)
 for x in (XC[0] - 4.5, XC[-1] + 4.5):
@@ -258,7 +261,7 @@ for x in (XC[0] - 4.5, XC[-1] + 4.5):
         via("M3", "M4", x, s * Y_VDD, 2)
 
 # ---- MIMs: a row under the N half, each fed from its track by a Metal4 strap -------------------
-busy = [x + DXK + 3.2 for x in XC[1:-1]]        # the compensation db straps, also on Metal4
+busy = [x + DXK + KT + 0.5 for x in XC[1:-1]]        # the compensation db straps, also on Metal4
 MIM = pcell("cmim", model="cap_cmim", w=MIM_W, l=MIM_W) if MIMS else None
 mw = float(MIM_W.rstrip("u"))
 xm0 = XMID - MIM_PITCH * len(MIMS) / 2

@@ -66,6 +66,7 @@ MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um
 Y_LAND = -49.3      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
 Y_MIM = -70.2       # MIM origin: its Metal5 top (-51.6) 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
+NEUT, NEUT_W = 22.0, 0.4  # neutralising strips beside cp and cn: length from each end, width
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 
@@ -253,6 +254,23 @@ for j, x in enumerate(XC[1:-1], start=1):
     via("M2", "M3", x + DXS, ytrack[sb])
     via("M2", "M3", x + DXD, ytrack[db])
     via("M3", "M4", x + DXK + KT + 0.5, ytrack[db])
+
+# Neutralisation of the up-node leak: each unit's up node sits 0.37 fF from cp in the drawing
+# (its signal cascode's collector pin beside its emitter, the up strap's crossing), and carries
+# the unit's signal whether the unit is on or dumped, so the 28 units put a constant current
+# into cp that dumping does not steer away. xn carries the opposite signal, (1 + gm R_u), about
+# 2.1 times an up node's: a strip of xn beside cp (and of xp beside cn), NEUT um from each end,
+# takes the same charge out. Rises on Metal4 at the dummy columns.
+if cellname == "bomvar_core" and NEUT > 0:
+    for s, net_from, y_from in ((1, "xn", -Y_XP), (-1, "xp", Y_XP)):
+        y_strip = s * (Y_CP + W_CP / 2 + 0.25 + NEUT_W / 2)
+        for x_end, d in ((XC[0], 1), (XC[-1], -1)):
+            xr = x_end - d * (2.0 if s > 0 else 3.0)
+            vstrap("M4", xr, y_from, y_strip, M4W)
+            via("M3", "M4", xr, y_from)
+            via("M3", "M4", xr, y_strip)
+            box("M3", xr, y_strip - NEUT_W / 2, xr + d * (NEUT + (2.0 if s > 0 else 3.0)),
+                y_strip + NEUT_W / 2)
 
 # vdd: the P and N lines joined across the bus on Metal4 at both ends (dummy columns)
 for x in (XC[0] - 4.5, XC[-1] + 4.5):

@@ -49,7 +49,9 @@ CP = 11.6           # column pitch: two Nx=1 devices whose 0.5 um Activ rings ar
 DXS, DXD = -2.9, 2.9  # signal and dump cascode centres from the column centre (ring shared at 0)
 TP, TW = 1.2, 0.6   # bus track pitch and width (Metal3 0.21 space rule, with room for 1x1 vias)
 Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by 0.2
-Y_CP, W_CP = 15.6, 1.2    # collector line: its C is the load's own, so no wider than R and L need
+Y_CP, W_CP = 15.6, 2.0    # collector line, on TopMetal1: 0.018 ohm/sq and far from the substrate.
+                          # Its R stands in series with the core's own output C, inside the
+                          # load's tank: 2.1 ohm on Metal3 (1.2 um) cost 3.6 dB at slow_hot
 Y_VDD, W_VDD = 19.2, 1.6  # dump collectors' supply: 2.2 um from cp, a third of the side coupling at 0.6
 Y_K = 23.9          # compensation device: its pSD 0.5 above the vdd line
 DXK = 3.5 - (COMP_NX - 1) * 1.85   # its origin from the column centre: its emitter spans the
@@ -66,7 +68,8 @@ MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um
 Y_LAND = -49.3      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
 Y_MIM = -70.2       # MIM origin: its Metal5 top (-51.6) 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
-NEUT, NEUT_W = 22.0, 0.4  # neutralising strips beside cp and cn: length from each end, width
+NEUT, NEUT_W = 12.0, 5.6  # neutralising plates under cp and cn: their reach past the lines'
+                          # ends, where cp and cn run on as stubs 0.4 um wider over them
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 
@@ -149,14 +152,14 @@ ncol = len(ORDER) + 2                       # a dummy column at each end
 XC = [j * CP for j in range(ncol)]
 X0, X1 = XC[0] - CP / 2, XC[-1] + CP / 2      # the rows' lines span every column, dummies too
 XMID = (XC[0] + XC[-1]) / 2
-XF0, XF1 = X0 - 3.2, X1 + 3.2               # gnd frame centre lines, left and right
+XF0, XF1 = X0 - 3.2 - NEUT, X1 + 3.2 + NEUT  # gnd frame centre lines, left and right
 ytrack = {n: (i - (len(TRACKS) - 1) / 2) * TP for i, n in enumerate(TRACKS)}
 lines = []                                  # (net, y, width, x1, x2) for the wiring netlist
 
 
-def line(net, y, w):
-    box("M3", X0, y - w / 2, X1, y + w / 2)
-    lines.append((net, y, w, X0, X1))
+def line(net, y, w, lay="M3"):
+    box(lay, X0, y - w / 2, X1, y + w / 2)
+    lines.append((net, y, w, X0, X1, lay))
 
 
 # ---- the bus ---------------------------------------------------------------------------------
@@ -168,12 +171,15 @@ for n, y in ytrack.items():
 HALF = {1: dict(cp="cp", inp="inp", ep="ep", xp="xp"), -1: dict(cp="cn", inp="inn", ep="en", xp="xn")}
 for s, net in HALF.items():
     m = s < 0                                   # the N half is the P half mirrored about y = 0
-    line(net["cp"], s * Y_CP, W_CP)
+    line(net["cp"], s * Y_CP, W_CP, "TM1")
+    for xa, xb in ((X0 - NEUT, X0), (X1, X1 + NEUT)):   # stubs over the neutralising plates
+        box("TM1", xa, s * Y_CP - NEUT_W / 2 - 0.2, xb, s * Y_CP + NEUT_W / 2 + 0.2)
     line("vdd", s * Y_VDD, W_VDD)
     line(net["xp"], s * Y_XP, W_XP)
     line(net["inp"], s * Y_INP, W_INP)
     line(net["ep"], s * Y_EP, W_EP)
-    for n, y in ((net["cp"], Y_CP), ("vdd", Y_VDD), (net["inp"], Y_INP), (net["ep"], Y_EP)):
+    label("TM1", net["cp"], XMID, s * Y_CP)
+    for n, y in (("vdd", Y_VDD), (net["inp"], Y_INP), (net["ep"], Y_EP)):
         label("M3", n, XMID, s * y)
     if cellname == "bomvar_slice":
         label("M3", net["xp"], XMID, s * Y_XP)
@@ -216,22 +222,22 @@ for s, net in HALF.items():
         for y in (Y_CP - JUMP, Y_CP + JUMP):
             via("M1", "M2", x, s * y)
         vstrap("M1", x, s * (Y_CP - JUMP), s * (Y_CP + JUMP), STRAP)
-        box("M2", x - 0.8, s * (Y_CP - W_CP / 2 - 0.6), x + DXD, s * (Y_CP + W_CP / 2 + 0.6))
+        box("M2", x - 0.8, s * (Y_CP - W_CP / 2 - 0.3), x + DXD, s * (Y_CP + W_CP / 2 + 0.3))
         via("M1", "M2", x, s * (Y_R - 0.28))
         # bases down to the bus (the strap runs on to the N half's base: same net)
         for dx in (DXS, DXD):
             via("M1", "M2", x + dx, s * (Y_C + YB_PIN))
             vstrap("M2", x + dx, 0, s * (Y_C + YB_PIN), STRAP)
         # collectors: signal to cp, dump to vdd
-        for dx, y in ((DXS, Y_CP), (DXD, Y_VDD)):
+        for dx, y, lay in ((DXS, Y_CP, "TM1"), (DXD, Y_VDD, "M3")):
             via("M1", "M2", x + dx, s * (Y_C + YC_PIN))
             vstrap("M2", x + dx, s * (Y_C + YC_PIN), s * y, STRAP)
-            via("M2", "M3", x + dx, s * y)
+            via("M2", lay, x + dx, s * y, 2)
         # compensation: emitter to the collector line, base and collector tied to db
         # (3.9 um from the up strap: a unit's up node carries its signal when dumped too, so
         # any up-to-cp capacitance leaks the dumped current into cp, and moves the phase)
         vstrap("M2", x + XKE, s * Y_K, s * Y_CP, STRAP)
-        via("M2", "M3", x + XKE, s * Y_CP)
+        via("M2", "TM1", x + XKE, s * Y_CP, 2)
         box("M1", x + DXK + KT, s * (Y_K + YB_PIN - 0.12), x + DXK + KT + 0.9, s * (Y_K + YC2_PIN + 0.22))
         via("M1", "M4", x + DXK + KT + 0.5, s * Y_K)
         for lay in ("M2", "M3"):                # a 1x1 via's pads are under the 0.144 um2 least area
@@ -255,22 +261,24 @@ for j, x in enumerate(XC[1:-1], start=1):
     via("M2", "M3", x + DXD, ytrack[db])
     via("M3", "M4", x + DXK + KT + 0.5, ytrack[db])
 
-# Neutralisation of the up-node leak: each unit's up node sits 0.37 fF from cp in the drawing
+# Neutralisation of the up-node leak: each unit's up node sits 0.4 fF from cp in the drawing
 # (its signal cascode's collector pin beside its emitter, the up strap's crossing), and carries
 # the unit's signal whether the unit is on or dumped, so the 28 units put a constant current
 # into cp that dumping does not steer away. xn carries the opposite signal, (1 + gm R_u), about
-# 2.1 times an up node's: a strip of xn beside cp (and of xp beside cn), NEUT um from each end,
-# takes the same charge out. Rises on Metal4 at the dummy columns.
+# 2.1 times an up node's: a Metal5 plate of xn under cp (and of xp under cn) at each end, over
+# the dummy column, where cp has no vias, and under a stub of cp NEUT um long that carries no
+# current, takes the same charge out. It rises on Metal4 at the dummy columns.
 if cellname == "bomvar_core" and NEUT > 0:
-    for s, net_from, y_from in ((1, "xn", -Y_XP), (-1, "xp", Y_XP)):
-        y_strip = s * (Y_CP + W_CP / 2 + 0.25 + NEUT_W / 2)
+    for s, y_from in ((1, -Y_XP), (-1, Y_XP)):
         for x_end, d in ((XC[0], 1), (XC[-1], -1)):
             xr = x_end - d * (2.0 if s > 0 else 3.0)
-            vstrap("M4", xr, y_from, y_strip, M4W)
+            vstrap("M4", xr, y_from, s * Y_CP, M4W)
             via("M3", "M4", xr, y_from)
-            via("M3", "M4", xr, y_strip)
-            box("M3", xr, y_strip - NEUT_W / 2, xr + d * (NEUT + (2.0 if s > 0 else 3.0)),
-                y_strip + NEUT_W / 2)
+            via("M4", "M5", xr, s * Y_CP)
+            box("M5", x_end - d * CP / 2, s * Y_CP - W_CP / 2 + 0.2, x_end + d * 7.0,
+                s * Y_CP + W_CP / 2 - 0.2)
+            box("M5", x_end - d * (CP / 2 + NEUT), s * Y_CP - NEUT_W / 2, x_end - d * CP / 2,
+                s * Y_CP + NEUT_W / 2)
 
 # vdd: the P and N lines joined across the bus on Metal4 at both ends (dummy columns)
 for x in (XC[0] - 4.5, XC[-1] + 4.5):
@@ -279,7 +287,7 @@ for x in (XC[0] - 4.5, XC[-1] + 4.5):
         via("M3", "M4", x, s * Y_VDD, 2)
 
 # ---- MIMs: a row under the N half, each fed from its track by a Metal4 strap -------------------
-busy = [x + DXK + KT + 0.5 for x in XC[1:-1]]        # the compensation db straps, also on Metal4
+busy = [x + d for x in XC[1:-1] for d in (DXK + KT + 0.5, DXS, XKE)]  # db straps, cp vias        # the compensation db straps, also on Metal4
 MIM = pcell("cmim", model="cap_cmim", w=MIM_W, l=MIM_W) if MIMS else None
 mw = float(MIM_W.rstrip("u"))
 xm0 = XMID - MIM_PITCH * len(MIMS) / 2
@@ -314,27 +322,27 @@ ly.write(out)
 print("wrote %s: %s, %.1f x %.1f um" % (out, cellname, top.dbbox().width(), top.dbbox().height()))
 
 # ---- wiring R and L (second review, case 3): C-only extraction gives the lines no R and no L ------
-# Each line is a Metal3 strip from X0 to X1, fed at its centre, where its port label is. Per
+# Each line is a strip (Metal3; cp and cn TopMetal1) from X0 to X1, fed at its centre, where its port label is. Per
 # line of length l, width w: R = RSH l / w; L = the strip's partial self-inductance less its
 # mutual with the other side's line (P and N carry opposite currents), Grover's formulas:
 #   L_self = 2e-7 l (ln(2 l / (w + t)) + 0.5),  M = 2e-7 l (ln(2 l / d) - 1 + d / l)  (H, m)
 # With 28 equal taps spread along it and the feed at the centre, a line acts on its port as
 # R / 12 and L / 12 (each half carries a current that grows linearly to the centre: a third of
 # its impedance, and the two halves in parallel): the lumped form, one R and L per port.
-RSH = 0.088         # Metal3 ohm/sq, Magic's IHP extraction rules (typical)
-T_M3 = 0.49         # Metal3 thickness, um
+RSH = {"M3": 0.088, "TM1": 0.018}   # ohm/sq, Magic's IHP extraction rules (typical)
+THICK = {"M3": 0.49, "TM1": 2.0}     # um
 PORTED = {"cp": "cn", "ep": "en", "inp": "inn"}   # xp/xn have no port: see the ladder below
 
 
-def rl(net, w, l, d):
+def rl(lay, w, l, d):
     """Series R (ohm) and L (H) of a strip of width w and length l, d from its return (um)."""
-    lm, wm, tm, dm = l * 1e-6, w * 1e-6, T_M3 * 1e-6, d * 1e-6
+    lm, wm, tm, dm = l * 1e-6, w * 1e-6, THICK[lay] * 1e-6, d * 1e-6
     lself = 2e-7 * lm * (math.log(2 * lm / (wm + tm)) + 0.5)
     mut = 2e-7 * lm * (math.log(2 * lm / dm) - 1 + dm / lm)
-    return RSH * l / w, lself - mut
+    return RSH[lay] * l / w, lself - mut
 
 
-byname = {n: (y, w, x1, x2) for n, y, w, x1, x2 in lines}
+byname = {n: (y, w, x1, x2, lay) for n, y, w, x1, x2, lay in lines}
 PORTS = ("inp inn ep en cp cn vdd sb[4] sb[3] sb[2] sb[1] sb[0] db[4] db[3] db[2] db[1] db[0] "
          "vb_on vb_off gnd")
 if wiring and cellname == "bomvar_core":
@@ -342,12 +350,12 @@ if wiring and cellname == "bomvar_core":
     rows = []
     for p, n in PORTED.items():
         for net in (p, n):
-            y, w, x1, x2 = byname[net]
-            r, lh = rl(net, w, x2 - x1, abs(2 * y))
+            y, w, x1, x2, lay = byname[net]
+            r, lh = rl(lay, w, x2 - x1, abs(2 * y))
             inner[net] = net + "_w"
             rows.append("r%s %s %s_r %.4g\nl%s %s_r %s_w %.4g" % (net, net, net, r / 12, net, net, net, lh / 12))
-            rows[-1] = "* %s: %.0f um x %.1f um, %.1f um from its pair: R %.2f ohm, L %.1f pH end to end\n" % (
-                net, x2 - x1, w, abs(2 * y), r, lh * 1e12) + rows[-1]
+            rows[-1] = "* %s: %s, %.0f um x %.1f um, %.1f um from its pair: R %.2f ohm, L %.1f pH end to end\n" % (
+                net, VIA_NAME[lay], x2 - x1, w, abs(2 * y), r, lh * 1e12) + rows[-1]
     inside = " ".join(inner.get(n, n) for n in PORTS.split())
     with open(wiring, "w") as f:
         f.write("""* bomvar_core_wired: the drawn core with its lines' series R and L at its ports.
@@ -396,8 +404,8 @@ if ladder and cellname == "bomvar_core":
             pins = [("%s_c%d" % (n, j) if n in lad else n + "_w") for n in nets]
             body.append("xs%d %s vdd %s %s gnd bomvar_slice" % (j, " ".join(pins), sb, db))
         for n in nets:
-            y, w, x1, x2 = byname[n]
-            r, lh = rl(n, w, x2 - x1, abs(y - byname[pair[n]][0]))
+            y, w, x1, x2, lay = byname[n]
+            r, lh = rl(lay, w, x2 - x1, abs(y - byname[pair[n]][0]))
             c = ctot.get(n, 0.0)
             port = n if n in PORTED or n in PORTED.values() else None
             if n not in lad:

@@ -1,5 +1,5 @@
 bomvar power-up: vdd first with vddd held at 0, and vddd first, the whole macro
-* Review R6. order 0: vdd and the reference ramp up over 0 to 1 us with vddd at 0, then vddd
+* The design review, R6. order 0: vdd and the reference ramp up over 0 to 1 us with vddd at 0, then vddd
 * over 3 to 4 us. order 1: vddd first, then vdd. The logic drives the reset state, code 5
 * (every sig_en low, every dump_en at vddd), so with or without vddd every segment must sit
 * on its dump path alone. Prints vce_min_v, the input devices' least collector-emitter
@@ -13,10 +13,10 @@ bomvar power-up: vdd first with vddd held at 0, and vddd first, the whole macro
 .param t2 = {order == 0 ? 3u : 0}
 vdd vdd 0 pwl(0 0 {t1} 0 {t1 + 1u} {vdd})
 vddd vddd 0 pwl(0 0 {t2} 0 {t2 + 1u} {vddd})
-* the chip's reference: a kit PMOS mirror at vdd, its input current ramped with vdd
+* the chip's reference as in macro.inc (a kit PMOS mirror at vdd), its current ramped with vdd
 iref irefd 0 pwl(0 0 {t1} 0 {t1 + 1u} {iref})
-xmref irefd irefd vdd vdd sg13_hv_pmos w=20u l=1u ng=4 m=1
-xmout irefp irefd vdd vdd sg13_hv_pmos w=20u l=1u ng=4 m=1
+xmref irefd irefd vdd vdd sg13_hv_pmos w=20u l=2u ng=4 m=1
+xmout irefp irefd vdd vdd sg13_hv_pmos w=20u l=2u ng=4 m=1
 * reset state, code 5: sig_en low, dump_en at vddd
 bdump dump 0 v = v(vddd)
 rsrc rfin 0 50

@@ -2,11 +2,12 @@
 # via_stack, ptap1). Run by make layout:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bomvar_core.py \
 #     -rd out=build/layout/bomvar_core.gds [-rd cell=bomvar_slice] [-rd wiring=layout/bomvar_wiring.spice]
+#     [-rd png=docs/layout.png] [-rd ladder=DIR -rd slices=NETLIST -rd cfrom=NETLIST]
 #
 # Floor plan (um; P half drawn at y > 0, N half its mirror image about y = 0):
 #   y  0        base bus: one Metal3 track per base net, shared by P and N
 #   y 10.4      signal | dump cascodes side by side, bases toward the bus
-#   y 15.6, 19.2  collector line cp, dump collector line vdd
+#   y 15.6, 19.2  collector line cp (TopMetal1), dump collector line vdd
 #   y 23.9      compensation junction (collector line to db)
 #   y 29.2      ballast rppd
 #   y 31.9      shared line xp
@@ -14,7 +15,8 @@
 #   y 41.2, 45.2  input line inp, emitter line ep
 # 28 columns a side in the common-centroid order below, a dummy column at each end, a Metal5
 # gnd frame on substrate taps around it all, and the ten base-net MIMs in a row under the N half.
-# Metal1/Metal2 are local, Metal3 runs along the rows, Metal4 crosses them.
+# Metal1/Metal2 are local, Metal3 runs along the rows (cp and cn: TopMetal1), Metal4 crosses them;
+# Metal5 plates at the ends of cp and cn neutralise the up nodes' leak (below).
 import math
 import pya
 
@@ -36,6 +38,7 @@ SEGMENTS = {"0": 8, "1": 6, "2": 4, "3": 3, "4": 2, "F": 5}   # units per segmen
 # at the centre did not). Outermost column first.
 LEFT = ["1", "F", "0", "2", "3", "4", "0", "0", "0", "2", "1", "F", "1"]
 ORDER = LEFT + ["3", "F"] + LEFT[::-1]
+assert all(ORDER.count(k) == n for k, n in SEGMENTS.items()) and len(ORDER) == 28
 # Base nets of each segment (signal base, dump base); F is the fixed share on vb_on / vb_off.
 BASES = {s: ("sb[%s]" % s, "db[%s]" % s) for s in "01234"}
 BASES["F"] = ("vb_on", "vb_off")
@@ -52,7 +55,7 @@ Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by
 Y_CP, W_CP = 15.6, 2.0    # collector line, on TopMetal1: 0.018 ohm/sq and far from the substrate.
                           # Its R stands in series with the core's own output C, inside the
                           # load's tank: 2.1 ohm on Metal3 (1.2 um) cost 3.6 dB at slow_hot
-Y_VDD, W_VDD = 19.2, 1.6  # dump collectors' supply: 2.2 um from cp, a third of the side coupling at 0.6
+Y_VDD, W_VDD = 19.2, 1.6  # dump collectors' supply, 1.6 um from cp's edge
 Y_K = 23.9          # compensation device: its pSD 0.5 above the vdd line
 DXK = 3.5 - (COMP_NX - 1) * 1.85   # its origin from the column centre: its emitter spans the
                     # cp strap below and stays 2.5 from the up strap at the column centre

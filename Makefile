@@ -121,11 +121,10 @@ CORE_CONFIG  := signoff/core.toml
 PNG          ?=
 export PDK_ROOT
 
-layout: build/layout/bomvar_core.gds
-
-build/layout/bomvar_core.gds: layout/bomvar_core.py
+# (two seconds, so it always runs: PNG takes effect however new the GDS is)
+layout:
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bomvar_core.py -rd out=$@ \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bomvar_core.py -rd out=build/layout/bomvar_core.gds \
 	  -rd wiring=layout/bomvar_wiring.spice $(if $(PNG),-rd png=$(PNG))
 
 lvs: layout netlists

@@ -104,7 +104,7 @@ pending:
 # The sign-off, then the pending list, whatever the verdict. logic-run writes the RTL's code
 # table first, so that the rebuilt check has it even when it runs alone (--only rebuilt).
 # (No recursive make on this line: make -n would run it.)
-signoff: python-deps netlists logic-run
+signoff: python-deps netlists logic-run layout
 	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); exit $$status
 
 # Everything CI runs (the datasheet, 2).

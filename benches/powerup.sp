@@ -32,8 +32,8 @@ foreach k 0 1
   alterparam order = $k
   reset
   tran 5n 6u uic
-  let vcep = v(xdut.xcore.xp) - v(xdut.ep)
-  let vcen = v(xdut.xcore.xn) - v(xdut.en)
+  let vcep = v(xdut.xcore.xcore.xp) - v(xdut.xcore.ep_w)
+  let vcen = v(xdut.xcore.xcore.xn) - v(xdut.xcore.en_w)
   if $k eq 0
     meas tran vp min vcep from=1.5u to=6u
     meas tran vn min vcen from=1.5u to=6u

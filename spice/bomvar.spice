@@ -2,6 +2,7 @@
 * and the passives. Ports as in the plan. Bit i of sig_en, dump_en, sb and db is segment i:
 * bit 0 = 8 units, bit 1 = 6, bit 2 = 4, bit 3 = 3, bit 4 = 2.
 .include passives.spice
+.include ../layout/bomvar_wiring.spice
 
 .subckt bomvar rfin outp outn vdd vddd gnd iref
 + sig_en[4] sig_en[3] sig_en[2] sig_en[1] sig_en[0]
@@ -10,7 +11,7 @@ xbalun rfin inp inn vbias gnd bomvar_balun
 xle ep en gnd bomvar_le
 xload cp cn vdd gnd bomvar_load
 xcore inp inn ep en cp cn vdd sb[4] sb[3] sb[2] sb[1] sb[0] db[4] db[3] db[2] db[1] db[0]
-+ vb_on vb_off gnd bomvar_core
++ vb_on vb_off gnd bomvar_core_wired
 xswitch sig_en[4] sig_en[3] sig_en[2] sig_en[1] sig_en[0]
 + dump_en[4] dump_en[3] dump_en[2] dump_en[1] dump_en[0]
 + sb[4] sb[3] sb[2] sb[1] sb[0] db[4] db[3] db[2] db[1] db[0]

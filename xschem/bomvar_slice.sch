@@ -54,10 +54,11 @@ with the load retuned; Nx=2 took a quarter of the line's
 capacitance and the tuning range. selft=0: it carries no
 current, so it has no self-heating; the four-terminal
 form is the one the kit's PCell draws} 190 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RUP w=1e-6 l=0.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RUP w=1.15e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 2 0 {name=l13 lab=up}
 C {lab_pin.sym} 100 230 2 0 {name=l14 lab=xp}
-T {ballast R_u, 1 um x 0.4 um, about 173 ohm: 28 mV
+T {ballast R_u, 1.15 um x 0.5 um (0.5 um is the kit's
+least rppd length), about 173 ohm: 28 mV
 at 0.16 mA (about 1 V_T) halves the HBT step
 mismatch, since rppd draws only 1.5 %} 160 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 360 0 0 {name=QIP model=npn13G2 spiceprefix=X Nx=1}
@@ -88,7 +89,7 @@ C {lab_pin.sym} 720 10 2 0 {name=l28 lab=db}
 C {lab_pin.sym} 720 70 2 0 {name=l29 lab=cn}
 C {lab_pin.sym} 720 40 2 0 {name=l30 lab=gnd}
 T {as QCP} 760 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RUN w=1e-6 l=0.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RUN w=1.15e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 170 2 0 {name=l31 lab=un}
 C {lab_pin.sym} 700 230 2 0 {name=l32 lab=xn}
 T {as RUP} 760 190 0 0 0.2 0.2 {}

@@ -1,7 +1,9 @@
 bomvar codes: S-parameters at 23, 24 and 25 GHz for each gain code 0 (maximum gain) to 5
 * Port 1: rfin, 50 ohm single-ended. Port 2: floating 100 ohm between outp and outn (review R4:
 * a grounded port would pull the follower emitters at DC). Each code's S-parameters go to
-* codes_cK.txt; python/reduce.py codes reduces them to the figures.
+* codes_cK.txt; python/reduce.py codes reduces them to the figures. Code 0 is also swept from
+* 14 to 34 GHz in 0.1 GHz steps: c0_peak_ghz is where its |S21| peaks, c0_peak_db its value
+* there (the load's tuning over the corners).
 .param code = 0
 .include macro.inc
 vin rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -18,5 +20,23 @@ foreach k 0 1 2 3 4 5
   sp lin 3 23e9 25e9
   wrdata codes_c{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
 end
+alterparam code = 0
+reset
+sp lin 201 14e9 34e9
+let s21mag = abs(s_2_1)
+let s21max = vecmax(s21mag)
+let n = length(s21mag)
+let i = 0
+let fpeak = 0
+while i < n
+  if s21mag[i] ge s21max
+    let fpeak = frequency[i]
+  end
+  let i = i + 1
+end
+let c0_peak_ghz = real(fpeak) / 1e9
+let c0_peak_db = 20 * log10(s21max)
+echo "c0_peak_ghz = $&c0_peak_ghz"
+echo "c0_peak_db = $&c0_peak_db"
 .endc
 .end

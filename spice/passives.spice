@@ -1,18 +1,25 @@
 * bomvar passives: lumped models of the parts outside the drawn core (not drawn).
 * Each spiral has Q = 10 at 24 GHz: its own DC resistance rdc in series, and the rest of the
 * loss as a parallel R = qp * w0 * L, which vanishes at DC, with 1/qp = 1/Q - rdc/(w0 L) so that
-* the two together give Q (review R3: a series R = w0 L / Q would also be a DC resistor and
-* would debias the Vbe-referenced input pair).
+* the two together give Q (a series R = w0 L / Q would also be a DC resistor and would debias
+* the Vbe-referenced input pair). Each spiral also carries its own capacitance to substrate,
+* about 0.07 fF per pH at its open ends (a spiral of 100 to 150 um on the top metals): this C
+* is counted in the tuning. Every plain resistor and capacitor beside them is a kit device
+* (cap_cmim, rsil, rppd), so it follows the res and cap corners and their mismatch.
 
 * Balun with centre tap: 50 ohm single-ended rfin to the differential input inp/inn.
-* cs tunes out the leakage inductance that the primary shows at 24 GHz and blocks DC at rfin.
-* The centre tap takes the input bias (vbias) through rfeed, and is damped to ground by the
-* series rcm + ccm, so the common mode of the untailed pair is terminated (review R8).
+* xcs (cap_cmim 11 um square, about 180 fF) tunes out the leakage inductance that the primary
+* shows at 24 GHz and blocks DC at rfin. The centre tap takes the input bias (vbias) through
+* xrfeed (rsil, about 20 ohm), and is damped to ground by xrcm (rsil, about 25 ohm) in series
+* with xccm (cap_cmim 36 um square, about 1.9 pF), so the common mode of the untailed pair is
+* terminated. cpri, cinp, cinn: the windings' own capacitance at their open ends.
 .subckt bomvar_balun rfin inp inn vbias gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lp = 450p ls = 350p kps = 0.85 q = 10 rdcp = 0.5 rdcs = 0.3
-cs rfin pri 120f
+.param lp = 360p ls = 380p kps = 0.85 q = 10 rdcp = 0.5 rdcs = 0.3
+.param cpri = 25f csec = 13f
+xcs rfin pri cap_cmim w=11u l=11u
 l1 pri p1 {lp}
+cp1 pri gnd {cpri}
 rdc1 p1 gnd {rdcp}
 rq1 pri gnd {w0 * lp / (1 / q - rdcp / (w0 * lp))}
 * the secondary as two tightly coupled halves (0.98), ls in all
@@ -24,16 +31,21 @@ rq2 inp inn {w0 * ls / (1 / q - 2 * rdcs / (w0 * ls))}
 k1 l1 l2a {kps}
 k2 l1 l2b {kps}
 k3 l2a l2b 0.98
-rfeed vbias ct 20
-rcm ct ctm 25
-ccm ctm gnd 2p
+cinp inp gnd {csec}
+cinn inn gnd {csec}
+xrfeed vbias ct gnd rsil w=2u l=4.5u
+xrcm ct ctm gnd rsil w=2u l=6u
+xccm ctm gnd cap_cmim w=36u l=36u
 .ends bomvar_balun
 
 * Emitter degeneration pair Le: its real part w_T * Le sets the input resistance.
+* cle: each spiral's own capacitance at its open end.
 .subckt bomvar_le ep en gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param le = 60p q = 10 rdc = 0.3
+.param le = 50p q = 10 rdc = 0.3 cle = 4f
 lep ep mp {le}
+cep ep gnd {cle}
+cen en gnd {cle}
 rdcp mp gnd {rdc}
 rqp ep gnd {w0 * le / (1 / q - rdc / (w0 * le))}
 len en mn {le}
@@ -41,19 +53,28 @@ rdcn mn gnd {rdc}
 rqn en gnd {w0 * le / (1 / q - rdc / (w0 * le))}
 .ends bomvar_le
 
-* Load pair: L resonates the collector line (about 300 fF with the compensation junctions)
-* near 24 GHz; rl in parallel with the inductor's own Q loss (about 340 ohm) gives about
-* 160 ohm a side. A lower total R would cost gain; a higher one would make the output-node
-* phase more sensitive to the code (omega R dC).
-.subckt bomvar_load cp cn vdd gnd
+* Load spiral pair: L with its Q = 10 loss and its own capacitance (csp at the collector end;
+* the vdd end is AC ground).
+.subckt bomvar_load_spiral cp cn vdd gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lload = 185p q = 10 rl = 300 rdc = 0.5
+.param lload = 190p q = 10 rdc = 0.5 csp = 13f
 llp vdd mp {lload}
 rdcp mp cp {rdc}
 rqp vdd cp {w0 * lload / (1 / q - rdc / (w0 * lload))}
-rlp vdd cp {rl}
+csp cp gnd {csp}
 lln vdd mn {lload}
 rdcn mn cn {rdc}
 rqn vdd cn {w0 * lload / (1 / q - rdc / (w0 * lload))}
-rln vdd cn {rl}
+csn cn gnd {csp}
+.ends bomvar_load_spiral
+
+* Load pair: the spirals resonate the collector line (about 250 fF with the compensation
+* junctions, the cascodes, the buffer, the wiring and the spirals' own capacitance) at
+* 24 GHz; xrlp, xrln (rppd 2 um x 2.05 um, about 300 ohm) in parallel with the spirals' own
+* Q loss (about 400 ohm) give about 170 ohm a side. A lower total R would cost gain; a higher
+* one would make the output-node phase more sensitive to the code (omega R dC).
+.subckt bomvar_load cp cn vdd gnd
+xsp cp cn vdd gnd bomvar_load_spiral
+xrlp vdd cp gnd rppd w=2u l=2.05u
+xrln vdd cn gnd rppd w=2u l=2.05u
 .ends bomvar_load

@@ -113,3 +113,17 @@ C {lab_pin.sym} 700 -230 2 0 {name=l50 lab=vbias}
 T {start, about 23 kohm pin to vbias: a DC path that
 leaves the loop no all-off state, so the operating
 point converges directly; 1 uA (27 mV across it)} 760 -280 0 0 0.2 0.2 {}
+C {capa.sym} 1500 -200 0 0 {name=CWVB value=20f m=1}
+C {lab_pin.sym} 1500 -230 2 0 {name=l51 lab=vbias}
+C {lab_pin.sym} 1500 -170 2 0 {name=l52 lab=gnd}
+C {capa.sym} 1600 -200 0 0 {name=CWON value=20f m=1}
+C {lab_pin.sym} 1600 -230 2 0 {name=l53 lab=vb_on}
+C {lab_pin.sym} 1600 -170 2 0 {name=l54 lab=gnd}
+C {capa.sym} 1700 -200 0 0 {name=CWOF value=20f m=1}
+C {lab_pin.sym} 1700 -230 2 0 {name=l55 lab=vb_off}
+C {lab_pin.sym} 1700 -170 2 0 {name=l56 lab=gnd}
+C {capa.sym} 1800 -200 0 0 {name=CWBF value=10f m=1}
+C {lab_pin.sym} 1800 -230 2 0 {name=l57 lab=vbuf}
+C {lab_pin.sym} 1800 -170 2 0 {name=l58 lab=gnd}
+T {wire loads, estimates until the cell is drawn: the rails'
+runs to the balun tap, the switch cell and the buffer} 1480 -130 0 0 0.2 0.2 {}

@@ -57,3 +57,17 @@ C {sg13g2_pr/cap_cmim.sym} 500 280 0 0 {name=CBN model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 500 250 2 0 {name=l23 lab=fn}
 C {lab_pin.sym} 500 310 2 0 {name=l24 lab=outn}
 T {as CBP} 560 250 0 0 0.2 0.2 {}
+C {capa.sym} 900 -200 0 0 {name=CWBP value=10f m=1}
+C {lab_pin.sym} 900 -230 2 0 {name=l25 lab=cp}
+C {lab_pin.sym} 900 -170 2 0 {name=l26 lab=gnd}
+C {capa.sym} 1000 -200 0 0 {name=CWBN value=10f m=1}
+C {lab_pin.sym} 1000 -230 2 0 {name=l27 lab=cn}
+C {lab_pin.sym} 1000 -170 2 0 {name=l28 lab=gnd}
+C {capa.sym} 900 0 0 0 {name=CWOP value=20f m=1}
+C {lab_pin.sym} 900 -30 2 0 {name=l29 lab=outp}
+C {lab_pin.sym} 900 30 2 0 {name=l30 lab=gnd}
+C {capa.sym} 1000 0 0 0 {name=CWON value=20f m=1}
+C {lab_pin.sym} 1000 -30 2 0 {name=l31 lab=outn}
+C {lab_pin.sym} 1000 30 2 0 {name=l32 lab=gnd}
+T {wire loads, estimates until the buffer is drawn: input 10 fF (from the core's
+collector line), output 20 fF (the run to the output pads)} 880 80 0 0 0.2 0.2 {}

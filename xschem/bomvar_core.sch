@@ -123,12 +123,25 @@ C {lab_pin.sym} 1200 830 2 0 {name=l906 lab=gnd}
 C {capa.sym} 1300 800 0 0 {name=CWXN value=10f m=1}
 C {lab_pin.sym} 1300 770 2 0 {name=l907 lab=xn}
 C {lab_pin.sym} 1300 830 2 0 {name=l908 lab=gnd}
-C {capa.sym} 1400 800 0 0 {name=CWCP value=20f m=1}
+C {capa.sym} 1400 800 0 0 {name=CWCP value=30f m=1}
 C {lab_pin.sym} 1400 770 2 0 {name=l909 lab=cp}
 C {lab_pin.sym} 1400 830 2 0 {name=l910 lab=gnd}
-C {capa.sym} 1500 800 0 0 {name=CWCN value=20f m=1}
+C {capa.sym} 1500 800 0 0 {name=CWCN value=30f m=1}
 C {lab_pin.sym} 1500 770 2 0 {name=l911 lab=cn}
 C {lab_pin.sym} 1500 830 2 0 {name=l912 lab=gnd}
-T {wire loads, estimated until the core is drawn: shared nodes
-10 fF (a 140 um line over 28 columns), collector lines 20 fF.
-Removed once the layout exists} 1180 870 0 0 0.2 0.2 {}
+C {capa.sym} 1600 800 0 0 {name=CWIP value=20f m=1}
+C {lab_pin.sym} 1600 770 2 0 {name=l913 lab=inp}
+C {lab_pin.sym} 1600 830 2 0 {name=l914 lab=gnd}
+C {capa.sym} 1700 800 0 0 {name=CWIN value=20f m=1}
+C {lab_pin.sym} 1700 770 2 0 {name=l915 lab=inn}
+C {lab_pin.sym} 1700 830 2 0 {name=l916 lab=gnd}
+C {capa.sym} 1800 800 0 0 {name=CWEP value=20f m=1}
+C {lab_pin.sym} 1800 770 2 0 {name=l917 lab=ep}
+C {lab_pin.sym} 1800 830 2 0 {name=l918 lab=gnd}
+C {capa.sym} 1900 800 0 0 {name=CWEN value=20f m=1}
+C {lab_pin.sym} 1900 770 2 0 {name=l919 lab=en}
+C {lab_pin.sym} 1900 830 2 0 {name=l920 lab=gnd}
+T {wire loads, estimates to be removed once the core is drawn (LVS refuses ideal
+elements): shared nodes 10 fF (a 140 um line over 28 columns), collector lines
+30 fF (the same line with the cascodes' and compensation junctions' taps and the
+run to the buffer), input base lines and emitter lines 20 fF each} 1180 870 0 0 0.2 0.2 {}

@@ -270,3 +270,11 @@ C {lab_pin.sym} 2260 -430 2 0 {name=p70 sig_type=std_logic lab=vb_off}
 C {lab_pin.sym} 2260 -400 2 0 {name=p71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2260 -370 2 0 {name=p72 sig_type=std_logic lab=db[4:0]}
 T {selector db -> vb_off (sized as MSON)} 2330 -450 0 0 0.2 0.2 {layer=4}
+C {capa.sym} 2400 0 0 0 {name=CWSB[4:0] value=15f m=1}
+C {lab_pin.sym} 2400 -30 2 0 {name=pw1 lab=sb[4:0]}
+C {lab_pin.sym} 2400 30 2 0 {name=pw2 lab=gnd}
+C {capa.sym} 2500 0 0 0 {name=CWDB[4:0] value=15f m=1}
+C {lab_pin.sym} 2500 -30 2 0 {name=pw3 lab=db[4:0]}
+C {lab_pin.sym} 2500 30 2 0 {name=pw4 lab=gnd}
+T {wire loads, estimates until the cell is drawn: each
+base net's run to its columns, 15 fF} 2380 80 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ bomvar stability: K and mu from 0.1 to 100 GHz, differential and common mode, th
 *   mu_min = min over f, code and case of mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)
 * with D = S11 S22 - S12 S21; unconditionally stable is K > 1 with |D| < 1, or mu > 1.
 * 20 points a decade, 61 in all; codes 0 to 5; about 2 minutes a corner.
-* Below 1 GHz the ports see the DC blocks (rfin 120 fF, outputs the MIMs) and |S11|, |S22| -> 1:
+* Below 1 GHz the ports see the DC blocks (rfin 180 fF, outputs the MIMs) and |S11|, |S22| -> 1:
 * mu -> 1 / |S22| = 1.001 to 1.002 at 0.1 GHz. That is the margin of a nearly lossless port, not
 * of a near-oscillation; K there is large (S12 S21 tiny).
 .param code = 0

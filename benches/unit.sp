@@ -1,36 +1,58 @@
-bomvar unit: one slice's output-node capacitance, on minus off (review R1)
-* Im(Y22) / omega at the P collector line at 24 GHz, with the slice on (sb at vb_on, db at
-* vb_off) and dumped (the reverse), compensation junction included: dc_unit_ff is what a
-* slice moves the output node's capacitance by when it is switched. The other 27 slices of
-* the side hold the shared node xp: as seen from it, about 12 ohm at 24 GHz (rest_ac), open
-* at DC. The input unit is biased by a reference unit at the bias cell's 180 uA.
-.include ../build/netlist/bomvar_slice.spice
-.param vdd = 1.5
-.param vbon = {vdd - 0.034} vboff = {vdd - 0.31} on = 1
+bomvar unit: one slice's output-node capacitance, on minus off, inside the real array
+* The core in place, biased by the bias cell (from the chip's PMOS reference mirror) through
+* the balun, its base nets driven by the switch cell from the enables of a gain code, as in
+* spice/bomvar.spice; only its collector lines cp and cn are held by ideal sources at vdd (the
+* load's DC drop is 2 mV) in place of the load and buffer. Im(Y) / omega into cp at 24 GHz is
+* the capacitance that the core shows the output node. From code 0 (every segment on the
+* signal path) to code 5 (every switched segment dumped) 23 slices move (8 + 6 + 4 + 3 + 2), so
+*   dc_unit_ff = (C(code 0) - C(code 5)) / 23
+* is one slice's shift, on minus off, compensation included, with its shared node loaded by
+* the 27 other slices of its side as they really are. c_line_ff is C(code 0): the collector
+* line without its load (core, buffer input and their wire loads).
+.param code = 0 vdd = 1.5 vddd = 1.2 iref = 180u
+.include ../spice/passives.spice
+.include ../spice/codes.spice
+.func bit(m, i) {floor(m / 2**i) - 2 * floor(m / 2**(i + 1))}
 vdd vdd 0 {vdd}
-vcp cp 0 dc {vdd} ac 1
-vcn cn 0 dc {vdd}
-vsb sb 0 {on ? vbon : vboff}
-vdb db 0 {on ? vboff : vbon}
-iref vdd ref 180u
-xqref ref ref 0 0 npn13G2 Nx=1
-rbias ref inb 1k
-cbias inb 0 10p
-xslice inb inb 0 0 xp xn cp cn vdd sb db 0 bomvar_slice
-* the rest of each side's shared node: 27 x (R_u + 1/gm) in parallel, AC only
-rrestp xp xpa 12
-crestp xpa 0 10p
-rrestn xn xna 12
-crestn xna 0 10p
+vddd vddd 0 {vddd}
+vddr vddr 0 {vdd}
+iref ird 0 {iref}
+xmr1 ird ird vddr vddr sg13_hv_pmos w=20u l=2u ng=4 m=1
+xmr2 irefp ird vddr vddr sg13_hv_pmos w=20u l=2u ng=4 m=1
+vs4 s4 0 {vddd * bit(sig_mask, 4)}
+vs3 s3 0 {vddd * bit(sig_mask, 3)}
+vs2 s2 0 {vddd * bit(sig_mask, 2)}
+vs1 s1 0 {vddd * bit(sig_mask, 1)}
+vs0 s0 0 {vddd * bit(sig_mask, 0)}
+vd4 d4 0 {vddd * bit(dump_mask, 4)}
+vd3 d3 0 {vddd * bit(dump_mask, 3)}
+vd2 d2 0 {vddd * bit(dump_mask, 2)}
+vd1 d1 0 {vddd * bit(dump_mask, 1)}
+vd0 d0 0 {vddd * bit(dump_mask, 0)}
+rsrc rfin 0 50
+xbalun rfin inp inn vbias 0 bomvar_balun
+xle ep en 0 bomvar_le
+xcore inp inn ep en cp cn vdd sb4 sb3 sb2 sb1 sb0 db4 db3 db2 db1 db0 vb_on vb_off 0 bomvar_core
+xsw s4 s3 s2 s1 s0 d4 d3 d2 d1 d0 sb4 sb3 sb2 sb1 sb0 db4 db3 db2 db1 db0
++   vb_on vb_off vdd vddd 0 bomvar_switch
+xbias irefp vbias vb_on vb_off vbuf vdd 0 bomvar_bias
+* the buffer stays: its sinks load vbuf as in the macro, and its inputs are on the held lines
+xbuffer cp cn outp outn vbuf vdd 0 bomvar_buffer
+rcmp outp 0 1meg
+rcmn outn 0 1meg
+vcp cp 0 dc {vdd - 0.002} ac 1
+vcn cn 0 dc {vdd - 0.002}
 .control
+alterparam code = 0
+reset
 ac lin 1 24e9 24e9
 let c_on = imag(-i(vcp)) / (2 * pi * 24e9)
-alterparam on = 0
+alterparam code = 5
 reset
 ac lin 1 24e9 24e9
 let c_off = imag(-i(vcp)) / (2 * pi * 24e9)
-let dc_unit_ff = 1e15 * (ac1.c_on - c_off)
-let c_on_ff = 1e15 * ac1.c_on
-print dc_unit_ff c_on_ff
+let dc_unit_ff = 1e15 * (ac1.c_on - c_off) / 23
+let c_line_ff = 1e15 * ac1.c_on
+print dc_unit_ff c_line_ff
 .endc
 .end

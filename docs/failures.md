@@ -83,3 +83,66 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     A transient of the switch cell alone (scratch, not a bench yet: segment 0 on and off,
     1 pF a base net) drew 0.513 pC (ff, 85 C) and 0.515 pC (ss, -20 C) through vb_off
     against the 0.5 pC that the two base nets move, as little as the latch form.
+
+## Corners with margin
+
+14. **The reference pin sat two Vbe up.** QREF with a stacked beta helper put iref at 1.58 V
+    at tt and 1.68 V at slow_cold (vdd 1.425 V): fed from a PMOS mirror at vdd, as on the
+    chip, the macro would not bias. Fix: the pin is QREF's collector and sits at QH's Vbe
+    (plus 60 mV on RH); QH drives vbias through a PMOS mirror (MH1, MH2), so the 57 bases on
+    vbias are fed from vdd. The benches now feed iref from a kit sg13_hv_pmos mirror at vdd.
+    Headroom (vdd less the pin) 0.60 V at slow_cold, 0.68 V at tt (power bench).
+
+15. **The new helper loop oscillated.** Its first form (QH undegenerated, 0.6 pF across
+    QREF) rang up at about 28 MHz after a 10 % step of iref (hand transient of the power
+    deck at tt): the loop crossed above vbias's second pole, gm(QREF) / C(vbias). Fix: RH,
+    about 1 kohm, takes QH's gm to 0.7 mS, and CC is 2.4 pF (40 um square): the same step
+    now overshoots by 15 % at tt and 19 % at fast_cold and settles.
+
+16. **Operating point lost with the new loop.** With RH and the 2.4 pF CC, a hand operating
+    point at tt failed every homotopy (dynamic and true gmin stepping, source stepping,
+    transient start) with NaN at every node. Cause: the loop's pin is a high-impedance node
+    with an all-off state (QREF, QH and the PMOS mirror cut off) that Newton did not leave.
+    Fix: RST, about 23 kohm from the pin to vbias (1 uA, under 1 % of iref): the operating
+    point converged at tt in 3 s, and every bench since has converged at all five corners.
+
+17. **Tuning after the compensation was halved.** With the compensation junction at Nx=1,
+    the estimated wire loads and the spirals' own capacitance, a 220 pH load peaked code 0
+    at 21.8 GHz at slow_hot and 24.1 GHz at fast_cold (codes bench's wide sweep), leaving
+    10.4 dB at 24 GHz at slow_hot; the peak moves about +-5 % over the corners, with the
+    HBTs' capacitance. Fix: 190 pH, which puts slow_hot's peak at 23.6 GHz.
+
+18. **S11 at -11 dB once the input lines carried their wire loads.** 20 fF on each input
+    and emitter line and the balun's own capacitance moved the match: S11 -10.8 to -11.9 dB
+    over the corners. Fix: DC block 11 um square (about 180 fF, was 120 fF), primary 360 pH
+    and secondary 380 pH (were 450 and 350), Le 50 pH (was 60): S11 -16.0 dB, S21 12.71 dB
+    and NF 4.67 dB at slow_hot (codes and noise benches).
+
+19. **Operating points still take one dynamic gmin stepping.** A lone npn13G2 whose Vbe is
+    0 V or reverse (selft=0 too) needs gmin stepping in ngspice; with Vbe 0.3 V or more it
+    converges directly (hand decks on this machine). The compensation junctions are such
+    devices by design, and with them removed the bias loop and the switch cell each still
+    blocked direct convergence in hand runs. Cause of the cost, measured: the first-cut
+    switch cell (42 MOS a segment, 210 in all) took about 1.3 s of a 2.2 s operating point.
+    Fix so far: a switch cell of 26 MOS a segment (one asymmetric inverter for each selector
+    gate in place of the delayed NAND pairs; 21), and selft=0 on the cascodes and
+    compensation junctions (their rise is at most 1.5 K); a steps sample at tt takes about
+    17 s of CPU in place of 21 s for the first cut on the same machine (signoff sim ...
+    steps --corner tt --samples 2, both). Direct convergence is not reached: pending.
+
+20. **Hand measurements of convergence read the wrong stream.** A script that counted
+    ngspice's "gmin stepping" notes in its standard output saw none and reported direct
+    convergence: ngspice writes those notes to standard error. Fix: read both. Also, a
+    base-net name with an index (xdut.sb[0]) can't be read in a .control block: the switch
+    and unit benches instantiate the cells themselves, wired as in spice/bomvar.spice.
+
+21. **A switch cell of 18 MOS a segment lost its break-before-make.** Its selector gates were
+    driven by inverters with a strong pull-up and a weak pull-down, fed in chains (an
+    on-gate inverter fed from the slow, falling off-gate), on the idea that an on-gate
+    inverter trips above the level at which the off-selector conducts. It does not: the
+    hv PMOS threshold put that trip near 0.6 V, and a segment's change moved 0.61 pC (tt)
+    to 0.76 pC (ff, 85 C) from vb_on to vb_off against the 0.14 pC that its two 0.5 pF base
+    nets need (scratch transient of the cell alone). Fix: each selector gate has its own
+    asymmetric inverter fed from a full-swing level (sig_level, sig_level_n, dump_path,
+    dump_path_n), so every turn-off is fast and every turn-on slow: 0.15 pC at ff, tt and
+    ss for the same change, as the first cut's 0.144 pC. 26 MOS a segment in place of 42.

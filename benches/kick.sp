@@ -55,25 +55,32 @@ iktank 0 tank pulse(0 {ik} {tk} 1p 1p 5p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-foreach k 0 5
-  alterparam code = $k
-  foreach t 0 1 2
-    alterparam term = $t
-    reset
-    let v0 = @vdd[dc]
-    let v1 = v0 + 5m
-    alter @vdd[pwl] = [ 0 $&v0 0.2n $&v0 0.201n $&v1 ]
-    tran 1p 2.25n 0 1p
-    let in_s = v(xdut.inp) + v(xdut.inn)
-    let in_d = v(xdut.inp) - v(xdut.inn)
-    let col_s = v(xdut.cp) + v(xdut.cn)
-    let col_d = v(xdut.cp) - v(xdut.cn)
-    let out_s = v(outp) + v(outn)
-    let out_d = v(outp) - v(outn)
-    let tank = v(tank)
-    wrdata kick_c{$k}_t{$t}.txt in_s in_d col_s col_d out_s out_d tank
-    destroy all
-  end
+* ten cases: codes 0 and 5 at every termination, codes 1 to 4 at the open one
+let case_code = vector(10)
+let case_term = vector(10)
+compose case_code values 0 0 0 5 5 5 1 2 3 4
+compose case_term values 0 1 2 0 1 2 0 0 0 0
+let n = 0
+while n < 10
+  let kk = case_code[n]
+  let tt = case_term[n]
+  alterparam code = $&kk
+  alterparam term = $&tt
+  reset
+  let v0 = @vdd[dc]
+  let v1 = v0 + 5m
+  alter @vdd[pwl] = [ 0 $&v0 0.2n $&v0 0.201n $&v1 ]
+  tran 1p 2.25n 0 1p
+  let in_s = v(xdut.inp) + v(xdut.inn)
+  let in_d = v(xdut.inp) - v(xdut.inn)
+  let col_s = v(xdut.cp) + v(xdut.cn)
+  let col_d = v(xdut.cp) - v(xdut.cn)
+  let out_s = v(outp) + v(outn)
+  let out_d = v(outp) - v(outn)
+  let tank = v(tank)
+  wrdata kick_c{$&kk}_t{$&tt}.txt in_s in_d col_s col_d out_s out_d tank
+  destroy all
+  let n = n + 1
 end
 .endc
 .end

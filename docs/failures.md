@@ -120,7 +120,9 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
 
 19. **Operating points still take one dynamic gmin stepping.** A lone npn13G2 whose Vbe is
     0 V or reverse (selft=0 too) needs gmin stepping in ngspice; with Vbe 0.3 V or more it
-    converges directly (hand decks on this machine). The compensation junctions are such
+    converges directly (hand decks on this machine). The cause is in the kit model's
+    quasi-saturation (a copy of the kit's npn13G2 without hrcf, or without vo, converges
+    directly when off; the kit's model is not changed). The compensation junctions are such
     devices by design, and with them removed the bias loop and the switch cell each still
     blocked direct convergence in hand runs. Cause of the cost, measured: the first-cut
     switch cell (42 MOS a segment, 210 in all) took about 1.3 s of a 2.2 s operating point.

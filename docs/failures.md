@@ -126,11 +126,13 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     devices by design, and with them removed the bias loop and the switch cell each still
     blocked direct convergence in hand runs. Cause of the cost, measured: the first-cut
     switch cell (42 MOS a segment, 210 in all) took about 1.3 s of a 2.2 s operating point.
-    Fix so far: a switch cell of 26 MOS a segment (one asymmetric inverter for each selector
-    gate in place of the delayed NAND pairs; 21), and selft=0 on the cascodes and
-    compensation junctions (their rise is at most 1.5 K); a steps sample at tt takes about
-    17 s of CPU in place of 21 s for the first cut on the same machine (signoff sim ...
-    steps --corner tt --samples 2, both). Direct convergence is not reached: pending.
+    Fix so far: a switch cell of 24 MOS a segment (one asymmetric gate for each selector in
+    place of the delayed NAND pairs; 21), and selft=0 on the cascodes and compensation
+    junctions (their rise is at most 1.5 K). One steps sample at tt, run alone by ngspice on
+    this machine: 10.0 s of CPU, against 20.5 s for the first cut's (operating point 2.2 s).
+    A 26-MOS form (with the complements sig_level_n and dump_path_n) was as safe but took
+    18.4 s: its operating point alone needed gmin stepping and took 4.0 s in the macro.
+    Direct convergence is not reached: pending.
 
 20. **Hand measurements of convergence read the wrong stream.** A script that counted
     ngspice's "gmin stepping" notes in its standard output saw none and reported direct
@@ -147,4 +149,7 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     nets need (scratch transient of the cell alone). Fix: each selector gate has its own
     asymmetric inverter fed from a full-swing level (sig_level, sig_level_n, dump_path,
     dump_path_n), so every turn-off is fast and every turn-on slow: 0.15 pC at ff, tt and
-    ss for the same change, as the first cut's 0.144 pC. 26 MOS a segment in place of 42.
+    ss for the same change, as the first cut's 0.144 pC. Then, for a cheaper operating point
+    (19), MSOFF's gate inverter is fed from sig_shifted_n and MDOFF's gate is a NAND of the
+    same inputs as dump_path, so no complement is needed: 0.15 pC still (ff, tt, ss), 24 MOS
+    a segment in place of 42.

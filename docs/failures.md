@@ -153,3 +153,15 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     (19), MSOFF's gate inverter is fed from sig_shifted_n and MDOFF's gate is a NAND of the
     same inputs as dump_path, so no complement is needed: 0.15 pC still (ff, tt, ss), 24 MOS
     a segment in place of 42.
+
+22. **Operating point lost in the unit bench at slow_hot** (with the 24-MOS switch cell, code
+    0, no mismatch): "singular matrix" at the internal base and collector nodes of two
+    compensation junctions at the first iteration, then "The temperature limiting function
+    received NaN" in dynamic gmin stepping, then true gmin, source stepping and the
+    transient start all failed. gmin 1e-9, rshunt down to 1e9, other pivot tolerances and
+    gear did not help; any small change elsewhere (selft on another group) let it pass,
+    so the path is fragile, not the circuit wrong. Fix: `gminfactor=3` (dynamic gmin
+    stepping in finer steps; ngspice's default is 10) in the simulator options: the case
+    converges in 4 s, and steps and unit (2 samples and nominal at all five corners) all
+    converged, in 154 s of CPU against 259 s before (signoff sim ... steps unit --corner
+    all five --samples 2).

@@ -68,10 +68,11 @@ rqn vdd cn {w0 * lload / (1 / q - rdc / (w0 * lload))}
 csn cn gnd {csp}
 .ends bomvar_load_spiral
 
-* Load pair: the spirals resonate the collector line (about 250 fF with the compensation
-* junctions, the cascodes, the buffer, the wiring and the spirals' own capacitance) at
-* 24 GHz; xrlp, xrln (rppd 2 um x 2.05 um, about 300 ohm) in parallel with the spirals' own
-* Q loss (about 400 ohm) give about 170 ohm a side. A lower total R would cost gain; a higher
+* Load pair: the spirals resonate the collector line (about 210 fF with the compensation
+* junctions, the cascodes, the buffer, the wiring and the spirals' own capacitance) near
+* 24 GHz, placed so that slow_hot, the corner of least gain, peaks there (the peak moves
+* about +-5 % over the corners); xrlp, xrln (rppd 2 um x 2.05 um, about 300 ohm) in parallel
+* with the spirals' own Q loss (about 290 ohm) give about 150 ohm a side. A lower total R would cost gain; a higher
 * one would make the output-node phase more sensitive to the code (omega R dC).
 .subckt bomvar_load cp cn vdd gnd
 xsp cp cn vdd gnd bomvar_load_spiral

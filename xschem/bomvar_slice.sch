@@ -50,7 +50,7 @@ junction from the collector line to db (collector on db).
 Its reverse bias falls by 0.25 V when the unit is dumped,
 standing in for the Cbc that an on signal cascode adds.
 Nx=1 (about 2.2 fF a unit): enough for the phase row
-with the load retuned; Nx=2 took a quarter of the line's
+with the load retuned; Nx=2 took half of the line's
 capacitance and the tuning range. selft=0: it carries no
 current, so it has no self-heating; the four-terminal
 form is the one the kit's PCell draws} 190 -80 0 0 0.2 0.2 {}

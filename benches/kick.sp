@@ -29,8 +29,10 @@ bomvar kick: ring-down after a kick, codes 0 and 5, output common mode open, 25 
 *   tank_ratio     = the reference tank's late / early, about 1 (project row
 *                    kick_integrator: >= 0.9); lower means the bench damps a ringing by
 *                    itself and ring_ratio_max is void.
-* Codes 0 and 5 only (the extremes of the steering: every segment on the signal path, or
-* every one dumped): a case takes about 35 s at a 1 ps step, the six about 3.5 minutes.
+* Cases: codes 0 and 5 (every segment on the signal path, or every one dumped) at all three
+* terminations, and codes 1 to 4 at the two that rang longest: open (at tt, code 0: 2.62e-3
+* open, 2.58e-3 at 25 ohm, 2.43e-3 shorted) and 25 ohm (at fast_cold, code 0: 1.75e-3,
+* 1.84e-3, 1.75e-3). Fourteen cases, about 12 s each.
 .param code = 0
 .include macro.inc
 .param term = 0
@@ -55,13 +57,13 @@ iktank 0 tank pulse(0 {ik} {tk} 1p 1p 5p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-* ten cases: codes 0 and 5 at every termination, codes 1 to 4 at the open one
-let case_code = vector(10)
-let case_term = vector(10)
-compose case_code values 0 0 0 5 5 5 1 2 3 4
-compose case_term values 0 1 2 0 1 2 0 0 0 0
+* fourteen cases: codes 0 and 5 at every termination, codes 1 to 4 open and at 25 ohm
+let case_code = vector(14)
+let case_term = vector(14)
+compose case_code values 0 0 0 5 5 5 1 2 3 4 1 2 3 4
+compose case_term values 0 1 2 0 1 2 0 0 0 0 1 1 1 1
 let n = 0
-while n < 10
+while n < 14
   let kk = case_code[n]
   let tt = case_term[n]
   alterparam code = $&kk

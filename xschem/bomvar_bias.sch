@@ -80,8 +80,8 @@ C {lab_pin.sym} 280 -260 0 0 {name=l33 lab=iref}
 C {lab_pin.sym} 320 -290 2 0 {name=l34 lab=hd}
 C {lab_pin.sym} 320 -230 2 0 {name=l35 lab=eh}
 C {lab_pin.sym} 320 -260 2 0 {name=l36 lab=gnd}
-T {helper sense, Nx=1 at about 60 uA: the pin sits at its
-Vbe plus 60 mV on RH; only its 0.1 uA base current is
+T {helper sense, Nx=1 at about 50 uA: the pin sits at its
+Vbe plus 50 mV on RH; only its 0.1 uA base current is
 taken from iref} 360 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -400 0 0 {name=RH w=1e-6 l=3.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -430 2 0 {name=l47 lab=eh}
@@ -93,8 +93,9 @@ C {lab_pin.sym} 280 -440 0 0 {name=l37 lab=hd}
 C {lab_pin.sym} 320 -470 2 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 320 -410 2 0 {name=l39 lab=hd}
 C {lab_pin.sym} 320 -440 2 0 {name=l40 lab=vdd}
-T {mirror diode, 20u/1u: Vsg small enough that
-QH keeps Vce >= 0.4 V at slow_cold} 360 -480 0 0 0.2 0.2 {}
+T {mirror diode, 20u/1u: at slow_cold its Vsg (1.03 V)
+leaves QH 0.35 V of Vce, its base-collector junction
+0.47 V forward at -20 C, nA short of conducting} 360 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -440 0 0 {name=MH2 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -440 0 0 {name=l41 lab=hd}
 C {lab_pin.sym} 520 -470 2 0 {name=l42 lab=vdd}

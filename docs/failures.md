@@ -89,7 +89,7 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
 14. **The reference pin sat two Vbe up.** QREF with a stacked beta helper put iref at 1.58 V
     at tt and 1.68 V at slow_cold (vdd 1.425 V): fed from a PMOS mirror at vdd, as on the
     chip, the macro would not bias. Fix: the pin is QREF's collector and sits at QH's Vbe
-    (plus 60 mV on RH); QH drives vbias through a PMOS mirror (MH1, MH2), so the 57 bases on
+    (plus 50 mV on RH); QH drives vbias through a PMOS mirror (MH1, MH2), so the 57 bases on
     vbias are fed from vdd. The benches now feed iref from a kit sg13_hv_pmos mirror at vdd.
     Headroom (vdd less the pin) 0.60 V at slow_cold, 0.68 V at tt (power bench).
 

@@ -1,5 +1,5 @@
 bomvar kick: ring-down after a kick, codes 0 and 5, output common mode open, 25 ohm and shorted
-* Review R8 names oscillations that K and mu at the ports cannot show: the untailed pair's
+* Oscillations that K and mu at the ports cannot show: the untailed pair's
 * common mode behind the balun's centre tap, and the followers driving only capacitance into
 * a floating output. Here the macro, at its operating point, is kicked and its ring-down read
 * at the input bases, the collectors and the outputs, as sums (common mode) and differences.

@@ -66,7 +66,7 @@ C {lab_pin.sym} 1250 -230 2 0 {name=l27 lab=vb_off}
 C {lab_pin.sym} 1250 -170 2 0 {name=l28 lab=gnd}
 T {reservoirs, 80 um square, about 9.6 pF each: 20 times
 one switched base net (0.5 pF), since the sequencer
-moves one segment at a time (review R7)} 1080 -130 0 0 0.2 0.2 {}
+moves one segment at a time} 1080 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=RBF w=1e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 70 2 0 {name=l29 lab=vbias}
 C {lab_pin.sym} 1100 130 2 0 {name=l30 lab=vbuf}

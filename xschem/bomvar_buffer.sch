@@ -17,7 +17,7 @@ C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RBP w=6e-6 l=0.4e-6 model=rppd body=gnd 
 C {lab_pin.sym} 0 -230 2 0 {name=l1 lab=cp}
 C {lab_pin.sym} 0 -170 2 0 {name=l2 lab=bp}
 T {base stopper, 6 um x 0.4 um, about 29 ohm: damps the
-follower's negative input resistance (review R8)} 60 -240 0 0 0.2 0.2 {}
+follower's negative input resistance} 60 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -40 0 0 {name=QFP model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} -20 -40 0 0 {name=l3 lab=bp}
 C {lab_pin.sym} 20 -70 2 0 {name=l4 lab=vdd}

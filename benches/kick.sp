@@ -1,5 +1,5 @@
 bomvar kick: ring-down after a kick, codes 0 and 5, output common mode open, 25 ohm and shorted
-* Review R8 names oscillations that K and mu at the ports cannot show: the untailed pair's
+* Oscillations that K and mu at the ports cannot show: the untailed pair's
 * common mode behind the balun's centre tap, and the followers driving only capacitance into
 * a floating output. Here the macro, at its operating point, is kicked and its ring-down read
 * at the input bases, the collectors and the outputs, as sums (common mode) and differences.
@@ -30,9 +30,10 @@ bomvar kick: ring-down after a kick, codes 0 and 5, output common mode open, 25 
 *                    kick_integrator: >= 0.9); lower means the bench damps a ringing by
 *                    itself and ring_ratio_max is void.
 * Cases: codes 0 and 5 (every segment on the signal path, or every one dumped) at all three
-* terminations, and codes 1 to 4 at the open one, where the outputs ring longest (first cut,
-* fast_cold: out_s late/early 4.2e-5 open, 1.7e-5 at 25 ohm, 2.6e-6 shorted; the input
-* common mode rang alike, within 5 %, at all three). Ten cases, about 13 s each.
+* terminations, and codes 1 to 4 at the two that rang longest: open (at tt, code 0: 2.62e-3
+* open, 2.58e-3 at 25 ohm, 2.43e-3 shorted) and 25 ohm (at fast_cold, code 0: 1.75e-3,
+* 1.84e-3, 1.75e-3). Fourteen cases, about 12 s each (the
+* reduction's list, python/bomvar_rf/stability.py, KICK_CASES, is the same).
 .param code = 0
 .include macro.inc
 .param term = 0
@@ -59,7 +60,7 @@ set wr_singlescale
 set wr_vecnames
 foreach k 0 1 2 3 4 5
   alterparam code = $k
-  set terms = ( 0 )
+  set terms = ( 0 1 )
   if $k eq 0
     set terms = ( 0 1 2 )
   end

@@ -66,7 +66,7 @@ C {lab_pin.sym} 1250 -230 2 0 {name=l27 lab=vb_off}
 C {lab_pin.sym} 1250 -170 2 0 {name=l28 lab=gnd}
 T {reservoirs, 80 um square, about 9.6 pF each: 20 times
 one switched base net (0.5 pF), since the sequencer
-moves one segment at a time (review R7)} 1080 -130 0 0 0.2 0.2 {}
+moves one segment at a time} 1080 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=RBF w=1e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 70 2 0 {name=l29 lab=vbias}
 C {lab_pin.sym} 1100 130 2 0 {name=l30 lab=vbuf}
@@ -80,8 +80,8 @@ C {lab_pin.sym} 280 -260 0 0 {name=l33 lab=iref}
 C {lab_pin.sym} 320 -290 2 0 {name=l34 lab=hd}
 C {lab_pin.sym} 320 -230 2 0 {name=l35 lab=eh}
 C {lab_pin.sym} 320 -260 2 0 {name=l36 lab=gnd}
-T {helper sense, Nx=1 at about 60 uA: the pin sits at its
-Vbe plus 60 mV on RH; only its 0.1 uA base current is
+T {helper sense, Nx=1 at about 50 uA: the pin sits at its
+Vbe plus 50 mV on RH; only its 0.1 uA base current is
 taken from iref} 360 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -400 0 0 {name=RH w=1e-6 l=3.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -430 2 0 {name=l47 lab=eh}
@@ -93,8 +93,9 @@ C {lab_pin.sym} 280 -440 0 0 {name=l37 lab=hd}
 C {lab_pin.sym} 320 -470 2 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 320 -410 2 0 {name=l39 lab=hd}
 C {lab_pin.sym} 320 -440 2 0 {name=l40 lab=vdd}
-T {mirror diode, 20u/1u: Vsg small enough that
-QH keeps Vce >= 0.4 V at slow_cold} 360 -480 0 0 0.2 0.2 {}
+T {mirror diode, 20u/1u: at slow_cold its Vsg (1.03 V)
+leaves QH 0.35 V of Vce, its base-collector junction
+0.47 V forward at -20 C, nA short of conducting} 360 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -440 0 0 {name=MH2 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -440 0 0 {name=l41 lab=hd}
 C {lab_pin.sym} 520 -470 2 0 {name=l42 lab=vdd}
@@ -113,3 +114,17 @@ C {lab_pin.sym} 700 -230 2 0 {name=l50 lab=vbias}
 T {start, about 23 kohm pin to vbias: a DC path that
 leaves the loop no all-off state, so the operating
 point converges directly; 1 uA (27 mV across it)} 760 -280 0 0 0.2 0.2 {}
+C {capa.sym} 1500 -200 0 0 {name=CWVB value=20f m=1}
+C {lab_pin.sym} 1500 -230 2 0 {name=l51 lab=vbias}
+C {lab_pin.sym} 1500 -170 2 0 {name=l52 lab=gnd}
+C {capa.sym} 1600 -200 0 0 {name=CWON value=20f m=1}
+C {lab_pin.sym} 1600 -230 2 0 {name=l53 lab=vb_on}
+C {lab_pin.sym} 1600 -170 2 0 {name=l54 lab=gnd}
+C {capa.sym} 1700 -200 0 0 {name=CWOF value=20f m=1}
+C {lab_pin.sym} 1700 -230 2 0 {name=l55 lab=vb_off}
+C {lab_pin.sym} 1700 -170 2 0 {name=l56 lab=gnd}
+C {capa.sym} 1800 -200 0 0 {name=CWBF value=10f m=1}
+C {lab_pin.sym} 1800 -230 2 0 {name=l57 lab=vbuf}
+C {lab_pin.sym} 1800 -170 2 0 {name=l58 lab=gnd}
+T {wire loads, estimates until the cell is drawn: the rails'
+runs to the balun tap, the switch cell and the buffer} 1480 -130 0 0 0.2 0.2 {}

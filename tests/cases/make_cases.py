@@ -254,8 +254,8 @@ def kick_file(ratios, tank_ratio, tank_early=1e-3, end=2.3e-9):
 
 def kick_folder(folder, worst, tank_worst):
     """worst = (code, term, signal) with KICK_RATIO_WORST; tank_worst = (code, term)."""
-    # codes 0 and 5 at all three terminations, codes 1 to 4 open only (benches/kick.sp)
-    cases = [(c, i) for c in range(6) for i in (range(3) if c in (0, 5) else (0,))]
+    # codes 0 and 5 at all three terminations, codes 1 to 4 open and at 25 ohm (benches/kick.sp)
+    cases = [(c, i) for c in range(6) for i in (range(3) if c in (0, 5) else (0, 1))]
     for c, i in cases:
         ratios = {s: KICK_RATIO_WORST if (c, i, s) == worst else KICK_RATIO
                   for s in KICK_SIGNALS}

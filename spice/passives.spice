@@ -57,7 +57,7 @@ rqn en gnd {w0 * le / (1 / q - rdc / (w0 * le))}
 * the vdd end is AC ground).
 .subckt bomvar_load_spiral cp cn vdd gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lload = 190p q = 10 rdc = 0.5 csp = 13f
+.param lload = 168p q = 10 rdc = 0.5 csp = 12f
 llp vdd mp {lload}
 rdcp mp cp {rdc}
 rqp vdd cp {w0 * lload / (1 / q - rdc / (w0 * lload))}
@@ -68,14 +68,13 @@ rqn vdd cn {w0 * lload / (1 / q - rdc / (w0 * lload))}
 csn cn gnd {csp}
 .ends bomvar_load_spiral
 
-* Load pair: the spirals resonate the collector line (about 210 fF with the compensation
-* junctions, the cascodes, the buffer, the wiring and the spirals' own capacitance) near
-* 24 GHz, placed so that slow_hot, the corner of least gain, peaks there (the peak moves
-* about +-5 % over the corners); xrlp, xrln (rppd 2 um x 2.05 um, about 300 ohm) in parallel
-* with the spirals' own Q loss (about 290 ohm) give about 150 ohm a side. A lower total R would cost gain; a higher
-* one would make the output-node phase more sensitive to the code (omega R dC).
+* Load pair: the spirals resonate the collector line (the drawn core's extracted line, the
+* compensation junctions, the cascodes, the buffer and the spirals' own 12 fF) near 24 GHz,
+* centred so that the corners' S21 at 24 GHz is about even (the peak moves from slow_hot to
+* fast_cold by about 10 %). No resistor beside them: the spirals' own Q = 10 loss, Q / (omega C)
+* at resonance, already sets the tank's R, and an rppd in parallel (300 ohm before) cost 3.5 dB
+* of S21 and 0.5 dB of NF at slow_hot once the drawn line had added its capacitance
+* (docs/failures.md, 30); the phase row keeps its margin at the higher R.
 .subckt bomvar_load cp cn vdd gnd
 xsp cp cn vdd gnd bomvar_load_spiral
-xrlp vdd cp gnd rppd w=2u l=2.05u
-xrln vdd cn gnd rppd w=2u l=2.05u
 .ends bomvar_load

@@ -195,6 +195,19 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     Q / (omega C), so no retune of the load alone recovers the gain (150 pH: 9.67 dB). Fix: a
     second, compact drawing (below).
 
+## Retune around the drawn core
+
+30. **The load was tuned for a collector line the drawing does not have.** On the first
+    drawing, code 0 peaked at 19.2 GHz at slow_hot (11.7 dB there, 0.98 dB at 24 GHz;
+    `signoff sim signoff/bomvar.toml codes --corner slow_hot -j 2`). Cause: the 190 pH load
+    was centred on the estimated 30 fF line, and the rppd beside each spiral (about 300 ohm)
+    halved a tank whose own R, Q / (omega C), had already fallen with the added capacitance.
+    Fix: the rppd is gone (the spirals' own Q = 10 loss sets the tank's R) and the load L is
+    centred on the drawn line. On the core's schematic with the compact drawing's target line
+    capacitance and half the first drawing's port R and L, 160 pH at slow_hot: S21 10.72 dB
+    and NF 5.38 dB with the rppd, 14.30 dB and 4.88 dB without it (phase spread 1.45 and
+    1.95 deg).
+
 ## Tests and set-up
 
 T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant only to print

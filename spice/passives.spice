@@ -8,16 +8,18 @@
 * (cap_cmim, rsil, rppd), so it follows the res and cap corners and their mismatch.
 
 * Balun with centre tap: 50 ohm single-ended rfin to the differential input inp/inn.
-* xcs (cap_cmim 11 um square, about 180 fF) tunes out the leakage inductance that the primary
-* shows at 24 GHz and blocks DC at rfin. The centre tap takes the input bias (vbias) through
+* xcs (cap_cmim 20 um square, about 600 fF) tunes out the leakage inductance that the primary
+* shows at 24 GHz and blocks DC at rfin. lp, ls and xcs are set for noise first: the drawn
+* input line's series R and the emitter line's L and C moved the optimum, and 480 / 520 pH with
+* Le at 20 pH gave the least NF at slow_hot with S11 still near -25 dB (docs/failures.md, 31). The centre tap takes the input bias (vbias) through
 * xrfeed (rsil, about 20 ohm), and is damped to ground by xrcm (rsil, about 25 ohm) in series
 * with xccm (cap_cmim 36 um square, about 1.9 pF), so the common mode of the untailed pair is
 * terminated. cpri, cinp, cinn: the windings' own capacitance at their open ends.
 .subckt bomvar_balun rfin inp inn vbias gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lp = 360p ls = 380p kps = 0.85 q = 10 rdcp = 0.5 rdcs = 0.3
-.param cpri = 25f csec = 13f
-xcs rfin pri cap_cmim w=11u l=11u
+.param lp = 480p ls = 520p kps = 0.85 q = 10 rdcp = 0.5 rdcs = 0.3
+.param cpri = 33f csec = 18f
+xcs rfin pri cap_cmim w=20u l=20u
 l1 pri p1 {lp}
 cp1 pri gnd {cpri}
 rdc1 p1 gnd {rdcp}
@@ -38,11 +40,13 @@ xrcm ct ctm gnd rsil w=2u l=6u
 xccm ctm gnd cap_cmim w=36u l=36u
 .ends bomvar_balun
 
-* Emitter degeneration pair Le: its real part w_T * Le sets the input resistance.
+* Emitter degeneration pair Le: its real part w_T * Le sets the input resistance. 20 pH, since
+* the drawn emitter line already adds its own L (about 21 pH at the port) and C; more Le costs NF
+* (50 pH: 0.2 dB at slow_hot). At 20 pH the spiral's 0.3 ohm is its whole Q = 10 loss.
 * cle: each spiral's own capacitance at its open end.
 .subckt bomvar_le ep en gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param le = 50p q = 10 rdc = 0.3 cle = 4f
+.param le = 20p q = 10 rdc = 0.3 cle = 1.6f
 lep ep mp {le}
 cep ep gnd {cle}
 cen en gnd {cle}
@@ -57,7 +61,7 @@ rqn en gnd {w0 * le / (1 / q - rdc / (w0 * le))}
 * the vdd end is AC ground).
 .subckt bomvar_load_spiral cp cn vdd gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lload = 168p q = 10 rdc = 0.5 csp = 12f
+.param lload = 133p q = 10 rdc = 0.5 csp = 9.3f
 llp vdd mp {lload}
 rdcp mp cp {rdc}
 rqp vdd cp {w0 * lload / (1 / q - rdc / (w0 * lload))}

@@ -208,6 +208,22 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     and NF 5.38 dB with the rppd, 14.30 dB and 4.88 dB without it (phase spread 1.45 and
     1.95 deg).
 
+31. **NF over its limit once the load was centred on a drawing.** With the load centred (133 pH)
+    on the compact drawing as far as it was drawn at 02:10 (cp 111 fF, xp 75, ep 58, inp 40 fF;
+    inp's port R 2.3 ohm; drawn and extracted here from a copy of its script), slow_hot gave
+    S21 12.39 dB and NF 5.91 dB. Cause, from ngspice's noise contributions at code 0: the input
+    units 37 %, the signal cascodes 18 % (their noise no longer returns through the other units
+    once xp's capacitance shunts it), the buffer 12 %, the balun 10 %, inp's series R 6 %, the
+    load 4 %; and the match, set for power with 50 pH of Le before the drawn emitter line added
+    its own L, was not the noise match. Fix: the input network re-optimised for NF at slow_hot on
+    that extraction (a grid of 108 points over lp, ls, Le and xcs, a hand deck of `ac` and
+    `noise` at 24 GHz, code 0): lp 480 pH, ls 520 pH, Le 20 pH, xcs 20 um square (about 600 fF),
+    the windings' own C with their L. `signoff sim` on the same extraction, slow_hot: S21
+    14.07 dB, NF 5.16 dB, S11 -26.7 dB; fast_cold K >= 621, mu >= 1.001 (at 0.1 GHz), S11
+    -17.4 dB. Attempts on the way (same bench): ls 460 / 560 / 680 pH at Le 50 pH, NF 5.73 /
+    5.64 / 5.64 dB (S11 -18.5 / -12.7 / -10.0 dB); Le 35 and 25 pH at ls 560 pH, 5.47 and
+    5.36 dB (S11 -10.6, -9.3 dB).
+
 ## Tests and set-up
 
 T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant only to print

@@ -24,11 +24,12 @@ C {lab_pin.sym} 20 0 2 0 {name=l4 lab=gnd}
 T {reference, Nx=1 like an input unit, at iref:
 its Vbe is the one each input unit needs;
 Vce = the pin, one Vbe} 60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 160 0 0 {name=RREF w=2e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 160 0 0 {name=RREF w=2e-6 l=4.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 130 2 0 {name=l5 lab=eref}
 C {lab_pin.sym} 0 190 2 0 {name=l6 lab=gnd}
-T {rsil, about 8 ohm: the DC resistance of Le (0.3 ohm)
-seen by one unit of 28, so the mirror keeps its ratio} 60 130 0 0 0.2 0.2 {}
+T {rsil, about 20 ohm: Le's 0.3 ohm and the drawn emitter
+line's (about 0.3 ohm at its port) seen by one unit of 28,
+so each input unit runs at iref (4.8 mA a side at tt)} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=RPD w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 2 0 {name=l11 lab=vbias}
 C {lab_pin.sym} 300 30 2 0 {name=l12 lab=gnd}
@@ -54,7 +55,7 @@ C {lab_pin.sym} 720 30 2 0 {name=l20 lab=vb_off}
 C {lab_pin.sym} 720 90 2 0 {name=l21 lab=evb}
 C {lab_pin.sym} 720 60 2 0 {name=l22 lab=gnd}
 T {rail sink, Nx=1 at vbias: one unit current} 760 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 700 200 0 0 {name=RVB w=2e-6 l=1e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 200 0 0 {name=RVB w=2e-6 l=4.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 170 2 0 {name=l23 lab=evb}
 C {lab_pin.sym} 700 230 2 0 {name=l24 lab=gnd}
 T {as RREF} 760 190 0 0 0.2 0.2 {}

@@ -216,13 +216,20 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     once xp's capacitance shunts it), the buffer 12 %, the balun 10 %, inp's series R 6 %, the
     load 4 %; and the match, set for power with 50 pH of Le before the drawn emitter line added
     its own L, was not the noise match. Fix: the input network re-optimised for NF at slow_hot on
-    that extraction (a grid of 108 points over lp, ls, Le and xcs, a hand deck of `ac` and
+    that extraction (a grid of 117 points over lp, ls, Le and xcs, a hand deck of `ac` and
     `noise` at 24 GHz, code 0): lp 480 pH, ls 520 pH, Le 20 pH, xcs 20 um square (about 600 fF),
     the windings' own C with their L. `signoff sim` on the same extraction, slow_hot: S21
     14.07 dB, NF 5.16 dB, S11 -26.7 dB; fast_cold K >= 621, mu >= 1.001 (at 0.1 GHz), S11
     -17.4 dB. Attempts on the way (same bench): ls 460 / 560 / 680 pH at Le 50 pH, NF 5.73 /
     5.64 / 5.64 dB (S11 -18.5 / -12.7 / -10.0 dB); Le 35 and 25 pH at ls 560 pH, 5.47 and
     5.36 dB (S11 -10.6, -9.3 dB).
+
+32. **Input units below the reference's current.** The drawn emitter line adds its own DC
+    resistance (about 0.3 ohm at its port) to Le's 0.3 ohm, which RREF (about 8 ohm, 28 x 0.3)
+    did not count: 4.52 mA a side at tt in place of 28 x iref (4.8 mA). Fix: RREF and RVB rsil
+    2 um x 4.5 um, about 20 ohm: 4.80 mA a side, 19.5 mW at tt; at slow_hot NF 5.16 -> 5.05 dB,
+    S21 14.07 -> 14.54 dB (the compact drawing as drawn at 02:10, `signoff sim` power at tt,
+    noise and codes at slow_hot).
 
 ## Tests and set-up
 

@@ -73,7 +73,7 @@ csn cn gnd {csp}
 .ends bomvar_load_spiral
 
 * Load pair: the spirals resonate the collector line (the drawn core's extracted line, the
-* compensation junctions, the cascodes, the buffer and the spirals' own 12 fF) near 24 GHz,
+* compensation junctions, the cascodes, the buffer and the spirals' own csp) near 24 GHz,
 * centred so that the corners' S21 at 24 GHz is about even (the peak moves from slow_hot to
 * fast_cold by about 10 %). No resistor beside them: the spirals' own Q = 10 loss, Q / (omega C)
 * at resonance, already sets the tank's R, and an rppd in parallel (300 ohm before) cost 3.5 dB

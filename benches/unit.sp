@@ -2,8 +2,11 @@ bomvar unit: one slice's output-node capacitance, on minus off, inside the real 
 * The core in place, biased by the bias cell (from the chip's PMOS reference mirror) through
 * the balun, its base nets driven by the switch cell from the enables of a gain code, as in
 * spice/bomvar.spice; only its collector lines cp and cn are held by ideal sources at vdd (the
-* load's DC drop is 2 mV) in place of the load and buffer. Im(Y) / omega into cp at 24 GHz is
-* the capacitance that the core shows the output node. From code 0 (every segment on the
+* load's DC drop is 2 mV) in place of the load and buffer, driven in the differential mode as
+* the signal drives them (cn at 180 degrees): the drawn core couples each line to its own
+* side's cascode emitters and, through the neutralising plates, to the other side's shared
+* node, and the two cancel only in that mode (docs/failures.md, 33). Im(Y) / omega into cp at
+* 24 GHz is the capacitance that the core shows the output node. From code 0 (every segment on the
 * signal path) to code 5 (every switched segment dumped) 23 slices move (8 + 6 + 4 + 3 + 2), so
 *   dc_unit_ff = (C(code 0) - C(code 5)) / 23
 * is one slice's shift, on minus off, compensation included, with its shared node loaded by
@@ -41,7 +44,7 @@ xbuffer cp cn outp outn vbuf vdd 0 bomvar_buffer
 rcmp outp 0 1meg
 rcmn outn 0 1meg
 vcp cp 0 dc {vdd - 0.002} ac 1
-vcn cn 0 dc {vdd - 0.002}
+vcn cn 0 dc {vdd - 0.002} ac 1 180
 .control
 alterparam code = 0
 reset

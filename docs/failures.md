@@ -231,6 +231,19 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     S21 14.07 -> 14.54 dB (the compact drawing as drawn at 02:10, `signoff sim` power at tt,
     noise and codes at slow_hot).
 
+33. **unit_dc out of its limit on the drawn core, with the phase row met.** The first drawing
+    gave dc_unit_ff -0.254 fF at fast_cold with main's circuit (`signoff sim
+    signoff/bomvar.toml unit --corner fast_cold -j 2`), and the compact drawing in progress
+    -0.226 fF, while the phase spread there was 3.4 deg (limit 8) and the schematic gave
+    +0.064 fF. Changing the compensation's bias (RX 186 -> 350 ohm, V_x 34 -> 63 mV) moved it by
+    0.001 fF: not the compensation. Cause: the bench drove cp alone, with cn at AC ground. The
+    extraction couples cp to its own side's cascode emitters (about 10 fF in all, whose current
+    returns into cp only while a unit is on the signal path) and, through the neutralising
+    plates, to xn (about 10 fF, whose current reaches cn while the units are on). The two
+    cancel in the differential mode, which the signal drives, and not with cn held. Fix: the
+    bench drives cn at 180 degrees. Compact drawing in progress: -0.051 fF at fast_cold,
+    -0.019 at tt, +0.037 at slow_hot; schematic +0.022 at fast_cold. The limit is unchanged.
+
 ## Tests and set-up
 
 T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant only to print

@@ -61,12 +61,20 @@ DXK = 3.5 - (COMP_NX - 1) * 1.85   # its origin from the column centre: its emit
                     # cp strap below and stays 2.5 from the up strap at the column centre
 XKE = 3.9           # its emitter's strap down to cp, far from the up strap, 0.7 from the dump's
 Y_R = 29.2          # ballast: its poly 0.8 above the compensation device's Activ ring
-Y_XP, W_XP = 31.9, 1.2    # shared line
+Y_XP, W_XP = 31.9, 0.5    # shared line: it carries no current along it (each column's runs from
+                          # its input unit to its ballast), so it is narrow
 Y_I = 36.8          # input unit (mirrored: collector down); its pSD 0.5 above xp
-Y_INP, W_INP = 41.2, 1.0  # input line (base current only)
-Y_EP, W_EP = 45.2, 3.0    # emitter line: all 28 emitters' current, widest; 2 um from inp, whose
-                          # coupling to it is across the input units' Cbe
-Y_TOP = 47.7        # gnd frame (Metal5, 2 um) above the ep line
+# The input unit's lines lie on the unit itself, so that its straps are a via stack each (a strap's
+# edges cost about 35 aF/um to the substrate, and 9 um straps up to lines beside the row made a
+# third of ep's capacitance):
+Y_EP, W_EP = Y_I - 0.4, 2.0  # emitter line, on TopMetal1 over the input units, 0.4 toward the
+                          # collector side so that its edge keeps 0.6 from inp: all 28 emitters'
+                          # current, 3.1 ohm end to end (3 um of Metal3 was 10.2); the emitter's
+                          # Metal2 pin rises to it through one via stack at the unit's centre
+XIB = 0.7                 # the base's tap, left of the unit's centre, clear of that stack
+Y_INP, W_INP = Y_I + 1.6, 1.0  # input line (base current only), on Metal3 over the base pin
+                          # (at Y_I + 1.14), its edge 0.6 beside ep's
+Y_TOP = Y_INP + 3.0       # gnd frame (Metal5, 2 um): 2.5 um beyond the inp line's edge
 MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um gap
 Y_LAND = -49.3      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
 Y_MIM = -70.2       # MIM origin: its Metal5 top (-51.6) 2 um below the landing pads
@@ -180,10 +188,11 @@ for s, net in HALF.items():
     line("vdd", s * Y_VDD, W_VDD)
     line(net["xp"], s * Y_XP, W_XP)
     line(net["inp"], s * Y_INP, W_INP)
-    line(net["ep"], s * Y_EP, W_EP)
+    line(net["ep"], s * Y_EP, W_EP, "TM1")
     label("TM1", net["cp"], XMID, s * Y_CP)
-    for n, y in (("vdd", Y_VDD), (net["inp"], Y_INP), (net["ep"], Y_EP)):
+    for n, y in (("vdd", Y_VDD), (net["inp"], Y_INP)):
         label("M3", n, XMID, s * y)
+    label("TM1", net["ep"], XMID, s * Y_EP)
     if cellname == "bomvar_slice":
         label("M3", net["xp"], XMID, s * Y_XP)
     for j, x in enumerate(XC):
@@ -251,11 +260,11 @@ for s, net in HALF.items():
         vstrap("M2", x, s * (Y_R + RL + 0.28), s * (Y_I - YC_PIN), STRAP)
         via("M2", "M3", x, s * Y_XP)
         via("M1", "M2", x, s * (Y_I - YC_PIN))
-        via("M1", "M2", x - 0.6, s * (Y_I - YB_PIN))
-        vstrap("M2", x - 0.6, s * (Y_I - YB_PIN), s * Y_INP, STRAP)
-        via("M2", "M3", x - 0.6, s * Y_INP)
-        vstrap("M2", x + 0.4, s * Y_I, s * Y_EP, STRAP)
-        via("M2", "M3", x + 0.4, s * Y_EP)
+        via("M1", "M3", x - XIB, s * (Y_I - YB_PIN))
+        box("M2", x - XIB - 0.145, s * (Y_I - YB_PIN - 0.145), x - XIB + 0.145, s * (Y_I - YB_PIN + 0.45))
+        via("M2", "TM1", x, s * Y_I)
+        for lay in ("M3", "M4"):                # 1x1 pads are under the least area
+            box(lay, x - 0.2, s * Y_I - 0.2, x + 0.2, s * Y_I + 0.2)
 
 # bus taps, once for both halves
 for j, x in enumerate(XC[1:-1], start=1):
@@ -290,7 +299,7 @@ for x in (XC[0] - 4.5, XC[-1] + 4.5):
         via("M3", "M4", x, s * Y_VDD, 2)
 
 # ---- MIMs: a row under the N half, each fed from its track by a Metal4 strap -------------------
-busy = [x + d for x in XC[1:-1] for d in (DXK + KT + 0.5, DXS, XKE)]  # db straps, cp vias        # the compensation db straps, also on Metal4
+busy = [x + d for x in XC[1:-1] for d in (DXK + KT + 0.5, DXS, XKE, 0.0)]  # db straps, cp and en vias
 MIM = pcell("cmim", model="cap_cmim", w=MIM_W, l=MIM_W) if MIMS else None
 mw = float(MIM_W.rstrip("u"))
 xm0 = XMID - MIM_PITCH * len(MIMS) / 2

@@ -52,18 +52,23 @@ CP = 11.6           # column pitch: two Nx=1 devices whose 0.5 um Activ rings ar
 DXS, DXD = -2.9, 2.9  # signal and dump cascode centres from the column centre (ring shared at 0)
 TP, TW = 1.2, 0.6   # bus track pitch and width (Metal3 0.21 space rule, with room for 1x1 vias)
 Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by 0.2
-Y_CP, W_CP = 15.6, 2.0    # collector line, on TopMetal1: 0.018 ohm/sq and far from the substrate.
-                          # Its R stands in series with the core's own output C, inside the
-                          # load's tank: 2.1 ohm on Metal3 (1.2 um) cost 3.6 dB at slow_hot
-Y_VDD, W_VDD = 19.2, 1.6  # dump collectors' supply, 1.6 um from cp's edge
-Y_K = 23.9          # compensation device: its pSD 0.5 above the vdd line
-DXK = 3.5 - (COMP_NX - 1) * 1.85   # its origin from the column centre: its emitter spans the
-                    # cp strap below and stays 2.5 from the up strap at the column centre
-XKE = 3.9           # its emitter's strap down to cp, far from the up strap, 0.7 from the dump's
-Y_R = 29.2          # ballast: its poly 0.8 above the compensation device's Activ ring
-Y_XP, W_XP = 31.9, 0.5    # shared line: it carries no current along it (each column's runs from
-                          # its input unit to its ballast), so it is narrow
-Y_I = 36.8          # input unit (mirrored: collector down); its pSD 0.5 above xp
+Y_VDD, W_VDD = 12.2, 1.6  # dump collectors' supply, on Metal3 just above the cascodes: each dump
+                          # collector rises into it through one via stack, and it stays 3.9 um
+                          # from cp's edge (1.6 beside it, as first drawn, it took 24 fF of cp)
+Y_K = 17.9          # compensation row: its pSD 0.4 above the cascodes'
+Y_CP, W_CP = Y_K, 2.0     # collector line, on TopMetal1 over the compensation row, so that each
+                          # compensation emitter rises into it through one via stack (an 8 um
+                          # strap each, down to a line beside the row, was 16 fF of cp) and the
+                          # signal collectors' straps are 6.4 um long. TopMetal1: 0.018 ohm/sq
+                          # and far from the substrate. Its R stands in series with the core's
+                          # own output C, inside the load's tank: 2.1 ohm on Metal3 (1.2 um)
+                          # cost 3.6 dB at slow_hot
+DXK = 3.5 - (COMP_NX - 1) * 1.85   # the compensation device's origin from the column centre:
+                    # its emitter stack stays 3.5 from the up strap at the column centre
+Y_R = Y_K + 5.3     # ballast: its poly 0.8 above the compensation device's Activ ring
+Y_XP, W_XP = Y_R + 2.7, 0.5  # shared line: it carries no current along it (each column's runs
+                          # from its input unit to its ballast), so it is narrow
+Y_I = Y_R + 7.6     # input unit (mirrored: collector down); its pSD 0.5 above xp
 # The input unit's lines lie on the unit itself, so that its straps are a via stack each (a strap's
 # edges cost about 35 aF/um to the substrate, and 9 um straps up to lines beside the row made a
 # third of ep's capacitance):
@@ -234,22 +239,21 @@ for s, net in HALF.items():
         for y in (Y_CP - JUMP, Y_CP + JUMP):
             via("M1", "M2", x, s * y)
         vstrap("M1", x, s * (Y_CP - JUMP), s * (Y_CP + JUMP), STRAP)
-        box("M2", x - 0.8, s * (Y_CP - W_CP / 2 - 0.3), x + DXD, s * (Y_CP + W_CP / 2 + 0.3))
         via("M1", "M2", x, s * (Y_R - 0.28))
         # bases down to the bus (the strap runs on to the N half's base: same net)
         for dx in (DXS, DXD):
             via("M1", "M2", x + dx, s * (Y_C + YB_PIN))
             vstrap("M2", x + dx, 0, s * (Y_C + YB_PIN), STRAP)
         # collectors: signal to cp, dump to vdd
-        for dx, y, lay in ((DXS, Y_CP, "TM1"), (DXD, Y_VDD, "M3")):
-            via("M1", "M2", x + dx, s * (Y_C + YC_PIN))
-            vstrap("M2", x + dx, s * (Y_C + YC_PIN), s * y, STRAP)
-            via("M2", lay, x + dx, s * y, 2)
+        via("M1", "M2", x + DXS, s * (Y_C + YC_PIN))
+        vstrap("M2", x + DXS, s * (Y_C + YC_PIN), s * Y_CP, STRAP)
+        via("M2", "TM1", x + DXS, s * Y_CP, 2)
+        via("M1", "M3", x + DXD, s * (Y_C + YC_PIN))
+        box("M2", x + DXD - 0.3, s * (Y_C + YC_PIN) - 0.145, x + DXD + 0.3, s * (Y_C + YC_PIN) + 0.145)
         # compensation: emitter to the collector line, base and collector tied to db
         # (3.9 um from the up strap: a unit's up node carries its signal when dumped too, so
         # any up-to-cp capacitance leaks the dumped current into cp, and moves the phase)
-        vstrap("M2", x + XKE, s * Y_K, s * Y_CP, STRAP)
-        via("M2", "TM1", x + XKE, s * Y_CP, 2)
+        via("M2", "TM1", x + DXK + KE, s * Y_CP, 2)
         box("M1", x + DXK + KT, s * (Y_K + YB_PIN - 0.12), x + DXK + KT + 0.9, s * (Y_K + YC2_PIN + 0.22))
         via("M1", "M4", x + DXK + KT + 0.5, s * Y_K)
         for lay in ("M2", "M3"):                # a 1x1 via's pads are under the 0.144 um2 least area
@@ -299,7 +303,7 @@ for x in (XC[0] - 4.5, XC[-1] + 4.5):
         via("M3", "M4", x, s * Y_VDD, 2)
 
 # ---- MIMs: a row under the N half, each fed from its track by a Metal4 strap -------------------
-busy = [x + d for x in XC[1:-1] for d in (DXK + KT + 0.5, DXS, XKE, 0.0)]  # db straps, cp and en vias
+busy = [x + d for x in XC[1:-1] for d in (DXK + KT + 0.5, DXS, DXK + KE, 0.0)]  # db straps, cp and en vias
 MIM = pcell("cmim", model="cap_cmim", w=MIM_W, l=MIM_W) if MIMS else None
 mw = float(MIM_W.rstrip("u"))
 xm0 = XMID - MIM_PITCH * len(MIMS) / 2

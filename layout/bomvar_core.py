@@ -26,6 +26,7 @@ COMP_NX = 1         # compensation junction: npn13G2 Nx=1, collector and base bo
 R_W = "1.15u"       # ballast rppd width and length: 173 ohm, as 1 um x 0.4 um was; 0.5 um is the
 R_L = "0.5u"        # kit's least length (Rppd.e, SalBlock length), so 0.4 um can't be drawn
 R_B = "0"           # rppd bends: 'bar 0'
+RL, RW = float(R_L.rstrip("u")), float(R_W.rstrip("u"))
 MIM_W = "18u"       # base-net bypass cap_cmim, 18 um square
 SEGMENTS = {"0": 8, "1": 6, "2": 4, "3": 3, "4": 2, "F": 5}   # units per segment
 # Common-centroid order of the 28 columns: each segment mirrored about the centre; the odd
@@ -52,8 +53,8 @@ CP = 11.6           # column pitch: two Nx=1 devices whose 0.5 um Activ rings ar
 DXS, DXD = -2.9, 2.9  # signal and dump cascode centres from the column centre (ring shared at 0)
 TP, TW = 1.2, 0.6   # bus track pitch and width (Metal3 0.21 space rule, with room for 1x1 vias)
 Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by 0.2
-Y_VDD, W_VDD = 12.2, 1.6  # dump collectors' supply, on Metal3 just above the cascodes: each dump
-                          # collector rises into it through one via stack, and it stays 3.9 um
+Y_VDD, W_VDD = 11.9, 1.6  # dump collectors' supply, on Metal3 just above the cascodes: each dump
+                          # collector rises into it through one via stack, and it stays 4.2 um
                           # from cp's edge (1.6 beside it, as first drawn, it took 24 fF of cp)
 Y_K = 17.9          # compensation row: its pSD 0.4 above the cascodes'
 Y_CP, W_CP = Y_K, 2.0     # collector line, on TopMetal1 over the compensation row, so that each
@@ -66,16 +67,23 @@ Y_CP, W_CP = Y_K, 2.0     # collector line, on TopMetal1 over the compensation r
 DXK = 3.5 - (COMP_NX - 1) * 1.85   # the compensation device's origin from the column centre:
                     # its emitter stack stays 3.5 from the up strap at the column centre
 Y_R = Y_K + 5.3     # ballast: its poly 0.8 above the compensation device's Activ ring
-Y_XP, W_XP = Y_R + 2.7, 0.5  # shared line: it carries no current along it (each column's runs
-                          # from its input unit to its ballast), so it is narrow
-Y_I = Y_R + 7.6     # input unit (mirrored: collector down); its pSD 0.5 above xp
+Y_XP, W_XP = Y_R + RL + 0.28, 0.5  # shared line, on Metal3 over the ballast's top contact: it
+                          # carries no current along it (each column's runs from its input unit to
+                          # its ballast), so it is narrow
+Y_I = Y_R + 5.5     # input unit (mirrored: collector down), its pSD 0.6 above the ballast's head:
+                    # the xp strap from ballast to collector is 3.6 um (5.7 beside a line of
+                    # its own, 11 fF of xp). Not lower: ep's edge, below, stays 8.2 um from
+                    # cp's, beyond the extraction's 8 um halo (at 7.98 um cp and ep shared
+                    # 6.2 fF, and the core's phase spread doubled)
 # The input unit's lines lie on the unit itself, so that its straps are a via stack each (a strap's
 # edges cost about 35 aF/um to the substrate, and 9 um straps up to lines beside the row made a
 # third of ep's capacitance):
-Y_EP, W_EP = Y_I - 0.4, 2.0  # emitter line, on TopMetal1 over the input units, 0.4 toward the
-                          # collector side so that its edge keeps 0.6 from inp: all 28 emitters'
-                          # current, 3.1 ohm end to end (3 um of Metal3 was 10.2); the emitter's
-                          # Metal2 pin rises to it through one via stack at the unit's centre
+Y_EP, W_EP = Y_I - 0.7, 1.64  # emitter line, on TopMetal1 (its least width) over the input
+                          # units, 0.7 toward the collector side so that its edge keeps 1.0 from
+                          # inp (0.6 from it, the two shared 8.6 fF beyond the units' own): all 28
+                          # emitters' current, 3.5 ohm end to end (3 um of Metal3 was 10.2); the
+                          # emitter's Metal2 pin rises to it through one via stack, Y_IE
+Y_IE = Y_I - 0.3          # inside the emitter pin (Y_I +- 0.78), under the line
 XIB = 0.7                 # the base's tap, left of the unit's centre, clear of that stack
 Y_INP, W_INP = Y_I + 1.6, 1.0  # input line (base current only), on Metal3 over the base pin
                           # (at Y_I + 1.14), its edge 0.6 beside ep's
@@ -84,8 +92,11 @@ MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um
 Y_LAND = -49.3      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
 Y_MIM = -70.2       # MIM origin: its Metal5 top (-51.6) 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
-NEUT, NEUT_W = 12.0, 5.6  # neutralising plates under cp and cn: their reach past the lines'
-                          # ends, where cp and cn run on as stubs 0.4 um wider over them
+NEUT, NEUT_W = float(globals().get("neut") or 16.0), 5.6  # neutralising plates under cp and
+                          # cn: their reach past the lines' ends, where cp and cn run on as stubs
+                          # 0.4 um wider over them. 16 um: the core's phase spread at fast_cold,
+                          # its worst corner, 3.1 deg (12 um: 4.0; 18 um: 2.7, but tt rises;
+                          # none: 6.7); -rd neut=UM tries another
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 
@@ -156,13 +167,14 @@ NPN = pcell("npn13G2", model="npn13G2", Nx=NPN_NX)
 COMP = pcell("npn13G2", model="npn13G2", Nx=COMP_NX)
 RES = pcell("rppd", w=R_W, l=R_L, b=R_B)
 PTAP = pcell("ptap1")
-RL, RW = float(R_L.rstrip("u")), float(R_W.rstrip("u"))
 # Pin centres of the kit's npn13G2 (local, unmirrored): collector Metal1 above, base Metal1
 # below, emitter Metal2 in the middle; the compensation device's pins (Nx=2) sit 0.1 higher.
 YC_PIN, YB_PIN = 1.13, -1.14
 YC2_PIN = 1.13 if COMP_NX == 1 else 1.24
 KE = (COMP_NX - 1) * 0.925      # the compensation emitter's centre, from its origin
-KT = (COMP_NX - 1) * 1.85 + 0.85  # its db tie's left edge (0.9 wide, on the pins' right ends)
+KT = (COMP_NX - 1) * 1.85 + 0.85  # its db tie's left edge (on the pins' right ends)
+XDB = DXK + KT + 1.2    # the db tie's via stack and Metal4 strap, from the column centre: 2 um
+                        # from the compensation emitter's stack (1.35 apart, cp and db shared more)
 
 ncol = len(ORDER) + 2                       # a dummy column at each end
 XC = [j * CP for j in range(ncol)]
@@ -173,9 +185,10 @@ ytrack = {n: (i - (len(TRACKS) - 1) / 2) * TP for i, n in enumerate(TRACKS)}
 lines = []                                  # (net, y, width, x1, x2) for the wiring netlist
 
 
-def line(net, y, w, lay="M3"):
-    box(lay, X0, y - w / 2, X1, y + w / 2)
-    lines.append((net, y, w, X0, X1, lay))
+def line(net, y, w, lay="M3", x1=None, x2=None):
+    x1, x2 = X0 if x1 is None else x1, X1 if x2 is None else x2
+    box(lay, x1, y - w / 2, x2, y + w / 2)
+    lines.append((net, y, w, x1, x2, lay))
 
 
 # ---- the bus ---------------------------------------------------------------------------------
@@ -188,12 +201,15 @@ HALF = {1: dict(cp="cp", inp="inp", ep="ep", xp="xp"), -1: dict(cp="cn", inp="in
 for s, net in HALF.items():
     m = s < 0                                   # the N half is the P half mirrored about y = 0
     line(net["cp"], s * Y_CP, W_CP, "TM1")
-    for xa, xb in ((X0 - NEUT, X0), (X1, X1 + NEUT)):   # stubs over the neutralising plates
+    for xa, xb in ((X0 - NEUT, X0), (X1, X1 + NEUT)) if NEUT > 0 else ():   # stubs over the plates
         box("TM1", xa, s * Y_CP - NEUT_W / 2 - 0.2, xb, s * Y_CP + NEUT_W / 2 + 0.2)
     line("vdd", s * Y_VDD, W_VDD)
-    line(net["xp"], s * Y_XP, W_XP)
-    line(net["inp"], s * Y_INP, W_INP)
-    line(net["ep"], s * Y_EP, W_EP, "TM1")
+    # Lines run only as far as their last taps: ep and inp to the outermost units (over the
+    # dummies they were 23 um longer, 7 %), xp and xn to the neutralising risers in the dummy
+    # columns; cp and vdd span the dummies, for the plates and the vdd joins.
+    line(net["xp"], s * Y_XP, W_XP, "M3", XC[0] - 0.5, XC[-1] + 0.5)
+    line(net["inp"], s * Y_INP, W_INP, "M3", XC[1] - 1.2, XC[-2] + 1.2)
+    line(net["ep"], s * Y_EP, W_EP, "TM1", XC[1] - 1.2, XC[-2] + 1.2)
     label("TM1", net["cp"], XMID, s * Y_CP)
     for n, y in (("vdd", Y_VDD), (net["inp"], Y_INP)):
         label("M3", n, XMID, s * y)
@@ -253,12 +269,14 @@ for s, net in HALF.items():
         # compensation: emitter to the collector line, base and collector tied to db
         # (3.9 um from the up strap: a unit's up node carries its signal when dumped too, so
         # any up-to-cp capacitance leaks the dumped current into cp, and moves the phase)
-        via("M2", "TM1", x + DXK + KE, s * Y_CP, 2)
-        box("M1", x + DXK + KT, s * (Y_K + YB_PIN - 0.12), x + DXK + KT + 0.9, s * (Y_K + YC2_PIN + 0.22))
-        via("M1", "M4", x + DXK + KT + 0.5, s * Y_K)
+        via("M2", "TM1", x + DXK + KE, s * Y_CP)     # one via a level: small pads beside db's
+        for lay in ("M3", "M4"):                # 1x1 pads are under the least area
+            box(lay, x + DXK + KE - 0.2, s * Y_CP - 0.2, x + DXK + KE + 0.2, s * Y_CP + 0.2)
+        box("M1", x + DXK + KT, s * (Y_K + YB_PIN - 0.12), x + XDB + 0.45, s * (Y_K + YC2_PIN + 0.22))
+        via("M1", "M4", x + XDB, s * Y_K)
         for lay in ("M2", "M3"):                # a 1x1 via's pads are under the 0.144 um2 least area
-            box(lay, x + DXK + KT + 0.32, s * Y_K - 0.22, x + DXK + KT + 0.68, s * Y_K + 0.22)
-        vstrap("M4", x + DXK + KT + 0.5, 0, s * Y_K, M4W)
+            box(lay, x + XDB - 0.18, s * Y_K - 0.22, x + XDB + 0.18, s * Y_K + 0.22)
+        vstrap("M4", x + XDB, 0, s * Y_K, M4W)
         # ballast top to xp, input collector to xp, base to inp, emitter to ep
         via("M1", "M2", x, s * (Y_R + RL + 0.28))
         vstrap("M2", x, s * (Y_R + RL + 0.28), s * (Y_I - YC_PIN), STRAP)
@@ -266,16 +284,16 @@ for s, net in HALF.items():
         via("M1", "M2", x, s * (Y_I - YC_PIN))
         via("M1", "M3", x - XIB, s * (Y_I - YB_PIN))
         box("M2", x - XIB - 0.145, s * (Y_I - YB_PIN - 0.145), x - XIB + 0.145, s * (Y_I - YB_PIN + 0.45))
-        via("M2", "TM1", x, s * Y_I)
+        via("M2", "TM1", x, s * Y_IE)
         for lay in ("M3", "M4"):                # 1x1 pads are under the least area
-            box(lay, x - 0.2, s * Y_I - 0.2, x + 0.2, s * Y_I + 0.2)
+            box(lay, x - 0.2, s * Y_IE - 0.2, x + 0.2, s * Y_IE + 0.2)
 
 # bus taps, once for both halves
 for j, x in enumerate(XC[1:-1], start=1):
     sb, db = BASES[ORDER[j - 1]]
     via("M2", "M3", x + DXS, ytrack[sb])
     via("M2", "M3", x + DXD, ytrack[db])
-    via("M3", "M4", x + DXK + KT + 0.5, ytrack[db])
+    via("M3", "M4", x + XDB, ytrack[db])
 
 # Neutralisation of the up-node leak: each unit's up node sits 0.4 fF from cp in the drawing
 # (its signal cascode's collector pin beside its emitter, the up strap's crossing), and carries
@@ -287,7 +305,9 @@ for j, x in enumerate(XC[1:-1], start=1):
 if cellname == "bomvar_core" and NEUT > 0:
     for s, y_from in ((1, -Y_XP), (-1, Y_XP)):
         for x_end, d in ((XC[0], 1), (XC[-1], -1)):
-            xr = x_end - d * (2.0 if s > 0 else 3.0)
+            # both risers inside the dummy column, 4 um apart (1 um apart, side by side over
+            # 36 um, they shared 6.8 fF) and 5 um from the vdd joins
+            xr = x_end + d * (0.5 if s > 0 else 4.5)
             vstrap("M4", xr, y_from, s * Y_CP, M4W)
             via("M3", "M4", xr, y_from)
             via("M4", "M5", xr, s * Y_CP)
@@ -303,7 +323,7 @@ for x in (XC[0] - 4.5, XC[-1] + 4.5):
         via("M3", "M4", x, s * Y_VDD, 2)
 
 # ---- MIMs: a row under the N half, each fed from its track by a Metal4 strap -------------------
-busy = [x + d for x in XC[1:-1] for d in (DXK + KT + 0.5, DXS, DXK + KE, 0.0)]  # db straps, cp and en vias
+busy = [x + d for x in XC[1:-1] for d in (XDB, DXS, DXK + KE, 0.0)]  # db straps, cp and en vias
 MIM = pcell("cmim", model="cap_cmim", w=MIM_W, l=MIM_W) if MIMS else None
 mw = float(MIM_W.rstrip("u"))
 xm0 = XMID - MIM_PITCH * len(MIMS) / 2

@@ -111,7 +111,10 @@ signoff: python-deps netlists logic-run layout
 test: netlists pytest logic-synth signoff
 
 # The drawn core: the KLayout script draws build/layout/bomvar_core.gds with the kit's PCells and
-# writes the lines' series R and L (layout/bomvar_wiring.spice, committed). PNG=docs/layout.png
+# writes the lines' series R and L into build/layout/bomvar_wiring.spice; the benches include the
+# committed copy, layout/bomvar_wiring.spice, which signoff/core.toml's [[rebuilt]] entry holds
+# equal to the one just built (after a layout change: cp build/layout/bomvar_wiring.spice layout/).
+# PNG=docs/layout.png
 # also renders the layout's picture. lvs runs signoff's DRC and LVS on it (signoff/core.toml);
 # pex adds the extraction whose netlist the core's rows simulate (build/extracted by signoff).
 KLAYOUT      ?= klayout
@@ -125,7 +128,7 @@ export PDK_ROOT
 layout:
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bomvar_core.py -rd out=build/layout/bomvar_core.gds \
-	  -rd wiring=layout/bomvar_wiring.spice $(if $(PNG),-rd png=$(PNG))
+	  -rd wiring=build/layout/bomvar_wiring.spice $(if $(PNG),-rd png=$(PNG))
 
 lvs: layout netlists
 	signoff run $(CORE_CONFIG) --only drc,lvs

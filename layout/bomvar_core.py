@@ -51,9 +51,12 @@ MIMS = ["sb[0]", "sb[1]", "sb[2]", "sb[3]", "sb[4]", "db[0]", "db[1]", "db[2]", 
 # ---- placement (um) ------------------------------------------------------------------------------
 CP = 11.6           # column pitch: two Nx=1 devices whose 0.5 um Activ rings are shared (5.8 each)
 DXS, DXD = -2.9, 2.9  # signal and dump cascode centres from the column centre (ring shared at 0)
+XSC = DXS - 0.8     # the signal collector's strap up to cp, at its pin's outer end: 3.7 um from
+                    # the up strap at the column centre (2.9 apart, the two straps' sides were
+                    # the largest drawn part of up's leak into cp)
 TP, TW = 1.2, 0.6   # bus track pitch and width (Metal3 0.21 space rule, with room for 1x1 vias)
 Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by 0.2
-Y_VDD, W_VDD = 11.9, 1.6  # dump collectors' supply, on Metal3 just above the cascodes: each dump
+Y_VDD, W_VDD = 11.1, 3.2  # dump collectors' supply, on Metal3 just above the cascodes: each dump
                           # collector rises into it through one via stack, and it stays 4.2 um
                           # from cp's edge (1.6 beside it, as first drawn, it took 24 fF of cp)
 Y_K = 17.9          # compensation row: its pSD 0.4 above the cascodes'
@@ -92,11 +95,11 @@ MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um
 Y_LAND = -49.3      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
 Y_MIM = -70.2       # MIM origin: its Metal5 top (-51.6) 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
-NEUT, NEUT_W = float(globals().get("neut") or 16.0), 5.6  # neutralising plates under cp and
+NEUT, NEUT_W = float(globals().get("neut") or 14.0), 5.6  # neutralising plates under cp and
                           # cn: their reach past the lines' ends, where cp and cn run on as stubs
-                          # 0.4 um wider over them. 16 um: the core's phase spread at fast_cold,
-                          # its worst corner, 3.1 deg (12 um: 4.0; 18 um: 2.7, but tt rises;
-                          # none: 6.7); -rd neut=UM tries another
+                          # 0.4 um wider over them. 14 um: the core's phase spread 1.1, 1.0 and
+                          # 2.6 deg at tt, slow_hot and fast_cold (12 um: 3.0 at fast_cold; 8 um:
+                          # 4.0; 16 um: 2.2, for 1.3 fF more on cp); -rd neut=UM tries another
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 
@@ -255,15 +258,20 @@ for s, net in HALF.items():
         for y in (Y_CP - JUMP, Y_CP + JUMP):
             via("M1", "M2", x, s * y)
         vstrap("M1", x, s * (Y_CP - JUMP), s * (Y_CP + JUMP), STRAP)
+        # a Metal3 finger of vdd over the up strap, from the vdd line to the ballast: the strap
+        # sees vdd above it, not cp's edges
+        vstrap("M3", x, s * Y_VDD, s * (Y_R - 0.8), 1.0)
         via("M1", "M2", x, s * (Y_R - 0.28))
         # bases down to the bus (the strap runs on to the N half's base: same net)
         for dx in (DXS, DXD):
             via("M1", "M2", x + dx, s * (Y_C + YB_PIN))
             vstrap("M2", x + dx, 0, s * (Y_C + YB_PIN), STRAP)
         # collectors: signal to cp, dump to vdd
-        via("M1", "M2", x + DXS, s * (Y_C + YC_PIN))
-        vstrap("M2", x + DXS, s * (Y_C + YC_PIN), s * Y_CP, STRAP)
-        via("M2", "TM1", x + DXS, s * Y_CP, 2)
+        via("M1", "M2", x + XSC, s * (Y_C + YC_PIN))
+        vstrap("M2", x + XSC, s * (Y_C + YC_PIN), s * Y_CP, STRAP)
+        via("M2", "TM1", x + XSC, s * Y_CP)         # one via a level, as the compensation's
+        for lay in ("M3", "M4"):                # 1x1 pads are under the least area
+            box(lay, x + XSC - 0.2, s * Y_CP - 0.2, x + XSC + 0.2, s * Y_CP + 0.2)
         via("M1", "M3", x + DXD, s * (Y_C + YC_PIN))
         box("M2", x + DXD - 0.3, s * (Y_C + YC_PIN) - 0.145, x + DXD + 0.3, s * (Y_C + YC_PIN) + 0.145)
         # compensation: emitter to the collector line, base and collector tied to db
@@ -323,7 +331,7 @@ for x in (XC[0] - 4.5, XC[-1] + 4.5):
         via("M3", "M4", x, s * Y_VDD, 2)
 
 # ---- MIMs: a row under the N half, each fed from its track by a Metal4 strap -------------------
-busy = [x + d for x in XC[1:-1] for d in (XDB, DXS, DXK + KE, 0.0)]  # db straps, cp and en vias
+busy = [x + d for x in XC[1:-1] for d in (XDB, XSC, DXK + KE, 0.0)]  # db straps, cp and en vias
 MIM = pcell("cmim", model="cap_cmim", w=MIM_W, l=MIM_W) if MIMS else None
 mw = float(MIM_W.rstrip("u"))
 xm0 = XMID - MIM_PITCH * len(MIMS) / 2

@@ -56,9 +56,12 @@ XSC = DXS - 0.8     # the signal collector's strap up to cp, at its pin's outer 
                     # the largest drawn part of up's leak into cp)
 TP, TW = 1.2, 0.6   # bus track pitch and width (Metal3 0.21 space rule, with room for 1x1 vias)
 Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by 0.2
-Y_VDD, W_VDD = 11.1, 3.2  # dump collectors' supply, on Metal3 just above the cascodes: each dump
+Y_VDD, W_VDD = 11.9, 1.6  # dump collectors' supply, on Metal3 just above the cascodes: each dump
                           # collector rises into it through one via stack, and it stays 4.2 um
-                          # from cp's edge (1.6 beside it, as first drawn, it took 24 fF of cp)
+                          # from cp's edge (1.6 beside it, as first drawn, it took 24 fF of cp).
+                          # Not wider: 3.2 um over the cascodes' emitters, with a finger over
+                          # each up strap, cut up's leak into cp by 0.5 fF but cost 0.26 dB of
+                          # S21 and 0.18 dB of NF at slow_hot (the up nodes' C to vdd)
 Y_K = 17.9          # compensation row: its pSD 0.4 above the cascodes'
 Y_CP, W_CP = Y_K, 2.0     # collector line, on TopMetal1 over the compensation row, so that each
                           # compensation emitter rises into it through one via stack (an 8 um
@@ -95,11 +98,12 @@ MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um
 Y_LAND = -49.3      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
 Y_MIM = -70.2       # MIM origin: its Metal5 top (-51.6) 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
-NEUT, NEUT_W = float(globals().get("neut") or 14.0), 5.6  # neutralising plates under cp and
+NEUT, NEUT_W = float(globals().get("neut") or 16.0), 5.6  # neutralising plates under cp and
                           # cn: their reach past the lines' ends, where cp and cn run on as stubs
-                          # 0.4 um wider over them. 14 um: the core's phase spread 1.1, 1.0 and
-                          # 2.6 deg at tt, slow_hot and fast_cold (12 um: 3.0 at fast_cold; 8 um:
-                          # 4.0; 16 um: 2.2, for 1.3 fF more on cp); -rd neut=UM tries another
+                          # 0.4 um wider over them. 16 um: the core's phase spread 1.7, 0.8 and
+                          # 3.1 deg at tt, slow_hot and fast_cold; each 2 um more takes about
+                          # 0.4 deg off fast_cold and 0.1 dB off S21 at slow_hot (18 um: 2.7 deg,
+                          # 5.00 dB; 16 um: 5.20 dB); -rd neut=UM tries another
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 
@@ -258,9 +262,6 @@ for s, net in HALF.items():
         for y in (Y_CP - JUMP, Y_CP + JUMP):
             via("M1", "M2", x, s * y)
         vstrap("M1", x, s * (Y_CP - JUMP), s * (Y_CP + JUMP), STRAP)
-        # a Metal3 finger of vdd over the up strap, from the vdd line to the ballast: the strap
-        # sees vdd above it, not cp's edges
-        vstrap("M3", x, s * Y_VDD, s * (Y_R - 0.8), 1.0)
         via("M1", "M2", x, s * (Y_R - 0.28))
         # bases down to the bus (the strap runs on to the N half's base: same net)
         for dx in (DXS, DXD):

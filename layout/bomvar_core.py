@@ -7,16 +7,20 @@
 # Floor plan (um; P half drawn at y > 0, N half its mirror image about y = 0):
 #   y  0        base bus: one Metal3 track per base net, shared by P and N
 #   y 10.4      signal | dump cascodes side by side, bases toward the bus
-#   y 15.6, 19.2  collector line cp (TopMetal1), dump collector line vdd
-#   y 23.9      compensation junction (collector line to db)
-#   y 29.2      ballast rppd
-#   y 31.9      shared line xp
-#   y 36.8      input unit, collector toward xp
-#   y 41.2, 45.2  input line inp, emitter line ep
+#   y 11.9      dump collector line vdd (Metal3), over the cascodes' collector pins
+#   y 17.9      compensation junctions (collector line to db), under the collector line cp
+#               (TopMetal1)
+#   y 23.2      ballast rppd, under the shared line xp (Metal3, on its top contact)
+#   y 28.7      input unit, collector toward xp, under the emitter line ep (TopMetal1, y 28.0)
+#               and beside the input line inp (Metal3, y 30.3, over the base pins)
 # 28 columns a side in the common-centroid order below, a dummy column at each end, a Metal5
 # gnd frame on substrate taps around it all, and the ten base-net MIMs in a row under the N half.
-# Metal1/Metal2 are local, Metal3 runs along the rows (cp and cn: TopMetal1), Metal4 crosses them;
-# Metal5 plates at the ends of cp and cn neutralise the up nodes' leak (below).
+# Every line lies over (or at) the pins it takes, so that each tap is a via stack or a short strap:
+# a strap's or a line's edges cost about 35 aF/um to the substrate in the extraction, and a
+# line's length is the row's, so what is left is the row's 336 to 376 um of line and each
+# device's own pins. Metal1/Metal2 are local, Metal3 runs along the rows (cp, cn, ep and en:
+# TopMetal1), Metal4 crosses them; Metal5 plates at the ends of cp and cn neutralise the up
+# nodes' leak (below).
 import math
 import pya
 
@@ -95,8 +99,9 @@ Y_INP, W_INP = Y_I + 1.6, 1.0  # input line (base current only), on Metal3 over 
                           # (at Y_I + 1.14), its edge 0.6 beside ep's
 Y_TOP = Y_INP + 3.0       # gnd frame (Metal5, 2 um): 2.5 um beyond the inp line's edge
 MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um gap
-Y_LAND = -49.3      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
-Y_MIM = -70.2       # MIM origin: its Metal5 top (-51.6) 2 um below the landing pads
+Y_LAND = -Y_TOP     # MIM leads land (Metal4 to TopMetal1) between the inn line and the MIMs,
+                    # 4.5 um beyond en's edge
+Y_MIM = Y_LAND - 20.9  # MIM origin: its Metal5 top 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
 NEUT, NEUT_W = float(globals().get("neut") or 16.0), 5.6  # neutralising plates under cp and
                           # cn: their reach past the lines' ends, where cp and cn run on as stubs
@@ -304,8 +309,8 @@ for j, x in enumerate(XC[1:-1], start=1):
     via("M2", "M3", x + DXD, ytrack[db])
     via("M3", "M4", x + XDB, ytrack[db])
 
-# Neutralisation of the up-node leak: each unit's up node sits 0.4 fF from cp in the drawing
-# (its signal cascode's collector pin beside its emitter, the up strap's crossing), and carries
+# Neutralisation of the up-node leak: each unit's up node sits 0.34 fF from cp in the drawing
+# (0.14 fF of it in the cascode's own pins, its collector pin beside its emitter), and carries
 # the unit's signal whether the unit is on or dumped, so the 28 units put a constant current
 # into cp that dumping does not steer away. xn carries the opposite signal, (1 + gm R_u), about
 # 2.1 times an up node's: a Metal5 plate of xn under cp (and of xp under cn) at each end, over
@@ -366,8 +371,9 @@ for i in range(nt + 1):                         # a tap every 20 um along the to
 ly.write(out)
 print("wrote %s: %s, %.1f x %.1f um" % (out, cellname, top.dbbox().width(), top.dbbox().height()))
 
-# ---- wiring R and L (second review, case 3): C-only extraction gives the lines no R and no L ------
-# Each line is a strip (Metal3; cp and cn TopMetal1) from X0 to X1, fed at its centre, where its port label is. Per
+# ---- wiring R and L: C-only extraction gives the lines no R and no L ------------------------------
+# Each line is a strip (inp Metal3; cp, cn, ep and en TopMetal1) as drawn above, fed at its centre,
+# where its port label is. Per
 # line of length l, width w: R = RSH l / w; L = the strip's partial self-inductance less its
 # mutual with the other side's line (P and N carry opposite currents), Grover's formulas:
 #   L_self = 2e-7 l (ln(2 l / (w + t)) + 0.5),  M = 2e-7 l (ln(2 l / d) - 1 + d / l)  (H, m)

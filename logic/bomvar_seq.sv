@@ -1,37 +1,7 @@
+// ------------------------------------------------------------------------------
+// bomvar: the gain-code sequencer (latch on strobe, thermometer decode; 100 MHz, vddd)
+// ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
-// bomvar_seq: gain-code sequencer of the bomvar 24 GHz variable-gain LNA.
-//
-// Bit map of sig_en[4:0] and dump_en[4:0] (the only place it is defined in
-// the RTL): bit 0 = 8-unit segment, bit 1 = 6, bit 2 = 4, bit 3 = 3,
-// bit 4 = 2 units; a fixed share of 5 units is always on the signal path.
-// Code k (0..5) puts the k largest segments on the dump path:
-//
-//   code  sig_en  dump_en  units on (of 28)
-//    0    11111   00000    28   maximum gain
-//    1    11110   00001    20
-//    2    11100   00011    14
-//    3    11000   00111    10
-//    4    10000   01111     7
-//    5    00000   11111     5   minimum gain; reset and power-up state
-//
-// Timing: clk 100 MHz, vddd 1.2 V, sg13g2 standard cells. strobe and code
-// are synchronous to clk. rst_n is asynchronous: it asserts at once and is
-// released through a two-flop synchroniser, so the first strobe taken after
-// reset is the one on the third rising edge after rst_n rises.
-//
-// Behaviour: reset gives code 5 (every segment on dump), code_err low. On a
-// rising edge with strobe high, codes 0..5 are taken and clear code_err;
-// codes 6 and 7 are refused: the outputs hold and code_err rises and stays
-// high until the next valid strobe. Strobe low: nothing changes, whatever
-// code does. All outputs come straight from flops.
-//
-// NOT BUILT YET: make-before-break (raise the new enable, wait OVERLAP
-// cycles, drop the old, one segment per slot, busy high meanwhile). In this
-// cut every changing segment swaps sig_en and dump_en on the same edge and
-// busy is tied 0. sig_en[i] | dump_en[i] holds in every cycle, reset
-// included, because every state is complementary and reset is all-dump;
-// but within the edge nothing yet stops a segment being briefly on neither
-// path (only the switch cell's own invariant guards that, finding R6).
 
 module bomvar_seq (
     input  logic       clk,
@@ -44,8 +14,9 @@ module bomvar_seq (
     output logic       code_err   // last strobe carried code 6 or 7
 );
 
-  // Thermometer decode: code k sets the k low bits (largest segments) of
-  // dump_en. Codes 6 and 7 never reach it (refused below).
+  // Thermometer decode, the bit map (bomvar design, 3): bit 0 = 8 units, bit 1 = 6,
+  // bit 2 = 4, bit 3 = 3, bit 4 = 2; code k sets the k low bits (the largest segments)
+  // of dump_en. Codes 6 and 7 never reach it (refused below).
   function automatic logic [4:0] dump_of(input logic [2:0] k);
     case (k)
       3'd0:    return 5'b00000;
@@ -57,7 +28,8 @@ module bomvar_seq (
     endcase
   endfunction
 
-  // Reset synchroniser: asserts with rst_n, releases two edges later.
+  // Reset synchroniser: asserts with rst_n, releases two edges later, so the first
+  // strobe taken after reset is the one on the third rising edge after rst_n rises.
   logic [1:0] rst_sync;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
@@ -84,6 +56,8 @@ module bomvar_seq (
       end
     end
 
-  assign busy = 1'b0;  // make-before-break not built yet
+  // Make-before-break (one segment a slot, OVERLAP cycles, busy) is not built yet
+  // (signoff/pending, sequencer): a changing segment swaps sig_en and dump_en on one edge.
+  assign busy = 1'b0;
 
 endmodule

@@ -1,11 +1,15 @@
 bomvar power-up: vdd first with vddd held at 0, and vddd first, the whole macro
-* The design review, R6. order 0: vdd and the reference ramp up over 0 to 1 us with vddd at 0, then vddd
-* over 3 to 4 us. order 1: vddd first, then vdd. The logic drives the reset state, code 5
-* (every sig_en low, every dump_en at vddd), so with or without vddd every segment must sit
-* on its dump path alone. Prints vce_min_v, the input devices' least collector-emitter
-* voltage once vdd is up (over the rest of the run, the other supply's ramp included), and
-* steer_faults, the segments not on the dump path alone (db above sb by 0.1 V or more) at
-* the end of each hold with vdd up (order 0: 2.9 and 5.9 us; order 1: 5.9 us), both orders.
+* The design review, R6. order 0: vdd and the reference ramp up over 0 to 1 us with vddd at 0,
+* then vddd over 3 to 4 us. order 1: vddd first, then vdd. The logic drives the reset state,
+* code 5 (every sig_en low, every dump_en at vddd), so with or without vddd every segment must
+* sit on its dump path alone. Prints
+*   vce_min_v        the input devices' least collector-emitter voltage once vdd is up (from
+*                    0.5 us after its ramp to the end, the other supply's ramp included); the
+*                    model's range starts at 0.4 V
+*   steering_faults  checks in which a segment is not on exactly one path, its dump base
+*                    within 30 mV of vb_on and its signal base within 30 mV of vb_off: at the
+*                    end of each hold with vdd up (order 0: 2.9 and 5.9 us; order 1: 5.9 us),
+*                    five segments each, 15 checks in all
 .include ../spice/bomvar.spice
 .param vdd = 1.5 vddd = 1.2 iref = 180u
 .param order = 0
@@ -32,6 +36,7 @@ foreach k 0 1
   alterparam order = $k
   reset
   tran 5n 6u uic
+  * the input devices: shared node (collectors) less the emitter line at the devices
   let vcep = v(xdut.xcore.xcore.xp) - v(xdut.xcore.ep_w)
   let vcen = v(xdut.xcore.xcore.xn) - v(xdut.xcore.en_w)
   if $k eq 0
@@ -50,17 +55,19 @@ foreach k 0 1
     let vce = vn
   end
   foreach t $holds
+    meas tran von find v(xdut.vb_on) at=$t
+    meas tran voff find v(xdut.vb_off) at=$t
     foreach i 0 1 2 3 4
       meas tran sbx find v(xdut.sb[$i]) at=$t
       meas tran dbx find v(xdut.db[$i]) at=$t
-      if dbx - sbx lt 0.1
+      if abs(dbx - von) gt 0.03 or abs(sbx - voff) gt 0.03
         let steer = steer + 1
       end
     end
   end
 end
 let vce_min_v = vce
-let steer_faults = steer
-print vce_min_v steer_faults
+let steering_faults = steer
+print vce_min_v steering_faults
 .endc
 .end

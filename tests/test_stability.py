@@ -130,7 +130,7 @@ def test_kick_worst_ratio(folder, code, term, signal, tank):
     fig, table = reduce_kick(os.path.join(CASES, folder))
     assert fig["ring_ratio_max"] == pytest.approx(0.2, rel=5e-3)
     assert fig["tank_ratio"] == pytest.approx(0.9, rel=5e-3)
-    assert len(table) == 60                     # ten cases (kick.sp), six signals
+    assert len(table) == 84                     # fourteen cases (kick.sp), six signals
     worst = [r for r in table if r[5] > 0.1]
     assert [r[:3] for r in worst] == [(code, term, signal)]
     assert worst[0][3] == pytest.approx(1e-3, rel=5e-3)

@@ -48,9 +48,10 @@ STAB_F_MAX = 100e9
 MM_TOL = 1e-3                                # |S| agreement, cm25 against mixed mode
 
 KICK_TERMS = ("open", "cm25", "short")       # t0, t1, t2 in the file names
-# (code, term index): codes 0 and 5 at every termination, codes 1 to 4 open (kick.sp)
+# (code, term index): codes 0 and 5 at every termination, codes 1 to 4 open and at 25 ohm
+# (kick.sp)
 KICK_CASES = tuple((c, t) for c in range(N_CODES)
-                   for t in (range(len(KICK_TERMS)) if c in (0, N_CODES - 1) else (0,)))
+                   for t in (range(len(KICK_TERMS)) if c in (0, N_CODES - 1) else (0, 1)))
 KICK_SIGNALS = ("in_s", "in_d", "col_s", "col_d", "out_s", "out_d")
 T_KICK = 0.2e-9                              # the kick's start (kick.sp, tk)
 EARLY = (T_KICK + 30e-12, T_KICK + 0.53e-9)  # after the 7 ps pulse, 0.5 ns

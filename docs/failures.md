@@ -84,6 +84,117 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     1 pF a base net) drew 0.513 pC (ff, 85 C) and 0.515 pC (ss, -20 C) through vb_off
     against the 0.5 pC that the two base nets move, as little as the latch form.
 
+## Corners with margin
+
+14. **The reference pin sat two Vbe up.** QREF with a stacked beta helper put iref at 1.58 V
+    at tt and 1.68 V at slow_cold (vdd 1.425 V): fed from a PMOS mirror at vdd, as on the
+    chip, the macro would not bias. Fix: the pin is QREF's collector and sits at QH's Vbe
+    (plus 50 mV on RH); QH drives vbias through a PMOS mirror (MH1, MH2), so the 57 bases on
+    vbias are fed from vdd. The benches now feed iref from a kit sg13_hv_pmos mirror at vdd.
+    Headroom (vdd less the pin) 0.60 V at slow_cold, 0.68 V at tt (power bench).
+
+15. **The new helper loop oscillated.** Its first form (QH undegenerated, 0.6 pF across
+    QREF) rang up at about 28 MHz after a 10 % step of iref (hand transient of the power
+    deck at tt): the loop crossed above vbias's second pole, gm(QREF) / C(vbias). Fix: RH,
+    about 1 kohm, takes QH's gm to 0.7 mS, and CC is 2.4 pF (40 um square): the same step
+    now overshoots by 15 % at tt and 19 % at fast_cold and settles.
+
+16. **Operating point lost with the new loop.** With RH and the 2.4 pF CC, a hand operating
+    point at tt failed every homotopy (dynamic and true gmin stepping, source stepping,
+    transient start) with NaN at every node. Cause: the loop's pin is a high-impedance node
+    with an all-off state (QREF, QH and the PMOS mirror cut off) that Newton did not leave.
+    Fix: RST, about 23 kohm from the pin to vbias (1 uA, under 1 % of iref): the operating
+    point converged at tt in 3 s, and every bench since has converged at all five corners.
+
+17. **Tuning after the compensation was halved.** With the compensation junction at Nx=1,
+    the estimated wire loads and the spirals' own capacitance, a 220 pH load peaked code 0
+    at 21.8 GHz at slow_hot and 24.1 GHz at fast_cold (codes bench's wide sweep), leaving
+    10.4 dB at 24 GHz at slow_hot; the peak moves about +-5 % over the corners, with the
+    HBTs' capacitance. Fix: 190 pH, which puts slow_hot's peak at 23.6 GHz.
+
+18. **S11 at -11 dB once the input lines carried their wire loads.** 20 fF on each input
+    and emitter line and the balun's own capacitance moved the match: S11 -10.8 to -11.9 dB
+    over the corners. Fix: DC block 11 um square (about 180 fF, was 120 fF), primary 360 pH
+    and secondary 380 pH (were 450 and 350), Le 50 pH (was 60): S11 -16.0 dB, S21 12.71 dB
+    and NF 4.67 dB at slow_hot (codes and noise benches).
+
+19. **Operating points still take one dynamic gmin stepping.** A lone npn13G2 whose Vbe is
+    0 V or reverse (selft=0 too) needs gmin stepping in ngspice; with Vbe 0.3 V or more it
+    converges directly (hand decks on this machine). The cause is in the kit model's
+    quasi-saturation (a copy of the kit's npn13G2 without hrcf, or without vo, converges
+    directly when off; the kit's model is not changed). The compensation junctions are such
+    devices by design, and with them removed the bias loop and the switch cell each still
+    blocked direct convergence in hand runs. Cause of the cost, measured: the first-cut
+    switch cell (42 MOS a segment, 210 in all) took about 1.3 s of a 2.2 s operating point.
+    Fix so far: a switch cell of 24 MOS a segment (one asymmetric gate for each selector in
+    place of the delayed NAND pairs; 21), and selft=0 on the cascodes and compensation
+    junctions (their rise is at most 1.5 K). One steps sample at tt, run alone by ngspice on
+    this machine: 10.0 s of CPU, against 20.5 s for the first cut's (operating point 2.2 s).
+    A 26-MOS form (with the complements sig_level_n and dump_path_n) was as safe but took
+    18.4 s: its operating point alone needed gmin stepping and took 4.0 s in the macro.
+    Direct convergence is not reached: pending.
+
+20. **Hand measurements of convergence read the wrong stream.** A script that counted
+    ngspice's "gmin stepping" notes in its standard output saw none and reported direct
+    convergence: ngspice writes those notes to standard error. Fix: read both. Also, a
+    base-net name with an index (xdut.sb[0]) can't be read in a .control block: the switch
+    and unit benches instantiate the cells themselves, wired as in spice/bomvar.spice.
+
+21. **A switch cell of 18 MOS a segment lost its break-before-make.** Its selector gates were
+    driven by inverters with a strong pull-up and a weak pull-down, fed in chains (an
+    on-gate inverter fed from the slow, falling off-gate), on the idea that an on-gate
+    inverter trips above the level at which the off-selector conducts. It does not: the
+    hv PMOS threshold put that trip near 0.6 V, and a segment's change moved 0.61 pC (tt)
+    to 0.76 pC (ff, 85 C) from vb_on to vb_off against the 0.14 pC that its two 0.5 pF base
+    nets need (scratch transient of the cell alone). Fix: each selector gate has its own
+    asymmetric inverter fed from a full-swing level (sig_level, sig_level_n, dump_path,
+    dump_path_n), so every turn-off is fast and every turn-on slow: 0.15 pC at ff, tt and
+    ss for the same change, as the first cut's 0.144 pC. Then, for a cheaper operating point
+    (19), MSOFF's gate inverter is fed from sig_shifted_n and MDOFF's gate is a NAND of the
+    same inputs as dump_path, so no complement is needed: 0.15 pC still (ff, tt, ss), 24 MOS
+    a segment in place of 42.
+
+22. **Operating point lost in the unit bench at slow_hot** (with the 24-MOS switch cell, code
+    0, no mismatch): "singular matrix" at the internal base and collector nodes of two
+    compensation junctions at the first iteration, then "The temperature limiting function
+    received NaN" in dynamic gmin stepping, then true gmin, source stepping and the
+    transient start all failed. gmin 1e-9, rshunt down to 1e9, other pivot tolerances and
+    gear did not help; any small change elsewhere (selft on another group) let it pass,
+    so the path is fragile, not the circuit wrong. Fix: `gminfactor=3` (dynamic gmin
+    stepping in finer steps; ngspice's default is 10) in the simulator options: the case
+    converges in 4 s, and steps and unit (2 samples and nominal at all five corners) all
+    converged, in 154 s of CPU against 259 s before (signoff sim ... steps unit --corner
+    all five --samples 2).
+
+## The drawn core (first layout pass)
+
+23. **The ballast could not be drawn.** 1 um x 0.4 um is under the kit's least rppd length
+    (Rppd.e, 0.5 um); the PCell silently drew 0.5 um. Fix: 1.15 um x 0.5 um, the same 173 ohm,
+    in the schematic and the drawing alike.
+24. **Collector line 146 fF on the first drawing, against a 20 fF estimate.** Two kit npn13G2
+    cascodes side by side with shared rings take 11.6 um a column, so each line is 348 um long,
+    not 140; vdd also ran 0.6 um away. Fix, in part: a narrower line, vdd moved away, the line
+    on TopMetal1 (119 fF before the neutralising plates). Line length is still the limit.
+25. **Phase spread 11.8 deg on the first extraction** (schematic 0.65 deg). Cause: each unit's
+    emitter node under the cascodes (up) coupled about 1 fF into the collector line; it carries
+    the unit's signal when the unit is dumped too, so it leaks a constant current into cp.
+    Fix: the up strap moved and passed under cp on Metal1 beneath a vdd patch (0.37 fF a unit),
+    and xp/xn neutralising plates (about 8 fF) under stubs of cp/cn at the row ends: the core
+    row at fast_cold went from 7.03 to 2.65 deg, for about 1 dB of S21 and 0.35 dB of NF.
+26. **Collector line on Metal3 cost 3.6 dB.** Its 2.1 ohm stands in series with the core's own
+    output capacitance inside the load tank. Fix: TopMetal1, 0.26 ohm at the port.
+27. **An interleaved column order moved the phase 2.4 deg** in the per-column ladder (segment 4
+    at the centre). Fix: an order in which every segment has about the same mean-square distance
+    from the centre.
+28. **Core bench selectors.** B-source selectors on the base nets held 1.27 and 1.00 V instead
+    of vb_on and vb_off; the cause was not found. Fix: 1 ohm / 1 Gohm resistors.
+29. **The macro on the extracted core: S21 6.36 dB, NF 6.85 dB at slow_hot** (schematic with
+    estimated wire loads 10.02 dB, 5.31 dB; with the lines' series R and L at the ports, 2.16 dB
+    and 9.03 dB). Cause: the drawn wiring, cp 129 fF, xp 84 fF, ep 85 fF, inp 48 fF, about four
+    times the estimates; with the load's Q fixed at 10 its parallel resistance at resonance is
+    Q / (omega C), so no retune of the load alone recovers the gain (150 pH: 9.67 dB). Fix: a
+    second, compact drawing (below).
+
 ## Tests and set-up
 
 T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant only to print

@@ -1,8 +1,8 @@
 # bomvar_core: the drawn core of bomvar, with the kit's PCells (SG13_dev: npn13G2, rppd, cap_cmim,
 # via_stack, ptap1). Run by make layout:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bomvar_core.py \
-#     -rd out=build/layout/bomvar_core.gds [-rd cell=bomvar_slice] [-rd wiring=layout/bomvar_wiring.spice]
-#     [-rd png=docs/layout.png] [-rd ladder=DIR -rd slices=NETLIST -rd cfrom=NETLIST]
+#     -rd out=build/layout/bomvar_core.gds [-rd cell=bomvar_slice] [-rd wiring=build/layout/bomvar_wiring.spice]
+#     [-rd png=docs/layout.png] [-rd ladder=DIR -rd slices=NETLIST -rd cfrom=NETLIST] [-rd neut=UM]
 #
 # Floor plan (um; P half drawn at y > 0, N half its mirror image about y = 0):
 #   y  0        base bus: one Metal3 track per base net, shared by P and N

@@ -195,6 +195,46 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     Q / (omega C), so no retune of the load alone recovers the gain (150 pH: 9.67 dB). Fix: a
     second, compact drawing (below).
 
+## The drawn core (compact drawing)
+
+Figures from `signoff extract signoff/core.toml bomvar_core` (wiring capacitance of each line,
+summed over its neighbours), `signoff run signoff/core.toml` (the core's phase spread) and
+`signoff sim signoff/bomvar.toml codes|noise --corner slow_hot -j 2`.
+
+30. **Where the first drawing's capacitance came from.** Magic's IHP rules charge every metal
+    edge about 30 to 37 aF/um to the substrate, whatever the width, and each npn13G2 PCell
+    brings its own pins (one extracted alone: emitter 0.35 fF to the substrate, 0.14 fF to each of base and
+    collector). So each line costs about 22 to 26 fF for its 336 to 348 um of length alone,
+    and each strap's two edges cost about 70 aF/um: the first drawing's straps from the
+    devices to lines beside the rows (8 um from the compensation emitters to cp, 9 um from the
+    input emitters to ep, 5.7 um from the ballasts to the input collectors) made 16, 17 and
+    11 fF of cp, ep and xp; the vdd line 1.6 um beside cp and a vdd patch under it 24 fF of cp;
+    the xn and xp risers of the neutralising plates, 1 um apart over 36 um, 6.8 fF of each.
+    Fix: each line over the pins it takes (cp over the compensation row, ep over the input
+    units, xp on the ballasts' top contacts, inp over the base pins), vdd on Metal3 over the
+    cascodes' collector pins, ep on TopMetal1, lines only as long as their outer taps, risers
+    4 um apart, one via a level in the stacks. cp 129 -> 95 fF, xp 84 -> 69, ep 85 -> 58,
+    inp 48 -> 40. What is left is mostly the row's length and the devices' own pins.
+31. **cp and ep within the extraction's 8 um halo doubled the phase spread.** With the input
+    row moved down, ep's edge came 7.98 um from cp's: Magic then coupled them 6.2 fF and the
+    core's phase spread at fast_cold went from 4.0 to 7.7 deg (16 um plates, the circuit
+    before the tank and match were retuned) (a wider ep or cp, 6.4 and
+    6.6 deg). Fix: ep's edge 8.2 um from cp's. The real coupling at 8.2 um is not zero: the
+    phase row leans on a spacing that the extraction's halo decides.
+32. **vdd over the up nodes cost gain and noise.** A 3.2 um vdd line over the cascodes'
+    emitters, with a Metal3 finger over each up strap, took 0.5 fF off up's leak into cp but
+    cost 0.26 dB of S21 and 0.18 dB of NF at slow_hot (the up nodes' C to vdd). Fix: vdd
+    1.6 um wide beside the emitters, no finger.
+33. **The neutralising plates cost gain.** Each 4 um of plate past the line ends costs about
+    0.35 dB of S21 and 0.15 dB of NF at slow_hot; without plates and risers (xp 49 fF, S21
+    +1.2 dB) the core's phase spread is 5.9 deg at fast_cold. Fix: 8 um plates (2.6 deg).
+34. **The lines' series L still costs more than their C.** At slow_hot on the compact drawing,
+    setting the ports' R and L to zero gains 3.6 dB of S21 and 1.4 dB of NF (on the circuit before
+    the tank and match were retuned, 16 um plates: collector lines 2.2 dB, emitter lines 1.05 dB, input lines 0.26 dB; of
+    the collector lines' 2.2 dB, 1.9 dB is their 21 pH). L/12 of a centre-fed line is set by
+    the row's length; not fixed (a row folded in two, each half fed at its centre, would
+    about halve it).
+
 ## Tests and set-up
 
 T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant only to print

@@ -9,6 +9,7 @@
 
 SHELL     := /bin/bash
 CONFIG    := signoff/bomvar.toml
+CORE_CONFIG := signoff/core.toml
 CORNER    ?= tt
 SEED      ?= 7
 PYTHON    ?= python3
@@ -101,11 +102,14 @@ SHOW_PENDING := echo "== signoff/pending: what is not met or not built yet"; cat
 pending:
 	@$(SHOW_PENDING)
 
-# The sign-off, then the pending list, whatever the verdict. logic-run writes the RTL's code
+# The sign-off of the drawn core alone (DRC, LVS, extraction, its row) and of the macro, then
+# the pending list, whatever the verdicts. logic-run writes the RTL's code
 # table first, so that the rebuilt check has it even when it runs alone (--only rebuilt).
 # (No recursive make on this line: make -n would run it.)
 signoff: python-deps netlists logic-run layout
-	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); exit $$status
+	signoff run $(CORE_CONFIG) $(SIGNOFF_J); core=$$?; \
+	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); \
+	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
 
 # Everything CI runs (the datasheet, 2).
 test: netlists pytest logic-synth signoff
@@ -119,8 +123,6 @@ test: netlists pytest logic-synth signoff
 # pex adds the extraction whose netlist the core's rows simulate (build/extracted by signoff).
 KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-PDK_ROOT     ?= /opt/pdk
-CORE_CONFIG  := signoff/core.toml
 PNG          ?=
 export PDK_ROOT
 

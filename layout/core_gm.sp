@@ -1,4 +1,6 @@
-bomvar_core gm: the core's gain at 24 GHz for gain codes 0 to 5, loaded as in the macro
+* ------------------------------------------------------------------------------
+* bomvar: the core's gain at 24 GHz for gain codes 0 to 5, loaded as in the macro
+* ------------------------------------------------------------------------------
 * The core between an ideal differential drive at inp/inn (on the bias cell's vbias) and its
 * own load network and buffer, with the emitter inductors. Each base net sits at vb_on or
 * vb_off as code {code} sets it: an ideal selector in place of the switch cell, so this row

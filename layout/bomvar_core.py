@@ -1,22 +1,29 @@
-# bomvar_core: the drawn core of bomvar, with the kit's PCells (SG13_dev: npn13G2, rppd, cap_cmim,
+# ------------------------------------------------------------------------------
+# bomvar: the drawn core (input stage and steering array), a KLayout script
+# ------------------------------------------------------------------------------
+# bomvar_core, with the kit's PCells (SG13_dev: npn13G2, rppd, cap_cmim,
 # via_stack, ptap1). Run by make layout:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bomvar_core.py \
-#     -rd out=build/layout/bomvar_core.gds [-rd cell=bomvar_slice] [-rd wiring=layout/bomvar_wiring.spice]
-#     [-rd png=docs/layout.png] [-rd ladder=DIR -rd slices=NETLIST -rd cfrom=NETLIST]
+#     -rd out=build/layout/bomvar_core.gds [-rd cell=bomvar_slice] [-rd wiring=build/layout/bomvar_wiring.spice]
+#     [-rd png=docs/layout.png] [-rd ladder=DIR -rd slices=NETLIST -rd cfrom=NETLIST] [-rd neut=UM]
 #
 # Floor plan (um; P half drawn at y > 0, N half its mirror image about y = 0):
 #   y  0        base bus: one Metal3 track per base net, shared by P and N
 #   y 10.4      signal | dump cascodes side by side, bases toward the bus
-#   y 15.6, 19.2  collector line cp (TopMetal1), dump collector line vdd
-#   y 23.9      compensation junction (collector line to db)
-#   y 29.2      ballast rppd
-#   y 31.9      shared line xp
-#   y 36.8      input unit, collector toward xp
-#   y 41.2, 45.2  input line inp, emitter line ep
+#   y 11.9      dump collector line vdd (Metal3), over the cascodes' collector pins
+#   y 17.9      compensation junctions (collector line to db), under the collector line cp
+#               (TopMetal1)
+#   y 23.2      ballast rppd, under the shared line xp (Metal3, on its top contact)
+#   y 28.7      input unit, collector toward xp, under the emitter line ep (TopMetal1, y 28.0)
+#               and beside the input line inp (Metal3, y 30.3, over the base pins)
 # 28 columns a side in the common-centroid order below, a dummy column at each end, a Metal5
 # gnd frame on substrate taps around it all, and the ten base-net MIMs in a row under the N half.
-# Metal1/Metal2 are local, Metal3 runs along the rows (cp and cn: TopMetal1), Metal4 crosses them;
-# Metal5 plates at the ends of cp and cn neutralise the up nodes' leak (below).
+# Every line lies over (or at) the pins it takes, so that each tap is a via stack or a short strap:
+# a strap's or a line's edges cost about 35 aF/um to the substrate in the extraction, and a
+# line's length is the row's, so what is left is the row's 336 to 376 um of line and each
+# device's own pins. Metal1/Metal2 are local, Metal3 runs along the rows (cp, cn, ep and en:
+# TopMetal1), Metal4 crosses them; Metal5 plates at the ends of cp and cn neutralise the up
+# nodes' leak (below).
 import math
 import pya
 
@@ -26,6 +33,7 @@ COMP_NX = 1         # compensation junction: npn13G2 Nx=1, collector and base bo
 R_W = "1.15u"       # ballast rppd width and length: 173 ohm, as 1 um x 0.4 um was; 0.5 um is the
 R_L = "0.5u"        # kit's least length (Rppd.e, SalBlock length), so 0.4 um can't be drawn
 R_B = "0"           # rppd bends: 'bar 0'
+RL, RW = float(R_L.rstrip("u")), float(R_W.rstrip("u"))
 MIM_W = "18u"       # base-net bypass cap_cmim, 18 um square
 SEGMENTS = {"0": 8, "1": 6, "2": 4, "3": 3, "4": 2, "F": 5}   # units per segment
 # Common-centroid order of the 28 columns: each segment mirrored about the centre; the odd
@@ -50,29 +58,61 @@ MIMS = ["sb[0]", "sb[1]", "sb[2]", "sb[3]", "sb[4]", "db[0]", "db[1]", "db[2]", 
 # ---- placement (um) ------------------------------------------------------------------------------
 CP = 11.6           # column pitch: two Nx=1 devices whose 0.5 um Activ rings are shared (5.8 each)
 DXS, DXD = -2.9, 2.9  # signal and dump cascode centres from the column centre (ring shared at 0)
+XSC = DXS - 0.8     # the signal collector's strap up to cp, at its pin's outer end: 3.7 um from
+                    # the up strap at the column centre (2.9 apart, the two straps' sides were
+                    # the largest drawn part of up's leak into cp)
 TP, TW = 1.2, 0.6   # bus track pitch and width (Metal3 0.21 space rule, with room for 1x1 vias)
 Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by 0.2
-Y_CP, W_CP = 15.6, 2.0    # collector line, on TopMetal1: 0.018 ohm/sq and far from the substrate.
-                          # Its R stands in series with the core's own output C, inside the
-                          # load's tank: 2.1 ohm on Metal3 (1.2 um) cost 3.6 dB at slow_hot
-Y_VDD, W_VDD = 19.2, 1.6  # dump collectors' supply, 1.6 um from cp's edge
-Y_K = 23.9          # compensation device: its pSD 0.5 above the vdd line
-DXK = 3.5 - (COMP_NX - 1) * 1.85   # its origin from the column centre: its emitter spans the
-                    # cp strap below and stays 2.5 from the up strap at the column centre
-XKE = 3.9           # its emitter's strap down to cp, far from the up strap, 0.7 from the dump's
-Y_R = 29.2          # ballast: its poly 0.8 above the compensation device's Activ ring
-Y_XP, W_XP = 31.9, 1.2    # shared line
-Y_I = 36.8          # input unit (mirrored: collector down); its pSD 0.5 above xp
-Y_INP, W_INP = 41.2, 1.0  # input line (base current only)
-Y_EP, W_EP = 45.2, 3.0    # emitter line: all 28 emitters' current, widest; 2 um from inp, whose
-                          # coupling to it is across the input units' Cbe
-Y_TOP = 47.7        # gnd frame (Metal5, 2 um) above the ep line
+Y_VDD, W_VDD = 11.9, 1.6  # dump collectors' supply, on Metal3 just above the cascodes: each dump
+                          # collector rises into it through one via stack, and it stays 4.2 um
+                          # from cp's edge (1.6 beside it, as first drawn, it took 24 fF of cp).
+                          # Not wider: 3.2 um over the cascodes' emitters, with a finger over
+                          # each up strap, cut up's leak into cp by 0.5 fF but cost 0.26 dB of
+                          # S21 and 0.18 dB of NF at slow_hot (the up nodes' C to vdd)
+Y_K = 17.9          # compensation row: its pSD 0.4 above the cascodes'
+Y_CP, W_CP = Y_K, 2.0     # collector line, on TopMetal1 over the compensation row, so that each
+                          # compensation emitter rises into it through one via stack (an 8 um
+                          # strap each, down to a line beside the row, was 16 fF of cp) and the
+                          # signal collectors' straps are 6.4 um long. TopMetal1: 0.018 ohm/sq
+                          # and far from the substrate. Its R stands in series with the core's
+                          # own output C, inside the load's tank: 2.1 ohm on Metal3 (1.2 um)
+                          # cost 3.6 dB at slow_hot
+DXK = 3.5 - (COMP_NX - 1) * 1.85   # the compensation device's origin from the column centre:
+                    # its emitter stack stays 3.5 from the up strap at the column centre
+Y_R = Y_K + 5.3     # ballast: its poly 0.8 above the compensation device's Activ ring
+Y_XP, W_XP = Y_R + RL + 0.28, 0.5  # shared line, on Metal3 over the ballast's top contact: it
+                          # carries no current along it (each column's runs from its input unit to
+                          # its ballast), so it is narrow
+Y_I = Y_R + 5.5     # input unit (mirrored: collector down), its pSD 0.6 above the ballast's head:
+                    # the xp strap from ballast to collector is 3.6 um (5.7 beside a line of
+                    # its own, 11 fF of xp). Not lower: ep's edge, below, stays 8.2 um from
+                    # cp's, beyond the extraction's 8 um halo (at 7.98 um cp and ep shared
+                    # 6.2 fF, and the core's phase spread doubled)
+# The input unit's lines lie on the unit itself, so that its straps are a via stack each (a strap's
+# edges cost about 35 aF/um to the substrate, and 9 um straps up to lines beside the row made a
+# third of ep's capacitance):
+Y_EP, W_EP = Y_I - 0.7, 1.64  # emitter line, on TopMetal1 (its least width) over the input
+                          # units, 0.7 toward the collector side so that its edge keeps 1.0 from
+                          # inp (0.6 from it, the two shared 8.6 fF beyond the units' own): all 28
+                          # emitters' current, 3.5 ohm end to end (3 um of Metal3 was 10.2); the
+                          # emitter's Metal2 pin rises to it through one via stack, Y_IE
+Y_IE = Y_I - 0.3          # inside the emitter pin (Y_I +- 0.78), under the line
+XIB = 0.7                 # the base's tap, left of the unit's centre, clear of that stack
+Y_INP, W_INP = Y_I + 1.6, 1.0  # input line (base current only), on Metal3 over the base pin
+                          # (at Y_I + 1.14), its edge 0.6 beside ep's
+Y_TOP = Y_INP + 3.0       # gnd frame (Metal5, 2 um): 2.5 um beyond the inp line's edge
 MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um gap
-Y_LAND = -49.3      # MIM leads land (Metal4 to TopMetal1) between the en line and the MIMs
-Y_MIM = -70.2       # MIM origin: its Metal5 top (-51.6) 2 um below the landing pads
+Y_LAND = -Y_TOP     # MIM leads land (Metal4 to TopMetal1) between the inn line and the MIMs,
+                    # 4.5 um beyond en's edge
+Y_MIM = Y_LAND - 20.9  # MIM origin: its Metal5 top 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
-NEUT, NEUT_W = 12.0, 5.6  # neutralising plates under cp and cn: their reach past the lines'
-                          # ends, where cp and cn run on as stubs 0.4 um wider over them
+NEUT, NEUT_W = float(globals().get("neut") or 8.0), 5.6  # neutralising plates under cp and
+                          # cn: their reach past the lines' ends, where cp and cn run on as stubs
+                          # 0.4 um wider over them. 8 um: the core's phase spread 0.2, 2.2 and
+                          # 2.6 deg at tt, slow_hot and fast_cold; each 4 um more costs about
+                          # 0.35 dB of S21 and 0.15 dB of NF at slow_hot (the plates' and stubs'
+                          # C on cp and xp); 4 um: 3.3 deg at fast_cold; none, and no risers:
+                          # 5.9 deg. -rd neut=UM tries another
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 
@@ -143,13 +183,14 @@ NPN = pcell("npn13G2", model="npn13G2", Nx=NPN_NX)
 COMP = pcell("npn13G2", model="npn13G2", Nx=COMP_NX)
 RES = pcell("rppd", w=R_W, l=R_L, b=R_B)
 PTAP = pcell("ptap1")
-RL, RW = float(R_L.rstrip("u")), float(R_W.rstrip("u"))
 # Pin centres of the kit's npn13G2 (local, unmirrored): collector Metal1 above, base Metal1
 # below, emitter Metal2 in the middle; the compensation device's pins (Nx=2) sit 0.1 higher.
 YC_PIN, YB_PIN = 1.13, -1.14
 YC2_PIN = 1.13 if COMP_NX == 1 else 1.24
 KE = (COMP_NX - 1) * 0.925      # the compensation emitter's centre, from its origin
-KT = (COMP_NX - 1) * 1.85 + 0.85  # its db tie's left edge (0.9 wide, on the pins' right ends)
+KT = (COMP_NX - 1) * 1.85 + 0.85  # its db tie's left edge (on the pins' right ends)
+XDB = DXK + KT + 1.2    # the db tie's via stack and Metal4 strap, from the column centre: 2 um
+                        # from the compensation emitter's stack (1.35 apart, cp and db shared more)
 
 ncol = len(ORDER) + 2                       # a dummy column at each end
 XC = [j * CP for j in range(ncol)]
@@ -160,9 +201,10 @@ ytrack = {n: (i - (len(TRACKS) - 1) / 2) * TP for i, n in enumerate(TRACKS)}
 lines = []                                  # (net, y, width, x1, x2) for the wiring netlist
 
 
-def line(net, y, w, lay="M3"):
-    box(lay, X0, y - w / 2, X1, y + w / 2)
-    lines.append((net, y, w, X0, X1, lay))
+def line(net, y, w, lay="M3", x1=None, x2=None):
+    x1, x2 = X0 if x1 is None else x1, X1 if x2 is None else x2
+    box(lay, x1, y - w / 2, x2, y + w / 2)
+    lines.append((net, y, w, x1, x2, lay))
 
 
 # ---- the bus ---------------------------------------------------------------------------------
@@ -175,15 +217,19 @@ HALF = {1: dict(cp="cp", inp="inp", ep="ep", xp="xp"), -1: dict(cp="cn", inp="in
 for s, net in HALF.items():
     m = s < 0                                   # the N half is the P half mirrored about y = 0
     line(net["cp"], s * Y_CP, W_CP, "TM1")
-    for xa, xb in ((X0 - NEUT, X0), (X1, X1 + NEUT)):   # stubs over the neutralising plates
+    for xa, xb in ((X0 - NEUT, X0), (X1, X1 + NEUT)) if NEUT > 0 else ():   # stubs over the plates
         box("TM1", xa, s * Y_CP - NEUT_W / 2 - 0.2, xb, s * Y_CP + NEUT_W / 2 + 0.2)
     line("vdd", s * Y_VDD, W_VDD)
-    line(net["xp"], s * Y_XP, W_XP)
-    line(net["inp"], s * Y_INP, W_INP)
-    line(net["ep"], s * Y_EP, W_EP)
+    # Lines run only as far as their last taps: ep and inp to the outermost units (over the
+    # dummies they were 23 um longer, 7 %), xp and xn to the neutralising risers in the dummy
+    # columns; cp and vdd span the dummies, for the plates and the vdd joins.
+    line(net["xp"], s * Y_XP, W_XP, "M3", XC[0] - 0.5, XC[-1] + 0.5)
+    line(net["inp"], s * Y_INP, W_INP, "M3", XC[1] - 1.2, XC[-2] + 1.2)
+    line(net["ep"], s * Y_EP, W_EP, "TM1", XC[1] - 1.2, XC[-2] + 1.2)
     label("TM1", net["cp"], XMID, s * Y_CP)
-    for n, y in (("vdd", Y_VDD), (net["inp"], Y_INP), (net["ep"], Y_EP)):
+    for n, y in (("vdd", Y_VDD), (net["inp"], Y_INP)):
         label("M3", n, XMID, s * y)
+    label("TM1", net["ep"], XMID, s * Y_EP)
     if cellname == "bomvar_slice":
         label("M3", net["xp"], XMID, s * Y_XP)
     for j, x in enumerate(XC):
@@ -225,47 +271,50 @@ for s, net in HALF.items():
         for y in (Y_CP - JUMP, Y_CP + JUMP):
             via("M1", "M2", x, s * y)
         vstrap("M1", x, s * (Y_CP - JUMP), s * (Y_CP + JUMP), STRAP)
-        box("M2", x - 0.8, s * (Y_CP - W_CP / 2 - 0.3), x + DXD, s * (Y_CP + W_CP / 2 + 0.3))
         via("M1", "M2", x, s * (Y_R - 0.28))
         # bases down to the bus (the strap runs on to the N half's base: same net)
         for dx in (DXS, DXD):
             via("M1", "M2", x + dx, s * (Y_C + YB_PIN))
             vstrap("M2", x + dx, 0, s * (Y_C + YB_PIN), STRAP)
         # collectors: signal to cp, dump to vdd
-        for dx, y, lay in ((DXS, Y_CP, "TM1"), (DXD, Y_VDD, "M3")):
-            via("M1", "M2", x + dx, s * (Y_C + YC_PIN))
-            vstrap("M2", x + dx, s * (Y_C + YC_PIN), s * y, STRAP)
-            via("M2", lay, x + dx, s * y, 2)
+        via("M1", "M2", x + XSC, s * (Y_C + YC_PIN))
+        vstrap("M2", x + XSC, s * (Y_C + YC_PIN), s * Y_CP, STRAP)
+        via("M2", "TM1", x + XSC, s * Y_CP)         # one via a level, as the compensation's
+        for lay in ("M3", "M4"):                # 1x1 pads are under the least area
+            box(lay, x + XSC - 0.2, s * Y_CP - 0.2, x + XSC + 0.2, s * Y_CP + 0.2)
+        via("M1", "M3", x + DXD, s * (Y_C + YC_PIN))
+        box("M2", x + DXD - 0.3, s * (Y_C + YC_PIN) - 0.145, x + DXD + 0.3, s * (Y_C + YC_PIN) + 0.145)
         # compensation: emitter to the collector line, base and collector tied to db
         # (3.9 um from the up strap: a unit's up node carries its signal when dumped too, so
         # any up-to-cp capacitance leaks the dumped current into cp, and moves the phase)
-        vstrap("M2", x + XKE, s * Y_K, s * Y_CP, STRAP)
-        via("M2", "TM1", x + XKE, s * Y_CP, 2)
-        box("M1", x + DXK + KT, s * (Y_K + YB_PIN - 0.12), x + DXK + KT + 0.9, s * (Y_K + YC2_PIN + 0.22))
-        via("M1", "M4", x + DXK + KT + 0.5, s * Y_K)
+        via("M2", "TM1", x + DXK + KE, s * Y_CP)     # one via a level: small pads beside db's
+        for lay in ("M3", "M4"):                # 1x1 pads are under the least area
+            box(lay, x + DXK + KE - 0.2, s * Y_CP - 0.2, x + DXK + KE + 0.2, s * Y_CP + 0.2)
+        box("M1", x + DXK + KT, s * (Y_K + YB_PIN - 0.12), x + XDB + 0.45, s * (Y_K + YC2_PIN + 0.22))
+        via("M1", "M4", x + XDB, s * Y_K)
         for lay in ("M2", "M3"):                # a 1x1 via's pads are under the 0.144 um2 least area
-            box(lay, x + DXK + KT + 0.32, s * Y_K - 0.22, x + DXK + KT + 0.68, s * Y_K + 0.22)
-        vstrap("M4", x + DXK + KT + 0.5, 0, s * Y_K, M4W)
+            box(lay, x + XDB - 0.18, s * Y_K - 0.22, x + XDB + 0.18, s * Y_K + 0.22)
+        vstrap("M4", x + XDB, 0, s * Y_K, M4W)
         # ballast top to xp, input collector to xp, base to inp, emitter to ep
         via("M1", "M2", x, s * (Y_R + RL + 0.28))
         vstrap("M2", x, s * (Y_R + RL + 0.28), s * (Y_I - YC_PIN), STRAP)
         via("M2", "M3", x, s * Y_XP)
         via("M1", "M2", x, s * (Y_I - YC_PIN))
-        via("M1", "M2", x - 0.6, s * (Y_I - YB_PIN))
-        vstrap("M2", x - 0.6, s * (Y_I - YB_PIN), s * Y_INP, STRAP)
-        via("M2", "M3", x - 0.6, s * Y_INP)
-        vstrap("M2", x + 0.4, s * Y_I, s * Y_EP, STRAP)
-        via("M2", "M3", x + 0.4, s * Y_EP)
+        via("M1", "M3", x - XIB, s * (Y_I - YB_PIN))
+        box("M2", x - XIB - 0.145, s * (Y_I - YB_PIN - 0.145), x - XIB + 0.145, s * (Y_I - YB_PIN + 0.45))
+        via("M2", "TM1", x, s * Y_IE)
+        for lay in ("M3", "M4"):                # 1x1 pads are under the least area
+            box(lay, x - 0.2, s * Y_IE - 0.2, x + 0.2, s * Y_IE + 0.2)
 
 # bus taps, once for both halves
 for j, x in enumerate(XC[1:-1], start=1):
     sb, db = BASES[ORDER[j - 1]]
     via("M2", "M3", x + DXS, ytrack[sb])
     via("M2", "M3", x + DXD, ytrack[db])
-    via("M3", "M4", x + DXK + KT + 0.5, ytrack[db])
+    via("M3", "M4", x + XDB, ytrack[db])
 
-# Neutralisation of the up-node leak: each unit's up node sits 0.4 fF from cp in the drawing
-# (its signal cascode's collector pin beside its emitter, the up strap's crossing), and carries
+# Neutralisation of the up-node leak: each unit's up node sits 0.34 fF from cp in the drawing
+# (0.14 fF of it in the cascode's own pins, its collector pin beside its emitter), and carries
 # the unit's signal whether the unit is on or dumped, so the 28 units put a constant current
 # into cp that dumping does not steer away. xn carries the opposite signal, (1 + gm R_u), about
 # 2.1 times an up node's: a Metal5 plate of xn under cp (and of xp under cn) at each end, over
@@ -274,7 +323,9 @@ for j, x in enumerate(XC[1:-1], start=1):
 if cellname == "bomvar_core" and NEUT > 0:
     for s, y_from in ((1, -Y_XP), (-1, Y_XP)):
         for x_end, d in ((XC[0], 1), (XC[-1], -1)):
-            xr = x_end - d * (2.0 if s > 0 else 3.0)
+            # both risers inside the dummy column, 4 um apart (1 um apart, side by side over
+            # 36 um, they shared 6.8 fF) and 5 um from the vdd joins
+            xr = x_end + d * (0.5 if s > 0 else 4.5)
             vstrap("M4", xr, y_from, s * Y_CP, M4W)
             via("M3", "M4", xr, y_from)
             via("M4", "M5", xr, s * Y_CP)
@@ -290,7 +341,7 @@ for x in (XC[0] - 4.5, XC[-1] + 4.5):
         via("M3", "M4", x, s * Y_VDD, 2)
 
 # ---- MIMs: a row under the N half, each fed from its track by a Metal4 strap -------------------
-busy = [x + d for x in XC[1:-1] for d in (DXK + KT + 0.5, DXS, XKE)]  # db straps, cp vias        # the compensation db straps, also on Metal4
+busy = [x + d for x in XC[1:-1] for d in (XDB, XSC, DXK + KE, 0.0)]  # db straps, cp and en vias
 MIM = pcell("cmim", model="cap_cmim", w=MIM_W, l=MIM_W) if MIMS else None
 mw = float(MIM_W.rstrip("u"))
 xm0 = XMID - MIM_PITCH * len(MIMS) / 2
@@ -303,7 +354,7 @@ for k, n in enumerate(MIMS):
     via("M3", "M4", xs, ytrack[n])
     vstrap("M4", xs, ytrack[n], Y_LAND, M4W)
     via("M4", "TM1", xs, Y_LAND, 2)
-    vstrap("TM1", xs, Y_LAND, Y_MIM + mw - 1.0, 2.0)    # lead into the top plate
+    vstrap("TM1", xs, Y_LAND, Y_MIM + mw - 1.0, 2.0)    # riser into the top plate
 
 # ---- gnd frame: Metal5 on substrate taps; the MIMs' bottom plates join its lower side -----------
 y_bot = Y_MIM - 2.0 if MIMS else -Y_TOP - 2.0
@@ -324,8 +375,9 @@ for i in range(nt + 1):                         # a tap every 20 um along the to
 ly.write(out)
 print("wrote %s: %s, %.1f x %.1f um" % (out, cellname, top.dbbox().width(), top.dbbox().height()))
 
-# ---- wiring R and L (second review, case 3): C-only extraction gives the lines no R and no L ------
-# Each line is a strip (Metal3; cp and cn TopMetal1) from X0 to X1, fed at its centre, where its port label is. Per
+# ---- wiring R and L: C-only extraction gives the lines no R and no L ------------------------------
+# Each line is a strip (inp Metal3; cp, cn, ep and en TopMetal1) as drawn above, fed at its centre,
+# where its port label is. Per
 # line of length l, width w: R = RSH l / w; L = the strip's partial self-inductance less its
 # mutual with the other side's line (P and N carry opposite currents), Grover's formulas:
 #   L_self = 2e-7 l (ln(2 l / (w + t)) + 0.5),  M = 2e-7 l (ln(2 l / d) - 1 + d / l)  (H, m)
@@ -361,11 +413,13 @@ if wiring and cellname == "bomvar_core":
                 net, VIA_NAME[lay], x2 - x1, w, abs(2 * y), r, lh * 1e12) + rows[-1]
     inside = " ".join(inner.get(n, n) for n in PORTS.split())
     with open(wiring, "w") as f:
-        f.write("""* bomvar_core_wired: the drawn core with its lines' series R and L at its ports.
+        f.write("""* ------------------------------------------------------------------------------
+* bomvar: the drawn core with its lines' series R and L at its ports (bomvar_core_wired)
+* ------------------------------------------------------------------------------
 * GENERATED by layout/bomvar_core.py (make layout) from the drawn lengths and widths: do not edit.
 * This lumped form (one R and L per port, a twelfth of each line's own) is the form for the
 * benches: the extraction is flat, with each line one net, so it can't take a ladder; the
-* per-column ladder (-rd ladder=DIR) is a check run by hand, outside CI. xp and xn have no port
+* per-column ladder (-rd ladder=DIR) is a check run outside CI. xp and xn have no port
 * and carry only each column's own current between its input unit and its ballast, so they
 * get no lumped R and L.
 .subckt bomvar_core_wired %s
@@ -375,7 +429,7 @@ xcore %s bomvar_core
 """ % (PORTS, inside, "\n".join(rows)))
     print("wrote", wiring)
 
-# ---- the per-column ladder, for a check by hand (-rd ladder=DIR, outside CI) --------------------
+# ---- the per-column ladder, for a check run outside CI (-rd ladder=DIR) ------------------------
 # Two cores from the schematic's slices (-rd slices=NETLIST holding .subckt bomvar_slice), each
 # line's capacitance from an extraction (-rd cfrom=NETLIST, every C on the line taken to gnd):
 # lumped.spice has every column on one node per line behind the lumped R and L above; ladder.spice

@@ -195,9 +195,48 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     Q / (omega C), so no retune of the load alone recovers the gain (150 pH: 9.67 dB). Fix: a
     second, compact drawing (below).
 
+## The drawn core (compact drawing)
+
+Figures from `signoff extract signoff/core.toml bomvar_core` (wiring capacitance of each line,
+summed over its neighbours), `signoff run signoff/core.toml` (the core's phase spread) and
+`signoff sim signoff/bomvar.toml codes|noise --corner slow_hot -j 2`.
+
+30. **Where the first drawing's capacitance came from.** Magic's IHP rules charge every metal
+    edge about 30 to 37 aF/um to the substrate, whatever the width, and each npn13G2 PCell
+    brings its own pins (one extracted alone: emitter 0.35 fF to the substrate, 0.14 fF to each of base and
+    collector). So each line costs about 22 to 26 fF for its 336 to 348 um of length alone,
+    and each strap's two edges cost about 70 aF/um: the first drawing's straps from the
+    devices to lines beside the rows (8 um from the compensation emitters to cp, 9 um from the
+    input emitters to ep, 5.7 um from the ballasts to the input collectors) made 16, 17 and
+    11 fF of cp, ep and xp; the vdd line 1.6 um beside cp and a vdd patch under it 24 fF of cp;
+    the xn and xp risers of the neutralising plates, 1 um apart over 36 um, 6.8 fF of each.
+    Fix: each line over the pins it takes (cp over the compensation row, ep over the input
+    units, xp on the ballasts' top contacts, inp over the base pins), vdd on Metal3 over the
+    cascodes' collector pins, ep on TopMetal1, lines only as long as their outer taps, risers
+    4 um apart, one via a level in the stacks. cp 129 -> 95 fF, xp 84 -> 69, ep 85 -> 58,
+    inp 48 -> 40. What is left is mostly the row's length and the devices' own pins.
+31. **cp and ep within the extraction's 8 um halo doubled the phase spread.** With the input
+    row moved down, ep's edge came 7.98 um from cp's: Magic then coupled them 6.2 fF and the
+    core's phase spread at fast_cold went from 4.0 to 7.7 deg (16 um plates, the circuit
+    before the tank and match were retuned) (a wider ep or cp, 6.4 and
+    6.6 deg). Fix: ep's edge 8.2 um from cp's. The real coupling at 8.2 um is not zero: the
+    phase row leans on a spacing that the extraction's halo decides.
+32. **vdd over the up nodes cost gain and noise.** A 3.2 um vdd line over the cascodes'
+    emitters, with a Metal3 finger over each up strap, took 0.5 fF off up's leak into cp but
+    cost 0.26 dB of S21 and 0.18 dB of NF at slow_hot (the up nodes' C to vdd). Fix: vdd
+    1.6 um wide beside the emitters, no finger.
+33. **The neutralising plates cost gain.** Each 4 um of plate past the line ends costs about
+    0.35 dB of S21 and 0.15 dB of NF at slow_hot; without plates and risers (xp 49 fF, S21
+    +1.2 dB) the core's phase spread is 5.9 deg at fast_cold. Fix: 8 um plates (2.6 deg).
+34. **The lines' series L still costs more than their C.** At slow_hot on the compact drawing,
+    setting the ports' R and L to zero gains 3.6 dB of S21 and 1.4 dB of NF (on the circuit before
+    the tank and match were retuned, 16 um plates: collector lines 2.2 dB, emitter lines 1.05 dB, input lines 0.26 dB; of
+    the collector lines' 2.2 dB, 1.9 dB is their 21 pH). L/12 of a centre-fed line is set by
+    the row's length; not fixed (a row folded in two, each half fed at its centre, would
+    about halve it).
 ## Retune around the drawn core
 
-30. **The load was tuned for a collector line the drawing does not have.** On the first
+35. **The load was tuned for a collector line the drawing does not have.** On the first
     drawing, code 0 peaked at 19.2 GHz at slow_hot (11.7 dB there, 0.98 dB at 24 GHz;
     `signoff sim signoff/bomvar.toml codes --corner slow_hot -j 2`). Cause: the 190 pH load
     was centred on the estimated 30 fF line, and the rppd beside each spiral (about 300 ohm)
@@ -208,7 +247,7 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     and NF 5.38 dB with the rppd, 14.30 dB and 4.88 dB without it (phase spread 1.45 and
     1.95 deg).
 
-31. **NF over its limit once the load was centred on a drawing.** With the load centred (133 pH)
+36. **NF over its limit once the load was centred on a drawing.** With the load centred (133 pH)
     on the compact drawing as far as it was drawn at 02:10 (cp 111 fF, xp 75, ep 58, inp 40 fF;
     inp's port R 2.3 ohm; drawn and extracted here from a copy of its script), slow_hot gave
     S21 12.39 dB and NF 5.91 dB. Cause, from ngspice's noise contributions at code 0: the input
@@ -224,14 +263,14 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     5.64 / 5.64 dB (S11 -18.5 / -12.7 / -10.0 dB); Le 35 and 25 pH at ls 560 pH, 5.47 and
     5.36 dB (S11 -10.6, -9.3 dB).
 
-32. **Input units below the reference's current.** The drawn emitter line adds its own DC
+37. **Input units below the reference's current.** The drawn emitter line adds its own DC
     resistance (about 0.3 ohm at its port) to Le's 0.3 ohm, which RREF (about 8 ohm, 28 x 0.3)
     did not count: 4.52 mA a side at tt in place of 28 x iref (4.8 mA). Fix: RREF and RVB rsil
     2 um x 4.5 um, about 20 ohm: 4.80 mA a side, 19.5 mW at tt; at slow_hot NF 5.16 -> 5.05 dB,
     S21 14.07 -> 14.54 dB (the compact drawing as drawn at 02:10, `signoff sim` power at tt,
     noise and codes at slow_hot).
 
-33. **unit_dc out of its limit on the drawn core, with the phase row met.** The first drawing
+38. **unit_dc out of its limit on the drawn core, with the phase row met.** The first drawing
     gave dc_unit_ff -0.254 fF at fast_cold with main's circuit (`signoff sim
     signoff/bomvar.toml unit --corner fast_cold -j 2`), and the compact drawing in progress
     -0.226 fF, while the phase spread there was 3.4 deg (limit 8) and the schematic gave

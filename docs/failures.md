@@ -245,11 +245,15 @@ summed over its neighbours), `signoff run signoff/core.toml` (the core's phase s
     centred on the drawn line. On the core's schematic with the compact drawing's target line
     capacitance and half the first drawing's port R and L, 160 pH at slow_hot: S21 10.72 dB
     and NF 5.38 dB with the rppd, 14.30 dB and 4.88 dB without it (phase spread 1.45 and
-    1.95 deg).
+    1.95 deg). On the compact drawing as merged (cp 105 fF), 133 pH centres it: code 0 peaks at
+    24.0 GHz at slow_hot and 26.1 GHz at fast_cold, and S21 at 24 GHz is 15.13 and 14.87 dB at
+    slow_hot and fast_hot, the least two (`signoff sim signoff/bomvar.toml codes noise power
+    unit switch stability powerup --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0
+    -j 2`).
 
 36. **NF over its limit once the load was centred on a drawing.** With the load centred (133 pH)
-    on the compact drawing as far as it was drawn at 02:10 (cp 111 fF, xp 75, ep 58, inp 40 fF;
-    inp's port R 2.3 ohm; drawn and extracted here from a copy of its script), slow_hot gave
+    on an earlier state of the compact drawing (16 um plates; cp 111 fF, xp 75, ep 58, inp 40 fF;
+    inp's port R 2.3 ohm; drawn and extracted from a copy of its script), slow_hot gave
     S21 12.39 dB and NF 5.91 dB. Cause, from ngspice's noise contributions at code 0: the input
     units 37 %, the signal cascodes 18 % (their noise no longer returns through the other units
     once xp's capacitance shunts it), the buffer 12 %, the balun 10 %, inp's series R 6 %, the
@@ -259,7 +263,9 @@ summed over its neighbours), `signoff run signoff/core.toml` (the core's phase s
     `noise` at 24 GHz, code 0): lp 480 pH, ls 520 pH, Le 20 pH, xcs 20 um square (about 600 fF),
     the windings' own C with their L. `signoff sim` on the same extraction, slow_hot: S21
     14.07 dB, NF 5.16 dB, S11 -26.7 dB; fast_cold K >= 621, mu >= 1.001 (at 0.1 GHz), S11
-    -17.4 dB. Attempts on the way (same bench): ls 460 / 560 / 680 pH at Le 50 pH, NF 5.73 /
+    -17.4 dB. On the compact drawing as merged (same command as in 35), NF 4.97 dB at slow_hot,
+    S11 -17.0 dB at fast_cold, the worst corners. Attempts on the way (the earlier state,
+    `signoff sim` codes and noise at slow_hot): ls 460 / 560 / 680 pH at Le 50 pH, NF 5.73 /
     5.64 / 5.64 dB (S11 -18.5 / -12.7 / -10.0 dB); Le 35 and 25 pH at ls 560 pH, 5.47 and
     5.36 dB (S11 -10.6, -9.3 dB).
 
@@ -267,21 +273,23 @@ summed over its neighbours), `signoff run signoff/core.toml` (the core's phase s
     resistance (about 0.3 ohm at its port) to Le's 0.3 ohm, which RREF (about 8 ohm, 28 x 0.3)
     did not count: 4.52 mA a side at tt in place of 28 x iref (4.8 mA). Fix: RREF and RVB rsil
     2 um x 4.5 um, about 20 ohm: 4.80 mA a side, 19.5 mW at tt; at slow_hot NF 5.16 -> 5.05 dB,
-    S21 14.07 -> 14.54 dB (the compact drawing as drawn at 02:10, `signoff sim` power at tt,
+    S21 14.07 -> 14.54 dB (that earlier state of the compact drawing, `signoff sim` power at tt,
     noise and codes at slow_hot).
 
 38. **unit_dc out of its limit on the drawn core, with the phase row met.** The first drawing
     gave dc_unit_ff -0.254 fF at fast_cold with main's circuit (`signoff sim
-    signoff/bomvar.toml unit --corner fast_cold -j 2`), and the compact drawing in progress
+    signoff/bomvar.toml unit --corner fast_cold -j 2`), and the earlier state of the compact drawing
     -0.226 fF, while the phase spread there was 3.4 deg (limit 8) and the schematic gave
     +0.064 fF. Changing the compensation's bias (RX 186 -> 350 ohm, V_x 34 -> 63 mV) moved it by
-    0.001 fF: not the compensation. Cause: the bench drove cp alone, with cn at AC ground. The
+    0.001 fF: not the compensation's bias. Cause: the bench drove cp alone, with cn at AC ground. The
     extraction couples cp to its own side's cascode emitters (about 10 fF in all, whose current
     returns into cp only while a unit is on the signal path) and, through the neutralising
     plates, to xn (about 10 fF, whose current reaches cn while the units are on). The two
     cancel in the differential mode, which the signal drives, and not with cn held. Fix: the
-    bench drives cn at 180 degrees. Compact drawing in progress: -0.051 fF at fast_cold,
-    -0.019 at tt, +0.037 at slow_hot; schematic +0.022 at fast_cold. The limit is unchanged.
+    bench drives cn at 180 degrees. The earlier state of the compact drawing: -0.051 fF at fast_cold,
+    -0.019 at tt, +0.037 at slow_hot; schematic +0.022 at fast_cold; the compact drawing as
+    merged, -0.137 fF at fast_cold (the least of the five corners; command as in 35), a thin
+    margin, which the compensation's bias does not move (above). The limit is unchanged.
 
 ## Tests and set-up
 

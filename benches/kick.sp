@@ -30,10 +30,11 @@ bomvar kick: ring-down after a kick, codes 0 and 5, output common mode open, 25 
 *                    kick_integrator: >= 0.9); lower means the bench damps a ringing by
 *                    itself and ring_ratio_max is void.
 * Cases: codes 0 and 5 (every segment on the signal path, or every one dumped) at all three
-* terminations, and codes 1 to 4 at the two that rang longest: open (at tt, code 0: 2.62e-3
-* open, 2.58e-3 at 25 ohm, 2.43e-3 shorted) and 25 ohm (at fast_cold, code 0: 1.75e-3,
-* 1.84e-3, 1.75e-3). Fourteen cases, about 12 s each (the
-* reduction's list, python/bomvar_rf/stability.py, KICK_CASES, is the same).
+* terminations, and codes 1 to 4 at the two that rang longest on the circuit before its retune
+* around the drawn core: open (at tt, code 0: 2.62e-3 open, 2.58e-3 at 25 ohm, 2.43e-3
+* shorted) and 25 ohm (at fast_cold, code 0: 1.75e-3, 1.84e-3, 1.75e-3). Fourteen cases,
+* about 20 s each on the compact drawing (the reduction's list, python/bomvar_rf/stability.py,
+* KICK_CASES, is the same).
 .param code = 0
 .include macro.inc
 .param term = 0

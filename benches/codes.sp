@@ -1,4 +1,6 @@
-bomvar codes: S-parameters at 23, 24 and 25 GHz for each gain code 0 (maximum gain) to 5
+* ------------------------------------------------------------------------------
+* bomvar: codes bench: S-parameters at 23, 24 and 25 GHz for each gain code 0 (maximum gain) to 5
+* ------------------------------------------------------------------------------
 * Port 1: rfin, 50 ohm single-ended. Port 2: floating 100 ohm between outp and outn (a
 * grounded port would pull the follower emitters at DC). Each code's S-parameters go to
 * codes_cK.txt; python/reduce.py codes reduces them to the figures. Code 0 is also swept from

@@ -1,4 +1,6 @@
-bomvar kick: ring-down after a kick, codes 0 and 5, output common mode open, 25 ohm and shorted
+* ------------------------------------------------------------------------------
+* bomvar: kick bench: ring-down after a kick, codes 0 and 5, output common mode open, 25 ohm and shorted
+* ------------------------------------------------------------------------------
 * Oscillations that K and mu at the ports cannot show: the untailed pair's
 * common mode behind the balun's centre tap, and the followers driving only capacitance into
 * a floating output. Here the macro, at its operating point, is kicked and its ring-down read

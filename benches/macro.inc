@@ -1,7 +1,9 @@
-* The macro on its bench: supplies, the reference current and the enables of gain code
-* {code}, as the sequencer's RTL gives them (spice/codes.spice). The deck that includes this
-* sets .param code and adds its own ports and analyses. Defaults for a hand run; signoff's
-* corner values (vdd, vddd) come later and win.
+* ------------------------------------------------------------------------------
+* bomvar: the macro on its bench: supplies, reference current, enables of a code
+* ------------------------------------------------------------------------------
+* The enables are those of gain code {code}, as the sequencer's RTL gives them
+* (spice/codes.spice). The deck that includes this sets .param code and adds its own ports and
+* analyses. The values below are defaults; signoff's corner values (vdd, vddd) come later and win.
 * iref comes as on the chip: a kit sg13_hv_pmos mirror at vdd (1:1, 20u/2u, long for output
 * resistance) fed by the bench's ideal current. Its own supply vddr (= vdd) keeps the mirror's
 * diode branch, which is the chip's and not the macro's, out of i(vdd); viref senses the pin.

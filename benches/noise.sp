@@ -1,4 +1,6 @@
-bomvar noise: noise figure at 24 GHz, code 0 (maximum gain), from .noise
+* ------------------------------------------------------------------------------
+* bomvar: noise bench: noise figure at 24 GHz, code 0 (maximum gain), from .noise
+* ------------------------------------------------------------------------------
 * The 50 ohm source and the 100 ohm differential load are noiseless (noisy=0), so the input
 * noise that .noise refers to the source is the macro's own; python/reduce.py noise adds the
 * source's 4 k T0 R at T0 = 290 K: F = 1 + inoise^2 / (4 k T0 50).

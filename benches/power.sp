@@ -1,4 +1,6 @@
-bomvar power: idle supply power from a transient, code 0
+* ------------------------------------------------------------------------------
+* bomvar: power bench: idle supply power from a transient, code 0
+* ------------------------------------------------------------------------------
 * A failed operating point silently becomes a transient one, so the idle currents are read
 * from a transient, after 2 us. Counts vdd, vddd and the reference current that the pin takes
 * (at vdd). Also prints each side's input-stage current, read in the Le pair (a Q resistor

@@ -1,4 +1,6 @@
-bomvar power-up: vdd first with vddd held at 0, and vddd first, the whole macro
+* ------------------------------------------------------------------------------
+* bomvar: power-up bench: vdd first with vddd held at 0, and vddd first, the whole macro
+* ------------------------------------------------------------------------------
 * The design review, R6. order 0: vdd and the reference ramp up over 0 to 1 us with vddd at 0,
 * then vddd over 3 to 4 us. order 1: vddd first, then vdd. The logic drives the reset state,
 * code 5 (every sig_en low, every dump_en at vddd), so with or without vddd every segment must

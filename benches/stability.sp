@@ -1,4 +1,6 @@
-bomvar stability: K and mu from 0.1 to 100 GHz, differential and common mode, three output terminations
+* ------------------------------------------------------------------------------
+* bomvar: stability bench: K and mu from 0.1 to 100 GHz, differential and common mode, three output terminations
+* ------------------------------------------------------------------------------
 * The input pair has no tail, so its common-mode gain is about the differential one,
 * and the floating 100 ohm port leaves the output common mode open. K and mu are taken for
 *   (a) rfin (50 ohm) to the differential output, 100 ohm floating port, with the output

@@ -1,4 +1,6 @@
-bomvar steps: differential output voltage at 24 GHz for each code, one mismatch sample a run
+* ------------------------------------------------------------------------------
+* bomvar: steps bench: differential output voltage at 24 GHz for each code, one mismatch sample a run
+* ------------------------------------------------------------------------------
 * signoff draws the sample (samples = 30 on the step rows); it holds across alterparam and
 * reset, so the six codes see the same devices. python/reduce.py steps gives step1_db ..
 * step5_db = 20 log10 |vd(k-1) / vd(k)|.

@@ -1,5 +1,6 @@
-* bomvar_switch: base-net levels in every input state, vddd off, static vdd current
-*
+* ------------------------------------------------------------------------------
+* bomvar: bomvar_switch bench: base-net levels in every input state, vddd off, static vdd current
+* ------------------------------------------------------------------------------
 * The switch cell in place: its rails vb_on and vb_off come from the bias cell (fed from the
 * chip's PMOS reference mirror, as in benches/macro.inc), each base net is loaded by the core
 * (its cascode bases, compensation junctions and MIM bypass, with the balun, Le and load pair

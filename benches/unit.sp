@@ -1,4 +1,6 @@
-bomvar unit: one slice's output-node capacitance, on minus off, inside the real array
+* ------------------------------------------------------------------------------
+* bomvar: unit bench: one slice's output-node capacitance, on minus off, inside the real array
+* ------------------------------------------------------------------------------
 * The core in place, biased by the bias cell (from the chip's PMOS reference mirror) through
 * the balun, its base nets driven by the switch cell from the enables of a gain code, as in
 * spice/bomvar.spice; only its collector lines cp and cn are held by ideal sources at vdd (the

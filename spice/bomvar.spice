@@ -1,5 +1,8 @@
-* bomvar: the macro's top level, wiring the leaf cells (xschem, netlisted into build/netlist)
-* and the passives. Ports as below. Bit i of sig_en, dump_en, sb and db is segment i:
+* ------------------------------------------------------------------------------
+* bomvar: the macro's top level
+* ------------------------------------------------------------------------------
+* The leaf cells (xschem, netlisted into build/netlist), the drawn core's lines and the
+* passives, wired. Ports as below. Bit i of sig_en, dump_en, sb and db is segment i:
 * bit 0 = 8 units, bit 1 = 6, bit 2 = 4, bit 3 = 3, bit 4 = 2.
 .include passives.spice
 .include ../layout/bomvar_wiring.spice

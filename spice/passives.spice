@@ -1,4 +1,6 @@
-* bomvar passives: lumped models of the parts outside the drawn core (not drawn).
+* ------------------------------------------------------------------------------
+* bomvar: the passives outside the drawn core (lumped, Q = 10, not drawn)
+* ------------------------------------------------------------------------------
 * Each spiral has Q = 10 at 24 GHz: its own DC resistance rdc in series, and the rest of the
 * loss as a parallel R = qp * w0 * L, which vanishes at DC, with 1/qp = 1/Q - rdc/(w0 L) so that
 * the two together give Q (a series R = w0 L / Q would also be a DC resistor and would debias

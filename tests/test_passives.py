@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# bomvar: tests of the spiral models of spice/passives.spice at DC and 24 GHz
+# ------------------------------------------------------------------------------
 """The spiral models of spice/passives.spice at DC and at 24 GHz: the Q = 10 loss must vanish
 at DC, leaving only a spiral's own DC resistance; at 24 GHz, with the spiral's own capacitance
 taken off, the rest must have Q = 10; and that capacitance must be the model's stated one."""

@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bomvar_bias: iref (the chip's PMOS mirror) into QREF's collector. The pin sits at one Vbe,
+T {------------------------------------------------------------
+bomvar: the bias cell (reference, input bias, cascode rails, buffer bias)
+------------------------------------------------------------
+bomvar_bias: iref (the chip's PMOS mirror) into QREF's collector. The pin sits at one Vbe,
 QH's: QH senses it and, through the PMOS mirror MH1/MH2, drives vbias until QREF takes iref,
 so the 57 bases on vbias are fed from vdd, not from the pin. vbias sets each input unit at
 QREF's current through the balun centre tap; vb_on and vb_off hang from vdd on one mirrored
@@ -43,7 +46,7 @@ C {sg13g2_pr/rppd.sym} 700 -240 0 0 {name=RX w=1e-6 l=0.45e-6 model=rppd body=gn
 C {lab_pin.sym} 700 -270 2 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 700 -210 2 0 {name=l16 lab=vb_on}
 T {about 186 ohm: V_x = 34 mV at 0.18 mA, so
-vb_on sits just under vdd (plan: 0 to 50 mV)} 760 -270 0 0 0.2 0.2 {}
+vb_on sits just under vdd (bomvar design, 1, headroom: 0 to 50 mV)} 760 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=ROFF w=1e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -130 2 0 {name=l17 lab=vb_on}
 C {lab_pin.sym} 700 -70 2 0 {name=l18 lab=vb_off}

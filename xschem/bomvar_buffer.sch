@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bomvar_buffer: differential emitter follower, 1.5 mA a side (the specification's current),
+T {------------------------------------------------------------
+bomvar: the output buffer (differential emitter follower)
+------------------------------------------------------------
+bomvar_buffer: differential emitter follower, 1.5 mA a side (the specification's current),
 into the floating 100 ohm output through MIM DC blocks, so no port can pull the emitters at DC.} -200 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=cp}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=cn}

@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bomvar_core: the drawn core. Input stage (2 x 28 npn13G2 units) and the steering array.
+T {------------------------------------------------------------
+bomvar: the drawn core (input stage and steering array)
+------------------------------------------------------------
+bomvar_core: the drawn core. Input stage (2 x 28 npn13G2 units) and the steering array.
 Bit map, stated once for sig_en, dump_en, sb and db: bit 0 = 8 units, bit 1 = 6, bit 2 = 4, bit 3 = 3,
 bit 4 = 2; code k puts bits 0 .. k-1 on the dump path. Every unit is its own instance (a vector
 instance expands to one device per unit), never m=, since m copies share one mismatch draw.} -200 -620 0 0 0.3 0.3 {}

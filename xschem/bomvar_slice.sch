@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bomvar_slice: one unit slice of the steering array, P half left, N half right.
+T {------------------------------------------------------------
+bomvar: one unit slice of the steering array
+------------------------------------------------------------
+bomvar_slice: one unit slice of the steering array, P half left, N half right.
 The input devices' collectors go to the side's shared node (xp, xn); from there each
 slice has its own ballast and an equal signal / dump cascode pair. Every node of every
 segment is the same per unit, so a segment's share is its unit count.} -40 -560 0 0 0.3 0.3 {}

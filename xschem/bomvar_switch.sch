@@ -13,7 +13,10 @@ C {iopin.sym} -400 -450 0 0 {name=P6 lab=vb_off}
 C {iopin.sym} -400 -420 0 0 {name=P7 lab=vdd}
 C {iopin.sym} -400 -390 0 0 {name=P8 lab=vddd}
 C {iopin.sym} -400 -360 0 0 {name=P9 lab=gnd}
-T {bomvar_switch: cascode base selectors, 5 segments (one vector instance a row), 24 devices a segment} -420 -960 0 0 0.4 0.4 {}
+T {------------------------------------------------------------
+bomvar: the cascode switch cell (level shifters, invariant, selectors)
+------------------------------------------------------------
+bomvar_switch: cascode base selectors, 5 segments (one vector instance a row), 24 devices a segment} -420 -960 0 0 0.4 0.4 {}
 T {sb[i] = vb_on iff sig_en[i];  db[i] = vb_on iff dump_en[i] | ~sig_en[i]  (the invariant, made here on the vdd side)} -420 -920 0 0 0.3 0.3 {}
 T {vddd off: both shifters read 0 -> sb at vb_off, db at vb_on (every segment dumped, code 5)} -420 -890 0 0 0.3 0.3 {}
 T {Break-before-make, feed-forward with no latch: each selector's gate has its own gate (inverter or NAND) fed from the

@@ -1,4 +1,6 @@
-passives_dc_rf: the spiral models of spice/passives.spice at DC and at 24 GHz
+* ------------------------------------------------------------------------------
+* bomvar: passives_dc_rf bench: the spiral models of spice/passives.spice at DC and at 24 GHz
+* ------------------------------------------------------------------------------
 * DC: each spiral model must show only its spiral's own DC resistance (Le 0.3 ohm, load
 * 0.5 ohm), never its Q resistor. 24 GHz: the model's admittance, printed as real and
 * imaginary parts, from which the test takes off the spiral's own capacitance (c_le, c_load as

@@ -65,7 +65,8 @@ both give code 5, every segment dumped (R5).
 **Output-node phase.** The emitter nodes are constant by construction; the collector line is
 not. An on signal cascode turns its Cbc current back into collector current through rb
 (gm_eff x rb x Cbc), so on minus off is about 0.2 fF a unit, about 5 fF a side at code 5, and
-costs omega x R_L x dC, about 5 deg at R_L = 120 ohm (the design review, R1). Each unit
+costs omega x R_L x dC, about 5 deg at R_L = 120 ohm (the design review, R1); more with the
+load that the drawn core leaves (about 200 ohm, below). Each unit
 carries a compensation capacitance that appears when the unit is dumped: an npn13G2 junction
 from the collector line to db[i], whose reverse bias falls by 0.25 V when the unit is dumped.
 It is sized from a one-unit bench (Im Y22 / omega, on minus off, every corner) against the
@@ -75,8 +76,14 @@ tuning range (the review of the first cut, F3).
 **Tuning.** The load resonates the collector line: compensation, cascode and buffer
 capacitance and the wiring. The resonance is centred over the corners with the drawn
 capacitance counted; the first cut peaked at 22.2 GHz at slow_hot and 25.4 GHz at fast_cold
-(the review of the first cut, F2). Every long net carries an estimated wire load until its
-cell is drawn (F4), and every plain resistor and capacitor of the macro is a kit device (F5).
+(the review of the first cut, F2). The drawn collector line carries about 95 fF of wiring
+(estimated at 30 fF before it was drawn), and with the load's Q fixed at 10 its parallel
+resistance at resonance is Q / (omega C): the load is the spirals alone (133 pH, about
+Q omega L = 200 ohm a side, no resistor beside them), centred so that code 0 peaks at 24.0 GHz
+at slow_hot and 26.1 GHz at fast_cold; the input match (balun 480 / 520 pH, a 20 um MIM in
+series at rfin, Le 20 pH) is set for noise on the drawn input and emitter lines. The cells
+that are not drawn yet carry an estimated wire load on every long net (F4), and every plain
+resistor and capacitor of the macro is a kit device (F5).
 
 **Reference.** iref comes from the chip's PMOS mirror at vdd. The pin sits at about one Vbe,
 at least 0.3 V below vdd at every corner, and the benches feed it from a kit sg13_hv_pmos
@@ -164,7 +171,7 @@ specification's limit and where the margin goes:
 
 | figure | target tt | worst corner | limit | where it goes |
 |---|---|---|---|---|
-| S21 at code 0 | 13 dB | >= 11 dB (slow_hot) | >= 10 dB | R_L about 120 ohm; the Cmu Miller term costs about 1 dB |
+| S21 at code 0 | 13 dB | >= 11 dB (slow_hot) | >= 10 dB | the load's own Q (about 200 ohm a side on the drawn line); the Cmu Miller term costs about 1 dB |
 | each step | 3.0 +- 0.15 dB | +- 0.25 dB | 3 +- 0.5 dB | quantisation 0.10, off leakage 0.01, residue 0.1 |
 | range | 14.96 dB | 14.5 to 15.5 dB | 15 +- 1 dB | |
 | phase spread | <= 2.5 deg | <= 4 deg extracted | <= 8 deg | output node residual 1.5, unit node symmetry 1, layout 1, leakage 0.1 |
@@ -180,12 +187,24 @@ specification's limit and where the margin goes:
 The drawn core is the input units, ballasts, cascode pairs, compensation, bypass MIMs and
 dummies: common-centroid over the 28 columns of each side, the P and N rows mirrored, each
 unit's signal and dump device side by side and wired alike, the collector line the same for
-every segment. One KLayout script places the kit's PCells; extraction is capacitance only,
-and DRC and LVS are signoff's. Extraction gives no wire inductance or resistance, yet 140 um
-of collector or emitter line is about 70 pH, near the load's own reactance: the script that
-draws the lines also gives each column's series R and L from drawn length and width, and every
-row is run with them (the second review of the design, case 3). The passives stay lumped
-models outside the drawn core.
+every segment. One KLayout script (layout/bomvar_core.py, `make layout`) places the kit's
+PCells; extraction is capacitance only, and DRC, LVS and the extraction are signoff's
+(signoff/core.toml); every bench of the macro simulates the extracted core.
+
+As drawn: 30 columns a side (28 units and a dummy at each end) at an 11.6 um pitch, set by
+two Nx=1 cascodes side by side with shared rings, so each line is about 340 um long, not the
+140 um first assumed; the core is 380 x 122 um. Each line sits over the pins it connects;
+cp and cn run on TopMetal1 over the compensation row, ep on TopMetal1 over the input units;
+8 um neutralising plates at the row ends cancel the unit nodes' leak into the collector lines.
+Extracted wiring: cp 95 fF, xp 69 fF, ep 58 fF, inp 40 fF.
+
+Extraction gives no wire inductance or resistance, yet a line this long has about 240 pH end
+to end, near the load's own reactance: the script that draws the lines also writes their
+series R and L from drawn length and width (layout/bomvar_wiring.spice, generated), and every
+row is run with them (the second review of the design, case 3). CI uses one R and L per port,
+a twelfth of each line's own (each line fed at its middle), because the extraction is flat,
+one net a line, and can't take a ladder; a per-column ladder is run outside CI against it
+(signoff/pending, layout-ladder). The passives stay lumped models outside the drawn core.
 
 ## 6. Files, set-up and tests
 

@@ -38,12 +38,12 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
 
 6. **Switch cell shorted vb_on to vb_off at each change.** The first cut drove each base net's
    two PMOS selectors from plain inverters, so both conducted during a change: 0.37 to 0.54 mA
-   peak, about 1.7 pC a sig on/off pair against 0.5 pC of base-net charge (review R7's rail
+   peak, about 1.7 pC a sig on/off pair against 0.5 pC of base-net charge (the design review, R7: the rail
    dip). Fix: a cross-coupled NAND pair per base net (break-before-make); the leakage is now
    about 0.015 pC. (Replaced later by a feed-forward form: 13.)
 
 7. **S21 at slow_hot 9.66 dB, below the 10 dB row** (signoff run, schematic, iref 160 uA,
-   4.2 mA a side). Cause: the input pair ran below the plan's 4.5 mA a side, and slow_hot
+   4.2 mA a side). Cause: the input pair ran below the design's 4.5 mA a side (bomvar design, 4), and slow_hot
    has the lowest fT. Fix: iref 180 uA (4.5 mA a side): S21 10.40 dB and NF 5.21 dB at
    slow_hot, 18.9 mW at tt (`signoff sim signoff/bomvar.toml codes noise power --corner
    slow_hot,tt --at iref=180e-6`, before the change was made in benches/macro.inc).

@@ -235,7 +235,10 @@ and the same with `#` (Python, Makefile, shell, TOML, pytest.ini, requirements),
 (SystemVerilog) or, in an xschem schematic, as the first lines of its description text. A
 file run as a program keeps its `#!` line above the banner; a bench deck's banner is its
 title line. What follows the banner is the file's own matter: the reasons for its sizes, the
-equations of a reduction; benches and RTL carry no opening summary beyond the banner.
+equations of a reduction, and in a bench only what each figure is and how it is taken; the RTL
+carries no opening summary beyond the banner. xschem symbols (drawings of a cell's pins) and
+the planted-fault patches (whose first lines say that they are deliberate test bugs) carry no
+banner.
 
 **Set-up.** `make codes` and `make test` from a fresh clone do all the set-up themselves:
 make installs the pinned packages of requirements.txt into `$(PYTHON)` (python3 unless set)

@@ -13,12 +13,12 @@ The design review's findings, R1 to R9:
 
 | id | finding (short) | guard | built |
 |---|---|---|---|
-| R1 | The output node's capacitance moves with the code (an on signal cascode adds about 0.2 fF) | unit bench, `unit.dc_unit_ff`, project row unit_dc (within 0.15 fF) at every corner; codes bench `phase_spread_deg` at every corner. Compensation: an npn13G2 emitter-base junction (Nx=2) per half slice from the collector line to db, half the shift (the failure notes, 2) | first cut: yes; residual 0.06 to 0.13 fF a slice, phase spread at most 1.22 deg (fast_cold), CI run of 2026-12-21 |
+| R1 | The output node's capacitance moves with the code (an on signal cascode adds about 0.2 fF) | unit bench, `unit.dc_unit_ff`, project row unit_dc (within 0.15 fF) at every corner; codes bench `phase_spread_deg` at every corner, on the extracted core. Compensation: an npn13G2 junction (Nx=1) per half slice from the collector line to db (docs/failures.md, 2 and 17); neutralising plates in the drawing (30 to 34) | yes; figures in the datasheet, 5 |
 | R2 | The ballast raises the input devices' collector load (Miller) | R_u at 1 V_T (173 ohm, 28 mV); steps bench (sigma rows), noise bench (nf), codes bench (s11) | yes |
 | R3 | Q resistors must not bias the input pair at DC | spice/passives.spice: loss as parallel R, DC resistance only in series; power bench prints each side's input current (`input_p_a`, `input_n_a`); tests/test_passives.py checks the models at DC and 24 GHz | yes |
 | R4 | Grounded 50 ohm output ports pull the followers at DC; scikit-rf pairs ports 0 and 1 | floating 100 ohm port in every bench; MIM DC blocks in bomvar_buffer; tests/test_mixed_mode.py (outp, outn, rfin against the wrong order) and tests/test_swapped_ports.py | yes |
 | R5 | Reset state contradicts the switch default | logic bench: reset gives code 5, invariant checked every cycle including reset (`logic.failures`) | yes, for the decoder; the make-before-break sequencer is not built yet (signoff/pending, sequencer) |
-| R6 | Unpowered logic leaves the steering undefined | switch cell enforces db at vb_on whenever sb is not, for every input state and vddd off: switch bench (`switch_faults`, `switch_idd_ua`) | the cell's invariant: yes. The vdd-first and vddd-first power-up transient of the switch bench (`vce_min_v`): not built (signoff/pending, switch-tran) |
+| R6 | Unpowered logic leaves the steering undefined | switch cell enforces db at vb_on whenever sb is not, for every input state and vddd off: switch bench (`switch_faults`, `switch_idd_ua`); power-up bench of the whole macro at slow_cold, vdd first with vddd at 0 and vddd first (`powerup.vce_min_v`, `powerup.steering_faults`, project rows powerup_vce and powerup_steering) | yes; figures in the datasheet, 5 |
 | R7 | Charge sharing on vb_on and vb_off at a code change | reservoirs of 20 times a switched base net in bomvar_bias; break-before-make selector drive in bomvar_switch; switch bench with `rail_dip_mv`, `settle_ns`, `vce_min_v` | not built (pending): needs the make-before-break sequencer |
 | R8 | Stability checked only in band, differential only | stability bench, 0.1 to 100 GHz, every code, differential and common mode, output common mode open, 25 ohm and shorted (`k_min`, `mu_min`, project rows >= 1); centre-tap series R + C in the balun model; base stoppers in the buffer | yes: worst K 310, worst mu 1.0011 (at 0.1 GHz, where the DC blocks put \|S22\| near 1) over the five corners, CI run of 2026-12-21 |
 | R9 | P1dB stretch row out of reach with a 1.5 mA buffer | model bench `p1db_in_dbm`, cross-checked by a 24 GHz transient | not built (signoff/pending, model) |
@@ -30,25 +30,23 @@ The second review's cases and what was run for each:
 | case | finding (short) | what was run | outcome |
 |---|---|---|---|
 | 1 | No bit order between the sequencer's enables and the unequal segments | Read the blocks: the map is now stated once (bit 0 = 8 units, 1 = 6, 2 = 4, 3 = 3, 4 = 2; code k dumps bits 0 .. k-1) in bomvar design, 3, and in logic/bomvar_seq.sv, xschem/bomvar_core.sch and spice/bomvar.spice. The RTL bench writes spice/codes.spice from the enables the RTL outputs, and every SPICE bench drives the enables from it; signoff's rebuilt check compares the committed table with the one the RTL gives (the review of the first cut, F9) | held; fixed |
-| 2 | K and mu at the ports cannot show an internal common-mode oscillation | kick bench (benches/kick.sp): 5 ps kicks into rfin and outp and a 5 mV vdd step, codes 0 and 5, output common mode open, 25 ohm and shorted, every corner; late over early peak-to-peak at the input bases, collectors and outputs, common and differential (project row ring <= 0.1, a lossless reference tank checks the integration) | held as a risk, not shown as a failure: worst ratio 4.2e-4 (fast_hot), no ringing, no circuit change; codes 1 to 4 run once at tt and fast_cold outside CI (signoff/pending, kick-codes) |
-| 3 | C-only extraction leaves out wiring inductance comparable to the load | nothing yet: the core is not drawn. Guard as set: the layout script gives series R and L per column, from drawn length and width, for the collector, emitter, input and shared lines of the extracted netlist, and every row runs on it (bomvar design, 5) | not yet (signoff/pending, wiring-l) |
+| 2 | K and mu at the ports cannot show an internal common-mode oscillation | kick bench (benches/kick.sp): 5 ps kicks into rfin and outp and a 5 mV vdd step; codes 0 and 5 with the output common mode open, at 25 ohm and shorted, codes 1 to 4 open and at 25 ohm (the terminations that rang longest), every corner; late over early peak-to-peak at the input bases, collectors and outputs, common and differential (project row ring <= 0.1, a lossless reference tank checks the integration) | held as a risk, not shown as a failure: no ringing at any code; figures in the datasheet, 5 |
+| 3 | C-only extraction leaves out wiring inductance comparable to the load | layout/bomvar_core.py writes the lines' series R and L from drawn length and width (layout/bomvar_wiring.spice, generated, held equal to the build by signoff/core.toml's rebuilt check); spice/bomvar.spice puts them at the core's ports in every bench (one R and L per port, since the extraction is one net a line); a per-column ladder against it, run outside CI | built, lumped form in CI; the ladder moves the smallest step, range and code 4 to 5 step by more than a tenth of their margins (signoff/pending, layout-ladder) |
 
 ## 3. The review of the first cut
 
-The review of the first cut's findings, F1 to F11. F1 to F7 and the layout (second review,
-case 3) are repaired in the circuit and the layout; the guards named for them are the ones
-set, and "not yet" stands until they are in this tree.
+The review of the first cut's findings, F1 to F11, each with its guard and whether it is built.
 
 | id | finding (short) | guard | built |
 |---|---|---|---|
-| F1 | The reference pin sits two Vbe up: fed from a PMOS mirror at vdd, the macro does not bias at slow_cold | a bias row on the pin's headroom (vdd less v(iref)) at every corner; the benches feed iref from a kit sg13_hv_pmos mirror at vdd; the power bench prints each side's input current | not yet |
-| F2 | The load tank is centred below 24 GHz at slow corners (code-0 peak 22.2 GHz at slow_hot) | the codes bench prints code 0's peak frequency from a wide sweep; every row on the extracted core | not yet |
-| F3 | The compensation junctions are half the collector line and cost tuning range | unit bench (`unit.dc_unit_ff`, row unit_dc); codes bench `phase_spread_deg` at every corner, extracted | not yet |
-| F4 | Estimated wire loads only on the core's collector and shared nodes | an estimated load on every long net of every cell until it is drawn; every row | not yet |
-| F5 | Plain R and C inside the macro follow no corner or mismatch; the spirals have no capacitance | kit devices (cap_cmim, rppd, rhigh) and a spiral's own capacitance; every row | not yet |
-| F6 | Benches with ideal stand-ins around the block (switch and unit benches) | switch and unit benches with rails from the bias cell, enables through real drivers, base nets loaded by the core | not yet |
-| F7 | Every operating point needs dynamic gmin stepping; CI about 80 min on 2 cores | CI time on 8 cores and on 2 (.ci/run within 30 minutes on 8) | not yet |
+| F1 | The reference pin sits two Vbe up: fed from a PMOS mirror at vdd, the macro does not bias at slow_cold | a bias row on the pin's headroom (vdd less v(iref)) at every corner; the benches feed iref from a kit sg13_hv_pmos mirror at vdd; the power bench prints each side's input current | yes: bomvar_bias puts the pin at one Vbe (a PMOS-mirror helper loop feeds the bases from vdd); project row iref_headroom (>= 0.3 V), power bench `iref_headroom_v`, `input_p_a`, `input_n_a`; figures in the datasheet, 5 |
+| F2 | The load tank is centred below 24 GHz at slow corners (code-0 peak 22.2 GHz at slow_hot) | the codes bench prints code 0's peak frequency from a wide sweep; every row on the extracted core | yes: codes bench `c0_peak_ghz` (14 to 34 GHz sweep); every bench simulates the extracted core; the load retuned for the drawn line (bomvar design, 1, tuning) |
+| F3 | The compensation junctions are half the collector line and cost tuning range | unit bench (`unit.dc_unit_ff`, row unit_dc); codes bench `phase_spread_deg` at every corner, extracted | yes: npn13G2 Nx=1 (four-terminal, selft=0, no current); unit bench inside the real array, lines driven differentially (docs/failures.md, 38) |
+| F4 | Estimated wire loads only on the core's collector and shared nodes | an estimated load on every long net of every cell until it is drawn; every row | yes: switch outputs, buffer input and output, bias rails carry estimates; the core's are gone, replaced by its extraction |
+| F5 | Plain R and C inside the macro follow no corner or mismatch; the spirals have no capacitance | kit devices (cap_cmim, rppd, rhigh) and a spiral's own capacitance; every row | yes: spice/passives.spice (cap_cmim, rsil; the load's rppd removed in the retune), each spiral with its own capacitance; tests/test_passives.py |
+| F6 | Benches with ideal stand-ins around the block (switch and unit benches) | switch and unit benches with rails from the bias cell, enables through real drivers, base nets loaded by the core | yes: switch bench (rails from bomvar_bias, sg13g2_buf_2-sized drivers, base nets loaded by the core); unit bench inside the real array |
+| F7 | Every operating point needs dynamic gmin stepping; CI about 80 min on 2 cores | CI time on 8 cores and on 2 (.ci/run within 30 minutes on 8) | in part: a switch cell of 24 MOS a segment (was 42) and options; a steps sample takes about 10 s of CPU (was 20.5 s on this machine, 34 to 54 s in CI), but every operating point still takes one gmin stepping (signoff/pending, op-direct); CI time in the datasheet, 5 |
 | F8 | Worst-of picks untested; stability and kick reductions without known answers or garbled inputs; two tests assert nothing | pytest: tests/test_worst_of.py (S11 over the codes, smallest and largest step, phase spread, with unequal values rising, falling and with the worst inside); tests/test_stability.py (K and mu known answers, the worst point first, last and inside, the kick's worst ratio and tank, garbled and missing files); the two swapped-port tests now assert the figures they pass, and tests/test_every_test_asserts.py finds any test function without an assertion. Each of the four mutations named (s11_max from the last code, step_max from the last step, k_min as a max, the kick's worst as a min) fails at least two tests on a scratch copy | yes |
 | F9 | The project judged what signoff judges: the Makefile grepped 'failures = 0' and diffed the generated table | the locked row logic_failures judges the bench's `failures`; `make logic-run` fails only when the bench could not run; a [[rebuilt]] entry in signoff/bomvar.toml compares spice/codes.spice with the table the RTL writes (build/logic/codes.spice); `signoff run signoff/bomvar.toml --only rebuilt,lock` | yes |
 | F10 | make codes failed on a fresh machine ('No module named skrf') | requirements.txt, pinned; make installs it into `$(PYTHON)` before its first Python step; `make codes` and `make netlists pytest logic-run` run in a fresh clone with a new venv and an empty HOME (`env -i`) | yes |
-| F11 | Words and style: files named outside documents, no banner, opening summaries in benches and RTL, switch-cell net names, unnumbered README | bomvar design (docs/design.md) with numbered sections and the banner form; a banner on every file of the tests, tools, Makefile, CI and RTL bench; the datasheet (README) with numbered sections; reading, and a `git grep` for the finding's words, clean over these files | in part: the files of the tests, tools, build, CI, the RTL bench and the documents here; the cells, benches, spice/, signoff/bomvar.toml and the sequencer RTL not yet |
+| F11 | Words and style: files named outside documents, no banner, opening summaries in benches and RTL, switch-cell net names, unnumbered README | bomvar design (docs/design.md) with numbered sections and the banner form; one banner on every source file (bomvar design, 6); the RTL without an opening summary; switch-cell nets in whole words; the datasheet (README) with numbered sections; a `git grep` for the finding's words | yes: every source file carries the banner (symbols and fault patches excepted, bomvar design, 6); the RTL's summary is gone; a bench keeps, under its banner, only the notes on what each figure is and how it is taken; the word search is clean but for 'floor plan' in the layout script |

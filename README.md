@@ -15,7 +15,7 @@ dumped. The blocks, ports, bit map, budgets and layout are set out in the design
 bomvar design (docs/design.md).
 
 ```
-                 vdd -- load L, R (Q=10) --+-- cp -------- [bomvar_buffer] -- MIM -- outp
+                 vdd -- load L (Q=10) -----+-- cp -------- [bomvar_buffer] -- MIM -- outp
                                            |                                           > 100 ohm diff
  rfin -- C --[balun]-- inp -- 28 input units -- xp -- 28 x R_u -- signal cascode -- cp  (cn, outn alike)
  50 ohm      (Q=10)     ^        |                             \- dump cascode --- vdd
@@ -34,7 +34,7 @@ On a fresh machine, from a fresh clone, these two commands do all the set-up the
 unless set, and netlists the xschem cells into build/netlist):
 
     make codes      # S21, phase and S11 per code at the typical corner, as a table
-    make test       # pytest, the logic synthesis check, signoff run, then the pending list
+    make test       # pytest, the logic synthesis check, the core's and the macro's sign-off, then the pending list
 
 `make test` is the test command that CI (.ci/run) runs. The other user commands are listed
 in the table below; `JOBS=N` limits signoff to N cores in any of them.
@@ -45,7 +45,9 @@ in the table below; `JOBS=N` limits signoff to N cores in any of them.
 | `make mc SEED=7` | the 30-sample mismatch run of the gain steps, with that draw |
 | `make logic` | the Icarus bench and Yosys; it stops with a message, since the OpenROAD flow is not built yet |
 | `make vectors` | writes spice/codes.spice, the code table, from the RTL |
-| `make layout`, `make lvs`, `make pex`, `make model` | stop with a message: those parts are not built yet (signoff/pending) |
+| `make layout` | draws the core (build/layout/bomvar_core.gds) and writes its lines' R and L; `PNG=docs/layout.png` also renders its picture |
+| `make lvs`, `make pex` | signoff's DRC and LVS of the drawn core (signoff/core.toml), and its extraction |
+| `make model` | stops with a message: the Verilog-A model is not built yet (signoff/pending, model) |
 
 ## 3. Tools it needs
 
@@ -58,6 +60,7 @@ packages, and the rest come with the machine.
 | ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` | every bench |
 | xschem | the leaf cells' netlists |
 | Icarus Verilog, Yosys (with read_slang) | the sequencer's bench and synthesis check |
+| KLayout (with the kit's PCells), Magic, netgen | the drawn core; signoff runs the kit's DRC, Magic's extraction and netgen's LVS |
 | GNU make, Python 3 with pip | the build; numpy, scikit-rf and pytest at the versions in requirements.txt |
 
 ## 4. Blocks
@@ -66,11 +69,11 @@ The macro's blocks and the files that hold them:
 
 | block | where | what |
 |---|---|---|
-| bomvar_core | xschem/bomvar_core.sch, bomvar_slice.sch | input stage and steering array (the drawn core, to come) |
+| bomvar_core | xschem/bomvar_core.sch, bomvar_slice.sch; layout/bomvar_core.py | input stage and steering array, the drawn core: every bench simulates its extraction, with its lines' series R and L (layout/bomvar_wiring.spice) |
 | bomvar_switch | xschem/bomvar_switch.sch | level shifters and sg13_hv PMOS selectors; keeps a dump base on whenever its signal base is off |
 | bomvar_bias | xschem/bomvar_bias.sch | iref mirror: input bias, vb_on, vb_off, buffer bias |
 | bomvar_buffer | xschem/bomvar_buffer.sch | emitter followers, 1.5 mA a side, MIM DC blocks |
-| passives | spice/passives.spice | balun with centre tap, Le pair, load pair (lumped, Q = 10, not drawn) |
+| passives | spice/passives.spice | balun with centre tap, Le pair, load spirals (lumped, Q = 10, not drawn) |
 | top | spice/bomvar.spice | the macro: rfin outp outn vdd vddd gnd iref sig_en[4:0] dump_en[4:0] |
 | sequencer | logic/bomvar_seq.sv | latches the code on a strobe, decodes it (make-before-break to come) |
 
@@ -128,6 +131,7 @@ The project's folders:
 | tests/ | pytest; inputs in tests/cases/, planted faults in tests/faults/ |
 | logic/ | the sequencer's SystemVerilog and its bench |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
-| docs/ | the design document, the review table, the failure notes |
+| layout/ | the core's KLayout script, its bench, and the generated wiring netlist |
+| docs/ | the design document, the review table, the failure notes, the layout's picture |
 
-model/ and layout/ are not built yet (signoff/pending).
+model/ is not built yet (signoff/pending).

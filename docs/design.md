@@ -16,7 +16,7 @@ Each block is one leaf cell: an xschem schematic for the transistor-level cells,
 the levels above them, SystemVerilog for the sequencer. The signal path:
 
 ```
-                 vdd -- Lload, R_L (Q=10) --+-- cp ---------- [buffer] -- Cblk -- outp
+                 vdd -- Lload (Q=10) -------+-- cp ---------- [buffer] -- Cblk -- outp
                                             |                                      > 100 ohm diff
  rfin --[balun]-- inp -- Q_in (28 units) -- shared node (x)  (cn, outn likewise) -- outn
  50 ohm (Q=10)     ^          |                 |

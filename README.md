@@ -85,38 +85,48 @@ RTL gives.
 
 ## 5. Results
 
-These figures are the schematic's first cut, from the run named below; they are to be remade
-from the next CI run. The whole table is made again by `signoff run signoff/bomvar.toml`
-(build/signoff/bomvar/spec/table.md and values.csv). Rows not met, or not built yet, are in
-signoff/pending.
-
-Run: `signoff run signoff/bomvar.toml` through `make test` (`.ci/run` on a fresh clone, after
-the switch cell's feed-forward change, 2026-12-21), on the schematic: the core is not drawn
-yet. In the table below, "tt" is the typical corner's figure and "worst" the worst of the five
-corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and where it fell; the step sigmas are
-over 30 fixed-seed mismatch samples.
+Every row below is from one run of `make test` (the core's and the macro's sign-off, JOBS=6)
+in a fresh clone on 2026-12-22, with the core drawn: every bench simulates the extracted core
+with its lines' series R and L at its ports, and the switch, bias and buffer cells from their
+schematics (signoff's own table says "met on the schematic" while any cell is undrawn). The
+same run repeated by .ci/run gave the same figures. The whole table is made again by
+`signoff run signoff/bomvar.toml` (build/signoff/bomvar/spec/table.md and values.csv); rows not
+met, or not built yet, are in signoff/pending. In the table, "tt" is the typical corner's
+figure and "worst" the worst of the five corners (tt, slow_cold, slow_hot, fast_cold,
+fast_hot) and where it fell; the step sigmas are over 30 fixed-seed mismatch samples.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| S21 at code 0 | >= 10 dB | 14.67 dB | 10.40 dB (slow_hot) |
-| smallest step | 2.5 to 3.5 dB | 2.93 dB | 2.92 dB (slow_hot) |
-| largest step | 2.5 to 3.5 dB | 3.16 dB | 3.17 dB (slow_cold) |
-| range, code 0 less code 5 | 14 to 16 dB | 15.20 dB | 15.05 / 15.23 dB (fast_cold / slow_cold) |
-| S21 phase spread over the codes | <= 8 deg | 0.85 deg | 1.22 deg (fast_cold) |
-| S11, worst code | <= -7 dB | -26.1 dB | -18.0 dB (fast_cold) |
-| NF at code 0 | <= 5.5 dB | 3.62 dB | 5.21 dB (slow_hot) |
-| step sigma, worst of the five steps | <= 0.2 dB | 0.044 dB | 0.047 dB (fast_hot) |
-| supply power (tt only) | <= 22 mW | 18.9 mW | |
+| S21 at code 0 | >= 10 dB | 16.95 dB | 14.87 dB (fast_hot) |
+| smallest step | 2.5 to 3.5 dB | 2.93 dB | 2.82 dB (fast_cold) |
+| largest step | 2.5 to 3.5 dB | 3.16 dB | 3.32 dB (slow_hot) |
+| range, code 0 less code 5 | 14 to 16 dB | 15.16 dB | 14.72 / 15.75 dB (fast_cold / slow_hot) |
+| S21 phase spread over the codes | <= 8 deg | 4.85 deg | 4.85 deg (tt) |
+| S11, worst code | <= -7 dB | -22.9 dB | -17.0 dB (fast_cold) |
+| NF at code 0 | <= 5.5 dB | 3.54 dB | 4.97 dB (slow_hot) |
+| step sigma, worst of the five steps | <= 0.2 dB | 0.041 dB | 0.044 dB (slow_hot) |
+| supply power (tt only) | <= 22 mW | 19.5 mW | |
 | model S21 error | <= 0.5 dB | not built | |
 | input P1dB (stretch) | >= -20 dBm | not built | |
-| one slice's on minus off output capacitance (project row) | within 0.15 fF | 0.088 fF | 0.126 fF (slow_hot) |
-| K, 0.1 to 100 GHz (project row) | >= 1 | 364 | 310 (slow_hot) |
-| mu (project row) | >= 1 | 1.0017 | 1.0011 (fast_cold), at 0.1 GHz, set by the DC blocks |
-| kick ring-down, late over early (project row) | <= 0.1 | 3.1e-4 | 4.2e-4 (fast_hot) |
+| K, 0.1 to 100 GHz | >= 1 | 112 | 112 (tt) |
+| mu, 0.1 to 100 GHz | >= 1 | 1.0016 | 1.0011 (fast_cold), at 0.1 GHz, set by the DC blocks |
+| sequencer bench failures | 0 | 0 | |
+| sequencer flow: slack, violations | >= 0 ns; 0 | not built | |
+| one slice's on minus off output capacitance (project row) | within 0.15 fF | -0.095 fF | -0.137 fF (fast_cold) |
+| iref pin's headroom under vdd (project row) | >= 0.3 V | 0.68 V | 0.55 V (slow_cold) |
+| kick ring-down, late over early, every code (project row) | <= 0.1 | 3.1e-3 | 4.0e-3 (fast_hot) |
 | switch cell: nets off their rail; static current (project rows) | 0; <= 30 uA | 0; 7.2 uA | 0; 11.2 uA (fast_cold) |
-| sequencer bench failures (project row) | 0 | 0 | |
+| power-up at slow_cold: input Vce; segments off their path (project rows) | >= 0.4 V; 0 | | 0.50 V; 0 |
+| the core alone: gain phase spread over the codes (signoff/core.toml) | <= 4 deg | 3.44 deg | 4.06 deg (slow_hot), not met: signoff/pending |
 
-Verdict of that run: SIGNOFF OPEN (everything failing is on signoff/pending: the model row).
+The drawn core (signoff/core.toml): DRC clean, LVS matched, 34,075 um2 of core area,
+the planted crossed-bases fault caught by LVS. The macro's planted fault (segment 2's bases
+swapped in the drawing) is caught by the step rows.
+
+Verdicts of that run: SIGNOFF OPEN for the macro (everything failing is on signoff/pending: the
+model and flow rows, not built); for the core, the row above, now on signoff/pending. CPU time
+of the whole run: 74 CPU-minutes, 13 min 53 s on 6 cores; so about 11 minutes on 8 cores and
+about 40 minutes on 2.
 
 ## 6. Layout of the project
 

@@ -291,6 +291,14 @@ summed over its neighbours), `signoff run signoff/core.toml` (the core's phase s
     merged, -0.137 fF at fast_cold (the least of the five corners; command as in 35), a thin
     margin, which the compensation's bias does not move (above). The limit is unchanged.
 
+39. **The core's own gain phase spread 4.06 deg at slow_hot**, against its 4 deg bound
+    (signoff/core.toml; tt 3.44, fast_cold 2.40 deg), in the first whole run after the retune
+    (the datasheet, 5). Cause: the load is now the spirals alone, about 200 ohm a side where
+    the bound was set with about 150 ohm, and omega R dC grows with R. The macro's phase row
+    (at most 8 deg) holds at every corner, worst 4.85 deg at tt. Not fixed yet: it stands on
+    signoff/pending (core:spec:gm_phase_spread); the levers are the compensation's size against
+    the drawn line and the neutralising plates' length (33).
+
 ## Tests and set-up
 
 T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant only to print

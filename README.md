@@ -123,10 +123,10 @@ The drawn core (signoff/core.toml): DRC clean, LVS matched, 34,075 um2 of core a
 the planted crossed-bases fault caught by LVS. The macro's planted fault (segment 2's bases
 swapped in the drawing) is caught by the step rows.
 
-Verdicts of that run: SIGNOFF OPEN for the macro (everything failing is on signoff/pending: the
-model and flow rows, not built); for the core, the row above, now on signoff/pending. CPU time
-of the whole run: 74 CPU-minutes, 13 min 53 s on 6 cores; so about 11 minutes on 8 cores and
-about 40 minutes on 2.
+Verdicts: SIGNOFF OPEN for the macro (everything failing is on signoff/pending: the model and
+flow rows, not built) and for the core (the row above). CI time: `.ci/run` in a fresh clone
+with an empty HOME took 11 min 12 s on 8 cores, 69 CPU-minutes in all, so about 35 to 40
+minutes on a 2-core machine; the `make test` run took 13 min 53 s with JOBS=6.
 
 ## 6. Layout of the project
 

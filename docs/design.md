@@ -182,6 +182,23 @@ specification's limit and where the margin goes:
 | input P1dB (stretch) | about -22.5 dBm | | >= -20 dBm | out of reach with the specification's 1.5 mA buffer, which clips at 150 mV into 100 ohm, about -11 dBm out; printed, unmet (the design review, R9) |
 | model S21 error | <= 0.2 dB | <= 0.3 dB | <= 0.5 dB | |
 
+**Crossings, run once outside CI** on the drawn core, as merged for the datasheet's run
+(2026-12-22), every row met in each:
+
+- fast and hot on the low supplies (`signoff sim signoff/bomvar.toml codes noise power unit
+  switch powerup stability --corner fast_hot --at vdd=1.425 --at vddd=1.08 --samples 0`):
+  S21 14.49 dB, steps 2.90 to 3.09 dB, phase spread 3.33 deg, S11 -17.6 dB, NF 3.92 dB, K 141,
+  unit_dc -0.088 fF, iref headroom 0.66 V, switch faults 0 at 6.4 uA, power-up Vce 0.62 V and
+  no steering fault;
+- slow and cold with the logic supply high (`--corner slow_cold --at vddd=1.32`, the same
+  benches but power-up): S21 17.70 dB, phase spread 4.27 deg, NF 3.46 dB, iref headroom
+  0.55 V, switch faults 0 at 5.6 uA;
+- the passives against the transistors: every spiral's L and own C 10 % high, then 10 % low,
+  in a scratch copy of spice/passives.spice, each at slow_hot and fast_cold (codes, noise,
+  stability): L high gave S21 at least 13.84 dB, phase spread at most 6.53 deg (fast_cold),
+  S11 -15.6 dB, NF 4.99 dB; L low gave S21 at least 12.09 dB, phase spread 2.66 deg, NF
+  5.33 dB (slow_hot), the thinnest margin met; K at least 114 in both.
+
 ## 5. Layout
 
 The drawn core is the input units, ballasts, cascode pairs, compensation, bypass MIMs and

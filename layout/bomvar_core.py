@@ -106,13 +106,14 @@ Y_LAND = -Y_TOP     # MIM leads land (Metal4 to TopMetal1) between the inn line 
                     # 4.5 um beyond en's edge
 Y_MIM = Y_LAND - 20.9  # MIM origin: its Metal5 top 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
-NEUT, NEUT_W = float(globals().get("neut") or 8.0), 5.6  # neutralising plates under cp and
+NEUT, NEUT_W = float(globals().get("neut") or 12.0), 5.6  # neutralising plates under cp and
                           # cn: their reach past the lines' ends, where cp and cn run on as stubs
-                          # 0.4 um wider over them. 8 um: the core's phase spread 0.2, 2.2 and
-                          # 2.6 deg at tt, slow_hot and fast_cold; each 4 um more costs about
-                          # 0.35 dB of S21 and 0.15 dB of NF at slow_hot (the plates' and stubs'
-                          # C on cp and xp); 4 um: 3.3 deg at fast_cold; none, and no risers:
-                          # 5.9 deg. -rd neut=UM tries another
+                          # 0.4 um wider over them. With the retuned load (the spirals alone):
+                          # 12 um gives the core's phase spread 3.49, 3.70 and 2.62 deg at tt,
+                          # slow_hot and fast_cold; 8 um 3.44, 4.06 and 2.40 (over the core row's
+                          # 4 deg), 4 um 4.51 deg at slow_hot. Each 4 um more costs about 0.25 dB
+                          # of S21 and 0.04 dB of NF at slow_hot (the plates' and stubs' C on cp
+                          # and xp); none, and no risers: 5.9 deg. -rd neut=UM tries another
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 

@@ -295,9 +295,10 @@ summed over its neighbours), `signoff run signoff/core.toml` (the core's phase s
     (signoff/core.toml; tt 3.44, fast_cold 2.40 deg), in the first whole run after the retune
     (the datasheet, 5). Cause: the load is now the spirals alone, about 200 ohm a side where
     the bound was set with about 150 ohm, and omega R dC grows with R. The macro's phase row
-    (at most 8 deg) holds at every corner, worst 4.85 deg at tt. Not fixed yet: it stands on
-    signoff/pending (core:spec:gm_phase_spread); the levers are the compensation's size against
-    the drawn line and the neutralising plates' length (33).
+    (at most 8 deg) holds at every corner, worst 4.85 deg at tt. Fix: the neutralising plates
+    from 8 to 12 um (4 um gave 4.51 deg, 12 um 3.70 deg at slow_hot), for about 0.25 dB of S21
+    and 0.04 dB of NF at slow_hot (`signoff run signoff/core.toml --only spec`, then codes,
+    noise and unit at tt, slow_hot and fast_cold, each plate length in a scratch copy).
 
 ## Tests and set-up
 

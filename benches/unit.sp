@@ -14,26 +14,9 @@
 * is one slice's shift, on minus off, compensation included, with its shared node loaded by
 * the 27 other slices of its side as they really are. c_line_ff is C(code 0): the collector
 * line without its load (core, buffer input and their wire loads).
-.param code = 0 vdd = 1.5 vddd = 1.2 iref = 180u
+.param code = 0
 .include ../spice/passives.spice
-.include ../spice/codes.spice
-.func bit(m, i) {floor(m / 2**i) - 2 * floor(m / 2**(i + 1))}
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-vddr vddr 0 {vdd}
-iref ird 0 {iref}
-xmr1 ird ird vddr vddr sg13_hv_pmos w=20u l=2u ng=4 m=1
-xmr2 irefp ird vddr vddr sg13_hv_pmos w=20u l=2u ng=4 m=1
-vs4 s4 0 {vddd * bit(sig_mask, 4)}
-vs3 s3 0 {vddd * bit(sig_mask, 3)}
-vs2 s2 0 {vddd * bit(sig_mask, 2)}
-vs1 s1 0 {vddd * bit(sig_mask, 1)}
-vs0 s0 0 {vddd * bit(sig_mask, 0)}
-vd4 d4 0 {vddd * bit(dump_mask, 4)}
-vd3 d3 0 {vddd * bit(dump_mask, 3)}
-vd2 d2 0 {vddd * bit(dump_mask, 2)}
-vd1 d1 0 {vddd * bit(dump_mask, 1)}
-vd0 d0 0 {vddd * bit(dump_mask, 0)}
+.include feed.inc
 rsrc rfin 0 50
 xbalun rfin inp inn vbias 0 bomvar_balun
 xle ep en 0 bomvar_le

@@ -94,12 +94,12 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     Headroom (vdd less the pin) 0.60 V at slow_cold, 0.68 V at tt (power bench).
 
 15. **The new helper loop oscillated.** Its first form (QH undegenerated, 0.6 pF across
-    QREF) rang up at about 28 MHz after a 10 % step of iref (hand transient of the power
+    QREF) rang up at about 28 MHz after a 10 % step of iref (a transient of the power
     deck at tt): the loop crossed above vbias's second pole, gm(QREF) / C(vbias). Fix: RH,
     about 1 kohm, takes QH's gm to 0.7 mS, and CC is 2.4 pF (40 um square): the same step
     now overshoots by 15 % at tt and 19 % at fast_cold and settles.
 
-16. **Operating point lost with the new loop.** With RH and the 2.4 pF CC, a hand operating
+16. **Operating point lost with the new loop.** With RH and the 2.4 pF CC, a scratch operating
     point at tt failed every homotopy (dynamic and true gmin stepping, source stepping,
     transient start) with NaN at every node. Cause: the loop's pin is a high-impedance node
     with an all-off state (QREF, QH and the PMOS mirror cut off) that Newton did not leave.
@@ -120,11 +120,11 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
 
 19. **Operating points still take one dynamic gmin stepping.** A lone npn13G2 whose Vbe is
     0 V or reverse (selft=0 too) needs gmin stepping in ngspice; with Vbe 0.3 V or more it
-    converges directly (hand decks on this machine). The cause is in the kit model's
+    converges directly (scratch decks on this machine). The cause is in the kit model's
     quasi-saturation (a copy of the kit's npn13G2 without hrcf, or without vo, converges
     directly when off; the kit's model is not changed). The compensation junctions are such
     devices by design, and with them removed the bias loop and the switch cell each still
-    blocked direct convergence in hand runs. Cause of the cost, measured: the first-cut
+    blocked direct convergence in runs outside CI. Cause of the cost, measured: the first-cut
     switch cell (42 MOS a segment, 210 in all) took about 1.3 s of a 2.2 s operating point.
     Fix so far: a switch cell of 24 MOS a segment (one asymmetric gate for each selector in
     place of the delayed NAND pairs; 21), and selft=0 on the cascodes and compensation
@@ -134,7 +134,7 @@ Each failure met while building bomvar: what was seen, its cause, and the fix. N
     18.4 s: its operating point alone needed gmin stepping and took 4.0 s in the macro.
     Direct convergence is not reached: pending.
 
-20. **Hand measurements of convergence read the wrong stream.** A script that counted
+20. **Measurements of convergence outside CI read the wrong stream.** A script that counted
     ngspice's "gmin stepping" notes in its standard output saw none and reported direct
     convergence: ngspice writes those notes to standard error. Fix: read both. Also, a
     base-net name with an index (xdut.sb[0]) can't be read in a .control block: the switch
@@ -259,7 +259,7 @@ summed over its neighbours), `signoff run signoff/core.toml` (the core's phase s
     once xp's capacitance shunts it), the buffer 12 %, the balun 10 %, inp's series R 6 %, the
     load 4 %; and the match, set for power with 50 pH of Le before the drawn emitter line added
     its own L, was not the noise match. Fix: the input network re-optimised for NF at slow_hot on
-    that extraction (a grid of 117 points over lp, ls, Le and xcs, a hand deck of `ac` and
+    that extraction (a grid of 117 points over lp, ls, Le and xcs, a scratch deck of `ac` and
     `noise` at 24 GHz, code 0): lp 480 pH, ls 520 pH, Le 20 pH, xcs 20 um square (about 600 fF),
     the windings' own C with their L. `signoff sim` on the same extraction, slow_hot: S21
     14.07 dB, NF 5.16 dB, S11 -26.7 dB; fast_cold K >= 621, mu >= 1.001 (at 0.1 GHz), S11

@@ -85,48 +85,45 @@ RTL gives.
 
 ## 5. Results
 
-Every row below is from one run of `make test` (the core's and the macro's sign-off, JOBS=6)
-in a fresh clone on 2026-12-22, with the core drawn: every bench simulates the extracted core
-with its lines' series R and L at its ports, and the switch, bias and buffer cells from their
-schematics (signoff's own table says "met on the schematic" while any cell is undrawn). The
-same run repeated by .ci/run gave the same figures. The whole table is made again by
-`signoff run signoff/bomvar.toml` (build/signoff/bomvar/spec/table.md and values.csv); rows not
-met, or not built yet, are in signoff/pending. In the table, "tt" is the typical corner's
-figure and "worst" the worst of the five corners (tt, slow_cold, slow_hot, fast_cold,
-fast_hot) and where it fell; the step sigmas are over 30 fixed-seed mismatch samples.
+Every row below is from one run of `.ci/run` (`make test`: the core's and the macro's
+sign-off) in a fresh clone with an empty HOME on 2026-12-22, with the core drawn: every bench
+simulates the extracted core with its lines' series R and L at its ports, and the switch, bias
+and buffer cells from their schematics (signoff's own table says "met on the schematic" while
+any cell is undrawn). The whole table is made again by `signoff run signoff/bomvar.toml`
+(build/signoff/bomvar/spec/table.md and values.csv); rows not met, or not built yet, are in
+signoff/pending. In the table, "tt" is the typical corner's figure and "worst" the worst of
+the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and where it fell; the step
+sigmas are over 30 fixed-seed mismatch samples.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| S21 at code 0 | >= 10 dB | 16.95 dB | 14.87 dB (fast_hot) |
-| smallest step | 2.5 to 3.5 dB | 2.93 dB | 2.82 dB (fast_cold) |
-| largest step | 2.5 to 3.5 dB | 3.16 dB | 3.32 dB (slow_hot) |
-| range, code 0 less code 5 | 14 to 16 dB | 15.16 dB | 14.72 / 15.75 dB (fast_cold / slow_hot) |
-| S21 phase spread over the codes | <= 8 deg | 4.85 deg | 4.85 deg (tt) |
-| S11, worst code | <= -7 dB | -22.9 dB | -17.0 dB (fast_cold) |
-| NF at code 0 | <= 5.5 dB | 3.54 dB | 4.97 dB (slow_hot) |
+| S21 at code 0 | >= 10 dB | 17.29 dB | 14.87 dB (slow_hot) |
+| smallest step | 2.5 to 3.5 dB | 2.92 dB | 2.86 dB (fast_cold) |
+| largest step | 2.5 to 3.5 dB | 3.16 dB | 3.25 dB (slow_hot) |
+| range, code 0 less code 5 | 14 to 16 dB | 15.18 dB | 14.79 / 15.51 dB (fast_cold / slow_hot) |
+| S21 phase spread over the codes | <= 8 deg | 4.18 deg | 4.18 deg (tt) |
+| S11, worst code | <= -7 dB | -23.6 dB | -17.3 dB (fast_cold) |
+| NF at code 0 | <= 5.5 dB | 3.53 dB | 5.01 dB (slow_hot) |
 | step sigma, worst of the five steps | <= 0.2 dB | 0.041 dB | 0.044 dB (slow_hot) |
 | supply power (tt only) | <= 22 mW | 19.5 mW | |
 | model S21 error | <= 0.5 dB | not built | |
 | input P1dB (stretch) | >= -20 dBm | not built | |
-| K, 0.1 to 100 GHz | >= 1 | 112 | 112 (tt) |
+| K, 0.1 to 100 GHz | >= 1 | 200 | 200 (tt) |
 | mu, 0.1 to 100 GHz | >= 1 | 1.0016 | 1.0011 (fast_cold), at 0.1 GHz, set by the DC blocks |
 | sequencer bench failures | 0 | 0 | |
 | sequencer flow: slack, violations | >= 0 ns; 0 | not built | |
-| one slice's on minus off output capacitance (project row) | within 0.15 fF | -0.095 fF | -0.137 fF (fast_cold) |
+| one slice's on minus off output capacitance (project row) | within 0.15 fF | -0.057 fF | -0.094 fF (fast_cold) |
 | iref pin's headroom under vdd (project row) | >= 0.3 V | 0.68 V | 0.55 V (slow_cold) |
-| kick ring-down, late over early, every code (project row) | <= 0.1 | 3.1e-3 | 4.0e-3 (fast_hot) |
+| kick ring-down, late over early, every code (project row) | <= 0.1 | 2.9e-3 | 3.9e-3 (fast_hot) |
 | switch cell: nets off their rail; static current (project rows) | 0; <= 30 uA | 0; 7.2 uA | 0; 11.2 uA (fast_cold) |
 | power-up at slow_cold: input Vce; segments off their path (project rows) | >= 0.4 V; 0 | | 0.50 V; 0 |
-| the core alone: gain phase spread over the codes (signoff/core.toml) | <= 4 deg | 3.44 deg | 4.06 deg (slow_hot), not met: signoff/pending |
+| the core alone: gain phase spread over the codes (signoff/core.toml) | <= 4 deg | 3.49 deg | 3.70 deg (slow_hot) |
 
-The drawn core (signoff/core.toml): DRC clean, LVS matched, 34,075 um2 of core area,
-the planted crossed-bases fault caught by LVS. The macro's planted fault (segment 2's bases
-swapped in the drawing) is caught by the step rows.
-
-Verdicts: SIGNOFF OPEN for the macro (everything failing is on signoff/pending: the model and
-flow rows, not built) and for the core (the row above). CI time: `.ci/run` in a fresh clone
-with an empty HOME took 11 min 12 s on 8 cores, 69 CPU-minutes in all, so about 35 to 40
-minutes on a 2-core machine; the `make test` run took 13 min 53 s with JOBS=6.
+The drawn core (signoff/core.toml, SIGNOFF PASS): DRC clean, LVS matched, 34,807 um2, the
+planted crossed-bases fault caught by LVS. The macro (SIGNOFF OPEN): everything failing is on
+signoff/pending, the model and flow rows, which are not built; its planted fault (segment 2's
+bases swapped in the drawing) is caught by the step rows. CI time: `.ci/run` took 10 min 31 s
+on 8 cores, about 70 CPU-minutes in all, so about 35 to 40 minutes on a 2-core machine.
 
 ## 6. Layout of the project
 

@@ -182,8 +182,8 @@ specification's limit and where the margin goes:
 | input P1dB (stretch) | about -22.5 dBm | | >= -20 dBm | out of reach with the specification's 1.5 mA buffer, which clips at 150 mV into 100 ohm, about -11 dBm out; printed, unmet (the design review, R9) |
 | model S21 error | <= 0.2 dB | <= 0.3 dB | <= 0.5 dB | |
 
-**Crossings, run once outside CI** on the drawn core, as merged for the datasheet's run
-(2026-12-22), every row met in each:
+**Crossings, run once outside CI** on the drawn core with its first 8 um neutralising plates
+(2026-12-22, before the 12 um plates of docs/failures.md, 39), every row met in each:
 
 - fast and hot on the low supplies (`signoff sim signoff/bomvar.toml codes noise power unit
   switch powerup stability --corner fast_hot --at vdd=1.425 --at vddd=1.08 --samples 0`):

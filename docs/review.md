@@ -20,7 +20,7 @@ The design review's findings, R1 to R9:
 | R5 | Reset state contradicts the switch default | logic bench: reset gives code 5, invariant checked every cycle including reset (`logic.failures`) | yes, for the decoder; the make-before-break sequencer is not built yet (signoff/pending, sequencer) |
 | R6 | Unpowered logic leaves the steering undefined | switch cell enforces db at vb_on whenever sb is not, for every input state and vddd off: switch bench (`switch_faults`, `switch_idd_ua`); power-up bench of the whole macro at slow_cold, vdd first with vddd at 0 and vddd first (`powerup.vce_min_v`, `powerup.steering_faults`, project rows powerup_vce and powerup_steering) | yes; figures in the datasheet, 5 |
 | R7 | Charge sharing on vb_on and vb_off at a code change | reservoirs of 20 times a switched base net in bomvar_bias; break-before-make selector drive in bomvar_switch; switch bench with `rail_dip_mv`, `settle_ns`, `vce_min_v` | not built (pending): needs the make-before-break sequencer |
-| R8 | Stability checked only in band, differential only | stability bench, 0.1 to 100 GHz, every code, differential and common mode, output common mode open, 25 ohm and shorted (`k_min`, `mu_min`, project rows >= 1); centre-tap series R + C in the balun model; base stoppers in the buffer | yes: worst K 112 (tt), worst mu 1.0011 (fast_cold, at 0.1 GHz, where the DC blocks put \|S22\| near 1) over the five corners, on the extracted core (the run of the datasheet, 5) |
+| R8 | Stability checked only in band, differential only | stability bench, 0.1 to 100 GHz, every code, differential and common mode, output common mode open, 25 ohm and shorted (`k_min`, `mu_min`, project rows >= 1); centre-tap series R + C in the balun model; base stoppers in the buffer | yes: worst K 200 (tt), worst mu 1.0011 (fast_cold, at 0.1 GHz, where the DC blocks put \|S22\| near 1) over the five corners, on the extracted core (the run of the datasheet, 5) |
 | R9 | P1dB stretch row out of reach with a 1.5 mA buffer | model bench `p1db_in_dbm`, cross-checked by a 24 GHz transient | not built (signoff/pending, model) |
 
 ## 2. The second review of the design

@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------
 # bomvar: the build, the benches and the sign-off (make codes, make test; the datasheet, 2)
 # ------------------------------------------------------------------------------
-# Netlists come from the xschem leaf cells into build/netlist; every simulation runs through
-# signoff (signoff/bomvar.toml), which supplies the kit's models, the corner and the cells.
+# Netlists come from the xschem leaf cells into build/netlist, and the drawn core from its script
+# into build/layout (make layout), before every simulation; each runs through signoff
+# (signoff/bomvar.toml), which supplies the kit's models, the corner and the cells, and extracts
+# the core.
 # Before its first Python step make installs requirements.txt into $(PYTHON), so that a fresh
 # clone needs no set-up of its own (docs/design.md, 6). JOBS=N limits signoff to N cores
 # (default: all the process may use).
@@ -49,19 +51,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 build/netlist/bomvar_core.spice: xschem/bomvar_slice.sch xschem/bomvar_slice.sym
 
 # The main job: S21, phase and S11 per code at the typical corner, as a table.
-codes: python-deps netlists
+codes: python-deps netlists layout
 	signoff sim $(CONFIG) codes --corner tt $(SIGNOFF_J)
 	$(PYTHON) python/reduce.py codes --table --dir build/signoff/bomvar.sim.codes/spec/codes/tt
 
 # .sp and .noise over all codes at a corner (slow, fast, tt or one corner's name).
-sim: python-deps netlists
+sim: python-deps netlists layout
 	signoff sim $(CONFIG) codes noise --corner $(SIM_CORNERS) $(SIGNOFF_J)
 
 # Fixed-seed mismatch of the gain steps: 30 samples at tt; SEED picks the draw.
-mc: python-deps netlists
+mc: python-deps netlists layout
 	signoff sim $(CONFIG) steps --corner tt --seed $(SEED) $(SIGNOFF_J)
 
-unit stability kick: python-deps netlists
+unit stability kick: python-deps netlists layout
 	signoff sim $(CONFIG) $@ --corner $(SIM_CORNERS) $(SIGNOFF_J)
 
 # The sequencer's RTL bench (Icarus) and its synthesis check (Yosys).

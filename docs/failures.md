@@ -308,3 +308,8 @@ T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant o
     `$(MAKE) -s pending` to print the pending list, and make runs any line that calls
     `$(MAKE)` even under -n. Fix: the line prints the pending list itself (SHOW_PENDING);
     `make -n test` now only prints.
+
+T2. **`make codes` stopped on a fresh clone once the core was drawn.** Every run row read "there
+    is no file build/layout/bomvar_core.gds": signoff/bomvar.toml gives bomvar_core its layout,
+    but only the signoff target drew it. Fix: codes, sim, mc, unit, stability and kick depend on
+    `layout` too; `make codes` in a fresh clone with an empty HOME then printed the table.

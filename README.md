@@ -122,7 +122,7 @@ sigmas are over 30 fixed-seed mismatch samples.
 The drawn core (signoff/core.toml, SIGNOFF PASS): DRC clean, LVS matched, 34,807 um2, the
 planted crossed-bases fault caught by LVS. The macro (SIGNOFF OPEN): everything failing is on
 signoff/pending, the model and flow rows, which are not built; its planted fault (segment 2's
-bases swapped in the drawing) is caught by the step rows. CI time: `.ci/run` took 10 min 31 s and, on the last commit, 11 min 15 s
+bases swapped in the drawing) is caught by the step rows. CI time: `.ci/run` took 10 min 31 s, 11 min 15 s and, on the last commit, 10 min 45 s
 on 8 cores, about 70 CPU-minutes in all, so about 35 to 40 minutes on a 2-core machine.
 
 ## 6. Layout of the project

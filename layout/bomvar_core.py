@@ -38,13 +38,17 @@ MIM_W = "18u"       # base-net bypass cap_cmim, 18 um square
 SEGMENTS = {"0": 8, "1": 6, "2": 4, "3": 3, "4": 2, "F": 5}   # units per segment
 # Common-centroid order of the 28 columns: each segment mirrored about the centre; the odd
 # segments 3 and F put one unit each on the two centre columns (centroids 0.17 and 0.1 column off).
-# Beyond the centroid, every segment has about the same mean square distance from the centre
-# (65 column pitches squared; 60 for segment 3, 72 for segment 4, whose one pair can't do
-# better): the collector line is not short at 24 GHz, and a unit's current reaches the port
-# with a gain and phase that depend on its distance, evenly to first order, so segments spread
-# alike step alike (the per-column ladder below shows it; an interleaved order with segment 4
-# at the centre did not). Outermost column first.
-LEFT = ["1", "F", "0", "2", "3", "4", "0", "0", "0", "2", "1", "F", "1"]
+# The collector line is not short at 24 GHz: a unit's current reaches the port with a gain and
+# phase that depend on its place along the line. A column scan of the per-column ladder below
+# (one column at a time on its signal path, S21 at 24 GHz, slow_hot and fast_cold) gave each
+# column's share: 1.105 of the mean at the row ends, 0.849 at the centre, and a phase 3.2 deg
+# apart, a smooth curve that is not quadratic in the distance. The order puts each segment where
+# its columns' mean share is the row's, so every code's gain goes as its count of units: the
+# ladder then moves each step by 0.011 dB at most, the range by 0.015 dB and the phase spread by
+# 0.12 deg, against the lumped R and L that the benches use (docs/failures.md, 40). The earlier
+# order, which matched only each segment's mean square distance, moved the code 4 to 5 step by
+# 0.19 dB and the range by 0.27 dB. Outermost column first.
+LEFT = ["0", "F", "1", "3", "0", "2", "1", "4", "F", "2", "0", "0", "1"]
 ORDER = LEFT + ["3", "F"] + LEFT[::-1]
 assert all(ORDER.count(k) == n for k, n in SEGMENTS.items()) and len(ORDER) == 28
 # Base nets of each segment (signal base, dump base); F is the fixed share on vb_on / vb_off.

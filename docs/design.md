@@ -220,8 +220,13 @@ to end, near the load's own reactance: the script that draws the lines also writ
 series R and L from drawn length and width (layout/bomvar_wiring.spice, generated), and every
 row is run with them (the second review of the design, case 3). CI uses one R and L per port,
 a twelfth of each line's own (each line fed at its middle), because the extraction is flat,
-one net a line, and can't take a ladder; a per-column ladder is run outside CI against it
-(signoff/pending, layout-ladder). The passives stay lumped models outside the drawn core.
+one net a line, and can't take a ladder; a per-column ladder is run outside CI against it.
+A column's share of S21 depends on its place along the collector line (at slow_hot 1.105 of the
+mean at the row ends, 0.849 at the centre), so the column order is chosen from a scan of those
+shares: each code's gain goes as its count of units, and the ladder moves every step by
+0.012 dB at most, the range by 0.017 dB and the phase spread by 0.12 deg against the lumped
+form, within a tenth of each margin (docs/failures.md, 40). The passives stay lumped models
+outside the drawn core.
 
 ## 6. Files, set-up and tests
 

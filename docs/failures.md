@@ -300,6 +300,28 @@ summed over its neighbours), `signoff run signoff/core.toml` (the core's phase s
     and 0.04 dB of NF at slow_hot (`signoff run signoff/core.toml --only spec`, then codes,
     noise and unit at tt, slow_hot and fast_cold, each plate length in a scratch copy).
 
+40. **A segment's place along the collector line moved the steps and the range.** The
+    per-column ladder (layout/bomvar_core.py -rd ladder=DIR: each column on its own node of an
+    R-L ladder, against the lumped R and L at the ports that every bench uses) moved the code 4
+    to 5 step by +0.19 dB, the range by +0.27 dB and the phase spread by +0.29 deg at slow_hot,
+    more than a tenth of their margins (the second review of the design, case 3). Cause: the
+    column order matched only each segment's mean square distance from the centre, but a
+    column's share of S21 is not quadratic in its distance. A column scan of the ladder form (a
+    scratch copy in which each column's bases are driven on their own; S21 at 24 GHz with no
+    column on, then each column alone, 29 runs) gave each column's share: 1.105 of the mean at
+    the row ends, 0.849 at the centre, the phase 3.2 deg apart. Summed per code, the scan
+    foretold the ladder's changes (+0.195 dB, +0.267 dB, +0.28 deg) within 0.01 dB. Fix: the
+    order that makes each code's sum of shares go as its count of units, found by a search over
+    mirrored orders on the scans at slow_hot and fast_cold. Ladder less lumped on the codes bench
+    (both forms from the schematic's slices with the extraction's line capacitance, `signoff sim
+    signoff/bomvar.toml codes --corner C -j 2` with the form in place of the core, a scratch
+    copy): smallest step +0.006, +0.002, +0.003 dB, largest -0.010, -0.010, -0.012 dB, every
+    step within 0.012 dB, range -0.006, -0.017, -0.017 dB, phase spread -0.10, +0.07, -0.12 deg
+    at slow_hot, fast_cold and tt; S21 -0.24, -0.33, -0.33 dB alike at every code (the lumped
+    twelfth is light), within a tenth of its margin. On the extracted core with the lumped R and
+    L, nothing moved (slow_hot S21 14.87 dB, steps 2.91 to 3.25 dB, range 15.51 dB; the core's
+    own phase row 3.69 deg), DRC and LVS clean.
+
 ## Tests and set-up
 
 T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant only to print

@@ -31,7 +31,7 @@ The second review's cases and what was run for each:
 |---|---|---|---|
 | 1 | No bit order between the sequencer's enables and the unequal segments | Read the blocks: the map is now stated once (bit 0 = 8 units, 1 = 6, 2 = 4, 3 = 3, 4 = 2; code k dumps bits 0 .. k-1) in bomvar design, 3, and in logic/bomvar_seq.sv, xschem/bomvar_core.sch and spice/bomvar.spice. The RTL bench writes spice/codes.spice from the enables the RTL outputs, and every SPICE bench drives the enables from it; signoff's rebuilt check compares the committed table with the one the RTL gives (the review of the first cut, F9) | held; fixed |
 | 2 | K and mu at the ports cannot show an internal common-mode oscillation | kick bench (benches/kick.sp): 5 ps kicks into rfin and outp and a 5 mV vdd step; codes 0 and 5 with the output common mode open, at 25 ohm and shorted, codes 1 to 4 open and at 25 ohm (the terminations that rang longest), every corner; late over early peak-to-peak at the input bases, collectors and outputs, common and differential (project row ring <= 0.1, a lossless reference tank checks the integration) | held as a risk, not shown as a failure: no ringing at any code; figures in the datasheet, 5 |
-| 3 | C-only extraction leaves out wiring inductance comparable to the load | layout/bomvar_core.py writes the lines' series R and L from drawn length and width (layout/bomvar_wiring.spice, generated, held equal to the build by signoff/core.toml's rebuilt check); spice/bomvar.spice puts them at the core's ports in every bench (one R and L per port, since the extraction is one net a line); a per-column ladder against it, run outside CI | built, lumped form in CI; the ladder moves the smallest step, range and code 4 to 5 step by more than a tenth of their margins (signoff/pending, layout-ladder) |
+| 3 | C-only extraction leaves out wiring inductance comparable to the load | layout/bomvar_core.py writes the lines' series R and L from drawn length and width (layout/bomvar_wiring.spice, generated, held equal to the build by signoff/core.toml's rebuilt check); spice/bomvar.spice puts them at the core's ports in every bench (one R and L per port, since the extraction is one net a line); a per-column ladder against it, run outside CI | built: the lumped form in CI; the per-column ladder, run outside CI, moves every step by 0.012 dB at most, the range by 0.017 dB and the phase spread by 0.12 deg with the column order set from a column scan (docs/failures.md, 40) |
 
 ## 3. The review of the first cut
 

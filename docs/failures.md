@@ -322,6 +322,16 @@ summed over its neighbours), `signoff run signoff/core.toml` (the core's phase s
     L, nothing moved (slow_hot S21 14.87 dB, steps 2.91 to 3.25 dB, range 15.51 dB; the core's
     own phase row 3.69 deg), DRC and LVS clean.
 
+41. **Direct convergence, a third attempt: a full .nodeset.** The power bench's operating point
+    at tt (the deck signoff wrote, its .tran replaced by .op, ngspice run alone) took 2.2 s with
+    one dynamic gmin stepping after "The temperature limiting function received NaN". With
+    itl1=1000, with reltol=1e-3, or with gmin=1e-12, the direct Newton run still stopped at the
+    same NaN. With a .nodeset of all 825 nets from that converged solution, it stopped there too
+    and took 13.9 s: the NaN comes from the kit's npn13G2 model at the first iteration, from its
+    internal nodes (which a .nodeset can't reach) on devices whose Vbe is 0 or reverse, as in
+    19. Not fixed: the compensation junctions are such devices by design, and the model is the
+    kit's (signoff/pending, op-direct, with the attempts of 19 and this one).
+
 ## Tests and set-up
 
 T1. **`make -n test` ran the whole sign-off.** A dry run of `make test`, meant only to print

@@ -45,7 +45,7 @@ The review of the first cut's findings, F1 to F11, each with its guard and wheth
 | F4 | Estimated wire loads only on the core's collector and shared nodes | an estimated load on every long net of every cell until it is drawn; every row | yes: switch outputs, buffer input and output, bias rails carry estimates; the core's are gone, replaced by its extraction |
 | F5 | Plain R and C inside the macro follow no corner or mismatch; the spirals have no capacitance | kit devices (cap_cmim, rppd, rhigh) and a spiral's own capacitance; every row | yes: spice/passives.spice (cap_cmim, rsil; the load's rppd removed in the retune), each spiral with its own capacitance; tests/test_passives.py |
 | F6 | Benches with ideal stand-ins around the block (switch and unit benches) | switch and unit benches with rails from the bias cell, enables through real drivers, base nets loaded by the core | yes: switch bench (rails from bomvar_bias, sg13g2_buf_2-sized drivers, base nets loaded by the core); unit bench inside the real array |
-| F7 | Every operating point needs dynamic gmin stepping; CI about 80 min on 2 cores | CI time on 8 cores and on 2 (.ci/run within 30 minutes on 8) | in part: a switch cell of 24 MOS a segment (was 42) and options; a steps sample takes about 10 s of CPU (was 20.5 s on this machine, 34 to 54 s in CI), but every operating point still takes one gmin stepping (signoff/pending, op-direct); CI time in the datasheet, 5 |
+| F7 | Every operating point needs dynamic gmin stepping; CI about 80 min on 2 cores | CI time on 8 cores and on 2 (.ci/run within 30 minutes on 8) | in part: a switch cell of 24 MOS a segment (was 42) and options; a steps sample takes about 10 s of CPU (was 20.5 s on this machine, 34 to 54 s in CI), but every operating point still takes one gmin stepping: out of reach after three recorded attempts (docs/failures.md, 19 and 41; signoff/pending, op-direct); CI time in the datasheet, 5 |
 | F8 | Worst-of picks untested; stability and kick reductions without known answers or garbled inputs; two tests assert nothing | pytest: tests/test_worst_of.py (S11 over the codes, smallest and largest step, phase spread, with unequal values rising, falling and with the worst inside); tests/test_stability.py (K and mu known answers, the worst point first, last and inside, the kick's worst ratio and tank, garbled and missing files); the two swapped-port tests now assert the figures they pass, and tests/test_every_test_asserts.py finds any test function without an assertion. Each of the four mutations named (s11_max from the last code, step_max from the last step, k_min as a max, the kick's worst as a min) fails at least two tests on a scratch copy | yes |
 | F9 | The project judged what signoff judges: the Makefile grepped 'failures = 0' and diffed the generated table | the locked row logic_failures judges the bench's `failures`; `make logic-run` fails only when the bench could not run; a [[rebuilt]] entry in signoff/bomvar.toml compares spice/codes.spice with the table the RTL writes (build/logic/codes.spice); `signoff run signoff/bomvar.toml --only rebuilt,lock` | yes |
 | F10 | make codes failed on a fresh machine ('No module named skrf') | requirements.txt, pinned; make installs it into `$(PYTHON)` before its first Python step; `make codes` and `make netlists pytest logic-run` run in a fresh clone with a new venv and an empty HOME (`env -i`) | yes |

@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# bomvar: the model bench: block runs, fit, OpenVAF, the model against the transistors
+# ------------------------------------------------------------------------------
+"""The model bench (signoff/bomvar.toml, bench model; bomvar design (docs/design.md), 7).
+
+Run by signoff once a corner, from the project's root, with SIGNOFF_HEADER (the corner's
+models, options, temperature, vdd), SIGNOFF_NETLIST (the cells as signoff supplies them,
+the core extracted) and SIGNOFF_DIR (the run folder). In the run folder, in this order:
+
+  1. OpenVAF compiles model/bomvar.va into bomvar.osdi.
+  2. Block run 2, the buffer (buffer.sp: a_p, a_n, its input admittance, its draw on vbuf)
+     and its DC sweep (bufdc.sp, on the cell with its output DC blocks shorted).
+  3. Block run 1, the front per code (front.sp), loaded by the buffer's input, and the
+     input stage's DC sweep at code 0 (stage.sp).
+  4. The fit (bomvar_rf.model_fit) into model_card.inc.
+  5. The compiled model's S21 per code (model_sp.sp) and its tones at code 0 (model_tone.sp).
+  6. The transistors' S21 per code, the whole macro (macro.sp).
+
+Prints, once all is computed: s21_err_db (the worst code's |S21 model - S21 transistors|,
+dB), phase_err_deg (the same for the phase), p1db_in_dbm (input P1dB at code 0 from the
+model), the fitted parameters, and a table per code on '#' lines. Exits 1, printing no
+figure, when a compile, a simulation or the fit fails.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+import numpy as np  # noqa: E402
+
+from bomvar_rf import read_wrdata, ReduceError  # noqa: E402
+from bomvar_rf import model_fit as mf  # noqa: E402
+
+BENCH = os.path.join(ROOT, "benches", "model")
+VA = os.path.join(ROOT, "model", "bomvar.va")
+TONE_DBM = list(range(-40, 6))          # model_tone.sp: -40 to +5 dBm, file index dBm + 40
+
+# ngspice log lines that void a run (as signoff reads a deck's log), and the fallback of a
+# failed operating point, which leaves nodes unsettled.
+BAD_LOG = re.compile(r"(?im)^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                     r"interrupted due to error|timestep too small|no such command|"
+                     r"is not a valid .* line, ignored|^undefined parameter|"
+                     r"unable to open input file|transient op finished|"
+                     r"^too (few|many) parameters for subcircuit")
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: the model bench runs under signoff "
+                         f"(signoff sim signoff/bomvar.toml model)")
+    return value
+
+
+def run(cmd, log, folder):
+    with open(os.path.join(folder, log), "w") as fh:
+        done = subprocess.run(cmd, cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
+    text = open(os.path.join(folder, log), errors="replace").read()
+    return done.returncode, text
+
+
+def ngspice(deck, folder, header, netlist, outputs, transistors=True):
+    """Run one of the bench's decks in folder: the corner's header and the cells first (for
+    the transistor decks), $ROOT replaced. Fails unless ngspice exits 0 with a clean log and
+    writes every file of outputs afresh."""
+    body = open(os.path.join(BENCH, deck)).read().replace("$ROOT", ROOT)
+    head = [f"* bomvar model bench: {deck} at {os.environ.get('SIGNOFF_CORNER', '?')}"]
+    if transistors:
+        head += [f'.include "{header}"', f'.include "{netlist}"']
+    name = deck.replace(".sp", "_run.sp")
+    with open(os.path.join(folder, name), "w") as fh:
+        fh.write("\n".join(head) + "\n" + body)
+    for out in outputs:
+        path = os.path.join(folder, out)
+        if os.path.exists(path):
+            os.remove(path)
+    log = deck.replace(".sp", ".log")
+    code, text = run(["ngspice", "-b", name], log, folder)
+    bad = BAD_LOG.search(text)
+    if code != 0 or bad:
+        why = bad.group(0).strip() if bad else f"exit status {code}"
+        raise BenchError(f"ngspice {deck}: {why}; see {os.path.join(folder, log)}")
+    missing = [o for o in outputs if not os.path.isfile(os.path.join(folder, o))]
+    if missing:
+        raise BenchError(f"ngspice {deck} wrote no {' '.join(missing)}; see "
+                         f"{os.path.join(folder, log)}")
+    return text
+
+
+def buffer_dc_subckt(netlist):
+    """bomvar_buffer as signoff supplies it, renamed bomvar_buffer_dc, with each MIM whose
+    one end is an output port (the DC blocks) shorted by 1 mohm."""
+    text = open(netlist, errors="replace").read()
+    m = re.search(r"(?ims)^\.subckt\s+bomvar_buffer\s.*?^\.ends\b[^\n]*", text)
+    if not m:
+        raise BenchError(f"{netlist} holds no .subckt bomvar_buffer")
+    out, shorted = [], 0
+    for line in m.group(0).split("\n"):
+        w = line.split()
+        if line.lower().startswith(".subckt"):
+            line = re.sub(r"(?i)bomvar_buffer", "bomvar_buffer_dc", line, count=1)
+        elif line.lower().startswith(".ends"):
+            line = ".ends bomvar_buffer_dc"
+        elif (len(w) >= 4 and w[0][0] in "xX" and "cap_cmim" in (t.lower() for t in w)
+              and {w[1].lower(), w[2].lower()} & {"outp", "outn"}):
+            line = f"r{w[0]}_dc {w[1]} {w[2]} 1e-3"
+            shorted += 1
+        out.append(line)
+    if shorted != 2:
+        raise BenchError(f"bomvar_buffer in {netlist}: {shorted} output DC blocks found, "
+                         f"expected 2")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    header, netlist, folder = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+    folder = os.path.abspath(folder)
+
+    # 1. the model, compiled
+    osdi = os.path.join(folder, "bomvar.osdi")
+    if os.path.exists(osdi):
+        os.remove(osdi)
+    code, text = run(["openvaf", VA, "-o", osdi], "openvaf.log", folder)
+    if code != 0 or not os.path.isfile(osdi):
+        raise BenchError(f"openvaf failed on {VA}; see {os.path.join(folder, 'openvaf.log')}")
+
+    # 2. block run 2: the buffer, and its DC sweep
+    with open(os.path.join(folder, "buffer_dc.inc"), "w") as fh:
+        fh.write(buffer_dc_subckt(netlist))
+    text = ngspice("buffer.sp", folder, header, netlist, ["buffer_p.txt", "buffer_n.txt"])
+    found = re.findall(r"(?m)^model_ibuf\s+(\S+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError("buffer.sp printed no model_ibuf")
+    ibuf = float(found[0])
+    if not (math.isfinite(ibuf) and ibuf >= 0):
+        raise BenchError(f"buffer.sp: the buffer's draw on vbuf is {ibuf}")
+    buf = mf.buffer_block(os.path.join(folder, "buffer_p.txt"),
+                          os.path.join(folder, "buffer_n.txt"))
+    load = mf.front_load(buf["y11"], buf["y21"], buf["y12"], buf["y22"])
+    with open(os.path.join(folder, "front_load.inc"), "w") as fh:
+        fh.write("* the buffer's input at 24 GHz and its DC draw on vbuf, from buffer.sp\n")
+        fh.write(".param " + " ".join(f"{k}={v:.9e}" for k, v in load.items())
+                 + f" ibuf={ibuf:.9e}\n")
+    ngspice("bufdc.sp", folder, header, netlist, ["bufdc.txt"])
+
+    # 3. block run 1: the front per code, and the input stage's DC sweep
+    ngspice("front.sp", folder, header, netlist,
+            [f"front_c{k}.txt" for k in range(mf.N_CODES)])
+    ngspice("stage.sp", folder, header, netlist, ["stage.txt"])
+
+    # 4. the fit
+    fronts = [mf.front_block(os.path.join(folder, f"front_c{k}.txt")) for k in range(mf.N_CODES)]
+    s21_fit = [complex(mf.cascade_s21(f["v(cp)"], f["v(cn)"], buf["a_p"], buf["a_n"]))
+               for f in fronts]
+    a2 = mf.buffer_gain(buf["a_p"], buf["a_n"])
+    r1 = abs(fronts[0]["vd_in"])
+    d = read_wrdata(os.path.join(folder, "stage.txt"))
+    stage = mf.fit_compression(d.real("vd"), d.real("id"), d.path)
+    d = read_wrdata(os.path.join(folder, "bufdc.txt"))
+    bufc = mf.fit_compression(d.real("vd"), d.real("vod"), d.path)
+    params = {f"s21_db_{k}": 20 * math.log10(abs(s)) for k, s in enumerate(s21_fit)}
+    params |= {f"phase_deg_{k}": math.degrees(math.atan2(s.imag, s.real))
+               for k, s in enumerate(s21_fit)}
+    params |= {"r1": r1, "vsat1": stage["vsat"], "pw1": stage["pw"], "e1": stage["e"],
+               "a2": a2, "vsat2": bufc["vsat"], "pw2": bufc["pw"], "e2": bufc["e"]}
+    with open(os.path.join(folder, "model_card.inc"), "w") as fh:
+        fh.write(f"* the fit at {os.environ.get('SIGNOFF_CORNER', '?')} (benches/model/model.py)\n")
+        fh.write(".model bomvar_fit bomvar\n")
+        for k, v in params.items():
+            fh.write(f"+ {k}={v:.9g}\n")
+
+    # 5. the compiled model
+    ngspice("model_sp.sp", folder, header, netlist,
+            [f"model_c{k}.txt" for k in range(mf.N_CODES)], transistors=False)
+    ngspice("model_tone.sp", folder, header, netlist,
+            [f"tone_{n}.txt" for n in range(len(TONE_DBM))], transistors=False)
+    s21_model = [mf.s21_of(os.path.join(folder, f"model_c{k}.txt")) for k in range(mf.N_CODES)]
+    gain = []
+    for n, p in enumerate(TONE_DBM):
+        d = read_wrdata(os.path.join(folder, f"tone_{n}.txt"))
+        amp_in = math.sqrt(8 * mf.Z_IN * 1e-3 * 10 ** (p / 10))
+        gain.append(20 * math.log10(mf.fundamental(d.require_scale("time"), d.real("vod"))
+                                    / amp_in))
+    p1db = mf.p1db_dbm(TONE_DBM, gain)
+
+    # 6. the transistors, the whole macro
+    ngspice("macro.sp", folder, header, netlist, [f"macro_c{k}.txt" for k in range(mf.N_CODES)])
+    s21_tr = [mf.s21_of(os.path.join(folder, f"macro_c{k}.txt")) for k in range(mf.N_CODES)]
+
+    # figures
+    db = lambda s: 20 * math.log10(abs(s))            # noqa: E731
+    deg = lambda s: math.degrees(math.atan2(s.imag, s.real))  # noqa: E731
+    err_db = [db(m) - db(t) for m, t in zip(s21_model, s21_tr)]
+    err_deg = [(deg(m / t) + 180.0) % 360.0 - 180.0 for m, t in zip(s21_model, s21_tr)]
+    lines = [f"# model bench at {os.environ.get('SIGNOFF_CORNER', '?')}: S21 at 24 GHz, "
+             f"the compiled model against the transistors (whole macro)",
+             "# code  model dB  transistors dB  diff dB  model deg  transistors deg  diff deg"]
+    for k in range(mf.N_CODES):
+        lines.append(f"# {k:4d}  {db(s21_model[k]):8.3f}  {db(s21_tr[k]):14.3f}  "
+                     f"{err_db[k]:+7.3f}  {deg(s21_model[k]):9.2f}  {deg(s21_tr[k]):15.2f}  "
+                     f"{err_deg[k]:+8.3f}")
+    lines.append(f"# input stage fit: rms {stage['rms'] * 1e3:.2f} mV of drive; "
+                 f"buffer fit: rms {bufc['rms'] * 1e3:.2f} mV of drive")
+    figures = {"s21_err_db": max(abs(e) for e in err_db),
+               "phase_err_deg": max(abs(e) for e in err_deg),
+               "p1db_in_dbm": p1db}
+    figures |= {f"s21_model_db_c{k}": db(s) for k, s in enumerate(s21_model)}
+    figures |= {f"s21_tr_db_c{k}": db(s) for k, s in enumerate(s21_tr)}
+    figures |= {f"phase_model_deg_c{k}": deg(s) for k, s in enumerate(s21_model)}
+    figures |= {f"phase_tr_deg_c{k}": deg(s) for k, s in enumerate(s21_tr)}
+    figures |= {f"fit_{k}": v for k, v in params.items() if not k.startswith(("s21", "phase"))}
+    figures["buffer_ibuf_ua"] = ibuf * 1e6
+    for k, v in figures.items():
+        if not math.isfinite(v):
+            raise BenchError(f"figure {k} is {v}")
+    with open(os.path.join(folder, "model_table.txt"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+    out = lines + [f"{k} = {v:.6f}" for k, v in figures.items()]
+    sys.stdout.write("\n".join(out) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ReduceError, OSError, ValueError) as exc:
+        print(f"model bench: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,98 @@
+// ------------------------------------------------------------------------------
+// bomvar: the macro's behavioural model at 24 GHz (Verilog-A, compiled with OpenVAF)
+// ------------------------------------------------------------------------------
+// Ports: rfin, 50 ohm single-ended; outp, outn, 100 ohm differential; code, the gain code as a
+// voltage (0 = maximum gain, rounded, held to 0..5). Valid at 24 GHz, into 100 ohm.
+//
+//   vs   = 2 V(rfin)                                  source EMF: rfin is matched, I = V / rin
+//   u    = rapp3(r1 vs; vsat1, pw1, e1) / r1          input pair, referred back to the source
+//   c    = h_k (cos(phi_k) u + sin(phi_k) / w0 du/dt) buffer input; h_k = |S21_k| / (sqrt(2) a2)
+//   vod  = a2 rapp3(c; vsat2, pw2, e2)                buffer output into 100 ohm
+//   I(outp,outn) = (V(outp,outn) - 2 vod) / rout      a Thevenin source behind rout
+//   rapp3(x; v, p, e) = x (1 + e x^2) / (1 + (x / v)^(2 p))^(1 / (2 p))
+//                                                     unit slope at 0, clips near +-v; e is a
+//                                                     third-order term (the untailed pair
+//                                                     expands before it clips)
+//
+// At 24 GHz, du/dt = j w0 u, so the small-signal S21 = sqrt(2) vod / vs = |S21_k| e^(j phi_k).
+// The phase is built from a plain and a ddt term: OpenVAF compiles continuous-time Verilog-A
+// only, so no delay. Every parameter is written by the model bench's fit (benches/model/
+// model.py, python/bomvar_rf/model_fit.py) at the corner it runs; the defaults below are its
+// tt fit and only keep the model usable alone. Where each comes from:
+//   s21_db_k, phase_deg_k  the cascade of block runs 1 (front.sp, per code: v(cp), v(cn)) and
+//                          2 (buffer.sp: a_p, a_n), S21 = sqrt(2) (a_p v(cp) + a_n v(cn))
+//   r1                     |v(inp,inn) - v(ep,en)| per source volt, block run 1 at code 0
+//   vsat1, pw1, e1         fit of rapp3 to the input stage's DC sweep (stage.sp, code 0):
+//                          i(cp) - i(cn) against v(inp,inn) - v(ep,en)
+//   a2                     |a_p - a_n| / 2, the buffer's differential gain, block run 2
+//   vsat2, pw2, e2         fit of rapp3 to the buffer's DC sweep (bufdc.sp): v(outp,outn)
+//                          into 100 ohm against v(cp,cn), output DC blocks shorted
+`include "disciplines.vams"
+`include "constants.vams"
+
+module bomvar(rfin, outp, outn, code);
+    inout rfin, outp, outn;
+    input code;
+    electrical rfin, outp, outn, code;
+
+    parameter real f0 = 24e9 from (0:inf);          // the model's one frequency
+    parameter real rin = 50.0 from (0:inf);         // input port, single-ended
+    parameter real rout = 100.0 from (0:inf);       // output port, differential
+    parameter real s21_db_0 = 17.31;                // S21 at 24 GHz, code 0 (maximum gain)
+    parameter real s21_db_1 = 14.28;
+    parameter real s21_db_2 = 11.11;
+    parameter real s21_db_3 = 8.16;
+    parameter real s21_db_4 = 5.05;
+    parameter real s21_db_5 = 2.13;
+    parameter real phase_deg_0 = 100.8;             // S21's phase at 24 GHz, each code
+    parameter real phase_deg_1 = 98.8;
+    parameter real phase_deg_2 = 97.8;
+    parameter real phase_deg_3 = 97.3;
+    parameter real phase_deg_4 = 96.9;
+    parameter real phase_deg_5 = 96.6;
+    parameter real r1 = 0.434 from (0:inf);         // input pair's drive per source volt
+    parameter real vsat1 = 1.0 from (0:inf);        // input pair's clip, V across the pair
+    parameter real pw1 = 1.0 from (0:inf);          // its knee's sharpness
+    parameter real e1 = 0.0;                        // its third-order term, 1/V^2
+    parameter real a2 = 0.56 from (0:inf);          // buffer's differential gain into 100 ohm
+    parameter real vsat2 = 0.2 from (0:inf);        // buffer's clip, V at its input
+    parameter real pw2 = 2.0 from (0:inf);          // its knee's sharpness
+    parameter real e2 = 0.0;                        // its third-order term, 1/V^2
+
+    real k, g_db, ph, h, w0, vs, u, c, vod;
+
+    analog function real rapp3;
+        input x, v, p, e;
+        real x, v, p, e;
+        begin
+            rapp3 = x * (1.0 + e * x * x) / pow(1.0 + pow(x * x / (v * v), p), 0.5 / p);
+        end
+    endfunction
+
+    analog begin
+        w0 = 2.0 * `M_PI * f0;
+        k = floor(V(code) + 0.5);
+        if (k < 0.5) begin
+            g_db = s21_db_0; ph = phase_deg_0;
+        end else if (k < 1.5) begin
+            g_db = s21_db_1; ph = phase_deg_1;
+        end else if (k < 2.5) begin
+            g_db = s21_db_2; ph = phase_deg_2;
+        end else if (k < 3.5) begin
+            g_db = s21_db_3; ph = phase_deg_3;
+        end else if (k < 4.5) begin
+            g_db = s21_db_4; ph = phase_deg_4;
+        end else begin
+            g_db = s21_db_5; ph = phase_deg_5;
+        end
+        h = pow(10.0, g_db / 20.0) / (sqrt(2.0) * a2);
+        ph = ph * `M_PI / 180.0;
+
+        vs = 2.0 * V(rfin);
+        I(rfin) <+ V(rfin) / rin;
+        u = rapp3(r1 * vs, vsat1, pw1, e1) / r1;
+        c = h * (cos(ph) * u + sin(ph) / w0 * ddt(u));
+        vod = a2 * rapp3(c, vsat2, pw2, e2);
+        I(outp, outn) <+ (V(outp, outn) - 2.0 * vod) / rout;
+    end
+endmodule

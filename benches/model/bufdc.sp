@@ -5,16 +5,19 @@
 * writes bomvar_buffer_dc from the cell as signoff supplies it, into buffer_dc.inc): at 24
 * GHz they pass the signal, at DC they would cut the load off. The 100 ohm load sits
 * between the outputs, so it carries only the differential swing, as the AC-coupled load
-* does. cp and cn are driven at vdd +- vd / 2, vd from -0.6 to 0.6 V; v(outp,outn) into
+* does. cp and cn are driven at their DC level +- vd / 2, vd from -0.6 to 0.6 V, and vbias is
+* loaded by the input pair's draw (front_dc.inc, as in block run 2); v(outp,outn) into
 * bufdc.txt.
 .param code = 0
 .include $ROOT/benches/feed.inc
 .include buffer_dc.inc
+.include front_dc.inc
 xbias irefp vbias vb_on vb_off vbuf vdd 0 bomvar_bias
+ivb vbias 0 dc {ivb}
 xbuf cp cn outp outn vbuf vdd 0 bomvar_buffer_dc
 vdif dif 0 dc 0
-ecp cp 0 vol = 'vdd + 0.5 * v(dif)'
-ecn cn 0 vol = 'vdd - 0.5 * v(dif)'
+ecp cp 0 vol = 'vcp_dc + 0.5 * v(dif)'
+ecn cn 0 vol = 'vcn_dc - 0.5 * v(dif)'
 rl outp outn 100
 rcmp outp 0 1meg
 rcmn outn 0 1meg

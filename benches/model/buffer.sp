@@ -2,18 +2,21 @@
 * bomvar: model bench, block run 2: the buffer into 100 ohm, driven at cp and cn
 * ------------------------------------------------------------------------------
 * The buffer cell with its sinks biased by the bias cell (fed as on the chip, benches/feed.inc),
-* its inputs driven by ideal sources at vdd (the load spirals hold cp and cn within a few mV
-* of it), its outputs into a floating 100 ohm. Two .ac points at 24 GHz, 1 V at cp alone,
+* its inputs driven by ideal sources at the front's DC levels and vbias loaded by the input
+* pair's draw, as in the macro (front_dc.inc: from the front's operating point; before the
+* front has run, vdd and no draw), its outputs into a floating 100 ohm. Two .ac points at 24 GHz, 1 V at cp alone,
 * then at cn alone, into buffer_p.txt and buffer_n.txt: the currents into cp and cn (the
 * input admittances y11, y21 and y12, y22) and v(outp,outn) (the gains a_p, a_n). The
 * operating point gives ibuf, the buffer's draw on vbuf, printed as model_ibuf.
 .param code = 0
 .include $ROOT/benches/feed.inc
+.include front_dc.inc
 xbias irefp vbias vb_on vb_off vbufb vdd 0 bomvar_bias
 vibuf vbufb vbuf 0
 xbuf cp cn outp outn vbuf vdd 0 bomvar_buffer
-vcp cp 0 dc {vdd} ac 1
-vcn cn 0 dc {vdd} ac 0
+ivb vbias 0 dc {ivb}
+vcp cp 0 dc {vcp_dc} ac 1
+vcn cn 0 dc {vcn_dc} ac 0
 rl outp outn 100
 rcmp outp 0 1meg
 rcmn outn 0 1meg

@@ -7,6 +7,9 @@
 * draw on vbuf by ibuf. Driven from 1 V behind 50 ohm at rfin, so that with the buffer's gains
 * S21 = sqrt(2) (a_p v(cp) + a_n v(cn)) (bomvar_rf.model_fit.cascade_s21). One .ac point
 * a code into front_cK.txt: v(cp), v(cn), and the input pair's drive v(inp,inn) - v(ep,en).
+* The operating point at code 0 is printed (model_dc: v(cp), v(cn), v(inp), v(inn) and the
+* input pair's draw on vbias through the balun's centre tap), so that the buffer's block run
+* and the DC sweeps are biased as in the macro.
 .param code = 0
 .include $ROOT/spice/passives.spice
 .include $ROOT/layout/bomvar_wiring.spice
@@ -14,7 +17,8 @@
 .include front_load.inc
 vs src 0 dc 0 ac 1
 rs src rfin 50
-xbalun rfin inp inn vbias 0 bomvar_balun
+xbalun rfin inp inn vbias_b 0 bomvar_balun
+vmvb vbias vbias_b 0
 xle ep en 0 bomvar_le
 xload cp cn vdd 0 bomvar_load
 xcore inp inn ep en cp cn vdd sb4 sb3 sb2 sb1 sb0 db4 db3 db2 db1 db0 vb_on vb_off 0
@@ -35,6 +39,8 @@ ibuf vbuf 0 dc {ibuf}
 .control
 set wr_singlescale
 set wr_vecnames
+op
+echo "model_dc $&v(cp) $&v(cn) $&v(inp) $&v(inn) $&i(vmvb)"
 foreach k 0 1 2 3 4 5
   alterparam code = $k
   reset

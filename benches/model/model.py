@@ -9,10 +9,12 @@ models, options, temperature, vdd), SIGNOFF_NETLIST (the cells as signoff suppli
 the core extracted) and SIGNOFF_DIR (the run folder). In the run folder, in this order:
 
   1. OpenVAF compiles model/bomvar.va into bomvar.osdi.
-  2. Block run 2, the buffer (buffer.sp: a_p, a_n, its input admittance, its draw on vbuf)
-     and its DC sweep (bufdc.sp, on the cell with its output DC blocks shorted).
-  3. Block run 1, the front per code (front.sp), loaded by the buffer's input, and the
-     input stage's DC sweep at code 0 (stage.sp).
+  2. Block run 2, the buffer (buffer.sp), first pass: its input admittance, the front's
+     load, and its draw on vbuf.
+  3. Block run 1, the front per code (front.sp), loaded by the buffer's input; its operating
+     point at code 0 (the collectors' and inputs' DC levels, the input pair's draw on vbias)
+     then biases block run 2's second pass (a_p, a_n), the buffer's DC sweep (bufdc.sp, on
+     the cell with its output DC blocks shorted) and the input stage's (stage.sp, code 0).
   4. The fit (bomvar_rf.model_fit) into model_card.inc.
   5. The compiled model's S21 per code (model_sp.sp) and its tones at code 0 (model_tone.sp).
   6. The transistors' S21 per code, the whole macro (macro.sp).
@@ -124,6 +126,25 @@ def buffer_dc_subckt(netlist):
     return "\n".join(out) + "\n"
 
 
+def write_front_dc(folder, vcp, vcn, vinp, vinn, ivb):
+    with open(os.path.join(folder, "front_dc.inc"), "w") as fh:
+        fh.write("* the front's operating point at code 0 (front.sp), or vdd and no draw before it\n")
+        fh.write(f".param vcp_dc={vcp} vcn_dc={vcn} vinp_dc={vinp} vinn_dc={vinn} ivb={ivb}\n")
+
+
+def buffer_run(folder, header, netlist):
+    """Block run 2 with the front_dc.inc in place: (a_p, a_n, y.., ibuf)."""
+    text = ngspice("buffer.sp", folder, header, netlist, ["buffer_p.txt", "buffer_n.txt"])
+    found = re.findall(r"(?m)^model_ibuf\s+(\S+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError("buffer.sp printed no model_ibuf")
+    ibuf = float(found[0])
+    if not (math.isfinite(ibuf) and ibuf >= 0):
+        raise BenchError(f"buffer.sp: the buffer's draw on vbuf is {ibuf}")
+    return mf.buffer_block(os.path.join(folder, "buffer_p.txt"),
+                           os.path.join(folder, "buffer_n.txt")), ibuf
+
+
 def main():
     header, netlist, folder = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     folder = os.path.abspath(folder)
@@ -136,28 +157,32 @@ def main():
     if code != 0 or not os.path.isfile(osdi):
         raise BenchError(f"openvaf failed on {VA}; see {os.path.join(folder, 'openvaf.log')}")
 
-    # 2. block run 2: the buffer, and its DC sweep
-    with open(os.path.join(folder, "buffer_dc.inc"), "w") as fh:
-        fh.write(buffer_dc_subckt(netlist))
-    text = ngspice("buffer.sp", folder, header, netlist, ["buffer_p.txt", "buffer_n.txt"])
-    found = re.findall(r"(?m)^model_ibuf\s+(\S+)\s*$", text)
-    if len(found) != 1:
-        raise BenchError("buffer.sp printed no model_ibuf")
-    ibuf = float(found[0])
-    if not (math.isfinite(ibuf) and ibuf >= 0):
-        raise BenchError(f"buffer.sp: the buffer's draw on vbuf is {ibuf}")
-    buf = mf.buffer_block(os.path.join(folder, "buffer_p.txt"),
-                          os.path.join(folder, "buffer_n.txt"))
-    load = mf.front_load(buf["y11"], buf["y21"], buf["y12"], buf["y22"])
+    # 2. block run 2, first pass: the buffer's input admittance (the front's load) and its
+    # draw on vbuf, with vdd at its inputs and no input pair on vbias
+    write_front_dc(folder, "{vdd}", "{vdd}", "0", "0", "0")
+    buf0, ibuf = buffer_run(folder, header, netlist)
+    load = mf.front_load(buf0["y11"], buf0["y21"], buf0["y12"], buf0["y22"])
     with open(os.path.join(folder, "front_load.inc"), "w") as fh:
         fh.write("* the buffer's input at 24 GHz and its DC draw on vbuf, from buffer.sp\n")
         fh.write(".param " + " ".join(f"{k}={v:.9e}" for k, v in load.items())
                  + f" ibuf={ibuf:.9e}\n")
-    ngspice("bufdc.sp", folder, header, netlist, ["bufdc.txt"])
 
-    # 3. block run 1: the front per code, and the input stage's DC sweep
-    ngspice("front.sp", folder, header, netlist,
-            [f"front_c{k}.txt" for k in range(mf.N_CODES)])
+    # 3. block run 1: the front per code; its operating point at code 0 biases the rest
+    text = ngspice("front.sp", folder, header, netlist,
+                   [f"front_c{k}.txt" for k in range(mf.N_CODES)])
+    found = re.findall(r"(?m)^model_dc((?:\s+\S+){5})\s*$", text)
+    if len(found) != 1:
+        raise BenchError("front.sp printed no model_dc line")
+    dc = [float(v) for v in found[0].split()]
+    if not all(math.isfinite(v) for v in dc):
+        raise BenchError(f"front.sp: operating point {dc}")
+    write_front_dc(folder, *(f"{v:.9e}" for v in dc))
+
+    # block run 2 again, biased as in the macro: the buffer's gains; then the DC sweeps
+    buf, _ = buffer_run(folder, header, netlist)
+    with open(os.path.join(folder, "buffer_dc.inc"), "w") as fh:
+        fh.write(buffer_dc_subckt(netlist))
+    ngspice("bufdc.sp", folder, header, netlist, ["bufdc.txt"])
     ngspice("stage.sp", folder, header, netlist, ["stage.txt"])
 
     # 4. the fit

@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------
 * The core with its lines, Le, the load spirals, the switch and bias cells as in the front
 * run (front.sp), at code 0; the balun's place is taken by sources that hold inp and inn at
-* vbias +- vd / 2, vd from -0.5 to 0.5 V. The differential collector current i(cp) - i(cn)
+* their DC level in the front +- vd / 2, vd from -0.5 to 0.5 V, and by the input pair's draw
+* on vbias (front_dc.inc). The differential collector current i(cp) - i(cn)
 * against the pair's drive v(inp,inn) - v(ep,en), the same drive that the front run
 * records at 24 GHz, into stage.txt.
 .param code = 0
@@ -11,9 +12,11 @@
 .include $ROOT/layout/bomvar_wiring.spice
 .include $ROOT/benches/feed.inc
 .include front_load.inc
+.include front_dc.inc
 vdif dif 0 dc 0
-einp inp 0 vol = 'v(vbias) + 0.5 * v(dif)'
-einn inn 0 vol = 'v(vbias) - 0.5 * v(dif)'
+einp inp 0 vol = 'vinp_dc + 0.5 * v(dif)'
+einn inn 0 vol = 'vinn_dc - 0.5 * v(dif)'
+ivb vbias 0 dc {ivb}
 xle ep en 0 bomvar_le
 xload lp ln vdd 0 bomvar_load
 vmcp lp cp 0

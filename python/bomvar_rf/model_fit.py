@@ -221,9 +221,7 @@ def p1db_dbm(pin_dbm, gain_db):
     if len(over) == 0:
         raise ModelFitError("tones", f"the gain never falls by 1 dB up to {pin[-1]:g} dBm "
                                      f"(least {g.min() - g[0]:+.3f} dB)")
-    i = int(over[0])
-    if i == 0:
-        raise ModelFitError("tones", "the gain is already 1 dB down at the lowest power")
+    i = int(over[0])                        # > 0, since drop[0] = 0
     f = (1.0 - drop[i - 1]) / (drop[i] - drop[i - 1])
     return float(pin[i - 1] + f * (pin[i] - pin[i - 1]))
 

@@ -141,9 +141,16 @@ pex: layout netlists
 	signoff run $(CORE_CONFIG) --only drc,lvs,pex
 	signoff extract $(CORE_CONFIG) bomvar_core
 
-model:
-	@echo "make model: the Verilog-A model is not built yet (signoff/pending, model)." >&2
-	@exit 1
+# The Verilog-A model (model/bomvar.va) against the transistors: the model bench fits it from
+# block runs at the corner, compiles it with OpenVAF (into the run folder under build/), runs it
+# and the whole macro, and prints s21_err_db and p1db_in_dbm; then its table per code (model
+# and transistors' S21 and phase, their difference). CORNER as for make sim: slow and fast run
+# both of their corners, tt or a corner's name that one alone (bomvar design, 7).
+comma := ,
+model: python-deps netlists layout
+	signoff sim $(CONFIG) model --corner $(SIM_CORNERS) $(SIGNOFF_J)
+	@for c in $(subst $(comma), ,$(SIM_CORNERS)); do \
+	  cat build/signoff/bomvar.sim.model/spec/model/$$c/model_table.txt || exit 1; done
 
 clean:
 	rm -rf build

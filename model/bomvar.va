@@ -26,7 +26,9 @@
 //                          i(cp) - i(cn) against v(inp,inn) - v(ep,en)
 //   a2                     |a_p - a_n| / 2, the buffer's differential gain, block run 2
 //   vsat2, pw2, e2         fit of rapp3 to the buffer's DC sweep (bufdc.sp): v(outp,outn)
-//                          into 100 ohm against v(cp,cn), output DC blocks shorted
+//                          into 100 ohm against v(cp,cn), output DC blocks shorted; the
+//                          clip is an output limit (a sink's whole current in the load),
+//                          so vsat2 = the sweep's clip in output volts (g0 vsat) / a2
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -55,7 +57,7 @@ module bomvar(rfin, outp, outn, code);
     parameter real pw1 = 1.0 from (0:inf);          // its knee's sharpness
     parameter real e1 = 0.0;                        // its third-order term, 1/V^2
     parameter real a2 = 0.56 from (0:inf);          // buffer's differential gain into 100 ohm
-    parameter real vsat2 = 0.2 from (0:inf);        // buffer's clip, V at its input
+    parameter real vsat2 = 0.28 from (0:inf);       // buffer's clip, V at its input at 24 GHz
     parameter real pw2 = 2.0 from (0:inf);          // its knee's sharpness
     parameter real e2 = 0.0;                        // its third-order term, 1/V^2
 

@@ -191,3 +191,11 @@ def test_the_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER is not set"):
         bench.main()
+
+
+def test_the_buffers_clip_is_kept_in_output_volts():
+    fit = {"g0": 0.6, "vsat": 0.25}
+    assert mf.clip_at_rf(fit, 0.5) == pytest.approx(0.3)
+    assert mf.clip_at_rf({"g0": -0.6, "vsat": 0.25}, 0.5) == pytest.approx(0.3)
+    with pytest.raises(mf.ModelFitError, match="24 GHz gain 0"):
+        mf.clip_at_rf(fit, 0.0)

@@ -199,7 +199,7 @@ def main():
     params |= {f"phase_deg_{k}": math.degrees(math.atan2(s.imag, s.real))
                for k, s in enumerate(s21_fit)}
     params |= {"r1": r1, "vsat1": stage["vsat"], "pw1": stage["pw"], "e1": stage["e"],
-               "a2": a2, "vsat2": bufc["vsat"], "pw2": bufc["pw"], "e2": bufc["e"]}
+               "a2": a2, "vsat2": mf.clip_at_rf(bufc, a2), "pw2": bufc["pw"], "e2": bufc["e"]}
     with open(os.path.join(folder, "model_card.inc"), "w") as fh:
         fh.write(f"* the fit at {os.environ.get('SIGNOFF_CORNER', '?')} (benches/model/model.py)\n")
         fh.write(".model bomvar_fit bomvar\n")

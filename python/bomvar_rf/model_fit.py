@@ -20,6 +20,8 @@ Each DC sweep (x, y) is fitted by the one curve the model uses,
 
 after y is taken about its value at x = 0 and divided by its slope g0 there: v is the clip,
 p the knee's sharpness, e a third-order term (an untailed pair expands before it clips).
+The buffer's clip is an output limit (a sink's whole current in the load), so the model
+takes it at 24 GHz as |g0| v / a2 (clip_at_rf).
 The compression figure is taken from the compiled model's tones: the fundamental of
 v(outp,outn) over whole periods (fundamental), and the input power at which the gain has
 fallen 1 dB below its small-signal value (p1db_dbm).
@@ -179,6 +181,15 @@ def fit_compression(x, y, where="curve"):
                     best = (rms, v, p, e)
     rms, v, p, e = best
     return {"g0": g0, "y0": y0, "vsat": float(v), "pw": float(p), "e": float(e), "rms": rms}
+
+
+def clip_at_rf(fit, gain_rf) -> float:
+    """The buffer's clip referred to its input at 24 GHz: the DC sweep's clip in output volts,
+    |g0| vsat, over the 24 GHz gain. The follower clips where a sink's current is all in the
+    load, an output limit: at 24 GHz the same output swing takes 1 / gain_rf of input."""
+    if not (gain_rf > 0 and math.isfinite(gain_rf)):
+        raise ModelFitError("buffer", f"24 GHz gain {gain_rf}")
+    return float(abs(fit["g0"]) * fit["vsat"] / gain_rf)
 
 
 # ---------------------------------------------------------------------------

@@ -18,7 +18,7 @@
 // The phase is built from a plain and a ddt term: OpenVAF compiles continuous-time Verilog-A
 // only, so no delay. Every parameter is written by the model bench's fit (benches/model/
 // model.py, python/bomvar_rf/model_fit.py) at the corner it runs; the defaults below are its
-// tt fit and only keep the model usable alone. Where each comes from:
+// tt fit (make model CORNER=tt) and only keep the model usable alone. Where each comes from:
 //   s21_db_k, phase_deg_k  the cascade of block runs 1 (front.sp, per code: v(cp), v(cn)) and
 //                          2 (buffer.sp: a_p, a_n), S21 = sqrt(2) (a_p v(cp) + a_n v(cn))
 //   r1                     |v(inp,inn) - v(ep,en)| per source volt, block run 1 at code 0
@@ -40,26 +40,26 @@ module bomvar(rfin, outp, outn, code);
     parameter real f0 = 24e9 from (0:inf);          // the model's one frequency
     parameter real rin = 50.0 from (0:inf);         // input port, single-ended
     parameter real rout = 100.0 from (0:inf);       // output port, differential
-    parameter real s21_db_0 = 17.31;                // S21 at 24 GHz, code 0 (maximum gain)
-    parameter real s21_db_1 = 14.28;
-    parameter real s21_db_2 = 11.11;
-    parameter real s21_db_3 = 8.16;
-    parameter real s21_db_4 = 5.05;
-    parameter real s21_db_5 = 2.13;
-    parameter real phase_deg_0 = 100.8;             // S21's phase at 24 GHz, each code
-    parameter real phase_deg_1 = 98.8;
-    parameter real phase_deg_2 = 97.8;
-    parameter real phase_deg_3 = 97.3;
-    parameter real phase_deg_4 = 96.9;
-    parameter real phase_deg_5 = 96.6;
-    parameter real r1 = 0.434 from (0:inf);         // input pair's drive per source volt
-    parameter real vsat1 = 1.0 from (0:inf);        // input pair's clip, V across the pair
-    parameter real pw1 = 1.0 from (0:inf);          // its knee's sharpness
-    parameter real e1 = 0.0;                        // its third-order term, 1/V^2
-    parameter real a2 = 0.56 from (0:inf);          // buffer's differential gain into 100 ohm
-    parameter real vsat2 = 0.28 from (0:inf);       // buffer's clip, V at its input at 24 GHz
-    parameter real pw2 = 2.0 from (0:inf);          // its knee's sharpness
-    parameter real e2 = 0.0;                        // its third-order term, 1/V^2
+    parameter real s21_db_0 = 17.29;                // S21 at 24 GHz, code 0 (maximum gain)
+    parameter real s21_db_1 = 14.25;
+    parameter real s21_db_2 = 11.09;
+    parameter real s21_db_3 = 8.14;
+    parameter real s21_db_4 = 5.03;
+    parameter real s21_db_5 = 2.11;
+    parameter real phase_deg_0 = 100.83;            // S21's phase at 24 GHz, each code
+    parameter real phase_deg_1 = 98.85;
+    parameter real phase_deg_2 = 97.84;
+    parameter real phase_deg_3 = 97.33;
+    parameter real phase_deg_4 = 96.96;
+    parameter real phase_deg_5 = 96.65;
+    parameter real r1 = 0.4341 from (0:inf);        // input pair's drive per source volt
+    parameter real vsat1 = 0.2702 from (0:inf);     // input pair's clip, V across the pair
+    parameter real pw1 = 8 from (0:inf);            // its knee's sharpness
+    parameter real e1 = 1.746;                      // its third-order term, 1/V^2
+    parameter real a2 = 0.5646 from (0:inf);        // buffer's differential gain into 100 ohm
+    parameter real vsat2 = 0.273 from (0:inf);      // buffer's clip, V at its input at 24 GHz
+    parameter real pw2 = 2.595 from (0:inf);        // its knee's sharpness
+    parameter real e2 = -0.09914;                   // its third-order term, 1/V^2
 
     real k, g_db, ph, h, w0, vs, u, c, vod;
 

@@ -267,3 +267,102 @@ pick by position or a min taken for a max fails; each reduction has known answer
 each garbled input with a message that names the file (the review of the first cut, F8). The
 project judges nothing that signoff judges: the logic row judges the sequencer bench's
 failures, and the rebuilt check the generated code table (F9).
+
+## 7. Model
+
+**What it is.** model/bomvar.va is the macro's behavioural model at 24 GHz in Verilog-A,
+compiled by OpenVAF (into the model bench's run folder under build/, never committed) and run
+in ngspice through its .osdi: rfin, 50 ohm single-ended; outp and outn, 100 ohm
+differential; code, a voltage rounded to 0 to 5. For each code it gives the transistors' S21
+(gain and phase) at 24 GHz, and one compression curve for all codes. It holds only at 24 GHz
+and into 100 ohm: its input is an exact 50 ohm (S11 = 0, where the macro's is -17 to -24 dB),
+its phase is a plain and a ddt term fitted at 24 GHz (OpenVAF compiles continuous-time
+Verilog-A only, so there is no delay), and it has no noise, common mode, mismatch or code
+transient. Its equations, as in the file:
+
+    vs   = 2 V(rfin)                                   rfin matched: I(rfin) = V(rfin) / 50
+    u    = rapp3(r1 vs; vsat1, pw1, e1) / r1           the input pair, referred to the source
+    c    = h_k (cos(phi_k) u + sin(phi_k) / w0 du/dt)  the buffer's input, h_k = |S21_k| / (sqrt(2) a2)
+    vod  = a2 rapp3(c; vsat2, pw2, e2)                 the buffer's output into 100 ohm
+    I(outp,outn) = (V(outp,outn) - 2 vod) / 100        a Thevenin source behind 100 ohm
+    rapp3(x; v, p, e) = x (1 + e x^2) / (1 + (x / v)^(2 p))^(1 / (2 p))
+
+At 24 GHz du/dt = j w0 u, so the small-signal S21 = sqrt(2) vod / vs = |S21_k| e^(j phi_k).
+
+**Where each parameter comes from.** The model bench (signoff/bomvar.toml, bench model:
+benches/model/model.py and its decks in benches/model/) simulates the blocks at the corner
+signoff gives it, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the core extracted, with its
+lines' R and L; the switch, bias and buffer cells as signoff supplies them), and fits
+(python/bomvar_rf/model_fit.py):
+
+| parameter | block run | fit |
+|---|---|---|
+| s21_db_k, phase_deg_k | block run 1, the front per code (front.sp: the top level's balun, Le, load, wired core, switch and bias, driven by 1 V behind 50 ohm, loaded at cp, cn by the buffer's input admittance from block run 2 and at vbuf by its DC draw); block run 2, the buffer (buffer.sp: driven at cp alone, then cn alone, into 100 ohm) | S21_k = sqrt(2) (a_p v(cp)_k + a_n v(cn)_k) |
+| r1 | block run 1 at code 0 | \|v(inp,inn) - v(ep,en)\| per source volt |
+| vsat1, pw1, e1 | the input stage's DC sweep at code 0 (stage.sp: i(cp) - i(cn) against v(inp,inn) - v(ep,en), the inputs at their DC level in the front +- vd / 2) | rapp3 fitted to the sweep about its slope at 0 |
+| a2 | block run 2 | \|a_p - a_n\| / 2 |
+| vsat2, pw2, e2 | the buffer's DC sweep (bufdc.sp: the cell with its two output MIM DC blocks shorted, 100 ohm between the outputs, so the load carries the differential swing as the AC-coupled one does) | rapp3 fitted as above; the clip is an output limit (a sink's whole current in the load), so vsat2 = g0 vsat / a2 |
+
+The cut: the front sees the buffer only as its input admittance at 24 GHz (per side to
+ground and from cp to cn, stamped as a conductance and a capacitance, either of which may be
+negative: the follower's input resistance is) and its DC draw on vbuf; the buffer sees the
+front only as its DC levels. Block run 2 runs twice: first with its inputs at vdd and no input
+pair on vbias (its admittance, for the front), then biased at the front's operating point at
+code 0 (the collectors' and inputs' DC levels and the input pair's draw on vbias), which also
+biases both DC sweeps (docs/failures.md, 40). The bench then runs the compiled model's S21 per
+code (model_sp.sp) and 24 GHz tones at code 0 from -40 to +5 dBm (model_tone.sp), and the
+whole macro's S21 per code as the codes bench simulates it (macro.sp, through
+benches/macro.inc). It prints s21_err_db, the worst code's |S21 model - S21 transistors| in dB
+(the row model_s21), phase_err_deg, p1db_in_dbm (input P1dB at code 0 from the model's tones:
+the available input power at which the fundamental's gain is 1 dB below its value at -40
+dBm; the stretch row p1db), each code's S21 and phase of both, and the fitted parameters; it
+exits 1, printing no figure, when OpenVAF, any ngspice run or the fit fails. `make model`
+(CORNER as for make sim) runs it and prints its table per code.
+
+**Figures** (commit 182b631's bench and fit; `signoff sim signoff/bomvar.toml model --corner
+slow_hot,fast_cold -j 2`, `... --corner slow_cold,fast_hot -j 2`, and `make model CORNER=tt
+JOBS=2`, 2026-12-22):
+
+| corner | S21 code 0 | s21_err_db | phase_err_deg | p1db_in_dbm |
+|---|---|---|---|---|
+| tt | 17.29 dB | 0.00036 | 0.0003 | -25.90 |
+| slow_cold | 17.90 dB | 0.00024 | 0.0003 | -26.44 |
+| slow_hot | 15.30 dB | 0.00074 | 0.016 | -24.56 |
+| fast_cold | 16.84 dB | 0.00067 | 0.0006 | -25.20 |
+| fast_hot | 15.17 dB | 0.00042 | 0.0001 | -23.92 |
+
+One corner takes 30 to 40 s of one core (ngspice single-threaded; tt: 33 s user for `make
+model CORNER=tt`, of which the whole macro's six codes about 17 s and the front's about 10 s).
+The fitted input stage is linear within 0.3 % at the drive at P1dB (about 14 mV across the
+pair at tt): the buffer sets the compression. The input stage's fit is coarse (rms 12 mV of
+drive over +-0.48 V, its knee at the grid's sharpest, pw1 = 8), the buffer's close (rms
+1.4 mV).
+
+**P1dB, against the transistors.** The stretch row (at least -20 dBm) is not met at any
+corner, as the design review, R9, expected with the specification's 1.5 mA buffer: the
+follower clips near 150 mV into 100 ohm, and with 17.3 dB of S21 at tt (not the 13 dB R9
+assumed, for which it gave about -22.5 dBm) the input P1dB is about -25.9 dBm. The buffer's
+current stays; the row stays printed and unmet. Cross-check, run once outside CI on the tt
+run folder of `make model CORNER=tt JOBS=2`: `python3 benches/model/crosscheck.py
+build/signoff/bomvar.sim.model/spec/model/tt` (with SPICE_USERINIT_DIR at signoff's start-up
+file, build/signoff/bomvar.sim.model/spice) runs the whole macro at code 0 (macro_tone.sp: 2 ns
+transient from the operating point, the fundamental over the last 8 periods, settled within
+0.011 dB) at -40 and -32 to -20 dBm in 2 dB steps:
+
+| input dBm | -32 | -30 | -28 | -26 | -24 | -22 | -20 |
+|---|---|---|---|---|---|---|---|
+| transistors, gain less that at -40 dBm | -0.16 | -0.29 | -0.53 | -0.97 | -1.74 | -2.78 | -3.96 |
+| model | -0.05 | -0.13 | -0.38 | -0.95 | -1.99 | -3.43 | -5.16 |
+
+P1dB: transistors -25.93 dBm, model -25.91 dBm on these points (the bench's 1 dB grid gives
+-25.90). The model compresses more sharply past P1dB (1.2 dB more at -20 dBm) and less before
+it: its curve is a static one, fitted at DC.
+
+**The planted fault.** tests/faults/buffer_sink_doubled.patch draws the buffer's sinks at
+Nx=16 in place of 8 (about 3 mA a side): the power row catches it (23.67 mW at tt against
+19.50 clean, `signoff sim signoff/bomvar.toml power model --corner tt -j 2` in a patched copy
+under build/ and `signoff sim signoff/bomvar.toml power --corner tt -j 2` in the clean tree),
+and the model shows it: p1db_in_dbm -20.78 dBm in place of -25.90, S21 at code 0 18.28 dB in
+place of 17.29. A fault reruns binding rows only (signoff's spec check leaves stretch rows
+out), so the stretch row p1db can't be its target; the fault shows what R9 forbids, the
+stretch row bought with another row's margin.

@@ -313,3 +313,23 @@ T2. **`make codes` stopped on a fresh clone once the core was drawn.** Every run
     is no file build/layout/bomvar_core.gds": signoff/bomvar.toml gives bomvar_core its layout,
     but only the signoff target drew it. Fix: codes, sim, mc, unit, stability and kick depend on
     `layout` too; `make codes` in a fresh clone with an empty HOME then printed the table.
+
+## The model
+
+40. **The product of the block runs 0.076 dB off the whole macro at slow_hot** (0.023 dB at
+    tt, the same at every code), in the model bench's first cut (`signoff sim
+    signoff/bomvar.toml model --corner tt,slow_hot -j 2`). Cause: block run 2 biased the
+    buffer from a bias cell with no input pair on vbias and its inputs at vdd; in the macro
+    the input pair's base current pulls vbias, and so vbuf and the sinks' current, down, most
+    where beta is least. Fix: block run 2 runs again biased at the front's operating point at
+    code 0 (its collectors' and inputs' DC levels, the input pair's draw on vbias), which also
+    biases the DC sweeps: 0.00074 dB at slow_hot, 0.00036 dB at tt.
+
+41. **The model's P1dB 0.6 dB below the transistors'** at tt: -26.53 against -25.93 dBm, and
+    1.7 dB more compression at -20 dBm (`python3 benches/model/crosscheck.py
+    build/signoff/bomvar.sim.model/spec/model/tt`). Cause: the buffer's clip was taken from its
+    DC sweep in input volts, where the DC gain (0.603) is above the 24 GHz gain (0.566), so the
+    model's output clipped 6 % low; the clip is an output limit, a sink's whole current in the
+    load. Fix: the clip kept in output volts, vsat2 = g0 vsat / a2 (model_fit.clip_at_rf):
+    -25.91 against -25.93 dBm on the same points; 1.2 dB more compression than the transistors
+    at -20 dBm remains (section 7 of the design document).

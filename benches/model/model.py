@@ -92,7 +92,8 @@ def ngspice(deck, folder, header, netlist, outputs, transistors=True):
     code, text = run(["ngspice", "-b", name], log, folder)
     bad = BAD_LOG.search(text)
     if code != 0 or bad:
-        why = bad.group(0).strip() if bad else f"exit status {code}"
+        why = (text[text.rfind("\n", 0, bad.start()) + 1:].split("\n")[0].strip()[:160]
+               if bad else f"exit status {code}")
         raise BenchError(f"ngspice {deck}: {why}; see {os.path.join(folder, log)}")
     missing = [o for o in outputs if not os.path.isfile(os.path.join(folder, o))]
     if missing:

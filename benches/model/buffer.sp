@@ -4,10 +4,11 @@
 * The buffer cell with its sinks biased by the bias cell (fed as on the chip, benches/feed.inc),
 * its inputs driven by ideal sources at the front's DC levels and vbias loaded by the input
 * pair's draw, as in the macro (front_dc.inc: from the front's operating point; before the
-* front has run, vdd and no draw), its outputs into a floating 100 ohm. Two .ac points at 24 GHz, 1 V at cp alone,
-* then at cn alone, into buffer_p.txt and buffer_n.txt: the currents into cp and cn (the
-* input admittances y11, y21 and y12, y22) and v(outp,outn) (the gains a_p, a_n). The
-* operating point gives ibuf, the buffer's draw on vbuf, printed as model_ibuf.
+* front has run, vdd and no draw), its outputs into a floating 100 ohm. Two .ac points at
+* 24 GHz, 1 V at cp alone, then at cn alone, into buffer_p.txt and buffer_n.txt: the currents
+* into cp and cn (the input admittances y11, y21 and y12, y22) and v(outp,outn) (the gains
+* a_p, a_n). The operating point gives ibuf, the buffer's draw on vbuf, printed as
+* model_ibuf.
 .param code = 0
 .include $ROOT/benches/feed.inc
 .include front_dc.inc

@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 * The top level's wiring (spice/bomvar.spice) less the buffer, whose place at cp, cn is taken
 * by its input admittance at 24 GHz from block run 2 (buffer.sp, into front_load.inc: per side
-* ybg + j w cbg to ground behind an ideal DC block, yxg + j w cxg from cp to cn) and whose DC
-* draw on vbuf by ibuf. Driven from 1 V behind 50 ohm at rfin, so that with the buffer's gains
+* ybg + j w cbg to ground behind an ideal DC block, yxg + j w cxg from cp to cn), and whose DC
+* draw on vbuf is taken by ibuf. Driven from 1 V behind 50 ohm at rfin, so that with the buffer's gains
 * S21 = sqrt(2) (a_p v(cp) + a_n v(cn)) (bomvar_rf.model_fit.cascade_s21). One .ac point
 * a code into front_cK.txt: v(cp), v(cn), and the input pair's drive v(inp,inn) - v(ep,en).
 * The operating point at code 0 is printed (model_dc: v(cp), v(cn), v(inp), v(inn) and the

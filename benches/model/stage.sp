@@ -2,11 +2,11 @@
 * bomvar: model bench, the input stage's DC large-signal sweep at code 0 (its compression)
 * ------------------------------------------------------------------------------
 * The core with its lines, Le, the load spirals, the switch and bias cells as in the front
-* run (front.sp), at code 0; the balun's place is taken by sources that hold inp and inn at
-* their DC level in the front +- vd / 2, vd from -0.5 to 0.5 V, and by the input pair's draw
-* on vbias (front_dc.inc). The differential collector current i(cp) - i(cn)
-* against the pair's drive v(inp,inn) - v(ep,en), the same drive that the front run
-* records at 24 GHz, into stage.txt.
+* run (front.sp), at code 0, the buffer's draw on vbuf as there (front_load.inc); the balun's
+* place is taken by sources that hold inp and inn at their DC level in the front +- vd / 2,
+* vd from -0.5 to 0.5 V, and by the input pair's draw on vbias (front_dc.inc). The
+* differential collector current i(cp) - i(cn) against the pair's drive v(inp,inn) -
+* v(ep,en), the same drive that the front run records at 24 GHz, into stage.txt.
 .param code = 0
 .include $ROOT/spice/passives.spice
 .include $ROOT/layout/bomvar_wiring.spice

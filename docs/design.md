@@ -355,7 +355,10 @@ transient from the operating point, the fundamental over the last 8 periods, set
 | model | -0.05 | -0.13 | -0.38 | -0.95 | -1.99 | -3.43 | -5.16 |
 
 P1dB: transistors -25.93 dBm, model -25.91 dBm on these points (the bench's 1 dB grid gives
--25.90). The model compresses more sharply past P1dB (1.2 dB more at -20 dBm) and less before
+-25.90). The same at fast_hot, where the input P1dB is highest (`signoff sim
+signoff/bomvar.toml model --corner fast_hot -j 2`, then crosscheck.py on its run folder):
+transistors -23.95 dBm, model -23.93 (bench -23.92); at -20 dBm the transistors' gain is
+2.71 dB down, the model's 3.32. The model compresses more sharply past P1dB (1.2 dB more at -20 dBm) and less before
 it: its curve is a static one, fitted at DC.
 
 **The planted fault.** tests/faults/buffer_sink_doubled.patch draws the buffer's sinks at

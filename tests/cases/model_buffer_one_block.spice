@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* bomvar: test case: a buffer subcircuit with one output DC block only
+* ------------------------------------------------------------------------------
 * a buffer subcircuit with one output DC block only (XCBN left out), for model.py's buffer_dc_subckt
 .subckt bomvar_buffer cp cn outp outn vbuf vdd gnd
 XRBP cp bp gnd rppd w=6e-6 l=0.4e-6 m=1 b=0

@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* bomvar: test case: a hand-set model card with a known S21 and P1dB
+* ------------------------------------------------------------------------------
 * a hand-set card for tests/test_model_va.py: gains 3 dB apart, phases that walk round the
 * circle, a linear input pair (vsat1 = 1 kV) and a near-hard buffer clip at 0.1 V
 .model bomvar_fit bomvar

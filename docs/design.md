@@ -314,7 +314,7 @@ negative: the follower's input resistance is) and its DC draw on vbuf; the buffe
 front only as its DC levels. Block run 2 runs twice: first with its inputs at vdd and no input
 pair on vbias (its admittance, for the front), then biased at the front's operating point at
 code 0 (the collectors' and inputs' DC levels and the input pair's draw on vbias), which also
-biases both DC sweeps (docs/failures.md, 40). The bench then runs the compiled model's S21 per
+biases both DC sweeps (docs/failures.md, 42). The bench then runs the compiled model's S21 per
 code (model_sp.sp) and 24 GHz tones at code 0 from -40 to +5 dBm (model_tone.sp), and the
 whole macro's S21 per code as the codes bench simulates it (macro.sp, through
 benches/macro.inc). It prints s21_err_db, the worst code's |S21 model - S21 transistors| in dB

@@ -348,7 +348,7 @@ T2. **`make codes` stopped on a fresh clone once the core was drawn.** Every run
 
 ## The model
 
-40. **The product of the block runs 0.076 dB off the whole macro at slow_hot** (0.023 dB at
+42. **The product of the block runs 0.076 dB off the whole macro at slow_hot** (0.023 dB at
     tt, the same at every code), in the model bench's first cut (`signoff sim
     signoff/bomvar.toml model --corner tt,slow_hot -j 2`). Cause: block run 2 biased the
     buffer from a bias cell with no input pair on vbias and its inputs at vdd; in the macro
@@ -357,7 +357,7 @@ T2. **`make codes` stopped on a fresh clone once the core was drawn.** Every run
     code 0 (its collectors' and inputs' DC levels, the input pair's draw on vbias), which also
     biases the DC sweeps: 0.00074 dB at slow_hot, 0.00036 dB at tt.
 
-41. **The model's P1dB 0.6 dB below the transistors'** at tt: -26.53 against -25.93 dBm, and
+43. **The model's P1dB 0.6 dB below the transistors'** at tt: -26.53 against -25.93 dBm, and
     1.7 dB more compression at -20 dBm (`python3 benches/model/crosscheck.py
     build/signoff/bomvar.sim.model/spec/model/tt`). Cause: the buffer's clip was taken from its
     DC sweep in input volts, where the DC gain (0.603) is above the 24 GHz gain (0.566), so the

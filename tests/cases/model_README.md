@@ -1,6 +1,6 @@
 # bomvar: test cases of the model's fit (python/bomvar_rf/model_fit.py, benches/model/)
 
-All written by this project, by hand, in ngspice's wrdata layout or as SPICE text; the
+All written by this project, in ngspice's wrdata layout or as SPICE text; the
 answers are worked out below and checked by tests/test_model_fit.py.
 
 | file | what | answer |

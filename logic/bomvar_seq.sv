@@ -1,22 +1,40 @@
 // ------------------------------------------------------------------------------
-// bomvar: the gain-code sequencer (latch on strobe, thermometer decode; 100 MHz, vddd)
+// bomvar: the gain-code sequencer (latch on strobe, make-before-break; 100 MHz, vddd)
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module bomvar_seq (
+// A change walks the gain through every code between the old and the new one, one segment a
+// slot. A slot is OVERLAP + 1 cycles: on its first edge the segment's new enable rises (the
+// enables are then the union of the two codes' tables), OVERLAP edges later its old enable
+// falls (the enables are the next code's table), and one edge later the next slot begins. No
+// edge moves more than one enable. busy is high from the first make to the last break. A strobe
+// during a change is taken after it, the last such strobe winning (bomvar design, 8).
+module bomvar_seq #(
+    // 3 cycles, 30 ns at 100 MHz. The make must be complete before the break: the switch cell
+    // turns a selector on over several ns (weak pull-down, so that break goes before make
+    // inside the cell), a base net settles through its selector in tau 0.25 ns, and the make
+    // takes about 15 mV off vb_on, which recovers through RX and the 9.6 pF reservoir with
+    // tau 1.8 ns (5 tau 9 ns). The slot, 40 ns, also spaces the breaks: each lifts vb_off by
+    // about 15 mV, which recovers through ROFF and its reservoir with tau 15 ns, so 2.7 tau
+    // lie between breaks and no lift builds up (the design review, R7). Longer would break
+    // the budget: code 0 to 5 is five slots, 190 ns from the strobe, inside the 300 ns the
+    // gain has to settle (bomvar design, 1, code changes).
+    parameter int OVERLAP = 3
+) (
     input  logic       clk,
     input  logic       rst_n,     // asynchronous, active low
     input  logic       strobe,    // latch code on this rising edge
     input  logic [2:0] code,      // 0 = maximum gain .. 5 = minimum gain
     output logic [4:0] sig_en,    // segment current to the output
     output logic [4:0] dump_en,   // segment current to the supply
-    output logic       busy,      // make-before-break in progress (tied 0)
+    output logic       busy,      // a make-before-break change in progress
     output logic       code_err   // last strobe carried code 6 or 7
 );
 
   // Thermometer decode, the bit map (bomvar design, 3): bit 0 = 8 units, bit 1 = 6,
   // bit 2 = 4, bit 3 = 3, bit 4 = 2; code k sets the k low bits (the largest segments)
-  // of dump_en. Codes 6 and 7 never reach it (refused below).
+  // of dump_en. Codes 6 and 7 never reach it (refused below). A code's final enables are
+  // dump_of(k) and its complement; two adjacent codes differ in one segment only.
   function automatic logic [4:0] dump_of(input logic [2:0] k);
     case (k)
       3'd0:    return 5'b00000;
@@ -38,26 +56,99 @@ module bomvar_seq (
   logic rst_q_n;
   assign rst_q_n = rst_sync[1];
 
-  logic valid;
+  localparam int CW = $clog2(OVERLAP + 1);
+
+  typedef enum logic [1:0] {
+    IDLE,   // settled on cur
+    HOLD,   // a segment in overlap: both of its enables high
+    GAP     // settled on cur, the next slot of the change begins on the next edge
+  } state_t;
+
+  state_t     state;
+  logic [2:0] cur;     // the code whose table the enables hold (in HOLD: the one left)
+  logic [2:0] nxt;     // in HOLD: the code being moved to (cur +- 1)
+  logic [2:0] tgt;     // the code the running change ends on
+  logic [2:0] pend;    // the last valid code strobed during the change
+  logic       pend_v;
+  logic [CW-1:0] cnt;  // edges since the make
+
+  logic valid, take;
   assign valid = (code <= 3'd5);
+  assign take  = strobe && valid;
+
+  // One step of the walk from a towards b (a != b).
+  function automatic logic [2:0] step(input logic [2:0] a, input logic [2:0] b);
+    return (b > a) ? a + 3'd1 : a - 3'd1;
+  endfunction
+
+  // The target once the change ends on c: the newest valid strobe, this edge's included.
+  logic       next_v;
+  logic [2:0] next_c;
+  assign next_v = take || pend_v;
+  assign next_c = take ? code : pend;
 
   always_ff @(posedge clk or negedge rst_q_n)
     if (!rst_q_n) begin
-      sig_en   <= 5'b00000;  // code 5: all on dump
+      sig_en   <= 5'b00000;  // code 5: every segment on the dump path
       dump_en  <= 5'b11111;
+      busy     <= 1'b0;
       code_err <= 1'b0;
-    end else if (strobe) begin
-      if (valid) begin
-        dump_en  <= dump_of(code);
-        sig_en   <= ~dump_of(code);
-        code_err <= 1'b0;
-      end else begin
-        code_err <= 1'b1;    // refused: sig_en, dump_en hold
-      end
+      state    <= IDLE;
+      cur      <= 3'd5;
+      nxt      <= 3'd5;
+      tgt      <= 3'd5;
+      pend     <= 3'd5;
+      pend_v   <= 1'b0;
+      cnt      <= '0;
+    end else begin
+      if (strobe) code_err <= !valid;  // refused: the code is dropped, the enables hold
+      case (state)
+        IDLE:
+          if (take && code != cur) begin  // make of the first slot, on the strobe's edge
+            tgt     <= code;
+            nxt     <= step(cur, code);
+            sig_en  <= ~dump_of(cur) | ~dump_of(step(cur, code));
+            dump_en <= dump_of(cur) | dump_of(step(cur, code));
+            cnt     <= CW'(1);
+            busy    <= 1'b1;
+            state   <= HOLD;
+          end
+        HOLD: begin
+          if (take) begin
+            pend   <= code;
+            pend_v <= 1'b1;
+          end
+          if (cnt == CW'(OVERLAP)) begin  // break: the old enable falls
+            sig_en  <= ~dump_of(nxt);
+            dump_en <= dump_of(nxt);
+            cur     <= nxt;
+            if (nxt != tgt) begin
+              state <= GAP;
+            end else if (next_v && next_c != nxt) begin  // the change ends: take the strobe
+              tgt    <= next_c;
+              pend_v <= 1'b0;
+              state  <= GAP;
+            end else begin
+              pend_v <= 1'b0;
+              busy   <= 1'b0;
+              state  <= IDLE;
+            end
+          end else begin
+            cnt <= cnt + CW'(1);
+          end
+        end
+        default: begin  // GAP: make of the next slot
+          if (take) begin
+            pend   <= code;
+            pend_v <= 1'b1;
+          end
+          nxt     <= step(cur, tgt);
+          sig_en  <= ~dump_of(cur) | ~dump_of(step(cur, tgt));
+          dump_en <= dump_of(cur) | dump_of(step(cur, tgt));
+          cnt     <= CW'(1);
+          state   <= HOLD;
+        end
+      endcase
     end
-
-  // Make-before-break (one segment a slot, OVERLAP cycles, busy) is not built yet
-  // (signoff/pending, sequencer): a changing segment swaps sig_en and dump_en on one edge.
-  assign busy = 1'b0;
 
 endmodule

@@ -32,7 +32,7 @@ corners_fast := fast_cold,fast_hot
 SIM_CORNERS   = $(or $(corners_$(CORNER)),$(CORNER))
 
 .PHONY: all python-deps netlists codes sim mc unit stability kick test pytest logic logic-run \
-        logic-synth vectors signoff pending layout lvs pex model clean
+        logic-synth logic-flow vectors signoff pending layout lvs pex model clean
 
 all: netlists
 
@@ -86,9 +86,23 @@ logic-synth:
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang logic/bomvar_seq.sv; synth -top bomvar_seq; check -assert; stat"
 
-logic: logic-run logic-synth
-	@echo "make logic: the OpenROAD flow of the sequencer is not built yet (signoff/pending, sequencer); the Icarus bench and Yosys ran." >&2
-	@exit 1
+# The sequencer's OpenROAD flow (bench flow): the stock flow at $(FLOW_HOME) into build/logic/flow,
+# then the routed block's timing at each library corner alone; prints its figures as name = number
+# and fails, printing none, if the flow or a report could not be read.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+logic-flow:
+	@logic/flow/run.sh
+
+# Yosys, then the Icarus bench and the flow as signoff runs them (benches logic and flow), judged
+# on the rows logic_failures, setup_slack_slow/fast, hold_slack_slow/fast and route_violations:
+# signoff prints each figure and names any row that misses its limit. Fails if a bench could not
+# run or a row is missed.
+logic: logic-synth
+	@signoff sim $(CONFIG) logic flow $(SIGNOFF_J); status=$$?; \
+	if [ $$status -eq 0 ]; then echo "make logic: every logic row met (not a sign-off: signoff run is)"; \
+	else echo "make logic: a row above was missed or a bench could not run" >&2; fi; exit $$status
 
 # spice/codes.spice is written by the RTL bench: the code-to-enable map the benches use.
 vectors: build/logic/tb_bomvar_seq.vvp

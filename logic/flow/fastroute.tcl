@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------------------
+# bomvar: global-routing settings of the sequencer's flow
+# ------------------------------------------------------------------------------
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,0 +1,88 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# bomvar: the sequencer's OpenROAD flow and its per-corner timing (bench flow)
+# ------------------------------------------------------------------------------
+# Runs the stock flow ($FLOW_HOME, ihp-sg13g2) on logic/bomvar_seq.sv into build/logic/flow,
+# then times the routed block with its parasitics at each library corner on its own (one
+# Liberty loaded a run, 5 % derate from the SDC) and prints the figures as name = number.
+# Exits non-zero, printing no figure, if the flow fails or a report can't be read.
+set -uo pipefail
+
+ROOT=$(cd "$(dirname "$0")/../.." && pwd)
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+CORES=${FLOW_CORES:-2}
+HERE=$ROOT/logic/flow
+WORK=$ROOT/build/logic/flow
+LIBS=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+die() { echo "flow: $*" >&2; exit 1; }
+
+command -v openroad >/dev/null || die "openroad is not on PATH"
+test -f "$FLOW_HOME/Makefile" || die "no ORFS flow at $FLOW_HOME"
+
+rm -rf "$WORK"
+mkdir -p "$WORK"
+start=$(date +%s)
+make -C "$FLOW_HOME" DESIGN_CONFIG="$HERE/config.mk" LOGIC_FLOW="$HERE" WORK_HOME="$WORK" \
+    NUM_CORES="$CORES" finish > "$WORK/flow.log" 2>&1 \
+  || { tail -n 30 "$WORK/flow.log" >&2; die "the stock flow failed (build/logic/flow/flow.log)"; }
+end=$(date +%s)
+
+RES=$WORK/results/ihp-sg13g2/bomvar_seq/base
+LOG=$WORK/logs/ihp-sg13g2/bomvar_seq/base
+REP=$WORK/reports/ihp-sg13g2/bomvar_seq/base
+for f in "$RES/6_final.odb" "$RES/6_final.spef" "$LOG/5_2_route.log"; do
+  test -s "$f" || die "missing $f"
+done
+
+# Detailed routing's own count at its last iteration, and the antenna check of the final block.
+drt=$(grep -E 'Number of violations = [0-9]+' "$LOG/5_2_route.log" | tail -n 1 | grep -oE '[0-9]+\.?$' | tr -d .)
+[[ $drt =~ ^[0-9]+$ ]] || die "no violation count in 5_2_route.log"
+
+# Each corner in a session of its own.
+for corner in slow fast; do
+  case $corner in
+    slow) lib=$LIBS/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+    fast) lib=$LIBS/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+  esac
+  test -s "$lib" || die "missing $lib"
+  BOMVAR_LIB=$lib BOMVAR_ODB=$RES/6_final.odb BOMVAR_SPEF=$RES/6_final.spef \
+  BOMVAR_SDC=$HERE/bomvar_seq.sdc \
+    openroad -no_init -no_splash -exit "$HERE/sta.tcl" > "$WORK/sta_$corner.log" 2>&1 \
+    || die "the $corner timing run failed (build/logic/flow/sta_$corner.log)"
+done
+
+# Read every figure before printing any.
+declare -A fig
+for corner in slow fast; do
+  for name in setup_slack hold_slack slew_violations cap_violations fanout_violations antenna_violations unconstrained; do
+    v=$(grep -E "^$name = " "$WORK/sta_$corner.log" | tail -n 1 | awk '{print $3}')
+    [[ $v =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || die "no $name in sta_$corner.log"
+    fig[$name,$corner]=$v
+  done
+  grep -qE '^(Error|\[ERROR)' "$WORK/sta_$corner.log" && die "errors in sta_$corner.log"
+done
+cells=$(grep -E '^cells = ' "$WORK/sta_slow.log" | awk '{print $3}')
+area=$(grep -E '^area_um2 = ' "$WORK/sta_slow.log" | awk '{print $3}')
+[[ $cells =~ ^[0-9]+$ && $area =~ ^[0-9.]+$ ]] || die "no cell count or area in sta_slow.log"
+
+# An endpoint left untimed makes the slacks meaningless.
+for corner in slow fast; do
+  [[ ${fig[unconstrained,$corner]} == 0 ]] || die "check_setup found ${fig[unconstrained,$corner]} problems at $corner (sta_$corner.log)"
+done
+violations=$((drt + fig[antenna_violations,slow]))
+electrical=0
+for corner in slow fast; do
+  electrical=$((electrical + fig[slew_violations,$corner] + fig[cap_violations,$corner] + fig[fanout_violations,$corner]))
+done
+echo "flow: the stock flow took $((end - start)) s on $CORES threads; timing with the kit's Liberty, one corner a run (slow_1p08V_125C, fast_1p32V_m40C)"
+echo "flow: detailed routing $drt violations, antenna ${fig[antenna_violations,slow]}; slew, capacitance and fanout: slow ${fig[slew_violations,slow]} ${fig[cap_violations,slow]} ${fig[fanout_violations,slow]}, fast ${fig[slew_violations,fast]} ${fig[cap_violations,fast]} ${fig[fanout_violations,fast]}"
+echo "cells = $cells"
+echo "area_um2 = $area"
+echo "setup_slack_slow_ns = ${fig[setup_slack,slow]}"
+echo "setup_slack_fast_ns = ${fig[setup_slack,fast]}"
+echo "hold_slack_slow_ns = ${fig[hold_slack,slow]}"
+echo "hold_slack_fast_ns = ${fig[hold_slack,fast]}"
+echo "electrical_violations = $electrical"
+echo "route_violations = $violations"

@@ -32,7 +32,8 @@ end=$(date +%s)
 RES=$WORK/results/ihp-sg13g2/bomvar_seq/base
 LOG=$WORK/logs/ihp-sg13g2/bomvar_seq/base
 REP=$WORK/reports/ihp-sg13g2/bomvar_seq/base
-for f in "$RES/6_final.odb" "$RES/6_final.spef" "$LOG/5_2_route.log"; do
+RCX=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules
+for f in "$RES/6_final.odb" "$LOG/5_2_route.log" "$RCX"; do
   test -s "$f" || die "missing $f"
 done
 
@@ -43,12 +44,12 @@ drt=$(grep -E 'Number of violations = [0-9]+' "$LOG/5_2_route.log" | tail -n 1 |
 # Each corner in a session of its own.
 for corner in slow fast; do
   case $corner in
-    slow) lib=$LIBS/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-    fast) lib=$LIBS/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    slow) lib=$LIBS/sg13g2_stdcell_slow_1p08V_125C.lib rc=1.11 ;;
+    fast) lib=$LIBS/sg13g2_stdcell_fast_1p32V_m40C.lib rc=0.89 ;;
   esac
   test -s "$lib" || die "missing $lib"
-  BOMVAR_LIB=$lib BOMVAR_ODB=$RES/6_final.odb BOMVAR_SPEF=$RES/6_final.spef \
-  BOMVAR_SDC=$HERE/bomvar_seq.sdc \
+  BOMVAR_LIB=$lib BOMVAR_ODB=$RES/6_final.odb BOMVAR_RCX=$RCX BOMVAR_RC=$rc \
+  BOMVAR_SPEF=$WORK/bomvar_seq_$corner.spef BOMVAR_SDC=$HERE/bomvar_seq.sdc \
     openroad -no_init -no_splash -exit "$HERE/sta.tcl" > "$WORK/sta_$corner.log" 2>&1 \
     || die "the $corner timing run failed (build/logic/flow/sta_$corner.log)"
 done

@@ -1,11 +1,16 @@
 # ------------------------------------------------------------------------------
 # bomvar: timing of the routed sequencer at one library corner (openroad, one corner a run)
 # ------------------------------------------------------------------------------
-# Env: BOMVAR_LIB (the corner's Liberty), BOMVAR_ODB (the routed design), BOMVAR_SPEF (its
-# parasitics), BOMVAR_SDC. Prints, for run.sh to read: setup_slack = N, hold_slack = N,
+# Env: BOMVAR_LIB (the corner's Liberty), BOMVAR_ODB (the routed design), BOMVAR_RCX (the flow's
+# extraction rules), BOMVAR_RC (the corner's scale on them), BOMVAR_SPEF (written here), BOMVAR_SDC. Prints, for run.sh to read: setup_slack = N, hold_slack = N,
 # the violation counts, the check_setup warnings and the block's cells and area.
 read_liberty $::env(BOMVAR_LIB)
 read_db $::env(BOMVAR_ODB)
+# The flow's rules are nominal: the slow corner takes them 11 % high, the fast one 11 % low.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(BOMVAR_RCX)
+adjust_rc -res_factor $::env(BOMVAR_RC) -cc_factor $::env(BOMVAR_RC) -gndc_factor $::env(BOMVAR_RC)
+write_spef $::env(BOMVAR_SPEF)
 read_spef $::env(BOMVAR_SPEF)
 set ::clock_tree_built 1
 source $::env(BOMVAR_SDC)

@@ -267,3 +267,87 @@ pick by position or a min taken for a max fails; each reduction has known answer
 each garbled input with a message that names the file (the review of the first cut, F8). The
 project judges nothing that signoff judges: the logic row judges the sequencer bench's
 failures, and the rebuilt check the generated code table (F9).
+
+## 8. Sequencer and its flow
+
+logic/bomvar_seq.sv takes a gain code on a strobe and moves the enables to it make-before-break,
+one segment a slot (the specification; the design review, R7). Ports as in section 2; one
+parameter, OVERLAP, 3 by default.
+
+**A change, edge by edge.** The code and strobe are sampled on each rising edge of the 100 MHz
+clock. On the edge that takes a strobe of code b while the enables hold code a (a != b), the
+first slot begins: the changing segment's new enable rises, so that the enables are the union
+of the tables of a and of the next code n = a +- 1, and busy rises with it. OVERLAP edges later
+the segment's old enable falls: the enables are n's table (section 3). One edge after that the
+next slot begins with the next segment's make, and so on until the enables hold b's table; busy
+falls on that last break. A slot is OVERLAP + 1 cycles, no edge moves more than one enable, at
+most one segment has both enables high, and |a - b| slots take |a - b| (OVERLAP + 1) - 1 cycles
+of busy after the strobe's edge: code 0 to 5 (or 5 to 0) is 19 cycles, 190 ns at OVERLAP = 3.
+
+**Order of segments.** The gain walks through every code between a and b, 3 dB a slot: towards a
+higher code the segments go to the dump path from bit 0 (8 units) upwards, towards a lower code
+they come back from the highest dumped bit downwards. Each settled state between slots is a
+code's own table.
+
+**OVERLAP.** 3 cycles, 30 ns, the time from a make to its break. The make must be complete
+first: the switch cell (bomvar_switch) turns a selector on over several ns through its weak
+pull-down, so that inside the cell a base net leaves one rail before it meets the other; the
+base net then settles through its selector (0.45 kohm into 0.5 pF, tau 0.25 ns); and the make
+takes about 15 mV off vb_on (0.14 pC into the 9.6 pF reservoir), which recovers through RX
+(about 186 ohm) with tau 1.8 ns, 5 tau 9 ns. The slot of 40 ns also spaces the breaks: each
+lifts vb_off by about 15 mV, which recovers through ROFF (about 1.55 kohm) and its reservoir
+with tau 15 ns, so 2.7 tau lie between two breaks and no lift builds up. A longer OVERLAP would
+cost the settling budget (section 1, code changes: gain within 0.1 dB 300 ns after the strobe),
+since code 0 to 5 is five slots. These are estimates from the cells' sizes; the transient of the
+whole macro through the sequencer (settle_ns, vce_min_v, rail_dip_mv) is the switch bench's.
+
+**Strobes during a change.** A strobe during a change is taken after it: the last valid code
+strobed while busy is high (the edge of the final break included) is kept, and if it differs
+from the code the change ends on, the next change starts one edge after that break, with busy
+held high between them. Earlier strobes in the same change are dropped (the last wins).
+
+**Refused codes.** A strobe of code 6 or 7 changes no enable and no pending code; it raises
+code_err on its edge, whether busy or not. code_err stays high until the next valid strobe,
+which clears it on its own edge, even one of the code already held (no change then).
+
+**Reset.** rst_n asserts asynchronously: the enables go to code 5 (every segment on the dump
+path), busy and code_err low, any pending code dropped, before any clock edge, whatever the
+phase of a change (a segment in overlap keeps its dump enable and loses its signal enable).
+The release passes a two-flop synchroniser: the first strobe taken is the one on the third
+rising edge after rst_n rises. From code 5 the sequencer leaves reset by normal changes.
+
+**Bench.** logic/tb_bomvar_seq.sv holds a reference model written from this section, with its
+own code tables (section 3), and compares every output on every cycle; apart from the model,
+monitors check every cycle the invariant, unknown outputs once reset has been asserted, at most
+one enable moved an edge, no segment's old enable dropped on the edge its new one rises, an
+overlap of exactly OVERLAP cycles before each break, at most one segment in overlap, busy high
+during it, and a code's table whenever busy is low. Directed tests: every code to every code
+(with the length of busy), a strobe on each edge of the changes 0 to 5 and 5 to 0 and one past
+their end (valid and refused codes), two strobes in one change (the last wins), a refused code
+after a valid one, refused codes from every code, strobe low, reset asserted after each edge of
+the changes 0 to 5, 5 to 0 and 2 to 3 with a pending code and code_err set, and power-up reset
+with no clock edge; then 30,000 cycles of seeded random strobes, codes and resets. It writes the
+final enables of each code into the code table (make vectors, spice/codes.spice) and prints
+failures = N last (row logic_failures).
+
+**Flow.** logic/flow: the stock ORFS flow ($FLOW_HOME, platform ihp-sg13g2, Yosys through
+read_slang) into build/logic/flow, by logic/flow/run.sh (make logic-flow; bench flow):
+
+| setting | value | why |
+|---|---|---|
+| clock | 10 ns, uncertainty 0.2 ns setup, 0.05 ns hold | 100 MHz |
+| derate | 0.95 early, 1.05 late, cells and nets | the specification's 5 % |
+| ports | strobe and code 0 to 2 ns, outputs 2 ns budget, from the registers' mean clock arrival; inputs from a buf_4, 10 fF on each output | the chip's logic on the same clock; the switch cell's shifter inputs |
+| rst_n | asynchronous: 5 ns bound to the synchroniser, no hold check | the synchroniser takes its release |
+| die, core | 130 um square, 95 um core | 3,500 um2 of cells at 40 %, room for a TopMetal1 stripe |
+| corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), both repaired after the tree, 0.1 ns margins | the logic supply's extremes |
+| tree | clusters of 8, buffers 100 um apart | Liberty's fanout limit of 8 |
+| routing | Metal2 to Metal5, tracks on the cells' 0.48 / 0.42 um grid, adjustment 0.3 | |
+
+The routed block is then timed at each corner alone (one Liberty of the kit loaded a run) with
+its parasitics extracted by OpenRCX on the flow's rules, scaled 1.11 at the slow corner and 0.89
+at the fast one. Results of `signoff sim signoff/bomvar.toml flow -j 2` on the commit that brought
+this section (the stock flow 84 s on 2 threads): 265 cells (fillers aside), 3,732 um2; setup slack
+4.62 ns slow and 4.85 ns fast (both the rst_n bound; register and port paths 4.82 and 6.57 ns),
+hold slack 0.32 ns slow and 0.094 ns fast, no routing, antenna, slew, capacitance or fanout
+violation.

@@ -313,3 +313,21 @@ T2. **`make codes` stopped on a fresh clone once the core was drawn.** Every run
     is no file build/layout/bomvar_core.gds": signoff/bomvar.toml gives bomvar_core its layout,
     but only the signoff target drew it. Fix: codes, sim, mc, unit, stability and kick depend on
     `layout` too; `make codes` in a fresh clone with an empty HOME then printed the table.
+
+## The sequencer and its flow
+
+50. **The flow stopped in global placement** (GPL-0301, utilization 100.6 %). Cause: the core,
+    65 um square, was sized from Yosys's generic cell count (168 cells); mapped to sg13g2 the
+    sequencer is 235 cells and 3,494 um2, 45 % of it in 32 flip-flops of 49 um2 each. Fix: a
+    95 um core in a 130 um die, 40 % full (logic/flow/config.mk).
+
+51. **Every slack read 0.0000 ns**, which the rows' minimum of 0 would have passed. Cause:
+    OpenSTA's sta::worst_slack_cmd returns seconds, and the timing script printed it with
+    four decimals. Fix: the script converts with sta::time_sta_ui (4.63 ns and 0.309 ns at the
+    slow corner then).
+
+52. **The new bench counted 35,837 failures on the clean RTL.** Cause: Icarus 13.0 returns 1
+    from $isunknown of a concatenation of known signals, and 10 from $countones of an
+    expression (4'b0101 ^ 4'b0001), with no warning under -Wall; a scratch module of three lines
+    shows both. Fix: the bench's own unknown() and ones() functions; then 0 failures, and the
+    planted fault first_slot_no_overlap gives 6,036.

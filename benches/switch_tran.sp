@@ -22,7 +22,7 @@
 .param code = 0
 .include ../spice/bomvar.spice
 .include feed.inc
-.param tlong = 500n tshort = 250n
+.param tlong = 400n tshort = 200n
 .param e1 = 45n
 .param e2 = {e1 + tlong}
 .param e3 = {e2 + tshort}

@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# bomvar: writes the datasheet's results table from a signoff run's values.csv
+# ------------------------------------------------------------------------------
+"""python3 python/datasheet_table.py [--values CSV] [--datasheet MD] --run WORDS
+
+Reads signoff's values.csv (columns row, where, value, unit, netlist; one line a
+row and corner, `where` starting with the corner's name) and the rows' limits
+from the configuration (signoff/bomvar.toml and the locked limits file it
+includes), and writes the results table between the datasheet's marker lines:
+one line a row (the five step sigmas as one), its limit, its figure at tt, its
+worst figure over the corners and where it fell (a row bounded on both sides
+shows its least and greatest), and whether it is met. A row with no figure in
+the file reads "not yet run". WORDS name the run, and go in the line above the
+table.
+"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+
+BEGIN = "<!-- results table: written by python/datasheet_table.py, not edited -->"
+END = "<!-- end of the results table -->"
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+
+# The table's lines: a label and the rows it shows (several rows: the worst of them).
+LINES = (
+    ("S21 at code 0", ("s21_max",)),
+    ("smallest step", ("step_min",)),
+    ("largest step", ("step_max",)),
+    ("range, code 0 less code 5", ("range",)),
+    ("S21 phase spread over the codes", ("phase_spread",)),
+    ("S11, worst code", ("s11",)),
+    ("NF at code 0", ("nf",)),
+    ("step sigma, worst of the five steps (30 samples)",
+     ("step1_sigma", "step2_sigma", "step3_sigma", "step4_sigma", "step5_sigma")),
+    ("supply power", ("power",)),
+    ("model S21 error, worst code", ("model_s21",)),
+    ("input P1dB at code 0 (stretch)", ("p1db",)),
+    ("K, 0.1 to 100 GHz", ("k_min",)),
+    ("mu, 0.1 to 100 GHz", ("mu_min",)),
+    ("sequencer bench failures", ("logic_failures",)),
+    ("sequencer setup slack, slow / fast library", ("setup_slack_slow", "setup_slack_fast")),
+    ("sequencer hold slack, slow / fast library", ("hold_slack_slow", "hold_slack_fast")),
+    ("sequencer routing violations", ("route_violations",)),
+    ("one slice's on minus off output capacitance", ("unit_dc",)),
+    ("iref pin's headroom under vdd", ("iref_headroom",)),
+    ("kick ring-down, late over early", ("ring",)),
+    ("kick bench's reference tank", ("kick_integrator",)),
+    ("switch cell: base nets off their rail", ("switch_faults",)),
+    ("switch cell: static vdd current", ("switch_idd",)),
+    ("power-up: input Vce", ("powerup_vce",)),
+    ("power-up: segments off their dump path", ("powerup_steering",)),
+    ("code change: gain settled to 0.1 dB", ("codechange_settle",)),
+    ("code change: vb_on, vb_off excursion", ("codechange_rail",)),
+    ("code change: input Vce", ("codechange_vce",)),
+)
+
+
+class TableError(Exception):
+    """An input that can't be read; str() names the file."""
+
+
+def read_rows(config):
+    """{row name: {min, max, unit, stretch}} from a configuration and the files it includes, in
+    their order; paths in it are the project's, the parent of the configuration's folder."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(config)))
+    rows, todo, seen = {}, [os.path.abspath(config)], set()
+    while todo:
+        path = todo.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            with open(path, "rb") as stream:
+                data = tomllib.load(stream)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TableError(f"{path}: {error}") from None
+        included = data.get("include", [])
+        todo += [os.path.join(root, one) for one in ([included] if isinstance(included, str) else included)]
+        for row in data.get("spec", []):
+            rows[row["name"]] = {"min": row.get("min"), "max": row.get("max"),
+                                 "unit": row.get("unit", ""), "stretch": bool(row.get("stretch"))}
+    return rows
+
+
+def read_values(path):
+    """{row name: [(value, corner)]} from signoff's values.csv."""
+    values = {}
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise TableError(f"{path}: not a signoff values.csv (wants the columns row, where, value)")
+            for number, line in enumerate(reader, start=2):
+                corner = re.split(r"[ ,]", line["where"].strip(), maxsplit=1)[0]
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
+                    raise TableError(f"{path}, line {number}: value {line['value']!r} is not a number") from None
+                if corner not in CORNERS:
+                    raise TableError(f"{path}, line {number}: where {line['where']!r} names no corner")
+                values.setdefault(line["row"], []).append((value, corner))
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    return values
+
+
+def number(value):
+    """A figure as the table prints it: four significant digits, no exponent where avoidable."""
+    if value == 0:
+        return "0"
+    if abs(value) >= 1e-3 and abs(value) < 1e5:
+        digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
+        return f"{value:.{digits}f}"
+    return f"{value:.3g}"
+
+
+def limit_text(limit):
+    unit = f" {limit['unit']}" if limit["unit"] else ""
+    low, high = limit["min"], limit["max"]
+    if low is not None and high is not None:
+        return f"{number(low)} to {number(high)}{unit}"
+    return (f">= {number(low)}" if low is not None else f"<= {number(high)}") + unit
+
+
+def meets(value, limit):
+    return (limit["min"] is None or value >= limit["min"]) and (limit["max"] is None or value <= limit["max"])
+
+
+def table_line(label, names, rows, values):
+    """One line of the table: label, limit, tt, worst (corner), status."""
+    known = [name for name in names if name in rows]
+    if not known:
+        raise TableError(f"the table's line {label!r} names rows that the configuration lacks: {', '.join(names)}")
+    limit = rows[known[0]]
+    found = [(value, corner) for name in known for value, corner in values.get(name, [])]
+    unit = f" {limit['unit']}" if limit["unit"] else ""
+    if not found:
+        return [label, limit_text(limit), "not yet run", "", "not yet run"]
+    at_tt = [value for value, corner in found if corner == "tt"]
+    if limit["min"] is not None and limit["max"] is not None:
+        worst_low, worst_high = min(found), max(found)
+        tt = f"{number(min(at_tt))}{unit}" if at_tt else ""
+        worst = f"{number(worst_low[0])} / {number(worst_high[0])}{unit} ({worst_low[1]} / {worst_high[1]})"
+    else:
+        pick = min if limit["min"] is not None else max
+        tt = f"{number(pick(at_tt))}{unit}" if at_tt else ""
+        value, corner = pick(found)
+        worst = f"{number(value)}{unit} ({corner})"
+    corners = sorted({corner for _, corner in found}, key=CORNERS.index)
+    status = "met" if all(meets(value, limit) for value, _ in found) else "not met"
+    if limit["stretch"]:
+        status += " (stretch)"
+    if len(corners) < len(CORNERS):
+        status += f", at {', '.join(corners)}"
+    return [label, limit_text(limit), tt, worst, status]
+
+
+def render(rows, values, run):
+    lines = [BEGIN, "",
+             f"The table below is generated by python/datasheet_table.py from signoff's values.csv of {run}.",
+             "",
+             "| row | limit | tt | worst (corner) | status |",
+             "|---|---|---|---|---|"]
+    shown = {name for _, names in LINES for name in names}
+    extra = tuple((name, (name,)) for name in rows if name not in shown)
+    for label, names in LINES + extra:
+        lines.append("| " + " | ".join(cell.replace("|", r"\|") for cell in table_line(label, names, rows, values)) + " |")
+    lines += ["", END]
+    return "\n".join(lines)
+
+
+def replace_between(text, table, path):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise TableError(f"{path}: wants one pair of the table's marker lines, {BEGIN} then {END}")
+    head, rest = text.split(BEGIN)
+    return head + table + rest.split(END, 1)[1]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--values", default="build/signoff/bomvar/spec/values.csv")
+    parser.add_argument("--config", default="signoff/bomvar.toml")
+    parser.add_argument("--datasheet", default="docs/datasheet.md")
+    parser.add_argument("--run", required=True, help="words that name the run, e.g. 'the CI run of 2026-12-22'")
+    args = parser.parse_args(argv)
+    try:
+        table = render(read_rows(args.config), read_values(args.values), args.run)
+        with open(args.datasheet) as stream:
+            text = stream.read()
+        text = replace_between(text, table, args.datasheet)
+    except (TableError, OSError) as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 1
+    with open(args.datasheet, "w") as stream:
+        stream.write(text)
+    print(f"wrote the results table of {os.path.basename(args.datasheet)} from {args.values}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -66,17 +66,21 @@ mc: python-deps netlists layout
 unit stability kick: python-deps netlists layout
 	signoff sim $(CONFIG) $@ --corner $(SIM_CORNERS) $(SIGNOFF_J)
 
-# The datasheet's plots (docs/datasheet.md, 5): S21 magnitude and phase from 18 to 30 GHz per code
-# at tt (the plots bench, benches/plot_s21.sp, drawn by python/plots.py into docs/s21.png) and the
+# The datasheet's plots (docs/datasheet.md, 5), drawn by python/plots.py from runs at tt: S21
+# magnitude and phase from 18 to 30 GHz per code (the plots bench, benches/plot_s21.sp, into
+# docs/s21.png), the code changes (the codechange bench, into docs/codechange.png) and the
 # layout's picture (docs/layout.png). matplotlib is not on the machine: this installs it at its pin.
 MATPLOTLIB := matplotlib==3.11.2
-PLOTS_RUN  := build/signoff/bomvar.sim.plots/spec/plots/tt
+PLOTS_RUN  := build/signoff/bomvar.sim.plots+codechange/spec
 
 plots: PNG = docs/layout.png
 plots: python-deps netlists layout
 	@$(PIP) $(MATPLOTLIB) || { echo "make: could not install $(MATPLOTLIB) into $(PYTHON)" >&2; exit 1; }
-	signoff sim $(CONFIG) plots --corner tt $(SIGNOFF_J)
-	$(PYTHON) python/plots.py --dir $(PLOTS_RUN) --out docs/s21.png --run "signoff sim, plots bench, tt, extracted core"
+	signoff sim $(CONFIG) plots codechange --corner tt $(SIGNOFF_J)
+	$(PYTHON) python/plots.py --dir $(PLOTS_RUN)/plots/tt --out docs/s21.png \
+	  --run "signoff sim, plots bench, tt, extracted core" \
+	  --codechange $(PLOTS_RUN)/codechange/tt --codechange-out docs/codechange.png \
+	  --codechange-run "signoff sim, codechange bench, tt, extracted core"
 
 # The sequencer's RTL bench (Icarus) and its synthesis check (Yosys).
 build/logic/tb_bomvar_seq.vvp: logic/bomvar_seq.sv logic/tb_bomvar_seq.sv

@@ -92,10 +92,15 @@ save l.xdut.xcore.lcp#branch l.xdut.xcore.lcn#branch l.xdut.xcore.lep#branch l.x
 tran 1n $&tend
 let share = abs(i(l.xdut.xcore.lcp) + i(l.xdut.xcore.lcn)) / abs(i(l.xdut.xcore.lep) + i(l.xdut.xcore.len))
 let g = 20 * log10(share)
+let ie = abs(i(l.xdut.xcore.lep) + i(l.xdut.xcore.len))
 let vcep = v(xdut.xcore.xcore.xp) - v(xdut.xcore.ep_w)
 let vcen = v(xdut.xcore.xcore.xn) - v(xdut.xcore.en_w)
 let von = v(xdut.vb_on)
 let voff = v(xdut.vb_off)
+* the gain proxy and the rails against time, for the datasheet's plot (python/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata codechange.txt g von voff vcep ie
 * the four changes: te, window end, the codes
 compose tes values $&e1 $&e2 $&e3 $&e4
 compose tws values $&e2 $&e3 $&e4 $&tend

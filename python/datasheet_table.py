@@ -124,8 +124,8 @@ def limit_text(limit):
     unit = f" {limit['unit']}" if limit["unit"] else ""
     low, high = limit["min"], limit["max"]
     if low is not None and high is not None:
-        return f"{number(low)} to {number(high)}{unit}"
-    return (f">= {number(low)}" if low is not None else f"<= {number(high)}") + unit
+        return f"{low:g} to {high:g}{unit}"
+    return (f">= {low:g}" if low is not None else f"<= {high:g}") + unit
 
 
 def meets(value, limit):

@@ -351,3 +351,70 @@ this section (the stock flow 84 s on 2 threads): 265 cells (fillers aside), 3,73
 4.62 ns slow and 4.85 ns fast (both the rst_n bound; register and port paths 4.82 and 6.57 ns),
 hold slack 0.32 ns slow and 0.094 ns fast, no routing, antenna, slew, capacitance or fanout
 violation.
+
+## 9. Code-change transient
+
+The code-change bench (benches/switch_tran.sp, bench codechange) runs the sequencer's RTL
+inside the transient of the whole macro, so that the design review's R7 (charge sharing on
+vb_on and vb_off at a code change) is judged on the circuit as the chip has it: the enables
+come from logic/bomvar_seq.sv itself, and vb_on and vb_off from the bias cell.
+
+**The bench.** ngspice's d_cosim runs Icarus (simulation "ivlng") on logic/bomvar_seq.sv
+through logic/bomvar_seq_cosim.sv, a wrapper with one input vector (clk, rst_n, strobe,
+code[2:0]) and one output vector (sig_en[4:0], dump_en[4:0], busy, code_err), since d_cosim
+maps its node lists onto the ports in order, a vector's most significant bit first. The deck
+compiles the two files into its run folder before the transient, so the bench always runs the
+RTL of the tree (a failed compile stops ngspice, and the run fails). The clock (100 MHz),
+reset, strobe and code are 0/1 V stimuli into adc_bridges, the enables leave through
+dac_bridges at vddd (100 ps edges; both with 1 ps delays in place of XSPICE's 1 ns) and reach
+the macro's pins through drivers of the kit's sg13g2_buf_2 transistor sizes at vddd. The macro is
+spice/bomvar.spice whole: the switch cell, the extracted core with its lines' R and L, the bias
+cell with its reservoirs, the buffer and the passives, fed by benches/feed.inc (supplies, and
+iref from the kit PMOS mirror; its static enables drive nothing here). Reset gives code 5, which
+the operating point holds; then strobes of code 0, 1, 0 and 5, 45, 445, 645 and 845 ns into the
+run, give the changes 5 to 0 and 0 to 5 (every segment, five slots each) and 0 to 1 and 1 to 0
+(the largest segment, 8 units, whose base net is the largest). One transient of 1.25 us, 1 ns
+steps at most, eight nodes and four branch currents saved.
+
+**How the gain is read.** A 24 GHz tone through a transient of 1.25 us would take some 600,000
+steps of 2 ps; the bench reads a DC proxy instead: the share of the input devices' current that
+reaches the signal cascodes, the collector lines' current (the inductors lcp, lcn of the wired
+core) over the emitter lines' (lep, len), in dB. At each unit node the signal and dump cascodes
+share one emitter node, so the signal current divides between them in the ratio of their gm,
+which for bipolar devices is the ratio of their DC currents (gm = Ic / V_T); summed over the
+units, the share is the fraction of the input stage's small-signal current that reaches the
+load, and the gain at constant input gm is proportional to it. The input devices do not switch
+and their current moves by less than 0.1 % in a change (their Vce moves by millivolts), so the
+input gm is constant to that order. The proxy reads -0.022 dB at code 0, -2.931 dB at code 1
+and -14.936 dB at code 5 at tt, against 20 log10 of 28/28, 20/28 and 5/28 units (0, -2.92 and
+-14.96 dB). It leaves out what moves at 24 GHz only (the collector line's capacitance, which
+the phase row judges) and the tank's own settling, tens of ps at Q about 5.
+
+**Figures and their limits.** At every corner (project rows in signoff/bomvar.toml):
+
+| figure | limit | reason |
+|---|---|---|
+| settle_ns: from the clock edge that takes the strobe until the share stays within 0.1 dB of its final value (the mean of the window's last 20 ns), worst of the four changes | <= 300 ns | the chirp-boundary budget of section 1 (code changes: gain within 0.1 dB 300 ns after the strobe); the sequencer's five slots take 190 ns of it (section 8) |
+| rail_dip_mv: the worst excursion of vb_on or vb_off from its value at the strobe, during a change | <= 30 mV | an off cascode stays off: it carries 3.5e-4 of an on one's current at 85 C when static, and a lift of vb_off by V_T ln(1e-3 / 3.5e-4), 32 mV at 85 C, brings it to the 1e-3 that the complementary drive is sized for (section 1); an on one stays in its range: at slow_cold the on cascode's Vcb is 0.03 V, so vb_on 30 mV up puts it at the edge of saturation, and 30 mV down takes that much from the input devices' Vce margin |
+| vce_min_v: the input devices' least Vce (shared node less the emitter line) from the first strobe to the end | >= 0.4 V | the model's range, as the power-up row (section 1, headroom) |
+
+**Results** of `signoff sim signoff/bomvar.toml codechange --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2` on the commit that brought these rows (the
+sequencer with OVERLAP = 3; switch, bias and buffer cells from their schematics, the core
+extracted):
+
+| corner | settle_ns | rail_dip_mv | vce_min_v |
+|---|---|---|---|
+| tt | 222.4 | 12.5 | 0.620 |
+| slow_cold | 227.6 | 13.7 | 0.493 |
+| slow_hot | 236.2 | 12.5 | 0.591 |
+| fast_cold | 212.8 | 13.4 | 0.663 |
+| fast_hot | 220.0 | 11.5 | 0.764 |
+
+The worst excursion is always vb_off's lift at a break, 10 to 14 mV (vb_on moves by 3 to 8
+mV), one segment at a time; the share settles 30 to 46 ns after the last break (at 190 ns for
+five slots, 30 ns for one), so 0 to 1 and 1 to 0 settle in 60 to 67 ns. One corner takes about
+1 minute of one CPU core (fast_hot: 62 s of CPU for `signoff sim signoff/bomvar.toml codechange
+--corner fast_hot -j 1`, extraction included). With the earlier RTL, which swapped every
+changing segment on one edge, the same bench gave 52.7 mV and 0.473 V at slow_cold
+(docs/failures.md, 60).

@@ -331,3 +331,26 @@ T2. **`make codes` stopped on a fresh clone once the core was drawn.** Every run
     expression (4'b0101 ^ 4'b0001), with no warning under -Wall; a scratch module of three lines
     shows both. Fix: the bench's own unknown() and ones() functions; then 0 failures, and the
     planted fault first_slot_no_overlap gives 6,036.
+
+## The code-change transient
+
+60. **vb_off lifted by 52.7 mV at a code change, and the input Vce fell to 0.473 V.** The first
+    runs of the code-change bench (bomvar design, 9) drove the macro from the RTL as it then
+    was, which swapped every changing segment on one edge: five base nets met each rail at once
+    at 5 to 0 and 0 to 5. At tt vb_off rose 52.7 mV and vb_on fell 27.8 mV; at slow_cold 52.7 and
+    31.3 mV, input Vce 0.473 V (`signoff sim signoff/bomvar.toml codechange --corner slow_cold
+    -j 2`); the share settled 32 to 40 ns after the strobe. Cause: the design review's R7, as
+    stated there: the rails' reservoirs take the charge of five nets at once. Fix: the
+    make-before-break sequencer, one segment a slot of OVERLAP + 1 = 4 cycles (bomvar design,
+    8): 13.7 mV and 0.493 V at slow_cold, settled in 228 ns; worst over the five corners 13.7 mV,
+    0.493 V, 236 ns. The rail row's limit (30 mV) was set from the off and on devices' ranges
+    before that run, and was not moved.
+
+61. **ngspice hung when the sequencer's compiled file was missing.** With sim_args naming a
+    file that did not exist, Icarus printed "Unable to open input file", the transient ran on
+    with the enables unknown, and ngspice never exited (a 20 s limit killed it). A signoff run
+    would have waited for its time-out. Cause: d_cosim does not stop the run when its simulator
+    fails to load. Fix: the deck compiles the RTL into its run folder in its control section
+    and kills its own ngspice (`kill $$`, ngspice's own process id) if the compile fails, so the
+    run fails at once; ngspice reads braces and `$PPID` in a `shell` line itself, so neither
+    serves there.

@@ -1,0 +1,1 @@
+# a page with no markers

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bomvar: the build, the benches and the sign-off (make codes, make test; the datasheet, 2)
+# bomvar: the build, the benches and the sign-off (make codes, make test; the front page, README.md, 4)
 # ------------------------------------------------------------------------------
 # Netlists come from the xschem leaf cells into build/netlist, and the drawn core from its script
 # into build/layout (make layout), before every simulation; each runs through signoff
@@ -143,7 +143,7 @@ signoff: python-deps netlists logic-run layout
 	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); \
 	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
 
-# Everything CI runs (the datasheet, 2).
+# Everything CI runs (the front page, README.md, 4).
 test: netlists pytest logic-synth signoff
 
 # The drawn core: the KLayout script draws build/layout/bomvar_core.gds with the kit's PCells and

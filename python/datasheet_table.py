@@ -2,12 +2,13 @@
 # ------------------------------------------------------------------------------
 # bomvar: writes the datasheet's results table from a signoff run's values.csv
 # ------------------------------------------------------------------------------
-"""python3 python/datasheet_table.py [--values CSV] [--datasheet MD] --run WORDS
+"""python3 python/datasheet_table.py [--values CSV] [--datasheet MD ...] --run WORDS
 
 Reads signoff's values.csv (columns row, where, value, unit, netlist; one line a
 row and corner, `where` starting with the corner's name) and the rows' limits
 from the configuration (signoff/bomvar.toml and the locked limits file it
-includes), and writes the results table between the datasheet's marker lines:
+includes), and writes the results table between the marker lines of each page
+given (the datasheet and the front page carry the same table):
 one line a row (the five step sigmas as one), its limit, its figure at tt, its
 worst figure over the corners and where it fell (a row bounded on both sides
 shows its least and greatest), and whether it is met. A row with no figure in
@@ -44,8 +45,8 @@ LINES = (
     ("K, 0.1 to 100 GHz", ("k_min",)),
     ("mu, 0.1 to 100 GHz", ("mu_min",)),
     ("sequencer bench failures", ("logic_failures",)),
-    ("sequencer setup slack, slow / fast library", ("setup_slack_slow", "setup_slack_fast")),
-    ("sequencer hold slack, slow / fast library", ("hold_slack_slow", "hold_slack_fast")),
+    ("sequencer setup slack, worse of the slow and fast library", ("setup_slack_slow", "setup_slack_fast")),
+    ("sequencer hold slack, worse of the slow and fast library", ("hold_slack_slow", "hold_slack_fast")),
     ("sequencer routing violations", ("route_violations",)),
     ("one slice's on minus off output capacitance", ("unit_dc",)),
     ("iref pin's headroom under vdd", ("iref_headroom",)),
@@ -186,20 +187,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--values", default="build/signoff/bomvar/spec/values.csv")
     parser.add_argument("--config", default="signoff/bomvar.toml")
-    parser.add_argument("--datasheet", default="docs/datasheet.md")
+    parser.add_argument("--datasheet", nargs="+", default=["docs/datasheet.md", "README.md"])
     parser.add_argument("--run", required=True, help="words that name the run, e.g. 'the CI run of 2026-12-22'")
     args = parser.parse_args(argv)
+    pages = {}
     try:
         table = render(read_rows(args.config), read_values(args.values), args.run)
-        with open(args.datasheet) as stream:
-            text = stream.read()
-        text = replace_between(text, table, args.datasheet)
+        for page in args.datasheet:
+            with open(page) as stream:
+                pages[page] = replace_between(stream.read(), table, page)
     except (TableError, OSError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
-    with open(args.datasheet, "w") as stream:
-        stream.write(text)
-    print(f"wrote the results table of {os.path.basename(args.datasheet)} from {args.values}")
+    for page, text in pages.items():
+        with open(page, "w") as stream:
+            stream.write(text)
+        print(f"wrote the results table of {page} from {args.values}")
     return 0
 
 

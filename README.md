@@ -1,18 +1,21 @@
-# bomvar: 24 GHz variable-gain LNA macro on IHP SG13G2, datasheet
+# bomvar: 24 GHz variable-gain LNA macro on IHP SG13G2
 
-## 1. Overview
+## 1. What it is
 
-bomvar is a variable-gain LNA hard macro for a radar imaging sensor chip on IHP SG13G2:
-50 ohm single-ended in, 100 ohm differential out, six gain codes 3 dB apart, with the S21
-phase held within 8 degrees over the codes so that an array's beam does not steer when its
-gain changes.
+bomvar is a variable-gain low-noise amplifier hard macro for a radar imaging sensor chip on IHP
+SG13G2: 50 ohm single-ended in, 100 ohm differential out, six gain codes 3 dB apart over 15 dB,
+and an S21 phase held within 8 degrees over the codes, so that an array's beam does not steer
+when its gain changes. Each unit slice of its steering array has a signal cascode and a dump
+cascode of equal size on complementary bases, so no emitter node's capacitance moves with the
+code; a synthesisable sequencer latches the code on a chirp-boundary strobe and moves the array
+make-before-break, one segment at a time.
 
-Each of the steering array's 28 unit slices a side has a signal cascode and a dump cascode of
-equal size, driven by complementary bases, so every emitter node always sees one conducting
-device and its capacitance does not move with the code. What does move, the collector line's
-capacitance, is cancelled in part by a junction per slice that appears when the slice is
-dumped. The blocks, ports, bit map, budgets and layout are set out in the design document,
-bomvar design (docs/design.md).
+The datasheet (docs/datasheet.md) gives the ports, bit map, operating range, results, plots
+and layout; bomvar design (docs/design.md) the design and the reasons for its sizes.
+
+## 2. Block diagram
+
+The macro's signal path and blocks:
 
 ```
                  vdd -- load L (Q=10) -----+-- cp -------- [bomvar_buffer] -- MIM -- outp
@@ -24,108 +27,113 @@ bomvar design (docs/design.md).
                                 gnd
  sig_en, dump_en (vddd) --> [bomvar_switch: level shift, invariant, PMOS selectors] --> sb[i], db[i]
  iref --> [bomvar_bias] --> vbias (balun centre tap), vb_on, vb_off, vbuf (buffer sinks)
- code, strobe --> [logic/bomvar_seq.sv] --> sig_en[4:0], dump_en[4:0]
+ code, strobe --> [bomvar_seq: latch, make-before-break] --> sig_en[4:0], dump_en[4:0]
 ```
 
-## 2. Set-up and test
+## 3. Results
 
-On a fresh machine, from a fresh clone, these two commands do all the set-up themselves
-(make installs the pinned Python packages of requirements.txt into `$(PYTHON)`, python3
-unless set, and netlists the xschem cells into build/netlist):
+Every row is checked by signoff at every corner (tt, slow_cold, slow_hot, fast_cold,
+fast_hot), on the extracted core with its lines' series R and L, the switch, bias and buffer
+cells from their schematics; "worst" is the worst of the five corners and where it fell. The
+datasheet (docs/datasheet.md, 5) has the same table with its notes, the code-change figures at
+every corner and the plots; what is not met or not built is in signoff/pending.
+
+<!-- results table: written by python/datasheet_table.py, not edited -->
+
+The table below carries the figures of the CI run of 2026-12-22 (`.ci/run`, that is `make
+test`, in a fresh clone with an empty HOME, the core drawn with its 12 um neutralising plates).
+The rows of the Verilog-A model, of the sequencer's flow and of the code-change bench were not in
+that run and read "not yet run"; the kick bench's reference tank was in it, but its figure was
+not carried over. After the final CI run, `python3 python/datasheet_table.py --run "the CI run
+of DATE"` writes this table (here and in the datasheet) from that run's
+build/signoff/bomvar/spec/values.csv.
+
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| S21 at code 0 | >= 10 dB | 17.29 dB | 14.87 dB (slow_hot) | met |
+| smallest step | 2.5 to 3.5 dB | 2.92 dB | 2.86 dB (fast_cold) | met |
+| largest step | 2.5 to 3.5 dB | 3.16 dB | 3.25 dB (slow_hot) | met |
+| range, code 0 less code 5 | 14 to 16 dB | 15.18 dB | 14.79 / 15.51 dB (fast_cold / slow_hot) | met |
+| S21 phase spread over the codes | <= 8 deg | 4.18 deg | 4.18 deg (tt) | met |
+| S11, worst code | <= -7 dB | -23.6 dB | -17.3 dB (fast_cold) | met |
+| NF at code 0 | <= 5.5 dB | 3.53 dB | 5.01 dB (slow_hot) | met |
+| step sigma, worst of the five steps (30 samples) | <= 0.2 dB | 0.041 dB | 0.044 dB (slow_hot) | met |
+| supply power | <= 22 mW | 19.5 mW | | met, at tt |
+| model S21 error, worst code | <= 0.5 dB | not yet run | | not yet run |
+| input P1dB at code 0 (stretch) | >= -20 dBm | not yet run | | not yet run |
+| K, 0.1 to 100 GHz | >= 1 | 200 | 200 (tt) | met |
+| mu, 0.1 to 100 GHz | >= 1 | 1.0016 | 1.0011 (fast_cold) | met |
+| sequencer bench failures | <= 0 failures | 0 failures | | met, at tt |
+| sequencer setup slack, worse of the slow and fast library | >= 0 ns | not yet run | | not yet run |
+| sequencer hold slack, worse of the slow and fast library | >= 0 ns | not yet run | | not yet run |
+| sequencer routing violations | <= 0 violations | not yet run | | not yet run |
+| one slice's on minus off output capacitance | -0.15 to 0.15 fF | -0.057 fF | -0.094 fF (fast_cold) | met |
+| iref pin's headroom under vdd | >= 0.3 V | 0.68 V | 0.55 V (slow_cold) | met |
+| kick ring-down, late over early | <= 0.1 | 0.0029 | 0.0039 (fast_hot) | met |
+| kick bench's reference tank | >= 0.9 | not carried over | | met |
+| switch cell: base nets off their rail | <= 0 nets | 0 nets | 0 nets | met |
+| switch cell: static vdd current | <= 30 uA | 7.2 uA | 11.2 uA (fast_cold) | met |
+| power-up: input Vce | >= 0.4 V | | 0.50 V (slow_cold) | met, at slow_cold |
+| power-up: segments off their dump path | <= 0 checks | | 0 checks (slow_cold) | met, at slow_cold |
+| code change: gain settled to 0.1 dB | <= 300 ns | not yet run | | not yet run |
+| code change: vb_on, vb_off excursion | <= 30 mV | not yet run | | not yet run |
+| code change: input Vce | >= 0.4 V | not yet run | | not yet run |
+
+<!-- end of the results table -->
+
+## 4. Set-up and test
+
+On a fresh machine, from a fresh clone, these two commands do all the set-up themselves: make
+installs the pinned Python packages of requirements.txt into `$(PYTHON)` (python3 unless set),
+netlists the xschem cells into build/netlist and draws the core into build/layout.
 
     make codes      # S21, phase and S11 per code at the typical corner, as a table
     make test       # pytest, the logic synthesis check, the core's and the macro's sign-off, then the pending list
 
-`make test` is the test command that CI (.ci/run) runs. The other user commands are listed
-in the table below; `JOBS=N` limits signoff to N cores in any of them.
+`make test` is the test command that CI (.ci/run) runs.
+
+## 5. Commands
+
+The commands a user types, each from the project's root (`JOBS=N` limits signoff to N cores in
+any of them):
 
 | command | what it does |
 |---|---|
-| `make sim CORNER=slow` | codes and noise at slow_cold and slow_hot (`fast`, `tt` or a corner's name also work) |
-| `make mc SEED=7` | the 30-sample mismatch run of the gain steps, with that draw |
-| `make logic` | the Icarus bench and Yosys; it stops with a message, since the OpenROAD flow is not built yet |
-| `make vectors` | writes spice/codes.spice, the code table, from the RTL |
-| `make layout` | draws the core (build/layout/bomvar_core.gds) and writes its lines' R and L; `PNG=docs/layout.png` also renders its picture |
-| `make lvs`, `make pex` | signoff's DRC and LVS of the drawn core (signoff/core.toml), and its extraction |
-| `make model` | stops with a message: the Verilog-A model is not built yet (signoff/pending, model) |
+| `make sim CORNER=slow` | .sp and .noise over all codes (the codes and noise benches) at slow_cold and slow_hot; `fast`, `tt` or one corner's name also work |
+| `make codes` | S21, phase and S11 per code at tt, as a table |
+| `make mc SEED=7` | the 30-sample fixed-seed mismatch run of the gain steps at tt, with that draw |
+| `make layout lvs pex` | draws the core (build/layout/bomvar_core.gds) and its lines' R and L; signoff's DRC and LVS of it (signoff/core.toml); its capacitance extraction, which every bench simulates |
+| `make model` | the model bench at CORNER (tt by default): fits the Verilog-A model (model/bomvar.va) from block runs, compiles it with OpenVAF, compares it with the transistors (S21 error per code, input P1dB) and prints its table per code |
+| `make logic` | Yosys, then the sequencer's Icarus bench and its OpenROAD flow through signoff (benches logic and flow), judged on the logic rows |
+| `make plots` | the datasheet's plots (docs/s21.png, docs/codechange.png, docs/layout.png) from runs at tt; installs matplotlib at its pin |
+| `make vectors` | writes spice/codes.spice, the code table that every bench uses, from the RTL |
+| `make test` | everything CI runs (section 4) |
 
-## 3. Tools it needs
+## 6. Tools it needs
 
 The project needs the tools below: CI installs the Debian packages, make installs the Python
 packages, and the rest come with the machine.
 
 | tool | what for |
 |---|---|
-| `signoff` | the project's sign-off (signoff/bomvar.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, signoff/pending, which `make test` prints |
-| ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` | every bench |
+| `signoff` | the project's sign-off (signoff/bomvar.toml, signoff/core.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, signoff/pending, which `make test` prints; SIGNOFF FAIL that something failing is not |
+| ngspice 45 (with XSPICE's d_cosim) and the IHP SG13G2 kit under `$PDK_ROOT` | every bench; the code-change bench runs the sequencer's RTL inside ngspice |
 | xschem | the leaf cells' netlists |
-| Icarus Verilog, Yosys (with read_slang) | the sequencer's bench and synthesis check |
+| Icarus Verilog, Yosys (with read_slang), OpenROAD (the stock flow) | the sequencer's bench, synthesis check and flow |
 | KLayout (with the kit's PCells), Magic, netgen | the drawn core; signoff runs the kit's DRC, Magic's extraction and netgen's LVS |
-| GNU make, Python 3 with pip | the build; numpy, scikit-rf and pytest at the versions in requirements.txt |
+| OpenVAF | the Verilog-A model |
+| GNU make, Python 3 with pip | the build; numpy, scikit-rf and pytest at the versions in requirements.txt; matplotlib for `make plots` |
 
-## 4. Blocks
+## 7. Documents and folders
 
-The macro's blocks and the files that hold them:
+The documents:
 
-| block | where | what |
-|---|---|---|
-| bomvar_core | xschem/bomvar_core.sch, bomvar_slice.sch; layout/bomvar_core.py | input stage and steering array, the drawn core: every bench simulates its extraction, with its lines' series R and L (layout/bomvar_wiring.spice) |
-| bomvar_switch | xschem/bomvar_switch.sch | level shifters and sg13_hv PMOS selectors; keeps a dump base on whenever its signal base is off |
-| bomvar_bias | xschem/bomvar_bias.sch | iref mirror: input bias, vb_on, vb_off, buffer bias |
-| bomvar_buffer | xschem/bomvar_buffer.sch | emitter followers, 1.5 mA a side, MIM DC blocks |
-| passives | spice/passives.spice | balun with centre tap, Le pair, load spirals (lumped, Q = 10, not drawn) |
-| top | spice/bomvar.spice | the macro: rfin outp outn vdd vddd gnd iref sig_en[4:0] dump_en[4:0] |
-| sequencer | logic/bomvar_seq.sv | latches the code on a strobe, decodes it (make-before-break to come) |
-
-The bit map is the same for sig_en, dump_en, sb and db: bit 0 = 8 units, bit 1 = 6, bit 2 =
-4, bit 3 = 3, bit 4 = 2. Code k (0 = maximum gain) puts bits 0 to k-1 on the dump path; code
-5 dumps all five (bomvar design, 3). The RTL writes this map into spice/codes.spice, which
-every bench uses, and signoff's rebuilt check compares the committed table with the one the
-RTL gives.
-
-## 5. Results
-
-Every row below is from one run of `.ci/run` (`make test`: the core's and the macro's
-sign-off) in a fresh clone with an empty HOME on 2026-12-22, with the core drawn: every bench
-simulates the extracted core with its lines' series R and L at its ports, and the switch, bias
-and buffer cells from their schematics (signoff's own table says "met on the schematic" while
-any cell is undrawn). The whole table is made again by `signoff run signoff/bomvar.toml`
-(build/signoff/bomvar/spec/table.md and values.csv); rows not met, or not built yet, are in
-signoff/pending. In the table, "tt" is the typical corner's figure and "worst" the worst of
-the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and where it fell; the step
-sigmas are over 30 fixed-seed mismatch samples.
-
-| row | limit | tt | worst (corner) |
-|---|---|---|---|
-| S21 at code 0 | >= 10 dB | 17.29 dB | 14.87 dB (slow_hot) |
-| smallest step | 2.5 to 3.5 dB | 2.92 dB | 2.86 dB (fast_cold) |
-| largest step | 2.5 to 3.5 dB | 3.16 dB | 3.25 dB (slow_hot) |
-| range, code 0 less code 5 | 14 to 16 dB | 15.18 dB | 14.79 / 15.51 dB (fast_cold / slow_hot) |
-| S21 phase spread over the codes | <= 8 deg | 4.18 deg | 4.18 deg (tt) |
-| S11, worst code | <= -7 dB | -23.6 dB | -17.3 dB (fast_cold) |
-| NF at code 0 | <= 5.5 dB | 3.53 dB | 5.01 dB (slow_hot) |
-| step sigma, worst of the five steps | <= 0.2 dB | 0.041 dB | 0.044 dB (slow_hot) |
-| supply power (tt only) | <= 22 mW | 19.5 mW | |
-| model S21 error | <= 0.5 dB | not built | |
-| input P1dB (stretch) | >= -20 dBm | not built | |
-| K, 0.1 to 100 GHz | >= 1 | 200 | 200 (tt) |
-| mu, 0.1 to 100 GHz | >= 1 | 1.0016 | 1.0011 (fast_cold), at 0.1 GHz, set by the DC blocks |
-| sequencer bench failures | 0 | 0 | |
-| sequencer flow: slack, violations | >= 0 ns; 0 | not built | |
-| one slice's on minus off output capacitance (project row) | within 0.15 fF | -0.057 fF | -0.094 fF (fast_cold) |
-| iref pin's headroom under vdd (project row) | >= 0.3 V | 0.68 V | 0.55 V (slow_cold) |
-| kick ring-down, late over early, every code (project row) | <= 0.1 | 2.9e-3 | 3.9e-3 (fast_hot) |
-| switch cell: nets off their rail; static current (project rows) | 0; <= 30 uA | 0; 7.2 uA | 0; 11.2 uA (fast_cold) |
-| power-up at slow_cold: input Vce; segments off their path (project rows) | >= 0.4 V; 0 | | 0.50 V; 0 |
-| the core alone: gain phase spread over the codes (signoff/core.toml) | <= 4 deg | 3.49 deg | 3.70 deg (slow_hot) |
-
-The drawn core (signoff/core.toml, SIGNOFF PASS): DRC clean, LVS matched, 34,807 um2, the
-planted crossed-bases fault caught by LVS. The macro (SIGNOFF OPEN): everything failing is on
-signoff/pending, the model and flow rows, which are not built; its planted fault (segment 2's
-bases swapped in the drawing) is caught by the step rows. CI time: `.ci/run` took 10 min 31 s, 11 min 15 s and, on the last commit, 10 min 45 s
-on 8 cores, about 70 CPU-minutes in all, so about 35 to 40 minutes on a 2-core machine.
-
-## 6. Layout of the project
+| document | what |
+|---|---|
+| docs/datasheet.md | the datasheet: description, block diagram, ports and bit map, operating range, results, code changes, layout, what is not met |
+| docs/design.md | bomvar design: blocks, ports, bit map, budgets, layout, files, model, sequencer, code-change transient |
+| docs/review.md | the review table: each finding of the design reviews and the test or run that guards it |
+| docs/failures.md | the design failures met, each with its cause and fix |
 
 The project's folders:
 
@@ -134,11 +142,10 @@ The project's folders:
 | xschem/ | the leaf cells |
 | spice/ | the levels above, the passives, the generated code table |
 | benches/ | the ngspice decks |
-| python/ | the reduction tools (bomvar_rf, reduce.py) |
+| python/ | the reduction tools (bomvar_rf, reduce.py), the plots and the datasheet's table |
 | tests/ | pytest; inputs in tests/cases/, planted faults in tests/faults/ |
-| logic/ | the sequencer's SystemVerilog and its bench |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| logic/ | the sequencer's SystemVerilog, its bench, its d_cosim wrapper and its flow |
+| model/ | the Verilog-A model |
+| signoff/ | the configurations, the copy of the locked limits, the pending list |
 | layout/ | the core's KLayout script, its bench, and the generated wiring netlist |
-| docs/ | the design document, the review table, the failure notes, the layout's picture |
-
-model/ is not built yet (signoff/pending).
+| docs/ | the documents above and the plots |

@@ -236,7 +236,7 @@ The project's files, by kind:
 | tests | tests/ | pytest; the inputs the project writes in tests/cases/, planted faults in tests/faults/ |
 | logic | logic/ | synthesisable SystemVerilog and its Icarus bench |
 | sign-off | signoff/ | the configuration, the copy of the locked limits, the pending list |
-| documents | README.md, docs/ | the datasheet, this document, the review table, the failure notes |
+| documents | README.md, docs/ | the front page (README.md), the datasheet (docs/datasheet.md), this document, the review table, the failure notes, the plots |
 
 **Banner.** Every source file opens with one ruled banner of three lines: a ruled line of
 dashes in the file's comment form, one line `bomvar: <what the file is>`, and a second ruled
@@ -260,7 +260,7 @@ banner.
 **Set-up.** `make codes` and `make test` from a fresh clone do all the set-up themselves:
 make installs the pinned packages of requirements.txt into `$(PYTHON)` (python3 unless set)
 before its first Python step, and the xschem netlists are made into build/netlist. CI (.ci/run)
-installs the Debian packages it needs and runs `make test`, the datasheet's test command.
+installs the Debian packages it needs and runs `make test`, the front page's test command (README.md, 4).
 
 **Tests.** Worst-of figures are tested with unequal values in more than one order, so that a
 pick by position or a min taken for a max fails; each reduction has known answers and refuses
@@ -374,7 +374,7 @@ iref from the kit PMOS mirror; its static enables drive nothing here). Reset giv
 the operating point holds; then strobes of code 0, 1, 0 and 5, 45, 445, 645 and 845 ns into the
 run, give the changes 5 to 0 and 0 to 5 (every segment, five slots each) and 0 to 1 and 1 to 0
 (the largest segment, 8 units, whose base net is the largest). One transient of 1.25 us, 1 ns
-steps at most, eight nodes and four branch currents saved.
+steps at most (about 6,200 time points at tt), six nodes and four branch currents saved.
 
 **How the gain is read.** A 24 GHz tone through a transient of 1.25 us would take some 600,000
 steps of 2 ps; the bench reads a DC proxy instead: the share of the input devices' current that
@@ -383,9 +383,10 @@ core) over the emitter lines' (lep, len), in dB. At each unit node the signal an
 share one emitter node, so the signal current divides between them in the ratio of their gm,
 which for bipolar devices is the ratio of their DC currents (gm = Ic / V_T); summed over the
 units, the share is the fraction of the input stage's small-signal current that reaches the
-load, and the gain at constant input gm is proportional to it. The input devices do not switch
-and their current moves by less than 0.1 % in a change (their Vce moves by millivolts), so the
-input gm is constant to that order. The proxy reads -0.022 dB at code 0, -2.931 dB at code 1
+load, and the gain at constant input gm is proportional to it. The input devices do not switch:
+at tt their current (the emitter lines') is the same at every settled code to within 2 parts
+per million, and moves by at most 0.6 % peak to peak, for nanoseconds, at the enables' edges
+(the bench's codechange.txt), so the input gm is constant to that order. The proxy reads -0.022 dB at code 0, -2.931 dB at code 1
 and -14.936 dB at code 5 at tt, against 20 log10 of 28/28, 20/28 and 5/28 units (0, -2.92 and
 -14.96 dB). It leaves out what moves at 24 GHz only (the collector line's capacitance, which
 the phase row judges) and the tank's own settling, tens of ps at Q about 5.
@@ -411,9 +412,10 @@ extracted):
 | fast_cold | 212.8 | 13.4 | 0.663 |
 | fast_hot | 220.0 | 11.5 | 0.764 |
 
-The worst excursion is always vb_off's lift at a break, 10 to 14 mV (vb_on moves by 3 to 8
-mV), one segment at a time; the share settles 30 to 46 ns after the last break (at 190 ns for
-five slots, 30 ns for one), so 0 to 1 and 1 to 0 settle in 60 to 67 ns. One corner takes about
+At slow_cold and fast_hot, whose run logs list each change, the worst excursion is vb_off's
+lift at a break, 10 to 14 mV, one segment at a time, and vb_on moves by at most 8 mV; the share settles 23 to 46 ns after the last break (at 190 ns for
+five slots, 30 ns for one), and 0 to 1 and 1 to 0 settle in 60 ns at fast_hot and 67 ns at
+slow_cold. One corner takes about
 1 minute of one CPU core (fast_hot: 62 s of CPU for `signoff sim signoff/bomvar.toml codechange
 --corner fast_hot -j 1`, extraction included). With the earlier RTL, which swapped every
 changing segment on one edge, the same bench gave 52.7 mV and 0.473 V at slow_cold

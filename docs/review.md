@@ -17,11 +17,11 @@ The design review's findings, R1 to R9:
 | R2 | The ballast raises the input devices' collector load (Miller) | R_u at 1 V_T (173 ohm, 28 mV); steps bench (sigma rows), noise bench (nf), codes bench (s11) | yes |
 | R3 | Q resistors must not bias the input pair at DC | spice/passives.spice: loss as parallel R, DC resistance only in series; power bench prints each side's input current (`input_p_a`, `input_n_a`); tests/test_passives.py checks the models at DC and 24 GHz | yes |
 | R4 | Grounded 50 ohm output ports pull the followers at DC; scikit-rf pairs ports 0 and 1 | floating 100 ohm port in every bench; MIM DC blocks in bomvar_buffer; tests/test_mixed_mode.py (outp, outn, rfin against the wrong order) and tests/test_swapped_ports.py | yes |
-| R5 | Reset state contradicts the switch default | logic bench: reset gives code 5, invariant checked every cycle including reset (`logic.failures`) | yes, for the decoder; the make-before-break sequencer is not built yet (signoff/pending, sequencer) |
+| R5 | Reset state contradicts the switch default | logic bench: reset gives code 5, invariant checked every cycle including reset (`logic.failures`) | yes: the make-before-break sequencer and its bench (bomvar design, 8) |
 | R6 | Unpowered logic leaves the steering undefined | switch cell enforces db at vb_on whenever sb is not, for every input state and vddd off: switch bench (`switch_faults`, `switch_idd_ua`); power-up bench of the whole macro at slow_cold, vdd first with vddd at 0 and vddd first (`powerup.vce_min_v`, `powerup.steering_faults`, project rows powerup_vce and powerup_steering) | yes; figures in the datasheet, 5 |
-| R7 | Charge sharing on vb_on and vb_off at a code change | reservoirs of 20 times a switched base net in bomvar_bias; break-before-make selector drive in bomvar_switch; switch bench with `rail_dip_mv`, `settle_ns`, `vce_min_v` | not built (pending): needs the make-before-break sequencer |
+| R7 | Charge sharing on vb_on and vb_off at a code change | reservoirs of 20 times a switched base net in bomvar_bias; break-before-make selector drive in bomvar_switch; the make-before-break sequencer, one segment a slot of OVERLAP + 1 = 4 cycles (bomvar design, 8); the code-change bench (benches/switch_tran.sp, bench codechange): the sequencer's RTL run by Icarus inside ngspice (d_cosim) drives the whole macro, rails from the bias cell, through codes 5 to 0, 0 to 1, 1 to 0 and 0 to 5; project rows codechange_settle (`settle_ns` <= 300 ns), codechange_rail (`rail_dip_mv` <= 30 mV) and codechange_vce (`vce_min_v` >= 0.4 V) at every corner (bomvar design, 9) | yes: outside CI at every corner, worst 236 ns (slow_hot), 13.7 mV and 0.493 V (slow_cold); the same bench on the earlier RTL, which swapped every segment on one edge, gave 52.7 mV and 0.473 V at slow_cold (docs/failures.md, 60); figures in the datasheet, 5 |
 | R8 | Stability checked only in band, differential only | stability bench, 0.1 to 100 GHz, every code, differential and common mode, output common mode open, 25 ohm and shorted (`k_min`, `mu_min`, project rows >= 1); centre-tap series R + C in the balun model; base stoppers in the buffer | yes: worst K 200 (tt), worst mu 1.0011 (fast_cold, at 0.1 GHz, where the DC blocks put \|S22\| near 1) over the five corners, on the extracted core (the run of the datasheet, 5) |
-| R9 | P1dB stretch row out of reach with a 1.5 mA buffer | model bench `p1db_in_dbm`, cross-checked by a 24 GHz transient | not built (signoff/pending, model) |
+| R9 | P1dB stretch row out of reach with a 1.5 mA buffer | model bench `p1db_in_dbm` (the stretch row p1db, printed, unmet), cross-checked by a 24 GHz transient of the whole macro at code 0 against the model's tones (bomvar design, 7); the buffer's current stays the specification's | yes: the row is printed and unmet at every corner, as R9 expected; the model's P1dB and the cross-check's are in bomvar design, 7, and the row's figure in the datasheet, 5, from the final CI run |
 
 ## 2. The second review of the design
 
@@ -49,4 +49,17 @@ The review of the first cut's findings, F1 to F11, each with its guard and wheth
 | F8 | Worst-of picks untested; stability and kick reductions without known answers or garbled inputs; two tests assert nothing | pytest: tests/test_worst_of.py (S11 over the codes, smallest and largest step, phase spread, with unequal values rising, falling and with the worst inside); tests/test_stability.py (K and mu known answers, the worst point first, last and inside, the kick's worst ratio and tank, garbled and missing files); the two swapped-port tests now assert the figures they pass, and tests/test_every_test_asserts.py finds any test function without an assertion. Each of the four mutations named (s11_max from the last code, step_max from the last step, k_min as a max, the kick's worst as a min) fails at least two tests on a scratch copy | yes |
 | F9 | The project judged what signoff judges: the Makefile grepped 'failures = 0' and diffed the generated table | the locked row logic_failures judges the bench's `failures`; `make logic-run` fails only when the bench could not run; a [[rebuilt]] entry in signoff/bomvar.toml compares spice/codes.spice with the table the RTL writes (build/logic/codes.spice); `signoff run signoff/bomvar.toml --only rebuilt,lock` | yes |
 | F10 | make codes failed on a fresh machine ('No module named skrf') | requirements.txt, pinned; make installs it into `$(PYTHON)` before its first Python step; `make codes` and `make netlists pytest logic-run` run in a fresh clone with a new venv and an empty HOME (`env -i`) | yes |
-| F11 | Words and style: files named outside documents, no banner, opening summaries in benches and RTL, switch-cell net names, unnumbered README | bomvar design (docs/design.md) with numbered sections and the banner form; one banner on every source file (bomvar design, 6); the RTL without an opening summary; switch-cell nets in whole words; the datasheet (README) with numbered sections; a `git grep` for the finding's words | yes: every source file carries the banner (symbols and fault patches excepted, bomvar design, 6); the RTL's summary is gone; a bench keeps, under its banner, only the notes on what each figure is and how it is taken; the word search is clean but for 'floor plan' in the layout script |
+| F11 | Words and style: files named outside documents, no banner, opening summaries in benches and RTL, switch-cell net names, unnumbered README | bomvar design (docs/design.md) with numbered sections and the banner form; one banner on every source file (bomvar design, 6); the RTL without an opening summary; switch-cell nets in whole words; the front page (README.md) and the datasheet (docs/datasheet.md) with numbered sections; a `git grep` for the finding's words | yes: every source file carries the banner (symbols and fault patches excepted, bomvar design, 6); the RTL's summary is gone; a bench keeps, under its banner, only the notes on what each figure is and how it is taken; the word search is clean but for 'floor plan' in the layout script |
+
+## 4. Planted faults
+
+Each planted fault is a patch, whose first lines say that it is a deliberate test bug, that
+signoff applies to a copy of the project; it must turn a passing item into a failing one. The
+faults and what catches them:
+
+| fault | patch | what it plants | caught by |
+|---|---|---|---|
+| crossed_unit_bases (signoff/core.toml) | tests/faults/crossed_unit_bases.patch | crossed bases in the drawn core | LVS |
+| swapped_segment_bases | tests/faults/swap_segment_bases.patch | segment 2's signal and dump bases swapped in the drawn core | the step rows (step_min) |
+| | | | |
+| | | | |

@@ -1,0 +1,227 @@
+# bomvar: 24 GHz variable-gain LNA macro on IHP SG13G2, datasheet
+
+## 1. Description
+
+bomvar is a variable-gain low-noise amplifier hard macro for a radar imaging sensor chip on IHP
+SG13G2: 50 ohm single-ended in, 100 ohm differential out, six gain codes 3 dB apart over 15 dB,
+with the S21 phase held within 8 degrees over the codes, so that an array's beam does not steer
+when its gain changes. A gain code is latched on a chirp-boundary strobe by the macro's
+sequencer, which moves the steering array make-before-break, one segment at a time.
+
+Each of the steering array's 28 unit slices a side has a signal cascode and a dump cascode of
+equal size, driven by complementary bases, so every emitter node always sees one conducting
+device and its capacitance does not move with the code. The collector line's capacitance, which
+does move, is cancelled in part by a junction per slice that appears when the slice is dumped.
+The design, its budgets and the reasons for its sizes are in bomvar design (docs/design.md).
+
+## 2. Block diagram
+
+The macro's blocks and its signal path:
+
+```
+                 vdd -- load L (Q=10) -----+-- cp -------- [bomvar_buffer] -- MIM -- outp
+                                           |                                           > 100 ohm diff
+ rfin -- C --[balun]-- inp -- 28 input units -- xp -- 28 x R_u -- signal cascode -- cp  (cn, outn alike)
+ 50 ohm      (Q=10)     ^        |                             \- dump cascode --- vdd
+                  ct: vbias,     Le (Q=10)          segments of 8 6 4 3 2 units + 5 fixed
+                  R + C          |
+                                gnd
+ sig_en, dump_en (vddd) --> [bomvar_switch: level shift, invariant, PMOS selectors] --> sb[i], db[i]
+ iref --> [bomvar_bias] --> vbias (balun centre tap), vb_on, vb_off, vbuf (buffer sinks)
+ code, strobe --> [bomvar_seq: latch, make-before-break] --> sig_en[4:0], dump_en[4:0]
+```
+
+The blocks and where each is held:
+
+| block | cell or file | what |
+|---|---|---|
+| input stage and steering array | bomvar_core (xschem; drawn by layout/bomvar_core.py) | 2 x 28 npn13G2 input units, a poly ballast, a signal and a dump cascode and a compensation junction per unit, dummies; common-centroid |
+| cascode switches | bomvar_switch (xschem) | level shifters vddd to vdd and sg13_hv PMOS selectors; a dump base is on whenever its signal base is off, vddd absent too |
+| bias | bomvar_bias (xschem) | iref mirror: input bias, vb_on and vb_off with reservoirs, the buffer's sink bias |
+| output buffer | bomvar_buffer (xschem) | differential emitter followers, 1.5 mA a side, MIM DC blocks |
+| passives | spice/passives.spice | balun with centre tap, Le pair, load spirals; lumped, Q = 10, not drawn |
+| top level | spice/bomvar.spice | the above, wired |
+| sequencer | logic/bomvar_seq.sv | synthesisable SystemVerilog, 100 MHz at vddd |
+
+## 3. Ports and bit map
+
+The macro's ports (spice/bomvar.spice):
+
+| port | direction | what |
+|---|---|---|
+| rfin | in | RF input, 50 ohm single-ended, AC-coupled inside |
+| outp, outn | out | RF output, 100 ohm differential, MIM DC blocks inside |
+| vdd | supply | analog supply, 1.5 V +- 5 % |
+| vddd | supply | logic supply, 1.2 V +- 10 %: the level shifters' input side and the sequencer |
+| gnd | supply | ground |
+| iref | in | reference current, 180 uA, from the chip's PMOS mirror at vdd; the pin sits about one Vbe above gnd |
+| sig_en[4:0], dump_en[4:0] | in, vddd levels | per segment: signal path on, dump path on; driven by the sequencer |
+
+The sequencer's ports (logic/bomvar_seq.sv; parameter OVERLAP, 3 cycles):
+
+| port | direction | what |
+|---|---|---|
+| clk | in | 100 MHz clock |
+| rst_n | in | asynchronous reset, active low, released through a two-flop synchroniser |
+| strobe | in | chirp-boundary strobe: the code is taken on a rising clock edge with strobe high |
+| code[2:0] | in | gain code: 0 = maximum gain, 5 = minimum; 6 and 7 are refused |
+| sig_en[4:0], dump_en[4:0] | out | to the macro's pins of the same names |
+| busy | out | high from a change's first make to its last break |
+| code_err | out | high after a refused code, until the next valid strobe |
+
+One bit map holds for sig_en, dump_en and the base nets sb and db; code k (0 = maximum gain)
+puts bits 0 to k-1 on the dump path:
+
+| bit | units a side | code on which it goes to the dump path |
+|---|---|---|
+| 0 | 8 | 1 and above |
+| 1 | 6 | 2 and above |
+| 2 | 4 | 3 and above |
+| 3 | 3 | 4 and above |
+| 4 | 2 | 5 |
+| (none) | 5, fixed, always on the signal path | never |
+
+The units on the signal path are then 28, 20, 14, 10, 7 and 5 for codes 0 to 5. Reset and
+power-up give code 5; for every bit, sig_en[i] | dump_en[i] holds at every clock cycle.
+
+## 4. Supplies and operating range
+
+The macro is specified over five corners, the kit's process corners with the supplies and
+temperatures below; every row holds at every corner unless the table in section 5 says
+otherwise:
+
+| corner | process (MOS, R, C, HBT) | vdd | vddd | temperature |
+|---|---|---|---|---|
+| tt | typical | 1.5 V | 1.2 V | 27 C |
+| slow_cold | ss, wcs | 1.425 V | 1.08 V | -20 C |
+| slow_hot | ss, wcs | 1.425 V | 1.08 V | 85 C |
+| fast_cold | ff, bcs | 1.575 V | 1.32 V | -20 C |
+| fast_hot | ff, bcs | 1.575 V | 1.32 V | 85 C |
+
+At tt the macro draws 19.5 mW (input stage 2 x 4.5 mA, buffer 2 x 1.5 mA, bias with iref; the
+switch cell's static current is microamperes and the sequencer's is not counted). The iref pin
+needs at least 0.3 V of headroom under vdd for the chip's PMOS mirror (0.55 V at slow_cold).
+Either supply may come up first: with vddd absent every segment sits on its dump path (code 5).
+
+## 5. Results
+
+Every row is checked by signoff (signoff/bomvar.toml, with the specification's rows from the
+locked signoff/bomvar.limits.toml) at every corner, on the extracted core with its lines' series
+R and L; the switch, bias and buffer cells are simulated from their schematics, as they are not
+drawn. "tt" is the typical corner's figure, "worst" the worst of the five corners and where it
+fell (for a row bounded on both sides, its least and greatest); the step sigmas are over 30
+fixed-seed mismatch samples. Rows not met or not built are listed in signoff/pending and in
+section 8.
+
+<!-- results table: written by python/datasheet_table.py, not edited -->
+
+The table below carries the figures of the CI run of 2026-12-22 (`.ci/run`, that is `make
+test`, in a fresh clone with an empty HOME, the core drawn with its 12 um neutralising plates),
+as the front page gave them then. The rows of the Verilog-A model, of the sequencer's flow and
+of the code-change bench were not in that run and read "not yet run"; the kick bench's
+reference tank was in it, but its figure was not carried over. After the final CI run,
+`python3 python/datasheet_table.py --run "the CI run of DATE"` writes this table (here and on
+the front page) from that run's build/signoff/bomvar/spec/values.csv.
+
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| S21 at code 0 | >= 10 dB | 17.29 dB | 14.87 dB (slow_hot) | met |
+| smallest step | 2.5 to 3.5 dB | 2.92 dB | 2.86 dB (fast_cold) | met |
+| largest step | 2.5 to 3.5 dB | 3.16 dB | 3.25 dB (slow_hot) | met |
+| range, code 0 less code 5 | 14 to 16 dB | 15.18 dB | 14.79 / 15.51 dB (fast_cold / slow_hot) | met |
+| S21 phase spread over the codes | <= 8 deg | 4.18 deg | 4.18 deg (tt) | met |
+| S11, worst code | <= -7 dB | -23.6 dB | -17.3 dB (fast_cold) | met |
+| NF at code 0 | <= 5.5 dB | 3.53 dB | 5.01 dB (slow_hot) | met |
+| step sigma, worst of the five steps (30 samples) | <= 0.2 dB | 0.041 dB | 0.044 dB (slow_hot) | met |
+| supply power | <= 22 mW | 19.5 mW | | met, at tt |
+| model S21 error, worst code | <= 0.5 dB | not yet run | | not yet run |
+| input P1dB at code 0 (stretch) | >= -20 dBm | not yet run | | not yet run |
+| K, 0.1 to 100 GHz | >= 1 | 200 | 200 (tt) | met |
+| mu, 0.1 to 100 GHz | >= 1 | 1.0016 | 1.0011 (fast_cold) | met |
+| sequencer bench failures | <= 0 failures | 0 failures | | met, at tt |
+| sequencer setup slack, worse of the slow and fast library | >= 0 ns | not yet run | | not yet run |
+| sequencer hold slack, worse of the slow and fast library | >= 0 ns | not yet run | | not yet run |
+| sequencer routing violations | <= 0 violations | not yet run | | not yet run |
+| one slice's on minus off output capacitance | -0.15 to 0.15 fF | -0.057 fF | -0.094 fF (fast_cold) | met |
+| iref pin's headroom under vdd | >= 0.3 V | 0.68 V | 0.55 V (slow_cold) | met |
+| kick ring-down, late over early | <= 0.1 | 0.0029 | 0.0039 (fast_hot) | met |
+| kick bench's reference tank | >= 0.9 | not carried over | | met |
+| switch cell: base nets off their rail | <= 0 nets | 0 nets | 0 nets | met |
+| switch cell: static vdd current | <= 30 uA | 7.2 uA | 11.2 uA (fast_cold) | met |
+| power-up: input Vce | >= 0.4 V | | 0.50 V (slow_cold) | met, at slow_cold |
+| power-up: segments off their dump path | <= 0 checks | | 0 checks (slow_cold) | met, at slow_cold |
+| code change: gain settled to 0.1 dB | <= 300 ns | not yet run | | not yet run |
+| code change: vb_on, vb_off excursion | <= 30 mV | not yet run | | not yet run |
+| code change: input Vce | >= 0.4 V | not yet run | | not yet run |
+
+<!-- end of the results table -->
+
+mu's worst falls at 0.1 GHz, where the output's DC blocks put |S22| near 1. CI time: `.ci/run`
+took 10 min 31 s, 11 min 15 s and, on the last commit of that day, 10 min 45 s on 8 cores, about
+70 CPU-minutes in all, so about 35 to 40 minutes on a 2-core machine. The drawn core
+alone (signoff/core.toml) passed its own sign-off in the same run: DRC clean, LVS matched, its
+gain phase spread over the codes 3.49 deg at tt and 3.70 deg at slow_hot (bound 4 deg).
+
+The code-change rows were run outside CI, by `signoff sim signoff/bomvar.toml codechange
+--corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2` on the commit that brought them (the
+sequencer with OVERLAP = 3), each met at every corner:
+
+| corner | gain settled to 0.1 dB | vb_on, vb_off excursion | input Vce |
+|---|---|---|---|
+| tt | 222.4 ns | 12.5 mV | 0.620 V |
+| slow_cold | 227.6 ns | 13.7 mV | 0.493 V |
+| slow_hot | 236.2 ns | 12.5 mV | 0.591 V |
+| fast_cold | 212.8 ns | 13.4 mV | 0.663 V |
+| fast_hot | 220.0 ns | 11.5 mV | 0.764 V |
+
+Figure 1 shows S21 against frequency for each code at tt: magnitude, phase, and each code's
+phase less code 0's, whose spread at 24 GHz is the phase spread row. It was drawn by `make
+plots` (the plots bench, benches/plot_s21.sp, by `signoff sim signoff/bomvar.toml plots
+codechange --corner tt -j 2`, then python/plots.py), the core extracted.
+
+![Figure 1: S21 per gain code, 18 to 30 GHz, tt](s21.png)
+
+## 6. Code changes
+
+A strobe taken on a clock edge starts a change at once: the sequencer walks the gain through
+every code between the old and the new one, one segment a slot of OVERLAP + 1 = 4 cycles. In
+each slot the segment's new enable rises first and its old one falls OVERLAP = 3 cycles (30 ns)
+later, so each segment's current always has a path; a change of k codes keeps busy high for
+4k - 1 cycles, 190 ns for code 0 to 5. A strobe during a change is taken after it (the last
+one wins); codes 6 and 7 are refused and raise code_err.
+
+The gain is within 0.1 dB of its final value at most 236 ns after the strobe's edge over the
+five corners (section 5), 23 to 46 ns after the last break; vb_on and vb_off move by at most
+14 mV, and the input devices keep at least 0.49 V of Vce. The gain is read as the share of the
+input devices' current that reaches the signal cascodes, which sets the gain at constant input
+gm (bomvar design, 9). Figure 2 shows the four changes at tt (the codechange bench's run in
+`make plots`, as figure 1): the gain proxy, the two rails less their values at the start, and
+the input devices' Vce.
+
+![Figure 2: codes 5 to 0 to 1 to 0 to 5 through the sequencer's RTL, tt](codechange.png)
+
+## 7. Layout
+
+The drawn core (input units, ballasts, cascode pairs, compensation, bypass MIMs and dummies) is
+380.4 x 91.5 um, 34,807 um2: 30 columns a side (28 units and a dummy at each end) at an 11.6
+um pitch, common-centroid, the P and N rows mirrored, each unit's signal and dump device side
+by side and wired alike. DRC and LVS were clean in signoff's run of signoff/core.toml in the CI run of 2026-12-22; every bench
+of the macro simulates the core's capacitance-only extraction, with the series R and L of its
+lines from their drawn length and width. The switch, bias and buffer cells and the passives are
+not drawn. Figure 3 is the core's picture, drawn by `make layout PNG=docs/layout.png` (also
+made by `make plots`).
+
+![Figure 3: the drawn core](layout.png)
+
+## 8. Not met or not built
+
+What is not met or not built is listed in signoff/pending, which `make test` prints:
+
+| item | state |
+|---|---|
+| Verilog-A model (rows model_s21 and the stretch p1db) | not in the CI run above: its figures come with the next CI run. The stretch row p1db is unmet, as the design review, R9, expected: the specification's 1.5 mA buffer clips near 150 mV into 100 ohm, and the model bench's runs outside CI give -23.9 to -26.4 dBm over the corners against -20 dBm (bomvar design, 7) |
+| sequencer's OpenROAD flow (slack and routing rows) | not in the CI run above: its figures come with the next CI run |
+| code-change rows | run outside CI at every corner (section 5), not yet in a CI run |
+| direct operating points | every operating point still takes one dynamic gmin stepping (bomvar design and docs/failures.md, 19) |
+| per-column ladder of the drawn lines | run outside CI, it moves the smallest step, the range and the code 4 to 5 step by more than a tenth of their margins |
+| drawn switch, bias and buffer cells; a second stage for a finer gain word | not built (later work) |

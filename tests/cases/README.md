@@ -36,3 +36,12 @@ worked out in its comments.  The decks:
 The worst-of picks of the codes reduction (S11 over the codes, the smallest and largest
 step, the phase spread) are tested in tests/test_worst_of.py on networks built in the test
 itself, with unequal values rising, falling and with the worst inside.
+
+**The datasheet's table** (python/datasheet_table.py), tested in tests/test_datasheet_table.py
+against the project's own configuration for the limits:
+
+| folder / file | what | answer |
+|---|---|---|
+| datasheet/values.csv | signoff's values.csv layout; S21 at code 0 least at slow_hot (inside), NF greatest at slow_hot (inside), smallest step out of its limit at slow_cold, the five step sigmas with their worst on step 3 at slow_hot, power-up at slow_cold only, the settling time out of its limit at fast_cold (last), no power row | S21 14.87 dB (slow_hot), met; NF 5.010 dB (slow_hot); smallest step 2.470 / 3.400 dB, not met; sigma 0.04400 dB (slow_hot); settling 312.5 ns (fast_cold), not met; power "not yet run" |
+| datasheet/datasheet.md, nomarkers.md | a page with the marker lines, and one without | the table replaces only the text between the markers; the page without them is refused and left as it was |
+| datasheet/garbled.csv, nocorner.csv, wrongcolumns.csv | a value that is not a number, a `where` that names no corner, other columns | refused, the message naming the file |

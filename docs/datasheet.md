@@ -98,10 +98,11 @@ otherwise:
 | fast_cold | ff, bcs | 1.575 V | 1.32 V | -20 C |
 | fast_hot | ff, bcs | 1.575 V | 1.32 V | 85 C |
 
-At tt the macro draws 19.5 mW (input stage 2 x 4.5 mA, buffer 2 x 1.5 mA, bias with iref; the
-switch cell's static current is microamperes and the sequencer's is not counted). The iref pin
-needs at least 0.3 V of headroom under vdd for the chip's PMOS mirror (0.55 V at slow_cold).
-Either supply may come up first: with vddd absent every segment sits on its dump path (code 5).
+At tt the macro draws 19.5 mW in the CI run of section 5 (input stage 2 x 4.5 mA, buffer
+2 x 1.5 mA, bias with iref; the switch cell's static current is microamperes, and the
+sequencer's is not counted). The iref pin needs at least 0.3 V of headroom under vdd for the
+chip's PMOS mirror (0.55 V at slow_cold in that run). Either supply may come up first: with
+vddd absent every segment sits on its dump path (code 5).
 
 ## 5. Results
 
@@ -203,7 +204,7 @@ the input devices' Vce.
 ## 7. Layout
 
 The drawn core (input units, ballasts, cascode pairs, compensation, bypass MIMs and dummies) is
-380.4 x 91.5 um, 34,807 um2: 30 columns a side (28 units and a dummy at each end) at an 11.6
+380.4 x 91.5 um, 34,807 um2 (as `make layout` reports it): 30 columns a side (28 units and a dummy at each end) at an 11.6
 um pitch, common-centroid, the P and N rows mirrored, each unit's signal and dump device side
 by side and wired alike. DRC and LVS were clean in signoff's run of signoff/core.toml in the CI run of 2026-12-22; every bench
 of the macro simulates the core's capacitance-only extraction, with the series R and L of its

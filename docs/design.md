@@ -354,27 +354,27 @@ violation.
 
 ## 9. Code-change transient
 
-The code-change bench (benches/switch_tran.sp, bench codechange) runs the sequencer's RTL
-inside the transient of the whole macro, so that the design review's R7 (charge sharing on
-vb_on and vb_off at a code change) is judged on the circuit as the chip has it: the enables
-come from logic/bomvar_seq.sv itself, and vb_on and vb_off from the bias cell.
+The code-change bench (benches/switch_tran.sp, bench codechange) runs the sequencer's RTL inside
+the transient of the whole macro, so that the design review's R7 (charge sharing on vb_on and
+vb_off at a code change) is judged on the circuit as the chip has it: the enables come from
+logic/bomvar_seq.sv itself, and vb_on and vb_off from the bias cell.
 
-**The bench.** ngspice's d_cosim runs Icarus (simulation "ivlng") on logic/bomvar_seq.sv
-through logic/bomvar_seq_cosim.sv, a wrapper with one input vector (clk, rst_n, strobe,
-code[2:0]) and one output vector (sig_en[4:0], dump_en[4:0], busy, code_err), since d_cosim
-maps its node lists onto the ports in order, a vector's most significant bit first. The deck
-compiles the two files into its run folder before the transient, so the bench always runs the
-RTL of the tree (a failed compile stops ngspice, and the run fails). The clock (100 MHz),
-reset, strobe and code are 0/1 V stimuli into adc_bridges, the enables leave through
-dac_bridges at vddd (100 ps edges; both with 1 ps delays in place of XSPICE's 1 ns) and reach
-the macro's pins through drivers of the kit's sg13g2_buf_2 transistor sizes at vddd. The macro is
-spice/bomvar.spice whole: the switch cell, the extracted core with its lines' R and L, the bias
-cell with its reservoirs, the buffer and the passives, fed by benches/feed.inc (supplies, and
-iref from the kit PMOS mirror; its static enables drive nothing here). Reset gives code 5, which
-the operating point holds; then strobes of code 0, 1, 0 and 5, 45, 445, 645 and 845 ns into the
-run, give the changes 5 to 0 and 0 to 5 (every segment, five slots each) and 0 to 1 and 1 to 0
-(the largest segment, 8 units, whose base net is the largest). One transient of 1.25 us, 1 ns
-steps at most (about 6,200 time points at tt), six nodes and four branch currents saved.
+**The bench.** ngspice's d_cosim runs Icarus (simulation "ivlng") on logic/bomvar_seq.sv through
+logic/bomvar_seq_cosim.sv, a wrapper with one input vector (clk, rst_n, strobe, code[2:0]) and
+one output vector (sig_en[4:0], dump_en[4:0], busy, code_err), since d_cosim maps its node lists
+onto the ports in order, a vector's most significant bit first. The deck compiles the two files
+into its run folder before the transient, so the bench always runs the RTL of the tree (a failed
+compile stops ngspice, and the run fails). The clock (100 MHz), reset, strobe and code are 0/1 V
+stimuli into adc_bridges, the enables leave through dac_bridges at vddd (100 ps edges; both with
+1 ps delays in place of XSPICE's 1 ns) and reach the macro's pins through drivers of the kit's
+sg13g2_buf_2 transistor sizes at vddd. The macro is spice/bomvar.spice whole: the switch cell,
+the extracted core with its lines' R and L, the bias cell with its reservoirs, the buffer and
+the passives, fed by benches/feed.inc (supplies, and iref from the kit PMOS mirror; its static
+enables drive nothing here). Reset gives code 5, which the operating point holds; then strobes
+of code 0, 1, 0 and 5, 45, 445, 645 and 845 ns into the run, give the changes 5 to 0 and 0 to 5
+(every segment, five slots each) and 0 to 1 and 1 to 0 (the largest segment, 8 units, whose base
+net is the largest). One transient of 1.25 us, 1 ns steps at most (about 6,200 time points at
+tt), six nodes and four branch currents saved.
 
 **How the gain is read.** A 24 GHz tone through a transient of 1.25 us would take some 600,000
 steps of 2 ps; the bench reads a DC proxy instead: the share of the input devices' current that
@@ -384,19 +384,20 @@ share one emitter node, so the signal current divides between them in the ratio 
 which for bipolar devices is the ratio of their DC currents (gm = Ic / V_T); summed over the
 units, the share is the fraction of the input stage's small-signal current that reaches the
 load, and the gain at constant input gm is proportional to it. The input devices do not switch:
-at tt their current (the emitter lines') is the same at every settled code to within 2 parts
-per million, and moves by at most 0.6 % peak to peak, for nanoseconds, at the enables' edges
-(the bench's codechange.txt), so the input gm is constant to that order. The proxy reads -0.022 dB at code 0, -2.931 dB at code 1
-and -14.936 dB at code 5 at tt, against 20 log10 of 28/28, 20/28 and 5/28 units (0, -2.92 and
--14.96 dB). It leaves out what moves at 24 GHz only (the collector line's capacitance, which
-the phase row judges) and the tank's own settling, tens of ps at Q about 5.
+at tt their current (the emitter lines') is the same at every settled code to within 2 parts per
+million, and moves by at most 0.6 % peak to peak, for nanoseconds, at the enables' edges (the
+bench's codechange.txt), so the input gm is constant to that order. The proxy reads -0.022 dB at
+code 0, -2.931 dB at code 1 and -14.936 dB at code 5 at tt, against 20 log10 of 28/28, 20/28 and
+5/28 units (0, -2.92 and -14.96 dB). It leaves out what moves at 24 GHz only (the collector
+line's capacitance, which the phase row judges) and the tank's own settling, tens of ps at Q
+about 5.
 
 **Figures and their limits.** At every corner (project rows in signoff/bomvar.toml):
 
 | figure | limit | reason |
 |---|---|---|
 | settle_ns: from the clock edge that takes the strobe until the share stays within 0.1 dB of its final value (the mean of the window's last 20 ns), worst of the four changes | <= 300 ns | the chirp-boundary budget of section 1 (code changes: gain within 0.1 dB 300 ns after the strobe); the sequencer's five slots take 190 ns of it (section 8) |
-| rail_dip_mv: the worst excursion of vb_on or vb_off from its value at the strobe, during a change | <= 30 mV | an off cascode stays off: it carries 3.5e-4 of an on one's current at 85 C when static, and a lift of vb_off by V_T ln(1e-3 / 3.5e-4), 32 mV at 85 C, brings it to the 1e-3 that the complementary drive is sized for (section 1); an on one stays in its range: at slow_cold the on cascode's Vcb is 0.03 V, so vb_on 30 mV up puts it at the edge of saturation, and 30 mV down takes that much from the input devices' Vce margin |
+| rail_dip_mv: the worst excursion of vb_on or vb_off from its value at the strobe, during a change | <= 30 mV | an off cascode stays off: it carries 3.5e-4 of an on one's current at 85 C when static, and a lift of vb_off by V_T ln(1e-3 / 3.5e-4), 32 mV at 85 C, brings it to the 1e-3 that the complementary drive is sized for (section 1); an on one stays in its range: at slow_cold the on cascode's Vcb was 0.03 V in the review of the first cut, so vb_on 30 mV up puts it at the edge of saturation, and 30 mV down takes that much from the input devices' Vce margin |
 | vce_min_v: the input devices' least Vce (shared node less the emitter line) from the first strobe to the end | >= 0.4 V | the model's range, as the power-up row (section 1, headroom) |
 
 **Results** of `signoff sim signoff/bomvar.toml codechange --corner
@@ -412,11 +413,10 @@ extracted):
 | fast_cold | 212.8 | 13.4 | 0.663 |
 | fast_hot | 220.0 | 11.5 | 0.764 |
 
-At slow_cold and fast_hot, whose run logs list each change, the worst excursion is vb_off's
-lift at a break, 10 to 14 mV, one segment at a time, and vb_on moves by at most 8 mV; the share settles 23 to 46 ns after the last break (at 190 ns for
-five slots, 30 ns for one), and 0 to 1 and 1 to 0 settle in 60 ns at fast_hot and 67 ns at
-slow_cold. One corner takes about
-1 minute of one CPU core (fast_hot: 62 s of CPU for `signoff sim signoff/bomvar.toml codechange
---corner fast_hot -j 1`, extraction included). With the earlier RTL, which swapped every
-changing segment on one edge, the same bench gave 52.7 mV and 0.473 V at slow_cold
-(docs/failures.md, 60).
+At slow_cold and fast_hot, whose run logs list each change, the worst excursion is vb_off's lift
+at a break, 10 to 14 mV, one segment at a time, and vb_on moves by at most 8 mV; the share
+settles 23 to 46 ns after the last break (at 190 ns for five slots, 30 ns for one), and 0 to 1
+and 1 to 0 settle in 60 ns at fast_hot and 67 ns at slow_cold. One corner takes about 1 minute
+of one CPU core (fast_hot: 62 s of CPU for `signoff sim signoff/bomvar.toml codechange --corner
+fast_hot -j 1`, extraction included). With the earlier RTL, which swapped every changing segment
+on one edge, the same bench gave 52.7 mV and 0.473 V at slow_cold (docs/failures.md, 60).

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bomvar: the build, the benches and the sign-off (make codes, make test; the datasheet, 2)
+# bomvar: the build, the benches and the sign-off (make codes, make test; the front page, README.md, 4)
 # ------------------------------------------------------------------------------
 # Netlists come from the xschem leaf cells into build/netlist, and the drawn core from its script
 # into build/layout (make layout), before every simulation; each runs through signoff
@@ -32,7 +32,7 @@ corners_fast := fast_cold,fast_hot
 SIM_CORNERS   = $(or $(corners_$(CORNER)),$(CORNER))
 
 .PHONY: all python-deps netlists codes sim mc unit stability kick test pytest logic logic-run \
-        logic-synth vectors signoff pending layout lvs pex model clean
+        logic-synth logic-flow vectors signoff pending layout lvs pex model plots clean
 
 all: netlists
 
@@ -66,6 +66,22 @@ mc: python-deps netlists layout
 unit stability kick: python-deps netlists layout
 	signoff sim $(CONFIG) $@ --corner $(SIM_CORNERS) $(SIGNOFF_J)
 
+# The datasheet's plots (docs/datasheet.md, 5), drawn by python/plots.py from runs at tt: S21
+# magnitude and phase from 18 to 30 GHz per code (the plots bench, benches/plot_s21.sp, into
+# docs/s21.png), the code changes (the codechange bench, into docs/codechange.png) and the
+# layout's picture (docs/layout.png). matplotlib is not on the machine: this installs it at its pin.
+MATPLOTLIB := matplotlib==3.11.2
+PLOTS_RUN  := build/signoff/bomvar.sim.plots+codechange/spec
+
+plots: PNG = docs/layout.png
+plots: python-deps netlists layout
+	@$(PIP) $(MATPLOTLIB) || { echo "make: could not install $(MATPLOTLIB) into $(PYTHON)" >&2; exit 1; }
+	signoff sim $(CONFIG) plots codechange --corner tt $(SIGNOFF_J)
+	$(PYTHON) python/plots.py --dir $(PLOTS_RUN)/plots/tt --out docs/s21.png \
+	  --run "signoff sim, plots bench, tt, extracted core" \
+	  --codechange $(PLOTS_RUN)/codechange/tt --codechange-out docs/codechange.png \
+	  --codechange-run "signoff sim, codechange bench, tt, extracted core"
+
 # The sequencer's RTL bench (Icarus) and its synthesis check (Yosys).
 build/logic/tb_bomvar_seq.vvp: logic/bomvar_seq.sv logic/tb_bomvar_seq.sv
 	@mkdir -p build/logic
@@ -86,9 +102,23 @@ logic-synth:
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang logic/bomvar_seq.sv; synth -top bomvar_seq; check -assert; stat"
 
-logic: logic-run logic-synth
-	@echo "make logic: the OpenROAD flow of the sequencer is not built yet (signoff/pending, sequencer); the Icarus bench and Yosys ran." >&2
-	@exit 1
+# The sequencer's OpenROAD flow (bench flow): the stock flow at $(FLOW_HOME) into build/logic/flow,
+# then the routed block's timing at each library corner alone; prints its figures as name = number
+# and fails, printing none, if the flow or a report could not be read.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+logic-flow:
+	@logic/flow/run.sh
+
+# Yosys, then the Icarus bench and the flow as signoff runs them (benches logic and flow), judged
+# on the rows logic_failures, setup_slack_slow/fast, hold_slack_slow/fast and route_violations:
+# signoff prints each figure and names any row that misses its limit. Fails if a bench could not
+# run or a row is missed.
+logic: logic-synth
+	@signoff sim $(CONFIG) logic flow $(SIGNOFF_J); status=$$?; \
+	if [ $$status -eq 0 ]; then echo "make logic: every logic row met (not a sign-off: signoff run is)"; \
+	else echo "make logic: a row above was missed or a bench could not run" >&2; fi; exit $$status
 
 # spice/codes.spice is written by the RTL bench: the code-to-enable map the benches use.
 vectors: build/logic/tb_bomvar_seq.vvp
@@ -113,7 +143,7 @@ signoff: python-deps netlists logic-run layout
 	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); \
 	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
 
-# Everything CI runs (the datasheet, 2).
+# Everything CI runs (the front page, README.md, 4).
 test: netlists pytest logic-synth signoff
 
 # The drawn core: the KLayout script draws build/layout/bomvar_core.gds with the kit's PCells and

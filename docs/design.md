@@ -241,7 +241,7 @@ The project's files, by kind:
 | tests | tests/ | pytest; the inputs the project writes in tests/cases/, planted faults in tests/faults/ |
 | logic | logic/ | synthesisable SystemVerilog and its Icarus bench |
 | sign-off | signoff/ | the configuration, the copy of the locked limits, the pending list |
-| documents | README.md, docs/ | the datasheet, this document, the review table, the failure notes |
+| documents | README.md, docs/ | the front page (README.md), the datasheet (docs/datasheet.md), this document, the review table, the failure notes, the plots |
 
 **Banner.** Every source file opens with one ruled banner of three lines: a ruled line of
 dashes in the file's comment form, one line `bomvar: <what the file is>`, and a second ruled
@@ -265,7 +265,7 @@ banner.
 **Set-up.** `make codes` and `make test` from a fresh clone do all the set-up themselves:
 make installs the pinned packages of requirements.txt into `$(PYTHON)` (python3 unless set)
 before its first Python step, and the xschem netlists are made into build/netlist. CI (.ci/run)
-installs the Debian packages it needs and runs `make test`, the datasheet's test command.
+installs the Debian packages it needs and runs `make test`, the front page's test command (README.md, 4).
 
 **Tests.** Worst-of figures are tested with unequal values in more than one order, so that a
 pick by position or a min taken for a max fails; each reduction has known answers and refuses
@@ -374,3 +374,156 @@ and the model shows it: p1db_in_dbm -20.78 dBm in place of -25.90, S21 at code 0
 place of 17.29. A fault reruns binding rows only (signoff's spec check leaves stretch rows
 out), so the stretch row p1db can't be its target; the fault shows what R9 forbids, the
 stretch row bought with another row's margin.
+
+## 8. Sequencer and its flow
+
+logic/bomvar_seq.sv takes a gain code on a strobe and moves the enables to it make-before-break,
+one segment a slot (the specification; the design review, R7). Ports as in section 2; one
+parameter, OVERLAP, 3 by default.
+
+**A change, edge by edge.** The code and strobe are sampled on each rising edge of the 100 MHz
+clock. On the edge that takes a strobe of code b while the enables hold code a (a != b), the
+first slot begins: the changing segment's new enable rises, so that the enables are the union
+of the tables of a and of the next code n = a +- 1, and busy rises with it. OVERLAP edges later
+the segment's old enable falls: the enables are n's table (section 3). One edge after that the
+next slot begins with the next segment's make, and so on until the enables hold b's table; busy
+falls on that last break. A slot is OVERLAP + 1 cycles, no edge moves more than one enable, at
+most one segment has both enables high, and |a - b| slots take |a - b| (OVERLAP + 1) - 1 cycles
+of busy after the strobe's edge: code 0 to 5 (or 5 to 0) is 19 cycles, 190 ns at OVERLAP = 3.
+
+**Order of segments.** The gain walks through every code between a and b, 3 dB a slot: towards a
+higher code the segments go to the dump path from bit 0 (8 units) upwards, towards a lower code
+they come back from the highest dumped bit downwards. Each settled state between slots is a
+code's own table.
+
+**OVERLAP.** 3 cycles, 30 ns, the time from a make to its break. The make must be complete
+first: the switch cell (bomvar_switch) turns a selector on over several ns through its weak
+pull-down, so that inside the cell a base net leaves one rail before it meets the other; the
+base net then settles through its selector (0.45 kohm into 0.5 pF, tau 0.25 ns); and the make
+takes about 15 mV off vb_on (0.14 pC into the 9.6 pF reservoir), which recovers through RX
+(about 186 ohm) with tau 1.8 ns, 5 tau 9 ns. The slot of 40 ns also spaces the breaks: each
+lifts vb_off by about 15 mV, which recovers through ROFF (about 1.55 kohm) and its reservoir
+with tau 15 ns, so 2.7 tau lie between two breaks and no lift builds up. A longer OVERLAP would
+cost the settling budget (section 1, code changes: gain within 0.1 dB 300 ns after the strobe),
+since code 0 to 5 is five slots. These are estimates from the cells' sizes; the transient of the
+whole macro through the sequencer (settle_ns, vce_min_v, rail_dip_mv) is the switch bench's.
+
+**Strobes during a change.** A strobe during a change is taken after it: the last valid code
+strobed while busy is high (the edge of the final break included) is kept, and if it differs
+from the code the change ends on, the next change starts one edge after that break, with busy
+held high between them. Earlier strobes in the same change are dropped (the last wins).
+
+**Refused codes.** A strobe of code 6 or 7 changes no enable and no pending code; it raises
+code_err on its edge, whether busy or not. code_err stays high until the next valid strobe,
+which clears it on its own edge, even one of the code already held (no change then).
+
+**Reset.** rst_n asserts asynchronously: the enables go to code 5 (every segment on the dump
+path), busy and code_err low, any pending code dropped, before any clock edge, whatever the
+phase of a change (a segment in overlap keeps its dump enable and loses its signal enable).
+The release passes a two-flop synchroniser: the first strobe taken is the one on the third
+rising edge after rst_n rises. From code 5 the sequencer leaves reset by normal changes.
+
+**Bench.** logic/tb_bomvar_seq.sv holds a reference model written from this section, with its
+own code tables (section 3), and compares every output on every cycle; apart from the model,
+monitors check every cycle the invariant, unknown outputs once reset has been asserted, at most
+one enable moved an edge, no segment's old enable dropped on the edge its new one rises, an
+overlap of exactly OVERLAP cycles before each break, at most one segment in overlap, busy high
+during it, and a code's table whenever busy is low. Directed tests: every code to every code
+(with the length of busy), a strobe on each edge of the changes 0 to 5 and 5 to 0 and one past
+their end (valid and refused codes), two strobes in one change (the last wins), a refused code
+after a valid one, refused codes from every code, strobe low, reset asserted after each edge of
+the changes 0 to 5, 5 to 0 and 2 to 3 with a pending code and code_err set, and power-up reset
+with no clock edge; then 30,000 cycles of seeded random strobes, codes and resets. It writes the
+final enables of each code into the code table (make vectors, spice/codes.spice) and prints
+failures = N last (row logic_failures).
+
+**Flow.** logic/flow: the stock ORFS flow ($FLOW_HOME, platform ihp-sg13g2, Yosys through
+read_slang) into build/logic/flow, by logic/flow/run.sh (make logic-flow; bench flow):
+
+| setting | value | why |
+|---|---|---|
+| clock | 10 ns, uncertainty 0.2 ns setup, 0.05 ns hold | 100 MHz |
+| derate | 0.95 early, 1.05 late, cells and nets | the specification's 5 % |
+| ports | strobe and code 0 to 2 ns, outputs 2 ns budget, from the registers' mean clock arrival; inputs from a buf_4, 10 fF on each output | the chip's logic on the same clock; the switch cell's shifter inputs |
+| rst_n | asynchronous: 5 ns bound to the synchroniser, no hold check | the synchroniser takes its release |
+| die, core | 130 um square, 95 um core | 3,500 um2 of cells at 40 %, room for a TopMetal1 stripe |
+| corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), both repaired after the tree, 0.1 ns margins | the logic supply's extremes |
+| tree | clusters of 8, buffers 100 um apart | Liberty's fanout limit of 8 |
+| routing | Metal2 to Metal5, tracks on the cells' 0.48 / 0.42 um grid, adjustment 0.3 | |
+
+The routed block is then timed at each corner alone (one Liberty of the kit loaded a run) with
+its parasitics extracted by OpenRCX on the flow's rules, scaled 1.11 at the slow corner and 0.89
+at the fast one. Results of `signoff sim signoff/bomvar.toml flow -j 2` on the commit that brought
+this section (the stock flow 84 s on 2 threads): 265 cells (fillers aside), 3,732 um2; setup slack
+4.62 ns slow and 4.85 ns fast (both the rst_n bound; register and port paths 4.82 and 6.57 ns),
+hold slack 0.32 ns slow and 0.094 ns fast, no routing, antenna, slew, capacitance or fanout
+violation.
+
+## 9. Code-change transient
+
+The code-change bench (benches/switch_tran.sp, bench codechange) runs the sequencer's RTL inside
+the transient of the whole macro, so that the design review's R7 (charge sharing on vb_on and
+vb_off at a code change) is judged on the circuit as the chip has it: the enables come from
+logic/bomvar_seq.sv itself, and vb_on and vb_off from the bias cell.
+
+**The bench.** ngspice's d_cosim runs Icarus (simulation "ivlng") on logic/bomvar_seq.sv through
+logic/bomvar_seq_cosim.sv, a wrapper with one input vector (clk, rst_n, strobe, code[2:0]) and
+one output vector (sig_en[4:0], dump_en[4:0], busy, code_err), since d_cosim maps its node lists
+onto the ports in order, a vector's most significant bit first. The deck compiles the two files
+into its run folder before the transient, so the bench always runs the RTL of the tree (a failed
+compile stops ngspice, and the run fails). The clock (100 MHz), reset, strobe and code are 0/1 V
+stimuli into adc_bridges, the enables leave through dac_bridges at vddd (100 ps edges; both with
+1 ps delays in place of XSPICE's 1 ns) and reach the macro's pins through drivers of the kit's
+sg13g2_buf_2 transistor sizes at vddd. The macro is spice/bomvar.spice whole: the switch cell,
+the extracted core with its lines' R and L, the bias cell with its reservoirs, the buffer and
+the passives, fed by benches/feed.inc (supplies, and iref from the kit PMOS mirror; its static
+enables drive nothing here). Reset gives code 5, which the operating point holds; then strobes
+of code 0, 1, 0 and 5, 45, 445, 645 and 845 ns into the run, give the changes 5 to 0 and 0 to 5
+(every segment, five slots each) and 0 to 1 and 1 to 0 (the largest segment, 8 units, whose base
+net is the largest). One transient of 1.25 us, 1 ns steps at most (about 6,200 time points at
+tt), six nodes and four branch currents saved.
+
+**How the gain is read.** A 24 GHz tone through a transient of 1.25 us would take some 600,000
+steps of 2 ps; the bench reads a DC proxy instead: the share of the input devices' current that
+reaches the signal cascodes, the collector lines' current (the inductors lcp, lcn of the wired
+core) over the emitter lines' (lep, len), in dB. At each unit node the signal and dump cascodes
+share one emitter node, so the signal current divides between them in the ratio of their gm,
+which for bipolar devices is the ratio of their DC currents (gm = Ic / V_T); summed over the
+units, the share is the fraction of the input stage's small-signal current that reaches the
+load, and the gain at constant input gm is proportional to it. The input devices do not switch:
+at tt their current (the emitter lines') is the same at every settled code to within 2 parts per
+million, and moves by at most 0.6 % peak to peak, for nanoseconds, at the enables' edges (the
+bench's codechange.txt), so the input gm is constant to that order. The proxy reads -0.022 dB at
+code 0, -2.931 dB at code 1 and -14.936 dB at code 5 at tt, against 20 log10 of 28/28, 20/28 and
+5/28 units (0, -2.92 and -14.96 dB). It leaves out what moves at 24 GHz only (the collector
+line's capacitance, which the phase row judges) and the tank's own settling, tens of ps at Q
+about 5.
+
+**Figures and their limits.** At every corner (project rows in signoff/bomvar.toml):
+
+| figure | limit | reason |
+|---|---|---|
+| settle_ns: from the clock edge that takes the strobe until the share stays within 0.1 dB of its final value (the mean of the window's last 20 ns), worst of the four changes | <= 300 ns | the chirp-boundary budget of section 1 (code changes: gain within 0.1 dB 300 ns after the strobe); the sequencer's five slots take 190 ns of it (section 8) |
+| rail_dip_mv: the worst excursion of vb_on or vb_off from its value at the strobe, during a change | <= 30 mV | an off cascode stays off: it carries 3.5e-4 of an on one's current at 85 C when static, and a lift of vb_off by V_T ln(1e-3 / 3.5e-4), 32 mV at 85 C, brings it to the 1e-3 that the complementary drive is sized for (section 1); an on one stays in its range: at slow_cold the on cascode's Vcb was 0.03 V in the review of the first cut, so vb_on 30 mV up puts it at the edge of saturation, and 30 mV down takes that much from the input devices' Vce margin |
+| vce_min_v: the input devices' least Vce (shared node less the emitter line) from the first strobe to the end | >= 0.4 V | the model's range, as the power-up row (section 1, headroom) |
+
+**Results** of `signoff sim signoff/bomvar.toml codechange --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2` on the commit that brought these rows (the
+sequencer with OVERLAP = 3; switch, bias and buffer cells from their schematics, the core
+extracted):
+
+| corner | settle_ns | rail_dip_mv | vce_min_v |
+|---|---|---|---|
+| tt | 222.4 | 12.5 | 0.620 |
+| slow_cold | 227.6 | 13.7 | 0.493 |
+| slow_hot | 236.2 | 12.5 | 0.591 |
+| fast_cold | 212.8 | 13.4 | 0.663 |
+| fast_hot | 220.0 | 11.5 | 0.764 |
+
+At slow_cold and fast_hot, whose run logs list each change, the worst excursion is vb_off's lift
+at a break, 10 to 14 mV, one segment at a time, and vb_on moves by at most 8 mV; the share
+settles 23 to 46 ns after the last break (at 190 ns for five slots, 30 ns for one), and 0 to 1
+and 1 to 0 settle in 60 ns at fast_hot and 67 ns at slow_cold. One corner takes about 1 minute
+of one CPU core (fast_hot: 62 s of CPU for `signoff sim signoff/bomvar.toml codechange --corner
+fast_hot -j 1`, extraction included). With the earlier RTL, which swapped every changing segment
+on one edge, the same bench gave 52.7 mV and 0.473 V at slow_cold (docs/failures.md, 60).

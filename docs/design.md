@@ -210,7 +210,7 @@ PCells; extraction is capacitance only, and DRC, LVS and the extraction are sign
 
 As drawn: 30 columns a side (28 units and a dummy at each end) at an 11.6 um pitch, set by
 two Nx=1 cascodes side by side with shared rings, so each line is about 340 um long, not the
-140 um first assumed; the core is 380 x 122 um. Each line sits over the pins it connects;
+140 um first assumed; the core is 380.4 x 91.5 um (34,807 um2, signoff/core.toml). Each line sits over the pins it connects;
 cp and cn run on TopMetal1 over the compensation row, ep on TopMetal1 over the input units;
 12 um neutralising plates at the row ends cancel the unit nodes' leak into the collector lines.
 Extracted wiring: cp 95 fF, xp 69 fF, ep 58 fF, inp 40 fF.

@@ -112,7 +112,7 @@ module tb_bomvar_seq;
   logic       e_busy = 1'b0, e_err = 1'b0;
   bit         m_known = 0;  // the model holds a state (from the first reset on)
 
-  task automatic plan(input int a, input int b);
+  task automatic schedule(input int a, input int b);
     int n;
     while (a != b) begin
       n = (b > a) ? a + 1 : a - 1;
@@ -155,7 +155,7 @@ module tb_bomvar_seq;
     if (s) m_err = !ok;
     if (q_sig.size() == 0) begin
       if (s && ok && c != m_code) begin
-        plan(m_code, c);
+        schedule(m_code, c);
         m_tgt = c;
       end
     end else if (s && ok) begin
@@ -168,7 +168,7 @@ module tb_bomvar_seq;
       if (q_sig.size() == 0) begin  // this edge ends the change
         m_code = m_tgt;
         if (m_pend_v && m_pend != m_code) begin
-          plan(m_code, m_pend);
+          schedule(m_code, m_pend);
           m_tgt = m_pend;
         end
         m_pend_v = 0;
@@ -363,8 +363,10 @@ module tb_bomvar_seq;
       if (k > 0 && ones(exp_sig(k) ^ exp_sig(k - 1)) != 1)
         fail($sformatf("expected table, codes %0d and %0d", k - 1, k));
     end
+`ifndef GATES  // the routed netlist (logic/flow/run.sh) has no parameter left
     checks++;
     if (dut.OVERLAP != OVERLAP) fail($sformatf("the RTL's OVERLAP is %0d, the design's %0d", dut.OVERLAP, OVERLAP));
+`endif
 
     // Power-up: the flops start unknown; reset, asserted between edges with no clock edge
     // yet, must leave no output unknown, and strobes are ignored while it lasts.

@@ -41,7 +41,17 @@ done
 drt=$(grep -E 'Number of violations = [0-9]+' "$LOG/5_2_route.log" | tail -n 1 | grep -oE '[0-9]+\.?$' | tr -d .)
 [[ $drt =~ ^[0-9]+$ ]] || die "no violation count in 5_2_route.log"
 
-# Each corner in a session of its own.
+# The routed netlist against the logic bench, with the kit's cell models and no delays: the same
+# function as the RTL, no unknown output out of reset.
+CELLS_V=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+iverilog -g2012 -gno-specify -DGATES -o "$WORK/gates.vvp" "$RES/6_final.v" "$CELLS_V/sg13g2_udp.v" \
+    "$CELLS_V/sg13g2_stdcell.v" "$ROOT/logic/tb_bomvar_seq.sv" > "$WORK/gates.log" 2>&1 \
+  || die "the routed netlist did not compile with the logic bench (build/logic/flow/gates.log)"
+vvp -n "$WORK/gates.vvp" >> "$WORK/gates.log" 2>&1 || die "the logic bench on the routed netlist failed to run"
+gates=$(tail -n 1 "$WORK/gates.log" | grep -oE '^failures = [0-9]+$' | awk '{print $3}')
+[[ $gates =~ ^[0-9]+$ ]] || die "no failure count from the logic bench on the routed netlist"
+
+# Each corner in an openroad run of its own.
 for corner in slow fast; do
   case $corner in
     slow) lib=$LIBS/sg13g2_stdcell_slow_1p08V_125C.lib rc=1.11 ;;
@@ -85,5 +95,6 @@ echo "setup_slack_slow_ns = ${fig[setup_slack,slow]}"
 echo "setup_slack_fast_ns = ${fig[setup_slack,fast]}"
 echo "hold_slack_slow_ns = ${fig[hold_slack,slow]}"
 echo "hold_slack_fast_ns = ${fig[hold_slack,fast]}"
+echo "gate_failures = $gates"
 echo "electrical_violations = $electrical"
 echo "route_violations = $violations"

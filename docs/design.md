@@ -346,8 +346,9 @@ read_slang) into build/logic/flow, by logic/flow/run.sh (make logic-flow; bench 
 
 The routed block is then timed at each corner alone (one Liberty of the kit loaded a run) with
 its parasitics extracted by OpenRCX on the flow's rules, scaled 1.11 at the slow corner and 0.89
-at the fast one. Results of `signoff sim signoff/bomvar.toml flow -j 2` on the commit that brought
+at the fast one, and the routed netlist, with the kit's cell models and no delays, runs the
+logic bench (gate_failures, a figure that no row judges yet). Results of `signoff sim signoff/bomvar.toml flow -j 2` on the commit that brought
 this section (the stock flow 84 s on 2 threads): 265 cells (fillers aside), 3,732 um2; setup slack
 4.62 ns slow and 4.85 ns fast (both the rst_n bound; register and port paths 4.82 and 6.57 ns),
 hold slack 0.32 ns slow and 0.094 ns fast, no routing, antenna, slew, capacitance or fanout
-violation.
+violation, and no failure of the routed netlist in the logic bench.

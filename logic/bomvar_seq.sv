@@ -58,6 +58,11 @@ module bomvar_seq #(
 
   localparam int CW = $clog2(OVERLAP + 1);
 
+  // A make must come at least one edge before its break.
+  if (OVERLAP < 1) begin : g_overlap_check
+    $error("bomvar_seq: OVERLAP must be at least 1");
+  end
+
   typedef enum logic [1:0] {
     IDLE,   // settled on cur
     HOLD,   // a segment in overlap: both of its enables high

@@ -480,6 +480,21 @@ module tb_bomvar_seq;
       end
     end
 
+    // Reset asserted again one or two edges into the synchroniser's release, with a strobe
+    // held: the release starts over, and the third edge after the last rise takes the code.
+    for (int k = 1; k <= 2; k++) begin
+      go(3, "set 3");
+      assert_reset($sformatf("reset before a release cut after %0d edges", k));
+      strobe = 1'b1;
+      code = 3'd0;
+      #2 rst_n = 1'b1;
+      for (int i = 0; i < k; i++) @(negedge clk) expect_state(5, 1'b0, "release, still in reset");
+      assert_reset($sformatf("reset %0d edges into the release", k));
+      release_reset(3'd0);
+      wait_idle(n);
+      expect_state(0, 1'b0, $sformatf("release after a cut one, %0d edges in", k));
+    end
+
     // A refused code straight out of reset, then the first valid strobe.
     assert_reset("reset while idle");
     @(negedge clk);

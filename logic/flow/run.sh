@@ -25,7 +25,7 @@ rm -rf "$WORK"
 mkdir -p "$WORK"
 start=$(date +%s)
 make -C "$FLOW_HOME" DESIGN_CONFIG="$HERE/config.mk" LOGIC_FLOW="$HERE" WORK_HOME="$WORK" \
-    NUM_CORES="$CORES" finish > "$WORK/flow.log" 2>&1 \
+    NUM_CORES="$CORES" finish drc > "$WORK/flow.log" 2>&1 \
   || { tail -n 30 "$WORK/flow.log" >&2; die "the stock flow failed (build/logic/flow/flow.log)"; }
 end=$(date +%s)
 
@@ -33,7 +33,7 @@ RES=$WORK/results/ihp-sg13g2/bomvar_seq/base
 LOG=$WORK/logs/ihp-sg13g2/bomvar_seq/base
 REP=$WORK/reports/ihp-sg13g2/bomvar_seq/base
 RCX=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules
-for f in "$RES/6_final.odb" "$LOG/5_2_route.log" "$RCX"; do
+for f in "$RES/6_final.odb" "$LOG/5_2_route.log" "$RCX" "$REP/6_drc.lyrdb"; do
   test -s "$f" || die "missing $f"
 done
 
@@ -50,6 +50,20 @@ iverilog -g2012 -gno-specify -DGATES -o "$WORK/gates.vvp" "$RES/6_final.v" "$CEL
 vvp -n "$WORK/gates.vvp" >> "$WORK/gates.log" 2>&1 || die "the logic bench on the routed netlist failed to run"
 gates=$(tail -n 1 "$WORK/gates.log" | grep -oE '^failures = [0-9]+$' | awk '{print $3}')
 [[ $gates =~ ^[0-9]+$ ]] || die "no failure count from the logic bench on the routed netlist"
+
+# The flow's KLayout DRC of the final GDS (the platform's minimal deck): every item counts but those
+# of the global and 800 um window density rules, which only a chip's top level and its fill meet.
+read -r drc density < <(python3 - "$REP/6_drc.lyrdb" <<'PY'
+import sys, xml.etree.ElementTree as ET
+root = ET.parse(sys.argv[1]).getroot()
+chip = {c.findtext('name') for c in root.iter('category')
+        if 'global' in (c.findtext('description') or '').lower()
+        or 'chip area' in (c.findtext('description') or '')}
+items = [i.findtext('category').strip("'") for i in root.find('items').iter('item')]
+print(sum(c not in chip for c in items), sum(c in chip for c in items))
+PY
+)
+[[ $drc =~ ^[0-9]+$ && $density =~ ^[0-9]+$ ]] || die "could not read 6_drc.lyrdb"
 
 # Each corner in an openroad run of its own.
 for corner in slow fast; do
@@ -82,13 +96,13 @@ area=$(grep -E '^area_um2 = ' "$WORK/sta_slow.log" | awk '{print $3}')
 for corner in slow fast; do
   [[ ${fig[unconstrained,$corner]} == 0 ]] || die "check_setup found ${fig[unconstrained,$corner]} problems at $corner (sta_$corner.log)"
 done
-violations=$((drt + fig[antenna_violations,slow]))
+violations=$((drt + fig[antenna_violations,slow] + drc))
 electrical=0
 for corner in slow fast; do
   electrical=$((electrical + fig[slew_violations,$corner] + fig[cap_violations,$corner] + fig[fanout_violations,$corner]))
 done
 echo "flow: the stock flow took $((end - start)) s on $CORES threads; timing with the kit's Liberty, one corner a run (slow_1p08V_125C, fast_1p32V_m40C)"
-echo "flow: detailed routing $drt violations, antenna ${fig[antenna_violations,slow]}; slew, capacitance and fanout: slow ${fig[slew_violations,slow]} ${fig[cap_violations,slow]} ${fig[fanout_violations,slow]}, fast ${fig[slew_violations,fast]} ${fig[cap_violations,fast]} ${fig[fanout_violations,fast]}"
+echo "flow: detailed routing $drt violations, antenna ${fig[antenna_violations,slow]}, KLayout DRC $drc (and $density items of chip-level density rules, left to the chip's fill); slew, capacitance and fanout: slow ${fig[slew_violations,slow]} ${fig[cap_violations,slow]} ${fig[fanout_violations,slow]}, fast ${fig[slew_violations,fast]} ${fig[cap_violations,fast]} ${fig[fanout_violations,fast]}"
 echo "cells = $cells"
 echo "area_um2 = $area"
 echo "setup_slack_slow_ns = ${fig[setup_slack,slow]}"

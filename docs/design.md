@@ -347,8 +347,15 @@ read_slang) into build/logic/flow, by logic/flow/run.sh (make logic-flow; bench 
 The routed block is then timed at each corner alone (one Liberty of the kit loaded a run) with
 its parasitics extracted by OpenRCX on the flow's rules, scaled 1.11 at the slow corner and 0.89
 at the fast one, and the routed netlist, with the kit's cell models and no delays, runs the
-logic bench (gate_failures, a figure that no row judges yet). Results of `signoff sim signoff/bomvar.toml flow -j 2` on the commit that brought
-this section (the stock flow 84 s on 2 threads): 265 cells (fillers aside), 3,732 um2; setup slack
-4.62 ns slow and 4.85 ns fast (both the rst_n bound; register and port paths 4.82 and 6.57 ns),
-hold slack 0.32 ns slow and 0.094 ns fast, no routing, antenna, slew, capacitance or fanout
-violation, and no failure of the routed netlist in the logic bench.
+logic bench (gate_failures, a figure that no row judges yet). route_violations adds detailed
+routing's count at its last iteration, the antenna check and the flow's KLayout DRC of the final
+GDS (the platform's minimal deck); that DRC's global and 800 um window density rules (15 items on
+this 130 um block: Activ, GatPoly, Metal1 to 5, TopMetal1 and 2) are left out, since only the
+chip's top level with its fill can meet them.
+
+Results (`signoff sim signoff/bomvar.toml flow -j 2`, the same as `make logic-flow`; the stock
+flow with its KLayout DRC 86 s on 2 threads, the whole bench 90 s): 265 cells (fillers aside),
+3,732 um2; setup slack 4.62 ns slow and 4.85 ns fast, both on the rst_n bound (register and
+port paths 4.82 and 6.57 ns); hold slack 0.32 ns slow and 0.094 ns fast (a strobe input path);
+no routing, antenna, DRC, slew, capacitance or fanout violation; no failure of the routed
+netlist in the logic bench.

@@ -3,12 +3,6 @@
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// A change walks the gain through every code between the old and the new one, one segment a
-// slot. A slot is OVERLAP + 1 cycles: on its first edge the segment's new enable rises (the
-// enables are then the union of the two codes' tables), OVERLAP edges later its old enable
-// falls (the enables are the next code's table), and one edge later the next slot begins. No
-// edge moves more than one enable. busy is high from the first make to the last break. A strobe
-// during a change is taken after it, the last such strobe winning (bomvar design, 8).
 module bomvar_seq #(
     // 3 cycles, 30 ns at 100 MHz. The make must be complete before the break: the switch cell
     // turns a selector on over several ns (weak pull-down, so that break goes before make
@@ -63,6 +57,10 @@ module bomvar_seq #(
     $error("bomvar_seq: OVERLAP must be at least 1");
   end
 
+  // A change walks through every code between the old and the new one, one segment a slot of
+  // OVERLAP + 1 cycles: the make (enables = the union of two adjacent codes' tables), OVERLAP
+  // edges later the break (the next code's table), one edge later the next make. A strobe
+  // during a change is taken after it, the last one winning (bomvar design, 8).
   typedef enum logic [1:0] {
     IDLE,   // settled on cur
     HOLD,   // a segment in overlap: both of its enables high

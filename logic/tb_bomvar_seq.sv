@@ -3,12 +3,8 @@
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// Every cycle the outputs are compared with a reference model of the sequencer written here
-// from docs/design.md (sections 3 and 8), and, apart from the model, monitors check the
-// invariant, the make-before-break order, one segment a slot, busy, and unknown outputs.
-// Directed tests drive every code to every code, strobes on every edge of a change, refused
-// codes, and reset in every phase of a change; a seeded random soak follows. The last line
-// is failures = N.
+// failures = N, the last line: failed checks of the outputs against the reference model and
+// the monitors below, taken every cycle (bomvar design, 8).
 module tb_bomvar_seq;
 
   // The design's overlap (bomvar design, 8): both enables of a changing segment are high for

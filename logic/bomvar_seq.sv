@@ -4,15 +4,14 @@
 `timescale 1ns / 1ps
 
 module bomvar_seq #(
-    // 3 cycles, 30 ns at 100 MHz. The make must be complete before the break: the switch cell
-    // turns a selector on over several ns (weak pull-down, so that break goes before make
-    // inside the cell), a base net settles through its selector in tau 0.25 ns, and the make
-    // takes about 15 mV off vb_on, which recovers through RX and the 9.6 pF reservoir with
-    // tau 1.8 ns (5 tau 9 ns). The slot, 40 ns, also spaces the breaks: each lifts vb_off by
-    // about 15 mV, which recovers through ROFF and its reservoir with tau 15 ns, so 2.7 tau
-    // lie between breaks and no lift builds up (the design review, R7). Longer would break
-    // the budget: code 0 to 5 is five slots, 190 ns from the strobe, inside the 300 ns the
-    // gain has to settle (bomvar design, 1, code changes).
+    // 3 cycles, 30 ns at 100 MHz: a make must be complete before its break. In a transient of
+    // the switch cell in the macro (bomvar design, 8), a make brought its base net within 10 mV
+    // of vb_on in 7 to 17 ns (fast_cold to slow_hot: the selector turns on through a weak
+    // pull-down) and took at most 7.3 mV off vb_on, back within 0.2 mV before the next make; a
+    // break leaves its rail 20 to 32 ns after its edge and lifts vb_off by at most 12 mV, one
+    // slot (40 ns) after the last (the design review, R7). Longer would cost the settling
+    // budget: code 0 to 5 is five slots, its last break edge 190 ns after the strobe's and that
+    // base net at vb_off by 241 ns at slow_hot, inside 300 ns (bomvar design, 1, code changes).
     parameter int OVERLAP = 3
 ) (
     input  logic       clk,

@@ -289,17 +289,29 @@ higher code the segments go to the dump path from bit 0 (8 units) upwards, towar
 they come back from the highest dumped bit downwards. Each settled state between slots is a
 code's own table.
 
-**OVERLAP.** 3 cycles, 30 ns, the time from a make to its break. The make must be complete
-first: the switch cell (bomvar_switch) turns a selector on over several ns through its weak
-pull-down, so that inside the cell a base net leaves one rail before it meets the other; the
-base net then settles through its selector (0.45 kohm into 0.5 pF, tau 0.25 ns); and the make
-takes about 15 mV off vb_on (0.14 pC into the 9.6 pF reservoir), which recovers through RX
-(about 186 ohm) with tau 1.8 ns, 5 tau 9 ns. The slot of 40 ns also spaces the breaks: each
-lifts vb_off by about 15 mV, which recovers through ROFF (about 1.55 kohm) and its reservoir
-with tau 15 ns, so 2.7 tau lie between two breaks and no lift builds up. A longer OVERLAP would
-cost the settling budget (section 1, code changes: gain within 0.1 dB 300 ns after the strobe),
-since code 0 to 5 is five slots. These are estimates from the cells' sizes; the transient of the
-whole macro through the sequencer (settle_ns, vce_min_v, rail_dip_mv) is the switch bench's.
+**OVERLAP.** 3 cycles, 30 ns, the time from a make to its break: the make must be complete
+first. A transient of the switch cell in its place in the macro (the switch bench's deck, its
+enables stepped as two slots of code 0 to 2 and back, schematic cells, `signoff sim ... --schematic`
+at each corner, run outside CI) gave:
+
+| corner | make done (ns) | break leaves vb_on (ns) | break at vb_off (ns) | vb_on dip (mV) | vb_off lift (mV) |
+|---|---|---|---|---|---|
+| tt | 11.2 | 27.8 | 35.4 | 6.4 | 10.6 |
+| slow_cold | 14.1 | 31.4 | 42.1 | 7.3 | 11.8 |
+| slow_hot | 17.3 | 32.2 | 50.9 | 5.8 | 9.4 |
+| fast_cold | 7.3 | 20.5 | 24.5 | 6.5 | 11.5 |
+| fast_hot | 9.0 | 25.9 | 32.1 | 5.2 | 10.0 |
+
+The make is the new base net within 10 mV of vb_on, counted from its enable's edge (the cell's
+selector turns on through a weak pull-down, so that one base net leaves a rail before it meets
+the other); the break is counted from its own edge, which reaches the cell through the level
+shifter's weak pull-up. The worst make, 17.3 ns, is inside the 30 ns overlap without counting
+on the break's own lag. vb_on is back within 0.2 mV 39 ns after a make, before the next one; the
+breaks, one a slot, are 40 ns apart (the design review, R7). A longer OVERLAP would cost the
+settling budget (section 1, code changes: gain within 0.1 dB 300 ns after the strobe): code 0
+to 5 is five slots, its last break edge 190 ns after the strobe's, and that base net is at vb_off
+by 241 ns at slow_hot. The transient of the whole macro through the sequencer (settle_ns,
+vce_min_v, rail_dip_mv) is the switch bench's.
 
 **Strobes during a change.** A strobe during a change is taken after it: the last valid code
 strobed while busy is high (the edge of the final break included) is kept, and if it differs

@@ -337,10 +337,11 @@ during it, and a code's table whenever busy is low. Directed tests: every code t
 (with the length of busy), a strobe on each edge of the changes 0 to 5 and 5 to 0 and one past
 their end (valid and refused codes), two strobes in one change (the last wins), a refused code
 after a valid one, refused codes from every code, strobe low, reset asserted after each edge of
-the changes 0 to 5, 5 to 0 and 2 to 3 with a pending code and code_err set, and power-up reset
-with no clock edge; then 30,000 cycles of seeded random strobes, codes and resets. It writes the
-final enables of each code into the code table (make vectors, spice/codes.spice) and prints
-failures = N last (row logic_failures).
+the changes 0 to 5, 5 to 0 and 2 to 3 with a pending code and code_err set, reset asserted
+again one or two edges into a release, and power-up reset with no clock edge; then 30,000
+cycles of seeded random strobes, codes and resets. It writes the final enables of each code
+into the code table (make vectors, spice/codes.spice) and prints failures = N last (row
+logic_failures).
 
 **Flow.** logic/flow: the stock ORFS flow ($FLOW_HOME, platform ihp-sg13g2, Yosys through
 read_slang) into build/logic/flow, by logic/flow/run.sh (make logic-flow; bench flow):

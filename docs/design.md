@@ -368,8 +368,7 @@ chip's top level with its fill can meet them.
 
 Results (`signoff sim signoff/bomvar.toml flow -j 2`, the same as `make logic-flow`; the stock
 flow with its KLayout DRC 86 to 96 s on 2 threads in four runs on the shared machine, the
-whole bench 90 to 101 s): 265 cells (fillers aside),
-3,732 um2; setup slack 4.62 ns slow and 4.85 ns fast, both on the rst_n bound (register and
-port paths 4.82 and 6.57 ns); hold slack 0.32 ns slow and 0.094 ns fast (a strobe input path);
+whole bench 90 to 101 s): 265 cells (fillers aside), 3,732 um2; setup slack 4.62 ns slow
+and 4.85 ns fast, both on the rst_n bound (register and port paths 4.82 and 6.57 ns); hold slack 0.32 ns slow and 0.094 ns fast (a strobe input path);
 no routing, antenna, DRC, slew, capacitance or fanout violation; no failure of the routed
 netlist in the logic bench.

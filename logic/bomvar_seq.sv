@@ -3,22 +3,15 @@
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// A change walks the gain through every code between the old and the new one, one segment a
-// slot. A slot is OVERLAP + 1 cycles: on its first edge the segment's new enable rises (the
-// enables are then the union of the two codes' tables), OVERLAP edges later its old enable
-// falls (the enables are the next code's table), and one edge later the next slot begins. No
-// edge moves more than one enable. busy is high from the first make to the last break. A strobe
-// during a change is taken after it, the last such strobe winning (bomvar design, 8).
 module bomvar_seq #(
-    // 3 cycles, 30 ns at 100 MHz. The make must be complete before the break: the switch cell
-    // turns a selector on over several ns (weak pull-down, so that break goes before make
-    // inside the cell), a base net settles through its selector in tau 0.25 ns, and the make
-    // takes about 15 mV off vb_on, which recovers through RX and the 9.6 pF reservoir with
-    // tau 1.8 ns (5 tau 9 ns). The slot, 40 ns, also spaces the breaks: each lifts vb_off by
-    // about 15 mV, which recovers through ROFF and its reservoir with tau 15 ns, so 2.7 tau
-    // lie between breaks and no lift builds up (the design review, R7). Longer would break
-    // the budget: code 0 to 5 is five slots, 190 ns from the strobe, inside the 300 ns the
-    // gain has to settle (bomvar design, 1, code changes).
+    // 3 cycles, 30 ns at 100 MHz: a make must be complete before its break. In a transient of
+    // the switch cell in the macro (bomvar design, 8), a make brought its base net within 10 mV
+    // of vb_on in 7 to 17 ns (fast_cold to slow_hot: the selector turns on through a weak
+    // pull-down) and took at most 7.3 mV off vb_on, back within 0.2 mV before the next make; a
+    // break leaves its rail 20 to 32 ns after its edge and lifts vb_off by at most 12 mV, one
+    // slot (40 ns) after the last (the design review, R7). Longer would cost the settling
+    // budget: code 0 to 5 is five slots, its last break edge 190 ns after the strobe's and that
+    // base net at vb_off by 241 ns at slow_hot, inside 300 ns (bomvar design, 1, code changes).
     parameter int OVERLAP = 3
 ) (
     input  logic       clk,
@@ -58,6 +51,15 @@ module bomvar_seq #(
 
   localparam int CW = $clog2(OVERLAP + 1);
 
+  // A make must come at least one edge before its break.
+  if (OVERLAP < 1) begin : g_overlap_check
+    $error("bomvar_seq: OVERLAP must be at least 1");
+  end
+
+  // A change walks through every code between the old and the new one, one segment a slot of
+  // OVERLAP + 1 cycles: the make (enables = the union of two adjacent codes' tables), OVERLAP
+  // edges later the break (the next code's table), one edge later the next make. A strobe
+  // during a change is taken after it, the last one winning (bomvar design, 8).
   typedef enum logic [1:0] {
     IDLE,   // settled on cur
     HOLD,   // a segment in overlap: both of its enables high

@@ -3,12 +3,8 @@
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// Every cycle the outputs are compared with a reference model of the sequencer written here
-// from docs/design.md (sections 3 and 8), and, apart from the model, monitors check the
-// invariant, the make-before-break order, one segment a slot, busy, and unknown outputs.
-// Directed tests drive every code to every code, strobes on every edge of a change, refused
-// codes, and reset in every phase of a change; a seeded random soak follows. The last line
-// is failures = N.
+// failures = N, the last line: failed checks of the outputs against the reference model and
+// the monitors below, taken every cycle (bomvar design, 8).
 module tb_bomvar_seq;
 
   // The design's overlap (bomvar design, 8): both enables of a changing segment are high for
@@ -112,7 +108,7 @@ module tb_bomvar_seq;
   logic       e_busy = 1'b0, e_err = 1'b0;
   bit         m_known = 0;  // the model holds a state (from the first reset on)
 
-  task automatic plan(input int a, input int b);
+  task automatic schedule(input int a, input int b);
     int n;
     while (a != b) begin
       n = (b > a) ? a + 1 : a - 1;
@@ -155,7 +151,7 @@ module tb_bomvar_seq;
     if (s) m_err = !ok;
     if (q_sig.size() == 0) begin
       if (s && ok && c != m_code) begin
-        plan(m_code, c);
+        schedule(m_code, c);
         m_tgt = c;
       end
     end else if (s && ok) begin
@@ -168,7 +164,7 @@ module tb_bomvar_seq;
       if (q_sig.size() == 0) begin  // this edge ends the change
         m_code = m_tgt;
         if (m_pend_v && m_pend != m_code) begin
-          plan(m_code, m_pend);
+          schedule(m_code, m_pend);
           m_tgt = m_pend;
         end
         m_pend_v = 0;
@@ -363,8 +359,10 @@ module tb_bomvar_seq;
       if (k > 0 && ones(exp_sig(k) ^ exp_sig(k - 1)) != 1)
         fail($sformatf("expected table, codes %0d and %0d", k - 1, k));
     end
+`ifndef GATES  // the routed netlist (logic/flow/run.sh) has no parameter left
     checks++;
     if (dut.OVERLAP != OVERLAP) fail($sformatf("the RTL's OVERLAP is %0d, the design's %0d", dut.OVERLAP, OVERLAP));
+`endif
 
     // Power-up: the flops start unknown; reset, asserted between edges with no clock edge
     // yet, must leave no output unknown, and strobes are ignored while it lasts.
@@ -476,6 +474,21 @@ module tb_bomvar_seq;
         for (int i = 0; i < 2 * SLOT; i++) cycle(1'b0, 3'd0);
         expect_state(5, 1'b0, $sformatf("after reset %0d edges into %0d -> %0d: nothing pending", t, a, b));
       end
+    end
+
+    // Reset asserted again one or two edges into the synchroniser's release, with a strobe
+    // held: the release starts over, and the third edge after the last rise takes the code.
+    for (int k = 1; k <= 2; k++) begin
+      go(3, "set 3");
+      assert_reset($sformatf("reset before a release cut after %0d edges", k));
+      strobe = 1'b1;
+      code = 3'd0;
+      #2 rst_n = 1'b1;
+      for (int i = 0; i < k; i++) @(negedge clk) expect_state(5, 1'b0, "release, still in reset");
+      assert_reset($sformatf("reset %0d edges into the release", k));
+      release_reset(3'd0);
+      wait_idle(n);
+      expect_state(0, 1'b0, $sformatf("release after a cut one, %0d edges in", k));
     end
 
     // A refused code straight out of reset, then the first valid strobe.

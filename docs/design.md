@@ -547,4 +547,4 @@ settles 23 to 46 ns after the last break (at 190 ns for five slots, 30 ns for on
 and 1 to 0 settle in 60 ns at fast_hot and 67 ns at slow_cold. One corner takes about 1 minute
 of one CPU core (fast_hot: 62 s of CPU for `signoff sim signoff/bomvar.toml codechange --corner
 fast_hot -j 1`, extraction included). With the earlier RTL, which swapped every changing segment
-on one edge, the same bench gave 52.7 mV and 0.473 V at slow_cold (docs/failures.md, 60).
+on one edge, the same bench gave 52.7 mV and 0.473 V at slow_cold (docs/failures.md, 47).

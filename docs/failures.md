@@ -368,17 +368,17 @@ T2. **`make codes` stopped on a fresh clone once the core was drawn.** Every run
 
 ## The sequencer and its flow
 
-50. **The flow stopped in global placement** (GPL-0301, utilization 100.6 %). Cause: the core,
+44. **The flow stopped in global placement** (GPL-0301, utilization 100.6 %). Cause: the core,
     65 um square, was sized from Yosys's generic cell count (168 cells); mapped to sg13g2 the
     sequencer is 235 cells and 3,494 um2, 45 % of it in 32 flip-flops of 49 um2 each. Fix: a
     95 um core in a 130 um die, 40 % full (logic/flow/config.mk).
 
-51. **Every slack read 0.0000 ns**, which the rows' minimum of 0 would have passed. Cause:
+45. **Every slack read 0.0000 ns**, which the rows' minimum of 0 would have passed. Cause:
     OpenSTA's sta::worst_slack_cmd returns seconds, and the timing script printed it with
     four decimals. Fix: the script converts with sta::time_sta_ui (4.63 ns and 0.309 ns at the
     slow corner then).
 
-52. **The new bench counted 35,837 failures on the clean RTL.** Cause: Icarus 13.0 returns 1
+46. **The new bench counted 35,837 failures on the clean RTL.** Cause: Icarus 13.0 returns 1
     from $isunknown of a concatenation of known signals, and 10 from $countones of an
     expression (4'b0101 ^ 4'b0001), with no warning under -Wall; a scratch module of three lines
     shows both. Fix: the bench's own unknown() and ones() functions; then 0 failures, and the
@@ -386,7 +386,7 @@ T2. **`make codes` stopped on a fresh clone once the core was drawn.** Every run
 
 ## The code-change transient
 
-60. **vb_off lifted by 52.7 mV at a code change, and the input Vce fell to 0.473 V.** The first
+47. **vb_off lifted by 52.7 mV at a code change, and the input Vce fell to 0.473 V.** The first
     runs of the code-change bench (bomvar design, 9) drove the macro from the RTL as it then
     was, which swapped every changing segment on one edge: five base nets met each rail at once
     at 5 to 0 and 0 to 5. At tt vb_off rose 52.7 mV and vb_on fell 27.8 mV; at slow_cold 52.7 and
@@ -398,7 +398,7 @@ T2. **`make codes` stopped on a fresh clone once the core was drawn.** Every run
     0.493 V, 236 ns. The rail row's limit (30 mV) was set from the off and on devices' ranges
     before that run, and was not moved.
 
-61. **ngspice hung when the sequencer's compiled file was missing.** With sim_args naming a
+48. **ngspice hung when the sequencer's compiled file was missing.** With sim_args naming a
     file that did not exist, Icarus printed "Unable to open input file", the transient ran on
     with the enables unknown, and ngspice never exited (a 20 s limit killed it). A signoff run
     would have waited for its time-out. Cause: d_cosim does not stop the run when its simulator

@@ -19,7 +19,7 @@ The design review's findings, R1 to R9:
 | R4 | Grounded 50 ohm output ports pull the followers at DC; scikit-rf pairs ports 0 and 1 | floating 100 ohm port in every bench; MIM DC blocks in bomvar_buffer; tests/test_mixed_mode.py (outp, outn, rfin against the wrong order) and tests/test_swapped_ports.py | yes |
 | R5 | Reset state contradicts the switch default | logic bench: reset gives code 5, invariant checked every cycle including reset (`logic.failures`) | yes: the make-before-break sequencer and its bench (bomvar design, 8) |
 | R6 | Unpowered logic leaves the steering undefined | switch cell enforces db at vb_on whenever sb is not, for every input state and vddd off: switch bench (`switch_faults`, `switch_idd_ua`); power-up bench of the whole macro at slow_cold, vdd first with vddd at 0 and vddd first (`powerup.vce_min_v`, `powerup.steering_faults`, project rows powerup_vce and powerup_steering) | yes; figures in the datasheet, 5 |
-| R7 | Charge sharing on vb_on and vb_off at a code change | reservoirs of 20 times a switched base net in bomvar_bias; break-before-make selector drive in bomvar_switch; the make-before-break sequencer, one segment a slot of OVERLAP + 1 = 4 cycles (bomvar design, 8); the code-change bench (benches/switch_tran.sp, bench codechange): the sequencer's RTL run by Icarus inside ngspice (d_cosim) drives the whole macro, rails from the bias cell, through codes 5 to 0, 0 to 1, 1 to 0 and 0 to 5; project rows codechange_settle (`settle_ns` <= 300 ns), codechange_rail (`rail_dip_mv` <= 30 mV) and codechange_vce (`vce_min_v` >= 0.4 V) at every corner (bomvar design, 9) | yes: outside CI at every corner, worst 236 ns (slow_hot), 13.7 mV and 0.493 V (slow_cold); the same bench on the earlier RTL, which swapped every segment on one edge, gave 52.7 mV and 0.473 V at slow_cold (docs/failures.md, 60); figures in the datasheet, 5 |
+| R7 | Charge sharing on vb_on and vb_off at a code change | reservoirs of 20 times a switched base net in bomvar_bias; break-before-make selector drive in bomvar_switch; the make-before-break sequencer, one segment a slot of OVERLAP + 1 = 4 cycles (bomvar design, 8); the code-change bench (benches/switch_tran.sp, bench codechange): the sequencer's RTL run by Icarus inside ngspice (d_cosim) drives the whole macro, rails from the bias cell, through codes 5 to 0, 0 to 1, 1 to 0 and 0 to 5; project rows codechange_settle (`settle_ns` <= 300 ns), codechange_rail (`rail_dip_mv` <= 30 mV) and codechange_vce (`vce_min_v` >= 0.4 V) at every corner (bomvar design, 9) | yes: outside CI at every corner, worst 236 ns (slow_hot), 13.7 mV and 0.493 V (slow_cold); the same bench on the earlier RTL, which swapped every segment on one edge, gave 52.7 mV and 0.473 V at slow_cold (docs/failures.md, 47); figures in the datasheet, 5 |
 | R8 | Stability checked only in band, differential only | stability bench, 0.1 to 100 GHz, every code, differential and common mode, output common mode open, 25 ohm and shorted (`k_min`, `mu_min`, project rows >= 1); centre-tap series R + C in the balun model; base stoppers in the buffer | yes: worst K 200 (tt), worst mu 1.0011 (fast_cold, at 0.1 GHz, where the DC blocks put \|S22\| near 1) over the five corners, on the extracted core (the run of the datasheet, 5) |
 | R9 | P1dB stretch row out of reach with a 1.5 mA buffer | model bench `p1db_in_dbm` (the stretch row p1db, printed, unmet), cross-checked by a 24 GHz transient of the whole macro at code 0 against the model's tones (bomvar design, 7); the buffer's current stays the specification's | yes: the row is printed and unmet at every corner, as R9 expected; the model's P1dB and the cross-check's are in bomvar design, 7, and the row's figure in the datasheet, 5, from the final CI run |
 
@@ -59,7 +59,7 @@ faults and what catches them:
 
 | fault | patch | what it plants | caught by |
 |---|---|---|---|
-| crossed_unit_bases (signoff/core.toml) | tests/faults/crossed_unit_bases.patch | crossed bases in the drawn core | LVS |
+| crossed_unit_bases (signoff/core.toml) | tests/faults/crossed_unit_bases.patch | one unit's (column 11, segment 0) signal and dump base taps on each other's bus track in the drawn core | LVS |
 | swapped_segment_bases | tests/faults/swap_segment_bases.patch | segment 2's signal and dump bases swapped in the drawn core | the step rows (step_min) |
-| | | | |
-| | | | |
+| buffer_sink_doubled | tests/faults/buffer_sink_doubled.patch | the buffer's sinks at Nx=16 in place of 8 (about 3 mA a side in place of 1.5 mA), a slip in xschem/bomvar_buffer.sch | the power row (23.7 mW at tt against 22); the model's input P1dB rises by about 5 dB with it (bomvar design, 7) |
+| first_slot_no_overlap | tests/faults/first_slot_no_overlap.patch | the sequencer's first slot of a change swaps its segment on one edge, with no overlap | the logic bench's order checks (logic_failures) |

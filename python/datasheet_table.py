@@ -48,6 +48,7 @@ LINES = (
     ("sequencer setup slack, worse of the slow and fast library", ("setup_slack_slow", "setup_slack_fast")),
     ("sequencer hold slack, worse of the slow and fast library", ("hold_slack_slow", "hold_slack_fast")),
     ("sequencer routing violations", ("route_violations",)),
+    ("sequencer: routed netlist in its bench, failures", ("gate_failures",)),
     ("one slice's on minus off output capacitance", ("unit_dc",)),
     ("iref pin's headroom under vdd", ("iref_headroom",)),
     ("kick ring-down, late over early", ("ring",)),

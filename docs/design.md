@@ -239,7 +239,9 @@ The project's files, by kind:
 | benches | benches/ | plain ngspice decks, run through signoff (signoff/bomvar.toml); each prints its figures as name = number |
 | reductions | python/ | the bomvar_rf package and python/reduce.py, which turn the benches' wrdata files into figures |
 | tests | tests/ | pytest; the inputs the project writes in tests/cases/, planted faults in tests/faults/ |
-| logic | logic/ | synthesisable SystemVerilog and its Icarus bench |
+| logic | logic/ | synthesisable SystemVerilog, its Icarus bench, its d_cosim wrapper, and the stock OpenROAD flow's settings and script (logic/flow) |
+| model | model/ | the Verilog-A model, compiled by OpenVAF into build/ by the model bench (benches/model) |
+| layout | layout/ | the core's KLayout script, the core's own bench (core_gm.sp) and the generated wiring netlist |
 | sign-off | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | documents | README.md, docs/ | the front page (README.md), the datasheet (docs/datasheet.md), this document, the review table, the failure notes, the plots |
 

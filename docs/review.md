@@ -19,9 +19,9 @@ The design review's findings, R1 to R9:
 | R4 | Grounded 50 ohm output ports pull the followers at DC; scikit-rf pairs ports 0 and 1 | floating 100 ohm port in every bench; MIM DC blocks in bomvar_buffer; tests/test_mixed_mode.py (outp, outn, rfin against the wrong order) and tests/test_swapped_ports.py | yes |
 | R5 | Reset state contradicts the switch default | logic bench: reset gives code 5, invariant checked every cycle including reset (`logic.failures`) | yes: the make-before-break sequencer and its bench (bomvar design, 8) |
 | R6 | Unpowered logic leaves the steering undefined | switch cell enforces db at vb_on whenever sb is not, for every input state and vddd off: switch bench (`switch_faults`, `switch_idd_ua`); power-up bench of the whole macro at slow_cold, vdd first with vddd at 0 and vddd first (`powerup.vce_min_v`, `powerup.steering_faults`, project rows powerup_vce and powerup_steering) | yes; figures in the datasheet, 5 |
-| R7 | Charge sharing on vb_on and vb_off at a code change | reservoirs of 20 times a switched base net in bomvar_bias; break-before-make selector drive in bomvar_switch; the make-before-break sequencer, one segment a slot of OVERLAP + 1 = 4 cycles (bomvar design, 8); the code-change bench (benches/switch_tran.sp, bench codechange): the sequencer's RTL run by Icarus inside ngspice (d_cosim) drives the whole macro, rails from the bias cell, through codes 5 to 0, 0 to 1, 1 to 0 and 0 to 5; project rows codechange_settle (`settle_ns` <= 300 ns), codechange_rail (`rail_dip_mv` <= 30 mV) and codechange_vce (`vce_min_v` >= 0.4 V) at every corner (bomvar design, 9) | yes: outside CI at every corner, worst 236 ns (slow_hot), 13.7 mV and 0.493 V (slow_cold); the same bench on the earlier RTL, which swapped every segment on one edge, gave 52.7 mV and 0.473 V at slow_cold (docs/failures.md, 47); figures in the datasheet, 5 |
+| R7 | Charge sharing on vb_on and vb_off at a code change | reservoirs of 20 times a switched base net in bomvar_bias; break-before-make selector drive in bomvar_switch; the make-before-break sequencer, one segment a slot of OVERLAP + 1 = 4 cycles (bomvar design, 8); the code-change bench (benches/switch_tran.sp, bench codechange): the sequencer's RTL run by Icarus inside ngspice (d_cosim) drives the whole macro, rails from the bias cell, through codes 5 to 0, 0 to 1, 1 to 0 and 0 to 5; project rows codechange_settle (`settle_ns` <= 300 ns), codechange_rail (`rail_dip_mv` <= 30 mV) and codechange_vce (`vce_min_v` >= 0.4 V) at every corner (bomvar design, 9) | yes: in CI at every corner, worst 236 ns (slow_hot), 13.7 mV and 0.493 V (slow_cold) (the datasheet, 5); the same bench on the earlier RTL, which swapped every segment on one edge, gave 52.7 mV and 0.473 V at slow_cold (docs/failures.md, 47) |
 | R8 | Stability checked only in band, differential only | stability bench, 0.1 to 100 GHz, every code, differential and common mode, output common mode open, 25 ohm and shorted (`k_min`, `mu_min`, project rows >= 1); centre-tap series R + C in the balun model; base stoppers in the buffer | yes: worst K 200 (tt), worst mu 1.0011 (fast_cold, at 0.1 GHz, where the DC blocks put \|S22\| near 1) over the five corners, on the extracted core (the run of the datasheet, 5) |
-| R9 | P1dB stretch row out of reach with a 1.5 mA buffer | model bench `p1db_in_dbm` (the stretch row p1db, printed, unmet), cross-checked by a 24 GHz transient of the whole macro at code 0 against the model's tones (bomvar design, 7); the buffer's current stays the specification's | yes: the row is printed and unmet at every corner, as R9 expected; the model's P1dB and the cross-check's are in bomvar design, 7, and the row's figure in the datasheet, 5, from the final CI run |
+| R9 | P1dB stretch row out of reach with a 1.5 mA buffer | model bench `p1db_in_dbm` (the stretch row p1db, printed, unmet), cross-checked by a 24 GHz transient of the whole macro at code 0 against the model's tones (bomvar design, 7); the buffer's current stays the specification's | yes: printed and unmet at every corner, -25.90 dBm at tt, -23.92 to -26.44 dBm over the corners, as R9 expected (the datasheet, 5); the transient gave -25.93 dBm at tt and -23.95 dBm at fast_hot, within 0.02 dB of the model (bomvar design, 7); on signoff/pending, p1db, out of reach by analysis |
 
 ## 2. The second review of the design
 

@@ -65,12 +65,7 @@ asig [ds4 ds3 ds2 ds1 ds0] [qs4 qs3 qs2 qs1 qs0] tosig
 adump [dd4 dd3 dd2 dd1 dd0] [qd4 qd3 qd2 qd1 qd0] todump
 
 * the enables' drivers: the kit's sg13g2_buf_2 transistor sizes, at vddd
-.subckt enable_driver out in vdrv gnd
-xn0 mid in gnd gnd sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06
-xp0 mid in vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
-xn1 out mid gnd gnd sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=2.812e-13 as=5.032e-13 pd=2.24e-06 ps=4.32e-06
-xp1 out mid vdrv vdrv sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=4.256e-13 as=7.616e-13 pd=3e-06 ps=5.84e-06
-.ends enable_driver
+.include enable_driver.inc
 xds4 es4 qs4 vddd 0 enable_driver
 xds3 es3 qs3 vddd 0 enable_driver
 xds2 es2 qs2 vddd 0 enable_driver

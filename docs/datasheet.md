@@ -160,8 +160,8 @@ at the two library corners: setup slack 4.62 ns at the slow one and 4.85 ns at t
 hold slack 0.32 ns and 0.094 ns. The drawn core alone (signoff/core.toml) passed its own
 sign-off in the same run: DRC clean, LVS matched, its gain phase spread over the codes 3.48 deg
 at tt, 3.69 deg at slow_hot and 2.62 deg at fast_cold (bound 4 deg). CI time: `.ci/run` took
-11 min 12 s on 8 cores, and 11 min 20 s on the last commit (the same figures; only documents
-changed between them), about 77 CPU-minutes in all, so about 40 minutes on a 2-core machine.
+11 min 12 s, 11 min 20 s and, on the last commit that changed a bench, 11 min 26 s on 8 cores
+(the same figures in each), about 76 CPU-minutes in all, so about 40 minutes on a 2-core machine.
 
 The code-change rows of the same run, at each corner (bench codechange):
 

@@ -110,8 +110,8 @@ C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=CC model=cap_cmim w=40e-6 l=40e-6 
 C {lab_pin.sym} 500 -330 2 0 {name=l45 lab=iref}
 C {lab_pin.sym} 500 -270 2 0 {name=l46 lab=vbias}
 T {loop compensation, 40 um square, about 2.4 pF across QREF
-(Miller): the loop crosses at gm(QH) / CC, about 50 MHz,
-under vbias's second pole, gm(QREF) / C(vbias)} 560 -320 0 0 0.2 0.2 {}
+(Miller): the loop crosses at 27 to 47 MHz, well under vbias's
+second pole, gm(QREF) / C(vbias): 64 deg of phase margin or more} 560 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 -260 0 0 {name=RST w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -290 2 0 {name=l49 lab=iref}
 C {lab_pin.sym} 700 -230 2 0 {name=l50 lab=vbias}

@@ -275,9 +275,15 @@ fix and the test named are the ones set for the finding and are not in this tree
        power-up at slow_cold. A 10 % step on the reference current gives 15 to 21 % overshoot,
        a phase margin near 45 to 50 deg by a second-order reading.
      - medium
-     - A loop-gain bench with a probe that breaks no DC path (Middlebrook or Tian); the bias
-       cell started alone from a slow vdd ramp. Not yet built.
-     - Project rows: phase margin >= 45 deg and start-up at every corner. Not yet built.
+     - A loop-gain bench with Tian's probe at QH's base (a 0 V source in series and a 0 A
+       source into the base, so no DC path is broken), the macro around the cell; the bias
+       cell started alone from a 1 ms vdd ramp, its pin on the chip's PMOS mirror (bomvar
+       design, 10). Phase margin 64.4 deg (fast_hot) to 72.6 deg (slow_hot); start-up within
+       0.2 uV of the operating point at every corner. Built.
+     - Bench loop (benches/loop.py), row loop_pm (>= 45 deg), and bench biasstart
+       (benches/biasstart.sp), row bias_startup (<= 5 mV), at every corner; the probe's
+       reduction tested on a loop of known gain (tests/test_loopgain.py); the planted fault
+       bias_cc_small. Built.
    * - G3
      - CI takes far more CPU than reported: a fresh clone's .ci/run took 26.0 min on 8 cores
        and 174 CPU-minutes on the review's machine (76 reported); a 2-core machine of that
@@ -407,3 +413,9 @@ signoff applies to a copy of the project; it must turn a passing item into a fai
      - tests/faults/first_slot_no_overlap.patch
      - the sequencer's first slot of a change swaps its segment on one edge, with no overlap
      - the logic bench's order checks (logic_failures)
+   * - bias_cc_small
+     - tests/faults/bias_cc_small.patch
+     - the bias cell's loop compensation CC drawn 4 um square in place of 40 um (about 24 fF
+       for 2.4 pF), a slip in xschem/bomvar_bias.sch
+     - the bias loop's phase-margin row (loop_pm: -1.0 deg at fast_cold, 27.4 deg at
+       slow_hot, against 45)

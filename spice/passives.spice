@@ -8,6 +8,10 @@
 * about 0.07 fF per pH at its open ends (a spiral of 100 to 150 um on the top metals): this C
 * is counted in the tuning. Every plain resistor and capacitor beside them is a kit device
 * (cap_cmim, rsil, rppd), so it follows the res and cap corners and their mismatch.
+* spiral_scale scales every spiral's L and its own C together (1 as designed); the Q resistors
+* follow L, so Q stays 10 at 24 GHz. The codes and noise benches also run at 0.9 and 1.1, the
+* spirals' tolerance (bomvar design, 4).
+.param spiral_scale = 1
 
 * Balun with centre tap: 50 ohm single-ended rfin to the differential input inp/inn.
 * xcs (cap_cmim 20 um square, about 600 fF) tunes out the leakage inductance that the primary
@@ -19,8 +23,8 @@
 * about 1.9 pF), so the common mode of the untailed pair is terminated. cpri, cinp, cinn: the windings' own capacitance at their open ends.
 .subckt bomvar_balun rfin inp inn vbias gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lp = 480p ls = 520p kps = 0.85 q = 10 rdcp = 0.5 rdcs = 0.3
-.param cpri = 33f csec = 18f
+.param lp = {480p * spiral_scale} ls = {520p * spiral_scale} kps = 0.85 q = 10 rdcp = 0.5 rdcs = 0.3
+.param cpri = {33f * spiral_scale} csec = {18f * spiral_scale}
 xcs rfin pri cap_cmim w=20u l=20u
 l1 pri p1 {lp}
 cp1 pri gnd {cpri}
@@ -48,7 +52,7 @@ xccm ctm gnd cap_cmim w=36u l=36u
 * cle: each spiral's own capacitance at its open end.
 .subckt bomvar_le ep en gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param le = 20p q = 10 rdc = 0.3 cle = 1.6f
+.param le = {20p * spiral_scale} q = 10 rdc = 0.3 cle = {1.6f * spiral_scale}
 lep ep mp {le}
 cep ep gnd {cle}
 cen en gnd {cle}
@@ -63,7 +67,7 @@ rqn en gnd {w0 * le / (1 / q - rdc / (w0 * le))}
 * the vdd end is AC ground).
 .subckt bomvar_load_spiral cp cn vdd gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lload = 133p q = 10 rdc = 0.5 csp = 9.3f
+.param lload = {133p * spiral_scale} q = 10 rdc = 0.5 csp = {9.3f * spiral_scale}
 llp vdd mp {lload}
 rdcp mp cp {rdc}
 rqp vdd cp {w0 * lload / (1 / q - rdc / (w0 * lload))}

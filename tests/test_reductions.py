@@ -187,3 +187,53 @@ def test_figure_format_is_plain():
     assert format_figure("x", 1e-12) == "x = 0.000000"         # no exponent
     with pytest.raises(ValueError):
         format_figure("x", float("nan"))
+
+
+# --- the spirals' tolerance (--spirals) -------------------------------------
+
+def _spirals_folder(tmp_path, llo="codes_walk", lhi="codes_phase180"):
+    # the nominal files from codes_phase180, the tolerances' from two different folders,
+    # so a mix-up of the suffixes shows in the phase spread (200 against 7 deg)
+    for k in range(6):
+        for stem, src in (("codes", "codes_phase180"), ("codes_llo", llo), ("codes_lhi", lhi)):
+            shutil.copy(os.path.join(CASES, src, f"codes_c{k}.txt"),
+                        tmp_path / f"{stem}_c{k}.txt")
+    for name in ("noise.txt", "noise_llo.txt", "noise_lhi.txt"):
+        shutil.copy(os.path.join(CASES, "noise_known", "noise.txt"), tmp_path / name)
+    return tmp_path
+
+
+def test_codes_spirals_give_each_tolerance_its_figures(tmp_path):
+    f = figures(reduce_cli("codes", "--spirals", "--dir", str(_spirals_folder(tmp_path))))
+    assert f["phase_spread_deg"] == pytest.approx(7.0, abs=1e-6)
+    assert f["phase_spread_deg_llo"] == pytest.approx(200.0, abs=1e-6)
+    assert f["phase_spread_deg_lhi"] == pytest.approx(7.0, abs=1e-6)
+    for tol in ("llo", "lhi"):
+        assert f[f"s21_max_db_{tol}"] == pytest.approx(12.0, abs=1e-6)
+        assert f[f"step_min_db_{tol}"] == pytest.approx(2.8, abs=1e-6)
+        assert f[f"step_max_db_{tol}"] == pytest.approx(3.1, abs=1e-6)
+        assert f[f"range_db_{tol}"] == pytest.approx(14.9, abs=1e-6)
+    assert "nf_db_llo" not in f
+
+
+def test_noise_spirals(tmp_path):
+    f = figures(reduce_cli("noise", "--spirals", "--dir", str(_spirals_folder(tmp_path))))
+    assert set(f) == {"nf_db", "nf_db_llo", "nf_db_lhi"}
+    assert all(v == pytest.approx(4.0, abs=1e-3) for v in f.values())
+
+
+@pytest.mark.parametrize("what,missing", [("codes", "codes_lhi_c4.txt"),
+                                          ("noise", "noise_llo.txt")])
+def test_spirals_refuse_a_missing_tolerance_file(tmp_path, what, missing):
+    folder = _spirals_folder(tmp_path)
+    os.remove(folder / missing)
+    res = reduce_cli(what, "--spirals", "--dir", str(folder))
+    assert res.returncode == 1
+    assert missing in res.stderr
+    assert "=" not in res.stdout
+
+
+def test_spirals_refuse_a_bench_without_them(tmp_path):
+    res = reduce_cli("steps", "--spirals", "--dir", os.path.join(CASES, "steps_known"))
+    assert res.returncode == 1
+    assert "--spirals" in res.stderr

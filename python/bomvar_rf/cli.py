@@ -2,6 +2,7 @@
 # bomvar: the reduction command line: figures as name = number
 # ------------------------------------------------------------------------------
 """Command line: python3 python/reduce.py codes|noise|steps|stability|kick [--dir DIR] [--table]
+[--spirals]
 
 Prints one figure a line, ``name = number``, on stdout, and nothing else there
 but '#' comment lines (--table).  The run folder is --dir, else the
@@ -53,6 +54,10 @@ def build_parser():
                    help="run folder (default $SIGNOFF_DIR, else the current folder)")
     p.add_argument("--table", action="store_true",
                    help="also print a human table as '#' lines")
+    p.add_argument("--spirals", action="store_true",
+                   help="codes, noise: also the spirals' tolerance runs (codes_llo_c*.txt, "
+                        "codes_lhi_c*.txt; noise_llo.txt, noise_lhi.txt), figures suffixed "
+                        "_llo and _lhi")
     p.add_argument("--rs", type=_positive_float, default=50.0,
                    help="noise: source resistance in ohm (default 50)")
     return p
@@ -86,6 +91,8 @@ def main(argv=None) -> int:
         else:
             fig, table = figures.reduce_steps(folder)
             lines = figures.steps_table_lines(table)
+        if args.spirals:
+            fig |= figures.reduce_spirals(args.what, folder, args.rs)
         out = [format_figure(k, v) for k, v in fig.items()]
     except (ReduceError, ValueError) as exc:
         print(f"{prog}: error: {exc}", file=sys.stderr)

@@ -13,6 +13,9 @@ codes   codes_c0.txt .. codes_c5.txt, sp at 23, 24 and 25 GHz, two-port
         range_db     = s21_db_c0 - s21_db_c5
         phase_spread_deg = max - min of phase_deg_ck (code 0, at 0, included)
         s11_max_db   = max of s11_db_ck
+spirals (--spirals) the same from codes_llo_cK.txt / codes_lhi_cK.txt and noise_llo.txt /
+        noise_lhi.txt, every spiral's L and own C 10 % low / high: s21_max_db, step_min_db,
+        step_max_db, range_db, phase_spread_deg and nf_db with the suffix _llo / _lhi
 noise   noise.txt, .noise at 24 GHz, source Rs and terminations noiseless
         F = 1 + inoise^2 / (4 k T0 Rs), T0 = 290 K  -> nf_db = 10 log10 F
 steps   steps_c0.txt .. steps_c5.txt, .ac at 24 GHz, complex vd = v(outp) - v(outn)
@@ -40,6 +43,9 @@ from .wrdata import read_wrdata
 
 F0 = 24e9                     # the figures' frequency
 F_TABLE = (23e9, 24e9, 25e9)  # rows every codes file must hold
+SPIRAL_TOLERANCES = ("llo", "lhi")  # every spiral's L and own C 10 % low, 10 % high
+SPIRAL_CODES_FIGURES = ("s21_max_db", "step_min_db", "step_max_db", "range_db",
+                        "phase_spread_deg")
 N_CODES = 6
 K_BOLTZMANN = 1.380649e-23    # J/K, exact (SI 2019)
 T0 = 290.0                    # K, the noise-figure reference temperature
@@ -76,8 +82,8 @@ def nf_db(inoise, rs: float = 50.0, t0: float = T0) -> float:
 # codes
 
 
-def codes_path(folder, k):
-    return os.path.join(folder, f"codes_c{k}.txt")
+def codes_path(folder, k, stem="codes"):
+    return os.path.join(folder, f"{stem}_c{k}.txt")
 
 
 def load_code_network(path):
@@ -142,8 +148,8 @@ def codes_figures(nets, paths=None):
     return fig, table
 
 
-def reduce_codes(folder):
-    paths = [codes_path(folder, k) for k in range(N_CODES)]
+def reduce_codes(folder, stem="codes"):
+    paths = [codes_path(folder, k, stem) for k in range(N_CODES)]
     nets = [load_code_network(p) for p in paths]
     return codes_figures(nets, paths)
 
@@ -165,11 +171,11 @@ def codes_table_lines(table):
 # noise
 
 
-def reduce_noise(folder, rs: float = 50.0):
-    """noise.txt -> ({'nf_db': ...}, table rows)."""
+def reduce_noise(folder, rs: float = 50.0, name: str = "noise.txt"):
+    """noise.txt (or name) -> ({'nf_db': ...}, table rows)."""
     if not (np.isfinite(rs) and rs > 0):
         raise ReduceError("--rs", f"source resistance {rs} must be a positive number")
-    path = os.path.join(folder, "noise.txt")
+    path = os.path.join(folder, name)
     data = read_wrdata(path)
     data.require_scale("frequency")
     inoise = data.real("inoise_spectrum")
@@ -217,3 +223,19 @@ def steps_table_lines(table):
     for k, g, ph in table:
         lines.append(f"# {k:4d} {_t(g):10.3f} {_t(ph):11.3f}")
     return lines
+
+
+def reduce_spirals(what, folder, rs: float = 50.0):
+    """The spirals' tolerance runs of the codes or noise bench -> figures with the suffixes
+    _llo and _lhi (SPIRAL_CODES_FIGURES for codes, nf_db for noise)."""
+    fig = {}
+    for tol in SPIRAL_TOLERANCES:
+        if what == "codes":
+            got, _ = reduce_codes(folder, stem=f"codes_{tol}")
+            fig |= {f"{k}_{tol}": got[k] for k in SPIRAL_CODES_FIGURES}
+        elif what == "noise":
+            got, _ = reduce_noise(folder, rs, name=f"noise_{tol}.txt")
+            fig[f"nf_db_{tol}"] = got["nf_db"]
+        else:
+            raise ValueError(f"--spirals applies to codes and noise, not {what}")
+    return fig

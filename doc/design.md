@@ -201,6 +201,25 @@ specification's limit and where the margin goes:
   S11 -15.6 dB, NF 4.99 dB; L low gave S21 at least 12.09 dB, phase spread 2.66 deg, NF
   5.33 dB (slow_hot), the thinnest margin met; K at least 114 in both.
 
+**The spirals' tolerance, as rows.** The spirals are lumped models outside the drawn core,
+so their L and own C are a crossing of the passives with the transistors' corners.
+spice/passives.spice scales every spiral's L and own C by one parameter, spiral_scale (the Q
+resistors follow L, so Q stays 10 at 24 GHz); the codes bench runs the six codes again at 0.9
+and 1.1, and the noise bench its NF, and project rows hold S21, the steps, the range, the
+phase spread and NF at each tolerance to the specification's limits at every corner
+(s21_max_llo ... nf_lhi in signoff/bomvar.toml). From `signoff sim signoff/bomvar.toml codes
+noise -j 4` on the commit that brought them (the core extracted), the worst corner of each:
+
+| tolerance | S21 at code 0 | steps | range | phase spread | NF |
+|---|---|---|---|---|---|
+| as designed | 14.87 dB (slow_hot) | 2.857 to 3.252 dB | 14.79 to 15.51 dB | 4.18 deg (tt) | 5.01 dB (slow_hot) |
+| L and C 10 % low | 11.49 dB (fast_hot) | 2.852 to 3.191 dB | 14.78 to 15.28 dB | 3.89 deg (slow_cold) | 5.32 dB (slow_hot) |
+| L and C 10 % high | 13.20 dB (slow_hot) | 2.896 to 3.270 dB | 15.01 to 15.58 dB | 5.53 deg (fast_cold) | 5.06 dB (slow_hot) |
+
+The thinnest margins are NF with the spirals low at slow_hot (0.18 dB) and the phase spread
+with them high at fast_cold (2.47 deg); both are the review's figures (K2), which the shielded
+drawing, not yet built, has to keep.
+
 ## 5. Layout
 
 The drawn core is the input units, ballasts, cascode pairs, compensation, bypass MIMs and
@@ -553,3 +572,55 @@ and 1 to 0 settle in 60 ns at fast_hot and 67 ns at slow_cold. One corner takes 
 of one CPU core (fast_hot: 62 s of CPU for `signoff sim signoff/bomvar.toml codechange --corner
 fast_hot -j 1`, extraction included). With the earlier RTL, which swapped every changing segment
 on one edge, the same bench gave 52.7 mV and 0.473 V at slow_cold (design failures, 47).
+
+## 10. Bias loop and start-up
+
+bomvar_bias holds the pin at one Vbe with a helper loop: QH senses the pin, the PMOS mirror
+MH1/MH2 drives vbias, and QREF, whose base is vbias, sinks the reference current from the pin;
+CC (2.4 pF, across QREF) is its compensation, and RST (about 23 kohm, pin to vbias) its start
+element. The design review of the signed-off macro (G2) asked for the loop's stability and the
+cell's start-up to be shown, each at every corner.
+
+**Loop gain** (benches/loop.py with benches/loop.sp, bench loop, a command bench). The loop has
+no port at which it opens, so the bench copies the cells as signoff supplies them into its run
+folder and puts Tian's probe at QH's base: a 0 V source from the pin to the base (no DC path is
+broken) and a 0 A source into the base, each with an AC magnitude of its own. QH is found by its
+connection (the npn13G2 whose base is the pin), not its name. The macro around it is the codes
+bench's (benches/macro.inc at code 0, the extracted core with its lines, the chip's PMOS mirror
+on the pin, 50 ohm at rfin, 100 ohm across the outputs), so the loop is loaded as in the chip:
+the 57 input bases on vbias through the balun's centre tap, the rails' sink and reservoirs, the
+buffer's bias. Two AC runs from 1 kHz to 10 GHz, 20 points a decade (voltage, then current
+injection); python/bomvar_rf/loopgain.py gives T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook's
+double injection, exact for any loading at the break) and its margins. Its test
+(tests/test_loopgain.py) runs a two-pole loop loaded at its break (tests/cases/loop_known.cir),
+whose T is known in closed form, through the same probe: T agrees to 1e-6 at every point, while
+the voltage injection alone reads 1.2 times too high at DC.
+
+Results of `signoff sim signoff/bomvar.toml loop -j 5` (switch, bias and buffer from their
+schematics, the core extracted), and of the start-up bench below:
+
+| corner | loop gain at 1 kHz | crossover | phase margin | gain margin | start-up error |
+|---|---|---|---|---|---|
+| tt | 21.5 dB | 35.5 MHz | 67.7 deg | 14.3 dB | 0.10 uV |
+| slow_cold | 23.3 dB | 31.0 MHz | 70.3 deg | 15.7 dB | 0.09 uV |
+| slow_hot | 18.9 dB | 27.0 MHz | 72.6 deg | 15.2 dB | 0.08 uV |
+| fast_cold | 22.2 dB | 47.2 MHz | 64.8 deg | 13.6 dB | 0.11 uV |
+| fast_hot | 18.9 dB | 41.4 MHz | 64.4 deg | 12.7 dB | 0.09 uV |
+
+The project row loop_pm holds the phase margin at 45 deg or more at every corner. T's phase
+falls through -180 deg between 100 and 300 MHz (at tt: -159 deg at 100 MHz, -244 deg at
+316 MHz), past the second pole that the cell's note places at vbias. With CC drawn 4 um square in place of 40 um (the planted fault
+bias_cc_small) the loop crosses at 257 to 435 MHz and its margin is 9.5 deg at tt, 27.4 deg at
+slow_hot and -1.0 deg at fast_cold, where the loop oscillates.
+
+**Start-up** (benches/biasstart.sp, bench biasstart). bomvar_bias alone, its pin fed from the
+chip's PMOS mirror at vdd (1:1 sg13_hv_pmos from the bench's ideal 180 uA), its outputs open:
+vdd rises from 0 in 1 ms and holds. The bench first takes the cell's DC operating point at the
+full supply, then the transient from 0 V; startup_err_mv is the worst distance, 0.2 ms after the
+ramp, of the pin, vbias, vb_on and vb_off from that operating point. A cell stuck off would miss
+by hundreds of millivolts (the pin near vdd, vbias near 0). The row bias_startup holds it at
+5 mV at every corner; it is 0.1 uV or less (table above). In the tt run vbias passes 0.4 V when
+vdd reaches 0.75 V and 0.8 V at 0.77 ms. Outside CI, with RST made 1000 times longer (about
+23 Mohm), the ramp still started the cell at four corners, since the mirror pulls the pin up
+until QH conducts, and at slow_cold the transient stopped with a time step too small in QREF
+at 0.75 ms: RST stays, as the DC path that leaves the loop no all-off state.

@@ -17,6 +17,7 @@ worked out in its comments.  The decks:
 | amp_swapped.cir | amp_codes at code 0, port numbers swapped | refused: ports swapped? |
 | amp_steps.cir | amp_codes as the steps bench sees it (.ac, vd) | steps 3.000 dB |
 | noise_series_r.cir | noiseless 50 ohm source, noisy 25 ohm, noiseless load, 290 K | NF = 1.7609 dB (3.0103 dB with --rs 25) |
+| loop_known.cir | a two-pole loop loaded at its break (rin, cin against ro), read through the loop bench's probe (a 0 V source in series, a 0 A source into b), voltage then current injection | T = gm Z1 Zin / (ro + Zin): 80 (38.06 dB) at DC, crossover near 122 MHz, phase margin about 73.7 deg |
 | passives_dc_rf.cir | spice/passives.spice's Le and load models alone, 1 V at DC and 1 V at 24 GHz (load's rl set to 1 Tohm) | R 0.3 and 0.5 ohm at DC (less the Q resistor across, under 1 %); Q = 10 at 24 GHz |
 
 **Hand-set files**, in ngspice's wrdata layout, written by `make_cases.py`

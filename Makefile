@@ -53,7 +53,7 @@ build/netlist/bomvar_core.spice: xschem/bomvar_slice.sch xschem/bomvar_slice.sym
 # The main job: S21, phase and S11 per code at the typical corner, as a table.
 codes: python-deps netlists layout
 	signoff sim $(CONFIG) codes --corner tt $(SIGNOFF_J)
-	$(PYTHON) python/reduce.py codes --table --dir build/signoff/bomvar.sim.codes/spec/codes/tt
+	$(PYTHON) python/reduce.py codes --summary --dir build/signoff/bomvar.sim.codes/spec/codes/tt
 
 # .sp and .noise over all codes at a corner (slow, fast, tt or one corner's name).
 sim: python-deps netlists layout

@@ -5,10 +5,7 @@
 * grounded port would pull the follower emitters at DC). Each code's S-parameters go to
 * codes_cK.txt; python/reduce.py codes reduces them to the figures. Code 0 is also swept from
 * 14 to 34 GHz in 0.1 GHz steps: c0_peak_ghz is where its |S21| peaks, c0_peak_db its value
-* there (the load's tuning over the corners). The six codes run again with every spiral's L and
-* own C 10 % low and 10 % high (spiral_scale 0.9 and 1.1 in spice/passives.spice), into
-* codes_llo_cK.txt and codes_lhi_cK.txt: the spirals' tolerance, whose figures carry the
-* suffixes _llo and _lhi.
+* there (the load's tuning over the corners).
 .param code = 0
 .include macro.inc
 vin rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -25,21 +22,6 @@ foreach k 0 1 2 3 4 5
   sp lin 3 23e9 25e9
   wrdata codes_c{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
 end
-alterparam spiral_scale = 0.9
-foreach k 0 1 2 3 4 5
-  alterparam code = $k
-  reset
-  sp lin 3 23e9 25e9
-  wrdata codes_llo_c{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
-end
-alterparam spiral_scale = 1.1
-foreach k 0 1 2 3 4 5
-  alterparam code = $k
-  reset
-  sp lin 3 23e9 25e9
-  wrdata codes_lhi_c{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
-end
-alterparam spiral_scale = 1
 alterparam code = 0
 reset
 sp lin 201 14e9 34e9

@@ -22,12 +22,14 @@
 * Each run writes kick_cK_tT.txt (K = code, T = term): in_s, in_d (xdut.inp +- xdut.inn),
 * col_s, col_d (xdut.cp +- xdut.cn), out_s, out_d (outp +- outn) and tank. python/reduce.py
 * kick takes each one's peak-to-peak, less a least-squares line, early (tk + 30 ps to
-* tk + 0.53 ns, after the pulse) and late (tk + 1.5 to tk + 2.0 ns), and prints
+* tk + 0.33 ns, after the pulse) and late (tk + 0.9 to tk + 1.2 ns), and prints
 *   ring_ratio_max = the largest pp_late / max(pp_early, 1 uV) over codes, terms and the six
-*                    signals; the project row ring holds it to 0.1. Over the 1.5 ns
+*                    signals; the project row ring holds it to 0.1. Over the 0.87 ns
 *                    between the windows that lets through a mode that decays at least
-*                    tenfold, Q < about 50 at 24 GHz and 200 at 100 GHz; one that rings
-*                    on or grows reads about 1 or more.
+*                    tenfold, Q < about 30 at 24 GHz and 120 at 100 GHz; one that rings
+*                    on or grows reads about 1 or more. The transient ends at 1.45 ns,
+*                    just past the late window: the circuit's own ring (Q about 5 at
+*                    24 GHz) has died long before it.
 *   tank_ratio     = the reference tank's late / early, about 1 (project row
 *                    kick_integrator: >= 0.9); lower means the bench damps a ringing by
 *                    itself and ring_ratio_max is void.
@@ -76,7 +78,7 @@ foreach k 0 1 2 3 4 5
     let v0 = @vdd[dc]
     let v1 = v0 + 5m
     alter @vdd[pwl] = [ 0 $&v0 0.2n $&v0 0.201n $&v1 ]
-    tran 1p 2.25n 0 1p
+    tran 1p 1.45n 0 1p
     let in_s = v(xdut.inp) + v(xdut.inn)
     let in_d = v(xdut.inp) - v(xdut.inn)
     let col_s = v(xdut.cp) + v(xdut.cn)

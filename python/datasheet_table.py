@@ -60,6 +60,20 @@ LINES = (
     ("code change: gain settled to 0.1 dB", ("codechange_settle",)),
     ("code change: vb_on, vb_off excursion", ("codechange_rail",)),
     ("code change: input Vce", ("codechange_vce",)),
+    ("bias loop: phase margin", ("loop_pm",)),
+    ("bias cell alone, after a 1 ms vdd ramp: off its operating point", ("bias_startup",)),
+    ("spirals 10 % low: S21 at code 0", ("s21_max_llo",)),
+    ("spirals 10 % low: smallest step", ("step_min_llo",)),
+    ("spirals 10 % low: largest step", ("step_max_llo",)),
+    ("spirals 10 % low: range", ("range_llo",)),
+    ("spirals 10 % low: phase spread", ("phase_spread_llo",)),
+    ("spirals 10 % low: NF at code 0", ("nf_llo",)),
+    ("spirals 10 % high: S21 at code 0", ("s21_max_lhi",)),
+    ("spirals 10 % high: smallest step", ("step_min_lhi",)),
+    ("spirals 10 % high: largest step", ("step_max_lhi",)),
+    ("spirals 10 % high: range", ("range_lhi",)),
+    ("spirals 10 % high: phase spread", ("phase_spread_lhi",)),
+    ("spirals 10 % high: NF at code 0", ("nf_lhi",)),
 )
 
 

@@ -129,7 +129,25 @@ def test_table_keeps_figures_parsable():
     assert tabled == plain
     table = [ln for ln in res.stdout.splitlines() if ln.startswith("#")]
     assert len(table) == 7                       # heading and six codes
-    assert table[1].split()[1:] == ["0", "12.000", "0.000", "-12.000", "12.500", "11.500"]
+    assert table[1].split()[1:] == ["0", "12.000", "0.000", "-12.000", "3.000", "12.500",
+                                    "11.500"]
+    assert table[3].split()[5] == "3.100"        # code 2 to 3: 6.1 - 3.0
+    assert table[6].split()[5] == "-"            # nothing after code 5
+
+
+def test_summary_is_the_table_and_the_row_figures():
+    # make codes: one line a code (no '#'), then the six row figures, none per code
+    res = reduce_cli("codes", "--dir", os.path.join(CASES, "codes_phase180"), "--summary")
+    assert res.returncode == 0, res.stderr
+    out = res.stdout.splitlines()
+    assert out[0].split()[0] == "code" and len(out) == 13
+    assert out[1].split()[:6] == ["0", "12.000", "0.000", "-12.000", "3.000", "12.500"]
+    got = {k: float(v) for k, v in (ln.split(" = ") for ln in out[7:])}
+    assert got == pytest.approx({"s21_max_db": 12.0, "step_min_db": 2.8,
+                                 "step_max_db": 3.1, "range_db": 14.9,
+                                 "phase_spread_deg": 7.0, "s11_max_db": -9.8}, abs=1e-6)
+    bad = reduce_cli("noise", "--dir", os.path.join(CASES, "noise_known"), "--summary")
+    assert bad.returncode == 1 and "--summary" in bad.stderr
 
 
 # --- steps -----------------------------------------------------------------
@@ -203,9 +221,11 @@ def _spirals_folder(tmp_path, llo="codes_walk", lhi="codes_phase180"):
     return tmp_path
 
 
-def test_codes_spirals_give_each_tolerance_its_figures(tmp_path):
-    f = figures(reduce_cli("codes", "--spirals", "--dir", str(_spirals_folder(tmp_path))))
-    assert f["phase_spread_deg"] == pytest.approx(7.0, abs=1e-6)
+def test_spirals_give_each_tolerance_its_figures(tmp_path):
+    f = figures(reduce_cli("spirals", "--dir", str(_spirals_folder(tmp_path))))
+    assert set(f) == {f"{n}_{tol}" for n in ("s21_max_db", "step_min_db", "step_max_db",
+                                             "range_db", "phase_spread_deg")
+                      for tol in ("llo", "lhi")}
     assert f["phase_spread_deg_llo"] == pytest.approx(200.0, abs=1e-6)
     assert f["phase_spread_deg_lhi"] == pytest.approx(7.0, abs=1e-6)
     for tol in ("llo", "lhi"):
@@ -213,7 +233,6 @@ def test_codes_spirals_give_each_tolerance_its_figures(tmp_path):
         assert f[f"step_min_db_{tol}"] == pytest.approx(2.8, abs=1e-6)
         assert f[f"step_max_db_{tol}"] == pytest.approx(3.1, abs=1e-6)
         assert f[f"range_db_{tol}"] == pytest.approx(14.9, abs=1e-6)
-    assert "nf_db_llo" not in f
 
 
 def test_noise_spirals(tmp_path):
@@ -222,18 +241,19 @@ def test_noise_spirals(tmp_path):
     assert all(v == pytest.approx(4.0, abs=1e-3) for v in f.values())
 
 
-@pytest.mark.parametrize("what,missing", [("codes", "codes_lhi_c4.txt"),
-                                          ("noise", "noise_llo.txt")])
-def test_spirals_refuse_a_missing_tolerance_file(tmp_path, what, missing):
+@pytest.mark.parametrize("args,missing", [(("spirals",), "codes_lhi_c4.txt"),
+                                          (("noise", "--spirals"), "noise_llo.txt")])
+def test_spirals_refuse_a_missing_tolerance_file(tmp_path, args, missing):
     folder = _spirals_folder(tmp_path)
     os.remove(folder / missing)
-    res = reduce_cli(what, "--spirals", "--dir", str(folder))
+    res = reduce_cli(*args, "--dir", str(folder))
     assert res.returncode == 1
     assert missing in res.stderr
     assert "=" not in res.stdout
 
 
-def test_spirals_refuse_a_bench_without_them(tmp_path):
-    res = reduce_cli("steps", "--spirals", "--dir", os.path.join(CASES, "steps_known"))
+@pytest.mark.parametrize("what,folder", [("steps", "steps_known"), ("codes", "codes_phase180")])
+def test_spirals_flag_refused_but_for_noise(what, folder):
+    res = reduce_cli(what, "--spirals", "--dir", os.path.join(CASES, folder))
     assert res.returncode == 1
     assert "--spirals" in res.stderr

@@ -24,7 +24,7 @@ import numpy as np
 import pytest
 
 from bomvar_rf import ReduceError
-from bomvar_rf.stability import (EARLY, GRID, LATE, PP_FLOOR, k_mu, pp_detrended,
+from bomvar_rf.stability import (EARLY, LATE, PP_FLOOR, k_mu, pp_detrended,
                                  reduce_kick, reduce_stability)
 
 from decks import reduce_cli
@@ -110,7 +110,7 @@ def test_pp_detrended_takes_the_line_off():
     # so pp is the pulse's 1 mV.
     t = np.array([0.0, 0.398e-9, 0.4e-9, 0.6e-9, 0.602e-9, 1.0e-9])
     w = np.array([0.0, 0.0, 1e-3, 1e-3, 0.0, 0.0])
-    t0, t1 = 0.25e-9, 0.75e-9 + GRID / 2
+    t0, t1 = 0.25e-9, 0.75e-9
     assert pp_detrended(t, w + 0.3 + 2e8 * t, t0, t1) == pytest.approx(1e-3, rel=1e-6)
     # Without the pulse nothing is left.
     assert pp_detrended(t, 0.3 + 2e8 * t, t0, t1) == pytest.approx(0.0, abs=1e-12)

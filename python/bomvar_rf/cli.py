@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
 # bomvar: the reduction command line: figures as name = number
 # ------------------------------------------------------------------------------
-"""Command line: python3 python/reduce.py codes|noise|steps|stability|kick [--dir DIR] [--table]
-[--spirals]
+"""Command line: python3 python/reduce.py codes|noise|steps|stability|kick|spirals [--dir DIR]
+[--table] [--spirals]
 
 Prints one figure a line, ``name = number``, on stdout, and nothing else there
 but '#' comment lines (--table).  The run folder is --dir, else the
@@ -46,18 +46,21 @@ def build_parser():
     p = argparse.ArgumentParser(
         prog="reduce.py",
         description="Reduce bomvar bench output (ngspice wrdata) to figures.")
-    p.add_argument("what", choices=["codes", "noise", "steps", "stability", "kick"],
-                   help="codes: codes_c0..5.txt; noise: noise.txt; "
+    p.add_argument("what", choices=["codes", "noise", "steps", "stability", "kick", "spirals"],
+                   help="codes: codes_c0..5.txt; noise: noise.txt; spirals: codes_llo_c0..5.txt "
+                        "and codes_lhi_c0..5.txt; "
                         "steps: steps_c0..5.txt; stability: stab_c0..5_*.txt; "
                         "kick: kick_c0..5_t0..2.txt (stability.KICK_CASES)")
     p.add_argument("--dir", default=None,
                    help="run folder (default $SIGNOFF_DIR, else the current folder)")
     p.add_argument("--table", action="store_true",
                    help="also print a human table as '#' lines")
+    p.add_argument("--summary", action="store_true",
+                   help="codes: the table, one line a code, then only the rows' figures "
+                        "(make codes)")
     p.add_argument("--spirals", action="store_true",
-                   help="codes, noise: also the spirals' tolerance runs (codes_llo_c*.txt, "
-                        "codes_lhi_c*.txt; noise_llo.txt, noise_lhi.txt), figures suffixed "
-                        "_llo and _lhi")
+                   help="noise: also the spirals' tolerance runs (noise_llo.txt, "
+                        "noise_lhi.txt), figures nf_db_llo and nf_db_lhi")
     p.add_argument("--rs", type=_positive_float, default=50.0,
                    help="noise: source resistance in ohm (default 50)")
     return p
@@ -88,16 +91,27 @@ def main(argv=None) -> int:
         elif args.what == "kick":
             fig, table = stability.reduce_kick(folder)
             lines = stability.kick_table_lines(table)
+        elif args.what == "spirals":
+            fig, lines = figures.reduce_spirals("codes", folder), []
         else:
             fig, table = figures.reduce_steps(folder)
             lines = figures.steps_table_lines(table)
         if args.spirals:
-            fig |= figures.reduce_spirals(args.what, folder, args.rs)
+            if args.what != "noise":
+                raise ValueError(f"--spirals applies to noise alone (the codes bench's "
+                                 f"tolerance runs are the spirals bench), not {args.what}")
+            fig |= figures.reduce_spirals("noise", folder, args.rs)
         out = [format_figure(k, v) for k, v in fig.items()]
     except (ReduceError, ValueError) as exc:
         print(f"{prog}: error: {exc}", file=sys.stderr)
         return 1
-    if args.table:
+    if args.summary:
+        if args.what != "codes":
+            print(f"{prog}: error: --summary applies to codes alone", file=sys.stderr)
+            return 1
+        out = [ln[2:] for ln in lines] + [format_figure(k, fig[k])
+                                          for k in figures.CODES_ROW_FIGURES]
+    elif args.table:
         out = lines + out
     sys.stdout.write("\n".join(out) + "\n")
     return 0

@@ -13,9 +13,10 @@ codes   codes_c0.txt .. codes_c5.txt, sp at 23, 24 and 25 GHz, two-port
         range_db     = s21_db_c0 - s21_db_c5
         phase_spread_deg = max - min of phase_deg_ck (code 0, at 0, included)
         s11_max_db   = max of s11_db_ck
-spirals (--spirals) the same from codes_llo_cK.txt / codes_lhi_cK.txt and noise_llo.txt /
-        noise_lhi.txt, every spiral's L and own C 10 % low / high: s21_max_db, step_min_db,
-        step_max_db, range_db, phase_spread_deg and nf_db with the suffix _llo / _lhi
+spirals codes_llo_cK.txt / codes_lhi_cK.txt (the spirals bench) and noise_llo.txt /
+        noise_lhi.txt (noise --spirals), every spiral's L and own C 10 % low / high:
+        s21_max_db, step_min_db, step_max_db, range_db, phase_spread_deg, and nf_db, with
+        the suffix _llo / _lhi
 noise   noise.txt, .noise at 24 GHz, source Rs and terminations noiseless
         F = 1 + inoise^2 / (4 k T0 Rs), T0 = 290 K  -> nf_db = 10 log10 F
 steps   steps_c0.txt .. steps_c5.txt, .ac at 24 GHz, complex vd = v(outp) - v(outn)
@@ -159,10 +160,17 @@ def _t(x):
     return round(x, 3) + 0.0
 
 
+CODES_ROW_FIGURES = ("s21_max_db", "step_min_db", "step_max_db", "range_db",
+                     "phase_spread_deg", "s11_max_db")
+
+
 def codes_table_lines(table):
-    lines = ["# code   S21 dB   phase deg   S11 dB   S21 dB 23 GHz   S21 dB 25 GHz"]
-    for k, g, ph, r, lo, hi in table:
-        lines.append(f"# {k:4d} {_t(g):8.3f} {_t(ph):11.3f} {_t(r):8.3f} "
+    """One '#' line a code: S21, phase relative to code 0, S11, the step to the next code
+    (none after the last) and S21 at 23 and 25 GHz."""
+    lines = ["# code   S21 dB   phase deg   S11 dB   step to next dB   S21 dB 23 GHz   S21 dB 25 GHz"]
+    for i, (k, g, ph, r, lo, hi) in enumerate(table):
+        step = f"{_t(g - table[i + 1][1]):17.3f}" if i + 1 < len(table) else f"{'-':>17s}"
+        lines.append(f"# {k:4d} {_t(g):8.3f} {_t(ph):11.3f} {_t(r):8.3f} {step} "
                      f"{_t(lo):15.3f} {_t(hi):15.3f}")
     return lines
 

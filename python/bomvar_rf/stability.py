@@ -54,8 +54,8 @@ KICK_CASES = tuple((c, t) for c in range(N_CODES)
                    for t in (range(len(KICK_TERMS)) if c in (0, N_CODES - 1) else (0, 1)))
 KICK_SIGNALS = ("in_s", "in_d", "col_s", "col_d", "out_s", "out_d")
 T_KICK = 0.2e-9                              # the kick's start (kick.sp, tk)
-EARLY = (T_KICK + 30e-12, T_KICK + 0.53e-9)  # after the 7 ps pulse, 0.5 ns
-LATE = (T_KICK + 1.5e-9, T_KICK + 2.0e-9)    # 1.5 ns on, 0.5 ns
+EARLY = (T_KICK + 30e-12, T_KICK + 0.33e-9)  # after the 7 ps pulse, 0.3 ns
+LATE = (T_KICK + 0.9e-9, T_KICK + 1.2e-9)     # 0.87 ns after the early one, 0.3 ns
 PP_FLOOR = 1e-6                              # V: below it the early swing is not trusted
 GRID = 0.5e-12                               # resampling step for the windows
 
@@ -192,7 +192,7 @@ def pp_detrended(t, x, t0, t1, path=None, name=""):
         raise ReduceError(path, f"{name}: data {t[0] * 1e9:g} to {t[-1] * 1e9:g} ns "
                                 f"does not cover the window {t0 * 1e9:g} to "
                                 f"{t1 * 1e9:g} ns")
-    g = np.arange(t0, t1, GRID)
+    g = np.linspace(t0, t1, int(round((t1 - t0) / GRID)) + 1)   # both ends, symmetric
     y = np.interp(g, t, x)
     u = g - g.mean()
     y = y - np.polyval(np.polyfit(u, y, 1), u)

@@ -217,8 +217,8 @@ def stab_folder(folder, worst):
 # The line taken off is then offset + slope t + mean(w), and pp = A exactly
 # (to the 0.25 ps by which the resampling grid's centre may miss the pulse's).
 KICK_T = 0.2e-9
-KICK_EARLY = (KICK_T + 30e-12, KICK_T + 0.53e-9)
-KICK_LATE = (KICK_T + 1.5e-9, KICK_T + 2.0e-9)
+KICK_EARLY = (KICK_T + 30e-12, KICK_T + 0.33e-9)
+KICK_LATE = (KICK_T + 0.9e-9, KICK_T + 1.2e-9)
 KICK_SIGNALS = ("in_s", "in_d", "col_s", "col_d", "out_s", "out_d")
 KICK_A_EARLY = 1e-3          # V
 KICK_RATIO = 0.01            # late / early everywhere but the worst point
@@ -234,7 +234,7 @@ def pulse_points(window, amp):
     return pts
 
 
-def kick_file(ratios, tank_ratio, tank_early=1e-3, end=2.3e-9):
+def kick_file(ratios, tank_ratio, tank_early=1e-3, end=1.5e-9):
     """ratios: signal -> late / early; the tank's early swing is tank_early (V)."""
     amps = {s: (KICK_A_EARLY, KICK_A_EARLY * ratios[s]) for s in KICK_SIGNALS}
     amps["tank"] = (tank_early, tank_early * tank_ratio)
@@ -292,7 +292,7 @@ def stability_kick_cases():
     flat = {s: KICK_RATIO for s in KICK_SIGNALS}
     text = kick_file(flat, KICK_TANK)
     lines = text.splitlines(keepends=True)
-    bad["kick_cut_short.txt"] = lines[0] + "".join(ln for ln in lines[1:] if float(ln.split()[0]) < 2.1e-9)
+    bad["kick_cut_short.txt"] = lines[0] + "".join(ln for ln in lines[1:] if float(ln.split()[0]) < 1.3e-9)
     bad["kick_no_tank.txt"] = header(["time"] + list(KICK_SIGNALS)) + "".join(
         " " + "  ".join(ln.split()[:-1]) + " \n" for ln in lines[1:])
     bad["kick_tank_still.txt"] = kick_file(flat, 1.0, tank_early=0.5e-6)

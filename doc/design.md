@@ -204,11 +204,12 @@ specification's limit and where the margin goes:
 **The spirals' tolerance, as rows.** The spirals are lumped models outside the drawn core,
 so their L and own C are a crossing of the passives with the transistors' corners.
 spice/passives.spice scales every spiral's L and own C by one parameter, spiral_scale (the Q
-resistors follow L, so Q stays 10 at 24 GHz); the codes bench runs the six codes again at 0.9
-and 1.1, and the noise bench its NF, and project rows hold S21, the steps, the range, the
+resistors follow L, so Q stays 10 at 24 GHz); the spirals bench (benches/spirals.sp) runs the
+codes bench's six codes at 0.9 and 1.1, the noise bench its NF at both too, and project rows hold S21, the steps, the range, the
 phase spread and NF at each tolerance to the specification's limits at every corner
 (s21_max_llo ... nf_lhi in signoff/bomvar.toml). From `signoff sim signoff/bomvar.toml codes
-noise -j 4` on the commit that brought them (the core extracted), the worst corner of each:
+noise -j 4` on the commit that brought them (the core extracted; the tolerances then ran in
+the codes bench, with the same decks' lines), the worst corner of each:
 
 | tolerance | S21 at code 0 | steps | range | phase spread | NF |
 |---|---|---|---|---|---|

@@ -426,3 +426,27 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     code table in $SIGNOFF_DIR; build/logic only from make alone, where make signoff writes the
     code table that the rebuilt check reads. The same command, with -j 2, then met every logic
     and flow row in both runs and wrote nothing into build/logic.
+
+## The bias loop, the spirals' rows and CI's time
+
+50. **Faster operating points lost a mismatch sample.** Every operating point takes one dynamic
+    gmin stepping (19), about 3 s of a steps sample's 17 s of CPU a code on this machine. Tried
+    outside CI, each on `signoff sim signoff/bomvar.toml steps unit -j 6` (150 samples, the
+    unit bench at five corners): ngspice's default gminfactor (10, in place of 3) and
+    `noopiter` (no direct Newton attempt before the stepping), which took a tt sample from
+    23.9 to 13.1 s of CPU, lost fast_hot sample 15 ("Transient op failed" after every homotopy,
+    from the NaN of 19); `noopiter` with gminfactor 3, 17.0 to 14.1 s, lost fast_hot sample 24
+    the same way. Cause: the path through the stepping is fragile (22), and each change of it
+    moves which sample fails. Kept: the options as they were (gminfactor=3 alone); the steps
+    bench's cost stands, and CI's CPU with it (the pending list, ci-cpu).
+
+51. **The kick bench ran 0.8 ns past what its figure needs.** Its windows were 0.5 ns wide and
+    1.5 ns apart, the transient 2.25 ns at 1 ps steps; 14 transients a corner, about 30 s of
+    CPU each on this machine. The circuit's ring (Q about 5 at 24 GHz, late over early 3e-3 at
+    tt) has died within a few hundred ps. Fix: windows 0.3 ns wide, the late one 0.87 ns after
+    the early one, and the transient 1.45 ns: 21 s a case. The row (ring, at most 0.1) is
+    unchanged and the gate is tighter: a mode must now decay tenfold in 0.87 ns (Q under about
+    30 at 24 GHz, 120 at 100 GHz, in place of 50 and 200). ring_ratio_max at tt 5.8e-3. The
+    reduction's windows now take both ends on the resampling grid (np.linspace), since with a
+    0.3 ns window the 0.25 ps by which np.arange's grid missed the centre read 0.6 % on the
+    test cases' pulses.

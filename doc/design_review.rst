@@ -4,9 +4,9 @@ bomvar: design review
 
 The findings of every review of bomvar, one row each: the design review (R1 to R9, one round,
 by reading), the second review of the design (cases 1 to 3), the review of the first cut (F1
-to F11), the review of the signed-off macro (G1 to G6) and the review of the later work (H1 to
-H5). Each row gives the failing case, its severity, the fix or the reason for none, and the
-test or run that covers it.
+to F11), the review of the signed-off macro (G1 to G6), the review of the later work (H1 to
+H5) and the review of the documents and run folders (K1 to K4). Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 The reviews of the first cut, of the signed-off macro and of the later work give each finding
 a severity (critical, high, medium or low). The design review and the second review give
@@ -265,10 +265,12 @@ fix and the test named are the ones set for the finding and are not in this tree
      - Shield or space each line from every line that carries another signal, so that the halo
        decides nothing; bring the on-minus-off residual at the collector line toward zero. Not
        yet built.
-     - The codes bench printing the spread, S21 and range with every spiral 10 % high and low,
-       as project rows at every corner; one recorded run outside CI on an extraction with a
-       16 um halo, every row within a tenth of its margin of the signed-off figure. Not yet
-       built.
+     - The spirals bench (the codes bench's six codes with every spiral's L and own C 10 %
+       low and high) and the noise bench at both, as project rows at every corner on the
+       specification's limits (s21_max_llo ... nf_lhi; bomvar design, 4). Built: every row
+       met, thinnest NF 5.32 dB (low, slow_hot) and phase spread 5.53 deg (high, fast_cold).
+       The shielded drawing, the residual within +-0.04 fF a unit and the recorded 16 um halo
+       run: not yet built (the pending list, halo-shield and phase-residual).
    * - G2
      - The bias cell's helper loop (QH, MH1/MH2, CC) is a feedback amplifier whose loop gain
        and phase margin no bench measures; its start-up is shown only inside the whole macro's
@@ -289,11 +291,16 @@ fix and the test named are the ones set for the finding and are not in this tree
        and 174 CPU-minutes on the review's machine (76 reported); a 2-core machine of that
        speed needs about 90 of the 120 minutes a landing allows.
      - medium
-     - The same cases and rows for less CPU (the kick bench's length, step and saved nodes,
-       operating points shared where a deck runs several codes, no run twice), measured side
-       by side with the current main on one machine. Not yet built.
-     - CPU of .ci/run, printed in the front page with the machine's core count. Not yet
-       built.
+     - The same cases and rows for less CPU, measured side by side with the current main on
+       one machine. Built in part: the kick bench's windows and transient shortened (29 % less
+       a case, the gate tighter; design failures, 51); the spirals' tolerance in a bench of
+       its own, so a fault rerunning a codes row does not run it. Tried and left: faster
+       operating points (gminfactor 10, noopiter), each of which lost a mismatch sample
+       (design failures, 50). The 70 % aim is not reached: 183.4 CPU-minutes against the
+       earlier tree's 185.8, both .ci/run at once on one 8-core machine (the pending list,
+       ci-cpu).
+     - CPU of .ci/run, printed in the front page with the machine's core count, beside the
+       earlier tree's on the same machine at the same time.
    * - G4
      - The review table was not the one the specification names: an id, a short finding, a
        guard and 'built', no severity, in a folder of its own.
@@ -379,6 +386,37 @@ fix and the test named are the ones set for the finding and are not in this tree
      - The codes bench with the outputs at a 0.8 V common mode, once, outside CI; the ports
        table. Not yet built, with the fine gain stage (the pending list,
        fine-dc-blocks).
+
+   * - K1
+     - The pending list left out parts that the specification asks for and that were not
+       built: the bias loop's phase margin, the bias cell's start-up alone and a second
+       planted circuit fault.
+     - medium
+     - A pending row for each until built; now built: the loop bench and row loop_pm, the
+       start-up bench and row bias_startup, the planted fault bias_cc_small. Built.
+     - The pending list printed by CI; signoff's spec and faults checks. Built.
+   * - K2
+     - The spirals' tolerance leaves thin margins: spirals 10 % low give S21 11.49 dB at
+       fast_hot and NF 5.32 dB at slow_hot (0.18 dB of margin); 10 % high, phase spread
+       5.53 deg at fast_cold; a shield beside cp and cn will move the tank.
+     - medium
+     - The spirals' rows at every corner (built: the spirals bench and the noise bench's
+       tolerance runs, every row met, the figures above); the retune after shielding waits
+       for the shielded drawing (not yet built).
+     - The spirals and noise benches' project rows at every corner. Built.
+   * - K3
+     - The wider halo's coupling is all there is to find: at 30 um as at 16 um, cp couples to
+       ep and cn to en by about 6 fF each; every other named pair moves by less.
+     - note
+     - None beyond G1.
+     - The 16 um run that G1 asks for. Not yet built.
+   * - K4
+     - ``make codes`` promised a table and printed 27 lines of name = value.
+     - low
+     - ``reduce.py codes --summary``: one line a code (S21, phase relative to code 0, S11, the
+       step to the next code, S21 at 23 and 25 GHz), then the six row figures. Built.
+     - tests/test_reductions.py, test_summary_is_the_table_and_the_row_figures, on a known
+       folder. Built.
 
 2. Planted faults
 =================

@@ -100,10 +100,10 @@ netlists the xschem cells into build/netlist and draws the core into build/layou
     make test       # pytest, the logic synthesis check, the core's and the macro's sign-off, then the pending list
 
 `make test` is the test command that CI (.ci/run) runs. Its last run, in a fresh clone with an
-empty HOME on an 8-core machine, took 183.4 CPU-minutes (user 181.3, sys 2.1) and 47.6 minutes
-of wall time, with the earlier tree's CI running beside it on the same cores (185.8
-CPU-minutes); alone it would take about half that wall time (not run alone), and about 95
-minutes on 2 cores of the same speed (doc/datasheet.md, 5).
+empty HOME on an 8-core machine, alone: 26.2 minutes of wall time and 184.0 CPU-minutes (user
+182.0, sys 2.0), so about 95 minutes on 2 cores of the same speed. Beside the earlier tree's CI
+on the same cores at the same time it took 183.4 CPU-minutes against that tree's 185.8
+(doc/datasheet.md, 5).
 
 ## 5. Commands
 

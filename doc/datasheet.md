@@ -173,11 +173,12 @@ the transistors, run once outside CI, gave -25.93 dBm at tt and -23.95 dBm at fa
 at the two library corners: setup slack 4.62 ns at the slow one and 4.85 ns at the fast one,
 hold slack 0.32 ns and 0.094 ns. The drawn core alone (signoff/core.toml) passed its own
 sign-off in the same run: DRC clean, LVS matched, its gain phase spread over the codes 3.48 deg
-at tt, 3.69 deg at slow_hot and 2.62 deg at fast_cold (bound 4 deg). CI time: `.ci/run` of the
-run above, in a fresh clone with an empty HOME, took 183.4 CPU-minutes (user + sys) on an
-8-core machine, 47.6 minutes of wall time while the earlier tree's CI (185.8 CPU-minutes) ran
-beside it on the same cores; alone it would take about half that wall time (not run
-alone), and about 95 minutes on a 2-core machine of the same speed.
+at tt, 3.69 deg at slow_hot and 2.62 deg at fast_cold (bound 4 deg). CI time: `.ci/run` in a fresh
+clone with an empty HOME on an 8-core machine, on the last commit, alone: 26.2 minutes of wall
+time and 184.0 CPU-minutes (user + sys), so about 95 minutes on a 2-core machine of the same
+speed. Run at the same time as the earlier tree's CI on the same cores, the commit that
+brought these benches took 183.4 CPU-minutes against that tree's 185.8 (47.6 minutes of wall
+time each).
 
 The bias cell's helper loop has a phase margin of 64.4 deg at worst (fast_hot), from Tian's
 probe at its sense device with the macro around it, and the cell alone starts from a 1 ms vdd

@@ -595,7 +595,7 @@ injection); python/bomvar_rf/loopgain.py gives T = (Tv Ti - 1) / (Tv + Ti + 2) (
 double injection, exact for any loading at the break) and its margins. Its test
 (tests/test_loopgain.py) runs a two-pole loop loaded at its break (tests/cases/loop_known.cir),
 whose T is known in closed form, through the same probe: T agrees to 1e-6 at every point, while
-the voltage injection alone reads 1.2 times too high at DC.
+the voltage injection alone reads 1.25 times too high at DC (100.25 against 80).
 
 Results of `signoff sim signoff/bomvar.toml loop -j 5` (switch, bias and buffer from their
 schematics, the core extracted), and of the start-up bench below:

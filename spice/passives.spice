@@ -9,7 +9,7 @@
 * is counted in the tuning. Every plain resistor and capacitor beside them is a kit device
 * (cap_cmim, rsil, rppd), so it follows the res and cap corners and their mismatch.
 * spiral_scale scales every spiral's L and its own C together (1 as designed); the Q resistors
-* follow L, so Q stays 10 at 24 GHz. The codes and noise benches also run at 0.9 and 1.1, the
+* follow L, so Q stays 10 at 24 GHz. The spirals and noise benches also run at 0.9 and 1.1, the
 * spirals' tolerance (bomvar design, 4).
 .param spiral_scale = 1
 

@@ -105,19 +105,24 @@ XIB = 0.7                 # the base's tap, left of the unit's centre, clear of 
 Y_INP, W_INP = Y_I + 1.6, 1.0  # input line (base current only), on Metal3 over the base pin
                           # (at Y_I + 1.14), its edge 0.6 beside ep's
 Y_TOP = Y_INP + 3.0       # gnd frame (Metal5, 2 um): 2.5 um beyond the inp line's edge
+# A gnd shield between the collector line and the emitter line, on their TopMetal1, midway in the
+# 8.3 um between their edges: each line then couples to gnd at 3.3 um and not to the other, so
+# that no extraction's halo decides their coupling (with an 8 um halo Magic saw none; with 16 um,
+# 6.05 fF of cp to ep). Its least width, 1.64: wider, it only comes nearer both lines. It ends
+# 2 um inside the rows' ends, clear of cp's wider stubs, and joins the frame's sides on Metal5.
+Y_SH, W_SH = (Y_CP + W_CP / 2 + Y_EP - W_EP / 2) / 2, 1.64
 MIM_PITCH = 21.0    # MIM 18 um plus its Metal5 margin (0.6 a side) and a 1.8 um gap
 Y_LAND = -Y_TOP     # MIM leads land (Metal4 to TopMetal1) between the inn line and the MIMs,
                     # 4.5 um beyond en's edge
 Y_MIM = Y_LAND - 20.9  # MIM origin: its Metal5 top 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
-NEUT, NEUT_W = float(globals().get("neut") or 12.0), 5.6  # neutralising plates under cp and
+NEUT, NEUT_W = float(globals().get("neut") or 18.0), 5.6  # neutralising plates under cp and
                           # cn: their reach past the lines' ends, where cp and cn run on as stubs
-                          # 0.4 um wider over them. With the retuned load (the spirals alone):
-                          # 12 um gives the core's phase spread 3.49, 3.70 and 2.62 deg at tt,
-                          # slow_hot and fast_cold; 8 um 3.44, 4.06 and 2.40 (over the core row's
-                          # 4 deg), 4 um 4.51 deg at slow_hot. Each 4 um more costs about 0.25 dB
-                          # of S21 and 0.04 dB of NF at slow_hot (the plates' and stubs' C on cp
-                          # and xp); none, and no risers: 5.9 deg. -rd neut=UM tries another
+                          # 0.4 um wider over them. Each 4 um more moves unit_dc by about +0.04 fF
+                          # at tt (0.03 at slow_hot, 0.04 at fast_cold) and costs about 0.25 dB of
+                          # S21 and 0.04 dB of NF at slow_hot (the plates' and stubs' C on cp and
+                          # xn); 18 um centres the residual over the corners (design failures, 52).
+                          # -rd neut=UM tries another
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 
@@ -338,6 +343,15 @@ if cellname == "bomvar_core" and NEUT > 0:
                 s * Y_CP + W_CP / 2 - 0.2)
             box("M5", x_end - d * (CP / 2 + NEUT), s * Y_CP - NEUT_W / 2, x_end - d * CP / 2,
                 s * Y_CP + NEUT_W / 2)
+
+# the shields between cp and ep, cn and en (TopMetal1), down to Metal5 at their ends and out to
+# the gnd frame's sides
+if cellname == "bomvar_core":
+    for s in (1, -1):
+        box("TM1", X0 + 2.0, s * Y_SH - W_SH / 2, X1 - 2.0, s * Y_SH + W_SH / 2)
+        for x_in, x_out in ((X0 + 3.0, XF0), (X1 - 3.0, XF1)):
+            via("M5", "TM1", x_in, s * Y_SH)
+            box("M5", x_out, s * Y_SH - W_SH / 2, x_in, s * Y_SH + W_SH / 2)
 
 # vdd: the P and N lines joined across the bus on Metal4 at both ends (dummy columns)
 for x in (XC[0] - 4.5, XC[-1] + 4.5):

@@ -7,7 +7,8 @@
 * judges the core alone. av is v(cp - cn) / v(inp - inn): the core's transadmittance times
 * the impedance it drives (load network, buffer, and its own output capacitance); gm is
 * (i(cp) - i(cn)) / v(inp - inn), the currents into the core's collector ports. The row is
-* av_phase_spread_deg, the largest less the smallest phase of av over the codes.
+* av_phase_spread_deg, the largest less the smallest phase of av over the codes, each taken
+* against code 0's within -180 to 180 deg.
 .include ../spice/passives.spice
 .include ../spice/codes.spice
 .include ../build/netlist/bomvar_bias.spice
@@ -64,15 +65,25 @@ foreach k 0 1 2 3 4 5
   echo "gm_ms_c$k = $&gm_ms"
   echo "av_db_c$k = $&av_db"
   echo "av_phase_deg_c$k = $&ph"
+  * the phase against code 0's, taken back into -180 to 180: av lies near 180 deg at some
+  * corners, where the codes' phases fall either side of the wrap
   if $k = 0
-    set phmin = "$&ph"
-    set phmax = "$&ph"
+    set ph0 = "$&ph"
+    set phmin = 0
+    set phmax = 0
   end
-  if ph < $phmin
-    set phmin = "$&ph"
+  let dph = ph - $ph0
+  if dph gt 180
+    let dph = dph - 360
   end
-  if ph > $phmax
-    set phmax = "$&ph"
+  if dph lt -180
+    let dph = dph + 360
+  end
+  if dph lt $phmin
+    set phmin = "$&dph"
+  end
+  if dph gt $phmax
+    set phmax = "$&dph"
   end
 end
 let av_phase_spread_deg = ($phmax) - ($phmin)

@@ -12,6 +12,7 @@
 SHELL     := /bin/bash
 CONFIG    := signoff/bomvar.toml
 CORE_CONFIG := signoff/core.toml
+BUFFER_CONFIG := signoff/buffer.toml
 CORNER    ?= tt
 SEED      ?= 7
 PYTHON    ?= python3
@@ -142,23 +143,27 @@ SHOW_PENDING := echo "== signoff/pending: what is not met or not built yet"; cat
 pending:
 	@$(SHOW_PENDING)
 
-# The sign-off of the drawn core alone (DRC, LVS, extraction, its row) and of the macro, then
+# The sign-off of the drawn core and of the drawn buffer alone (DRC, LVS, extraction, each one's row)
+# and of the macro, then
 # the pending list, whatever the verdicts. logic-run, run here without $SIGNOFF_DIR, writes the
 # RTL's code table into build/logic/codes.spice first, for the rebuilt check, which reads it
 # there whether or not the logic bench runs (--only rebuilt).
 # (No recursive make on this line: make -n would run it.)
 signoff: python-deps netlists logic-run layout
 	signoff run $(CORE_CONFIG) $(SIGNOFF_J); core=$$?; \
+	signoff run $(BUFFER_CONFIG) $(SIGNOFF_J); buffer=$$?; \
 	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); \
-	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
+	if [ $$core -ne 0 ]; then exit $$core; fi; if [ $$buffer -ne 0 ]; then exit $$buffer; fi; exit $$status
 
 # Everything CI runs (the front page, README.md, 4).
 test: netlists pytest logic-synth signoff
 
-# The drawn core: the KLayout script draws build/layout/bomvar_core.gds with the kit's PCells and
-# writes the lines' series R and L into build/layout/bomvar_wiring.spice; the benches include the
-# committed copy, layout/bomvar_wiring.spice, which signoff/core.toml's [[rebuilt]] entry holds
-# equal to the one just built (after a layout change: cp build/layout/bomvar_wiring.spice layout/).
+# The drawn core and buffer: the KLayout scripts draw build/layout/bomvar_core.gds and
+# bomvar_buffer.gds with the kit's PCells and write their lines' series R and L into
+# build/layout/bomvar_wiring.spice and bomvar_buffer_wiring.spice; the benches include the
+# committed copies in layout/, which the [[rebuilt]] entries of signoff/core.toml and
+# signoff/buffer.toml hold equal to the ones just built (after a layout change: cp
+# build/layout/*wiring.spice layout/).
 # PNG=doc/layout.png
 # also renders the layout's picture. lvs runs signoff's DRC and LVS on it (signoff/core.toml);
 # pex adds the extraction whose netlist the core's rows simulate (build/extracted by signoff).
@@ -173,12 +178,16 @@ export PDK_ROOT
 # folder of its own. A run that writes no GDS fails here, and leaves no older one behind.
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/bomvar_core.gds build/layout/bomvar_wiring.spice
+	@rm -f build/layout/bomvar_core.gds build/layout/bomvar_wiring.spice build/layout/bomvar_buffer.gds \
+	  build/layout/bomvar_buffer_wiring.spice
 	@tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_core.py -rd out=build/layout/bomvar_core.gds \
 	  -rd wiring=build/layout/bomvar_wiring.spice $(if $(PNG),-rd png=$(PNG)) && \
-	test -s build/layout/bomvar_core.gds && test -s build/layout/bomvar_wiring.spice || \
-	  { echo "make layout: KLayout wrote no build/layout/bomvar_core.gds or bomvar_wiring.spice" >&2; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_buffer.py -rd out=build/layout/bomvar_buffer.gds \
+	  -rd wiring=build/layout/bomvar_buffer_wiring.spice && \
+	test -s build/layout/bomvar_core.gds && test -s build/layout/bomvar_wiring.spice && test -s build/layout/bomvar_buffer.gds && \
+	test -s build/layout/bomvar_buffer_wiring.spice || \
+	  { echo "make layout: KLayout wrote no build/layout/bomvar_core.gds, bomvar_wiring.spice, bomvar_buffer.gds or bomvar_buffer_wiring.spice" >&2; exit 1; }
 
 lvs: layout netlists
 	signoff run $(CORE_CONFIG) --only drc,lvs

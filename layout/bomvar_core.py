@@ -24,7 +24,8 @@
 # device's own pins. Metal1/Metal2 are local, Metal3 runs along the rows (cp, cn, ep and en:
 # TopMetal1), Metal4 crosses them; Metal5 plates at the ends of cp and cn neutralise the up
 # nodes' leak (below).
-import math
+import sys
+
 import pya
 
 # ---- sizes: the schematic's (xschem/bomvar_slice.sch, bomvar_core.sch); change them here --------
@@ -396,24 +397,14 @@ print("wrote %s: %s, %.1f x %.1f um" % (out, cellname, top.dbbox().width(), top.
 
 # ---- wiring R and L: C-only extraction gives the lines no R and no L ------------------------------
 # Each line is a strip (inp Metal3; cp, cn, ep and en TopMetal1) as drawn above, fed at its centre,
-# where its port label is. Per
-# line of length l, width w: R = RSH l / w; L = the strip's partial self-inductance less its
-# mutual with the other side's line (P and N carry opposite currents), Grover's formulas:
-#   L_self = 2e-7 l (ln(2 l / (w + t)) + 0.5),  M = 2e-7 l (ln(2 l / d) - 1 + d / l)  (H, m)
-# With 28 equal taps spread along it and the feed at the centre, a line acts on its port as
-# R / 12 and L / 12 (each half carries a current that grows linearly to the centre: a third of
-# its impedance, and the two halves in parallel): the lumped form, one R and L per port.
-RSH = {"M3": 0.088, "TM1": 0.018}   # ohm/sq, Magic's IHP extraction rules (typical)
-THICK = {"M3": 0.49, "TM1": 2.0}     # um
+# where its port label is; its R and L (the strip's partial self-inductance less its mutual with
+# the other side's line, P and N carrying opposite currents) from layout/lines.py. With 28 equal
+# taps spread along it and the feed at the centre, a line acts on its port as R / 12 and L / 12
+# (each half carries a current that grows linearly to the centre: a third of its impedance, and
+# the two halves in parallel): the lumped form, one R and L per port.
+sys.path.insert(0, "layout")        # the scripts run from the project's root (make layout)
+from lines import rl                # noqa: E402
 PORTED = {"cp": "cn", "ep": "en", "inp": "inn"}   # xp/xn have no port: see the ladder below
-
-
-def rl(lay, w, l, d):
-    """Series R (ohm) and L (H) of a strip of width w and length l, d from its return (um)."""
-    lm, wm, tm, dm = l * 1e-6, w * 1e-6, THICK[lay] * 1e-6, d * 1e-6
-    lself = 2e-7 * lm * (math.log(2 * lm / (wm + tm)) + 0.5)
-    mut = 2e-7 * lm * (math.log(2 * lm / dm) - 1 + dm / lm)
-    return RSH[lay] * l / w, lself - mut
 
 
 byname = {n: (y, w, x1, x2, lay) for n, y, w, x1, x2, lay in lines}

@@ -10,6 +10,7 @@
 * av_phase_spread_deg, the largest less the smallest phase of av over the codes, each taken
 * against code 0's within -180 to 180 deg.
 .include ../spice/passives.spice
+.include ../spice/bomvar_output.spice
 .include ../spice/codes.spice
 .include ../build/netlist/bomvar_bias.spice
 .include ../build/netlist/bomvar_buffer.spice
@@ -27,7 +28,7 @@ xcore inp inn ep en cpc cnc vdd sb4 sb3 sb2 sb1 sb0 db4 db3 db2 db1 db0 vb_on vb
 vpp cp cpc 0
 vpn cn cnc 0
 xload cp cn vdd 0 bomvar_load
-xbuf cp cn outp outn vbuf vdd 0 bomvar_buffer
+xbuf cp cn outp outn vbuf vdd 0 bomvar_output
 rout outp outn 100
 rcmp outp 0 1meg
 rcmn outn 0 1meg

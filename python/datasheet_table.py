@@ -36,6 +36,7 @@ LINES = (
     ("range, code 0 less code 5", ("range",)),
     ("S21 phase spread over the codes", ("phase_spread",)),
     ("S11, worst code", ("s11",)),
+    ("S22 (the 100 ohm output), worst code", ("s22",)),
     ("NF at code 0", ("nf",)),
     ("step sigma, worst of the five steps (30 samples)",
      ("step1_sigma", "step2_sigma", "step3_sigma", "step4_sigma", "step5_sigma")),

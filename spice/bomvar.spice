@@ -5,6 +5,7 @@
 * passives, wired. Ports as below. Bit i of sig_en, dump_en, sb and db is segment i:
 * bit 0 = 8 units, bit 1 = 6, bit 2 = 4, bit 3 = 3, bit 4 = 2.
 .include passives.spice
+.include bomvar_output.spice
 .include ../layout/bomvar_wiring.spice
 
 .subckt bomvar rfin outp outn vdd vddd gnd iref
@@ -20,5 +21,5 @@ xswitch sig_en[4] sig_en[3] sig_en[2] sig_en[1] sig_en[0]
 + sb[4] sb[3] sb[2] sb[1] sb[0] db[4] db[3] db[2] db[1] db[0]
 + vb_on vb_off vdd vddd gnd bomvar_switch
 xbias iref vbias vb_on vb_off vbuf vdd gnd bomvar_bias
-xbuffer cp cn outp outn vbuf vdd gnd bomvar_buffer
+xoutput cp cn outp outn vbuf vdd gnd bomvar_output
 .ends bomvar

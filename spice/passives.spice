@@ -89,3 +89,24 @@ csn cn gnd {csp}
 .subckt bomvar_load cp cn vdd gnd
 xsp cp cn vdd gnd bomvar_load_spiral
 .ends bomvar_load
+
+* Output step-up's series spirals: with the buffer's shunt MIMs at the pins (xschem/
+* bomvar_buffer.sch, CSP and CSN) they take the follower's 26 to 52 ohm a side (after its DC
+* block) up to the 50 ohm a side of the 100 ohm output: an L-section centred on about 36 ohm,
+* Q = sqrt(50 / 36 - 1) = 0.62, so about 25 ohm in series (less the DC block's -j3.3) and
+* 80 ohm in shunt (bomvar design, 5). op and on are the DC blocks' far plates; the spirals' own
+* C sits half at each end.
+.subckt bomvar_stepup op on outp outn gnd
+.param w0 = {2 * 3.14159265 * 24e9}
+.param lsu = {200p * spiral_scale} q = 10 rdc = 0.3 csu = {5f * spiral_scale}
+llp op mp {lsu}
+rdcp mp outp {rdc}
+rqp op outp {w0 * lsu / (1 / q - rdc / (w0 * lsu))}
+cop op gnd {csu}
+cpp outp gnd {csu}
+lln on mn {lsu}
+rdcn mn outn {rdc}
+rqn on outn {w0 * lsu / (1 / q - rdc / (w0 * lsu))}
+con on gnd {csu}
+cnn outn gnd {csu}
+.ends bomvar_stepup

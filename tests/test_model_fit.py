@@ -177,8 +177,9 @@ def test_available_power_of_a_known_amplitude():
 def test_the_buffers_output_dc_blocks_are_shorted_and_no_other_mim():
     text = bench.buffer_dc_subckt(case("model_buffer_two_blocks.spice"))
     assert ".subckt bomvar_buffer_dc " in text
-    assert "rXCBP_dc fp outp 1e-3" in text and "rXCBN_dc fn outn 1e-3" in text
+    assert "rXCBP_dc fp op 1e-3" in text and "rXCBN_dc fn on 1e-3" in text
     assert "XCW cp gnd cap_cmim" in text
+    assert "XCSP outp gnd cap_cmim" in text and "XCSN outn gnd cap_cmim" in text
     assert text.rstrip().endswith(".ends bomvar_buffer_dc")
 
 

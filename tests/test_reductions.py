@@ -93,9 +93,12 @@ def test_codes_phase180():
         assert f[f"s21_db_c{k}"] == pytest.approx(g, abs=1e-6)
         assert f[f"phase_deg_c{k}"] == pytest.approx(ph, abs=1e-6)
         assert f[f"s11_db_c{k}"] == pytest.approx(r, abs=1e-6)
+        assert f[f"s22_db_c{k}"] == pytest.approx(-10.0, abs=1e-6)   # make_cases' S22
+    assert f["s22_max_db"] == pytest.approx(-10.0, abs=1e-6)
     expected = {"s21_max_db", "step_min_db", "step_max_db", "range_db", "phase_spread_deg",
-                "s11_max_db"} | {f"{n}_c{k}" for n in ("s21_db", "phase_deg", "s11_db")
-                                 for k in range(6)}
+                "s11_max_db", "s22_max_db"} | {f"{n}_c{k}" for n in ("s21_db", "phase_deg",
+                                                                      "s11_db", "s22_db")
+                                               for k in range(6)}
     assert set(f) == expected
 
 
@@ -119,6 +122,10 @@ def test_codes_from_ngspice(tmp_path):
     assert f["range_db"] == pytest.approx(15.0, abs=1e-6)
     assert f["phase_spread_deg"] == pytest.approx(0.0, abs=1e-6)
     assert f["s11_max_db"] == pytest.approx(20 * math.log10(1 / 11), abs=1e-6)
+    # the output: 100 ohm || 20 fF against the 100 ohm port, x = w 100 cout:
+    # S22 = -jx / (2 + jx), |S22| = x / sqrt(4 + x^2) = 0.14911, -16.530 dB
+    x2 = 2 * math.pi * 24e9 * 100 * 20e-15
+    assert f["s22_max_db"] == pytest.approx(20 * math.log10(x2 / math.sqrt(4 + x2 * x2)), abs=1e-5)
 
 
 def test_table_keeps_figures_parsable():

@@ -8,18 +8,23 @@ T {------------------------------------------------------------
 bomvar: the output buffer (differential emitter follower)
 ------------------------------------------------------------
 bomvar_buffer: differential emitter follower, 1.5 mA a side (the specification's current),
-into the floating 100 ohm output through MIM DC blocks, so no port can pull the emitters at DC.} -200 -420 0 0 0.3 0.3 {}
+into the floating 100 ohm output through MIM DC blocks, so no port can pull the emitters at DC.
+The DC blocks' far plates (op, on) land on the series spirals of the output's step-up to 100 ohm
+(bomvar_stepup, spice/passives.spice); its shunt MIMs are here, at the output pins.} -200 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=cp}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=cn}
-C {opin.sym} -300 -240 0 0 {name=p3 lab=outp}
-C {opin.sym} -300 -210 0 0 {name=p4 lab=outn}
+C {iopin.sym} -300 -240 0 0 {name=p3 lab=outp}
+C {iopin.sym} -300 -210 0 0 {name=p4 lab=outn}
+C {opin.sym} -300 -90 0 0 {name=p8 lab=op}
+C {opin.sym} -300 -60 0 0 {name=p9 lab=on}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=vbuf}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RBP w=6e-6 l=0.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RBP w=7.5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 2 0 {name=l1 lab=cp}
 C {lab_pin.sym} 0 -170 2 0 {name=l2 lab=bp}
-T {base stopper, 6 um x 0.4 um, about 29 ohm: damps the
+T {base stopper, 7.5 um x 0.5 um (the kit's least length; the
+squares of 6 um x 0.4 um), about 29 ohm: damps the
 follower's negative input resistance} 60 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -40 0 0 {name=QFP model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} -20 -40 0 0 {name=l3 lab=bp}
@@ -37,10 +42,10 @@ T {sink, Nx=8 at the bias cell's unit density
 (vbuf): about 1.5 mA} 60 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=CBP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 250 2 0 {name=l11 lab=fp}
-C {lab_pin.sym} 0 310 2 0 {name=l12 lab=outp}
+C {lab_pin.sym} 0 310 2 0 {name=l12 lab=op}
 T {DC block, 26 um square, about 1 pF:
 7 ohm at 24 GHz in series with 50 ohm} 60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -200 0 0 {name=RBN w=6e-6 l=0.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -200 0 0 {name=RBN w=7.5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -230 2 0 {name=l13 lab=cn}
 C {lab_pin.sym} 500 -170 2 0 {name=l14 lab=bn}
 T {as RBP} 560 -210 0 0 0.2 0.2 {}
@@ -58,19 +63,15 @@ C {lab_pin.sym} 520 120 2 0 {name=l22 lab=gnd}
 T {as QKP} 560 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 280 0 0 {name=CBN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 250 2 0 {name=l23 lab=fn}
-C {lab_pin.sym} 500 310 2 0 {name=l24 lab=outn}
+C {lab_pin.sym} 500 310 2 0 {name=l24 lab=on}
 T {as CBP} 560 250 0 0 0.2 0.2 {}
-C {capa.sym} 900 -200 0 0 {name=CWBP value=10f m=1}
-C {lab_pin.sym} 900 -230 2 0 {name=l25 lab=cp}
+C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CSP model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -230 2 0 {name=l25 lab=outp}
 C {lab_pin.sym} 900 -170 2 0 {name=l26 lab=gnd}
-C {capa.sym} 1000 -200 0 0 {name=CWBN value=10f m=1}
-C {lab_pin.sym} 1000 -230 2 0 {name=l27 lab=cn}
-C {lab_pin.sym} 1000 -170 2 0 {name=l28 lab=gnd}
-C {capa.sym} 900 0 0 0 {name=CWOP value=20f m=1}
-C {lab_pin.sym} 900 -30 2 0 {name=l29 lab=outp}
+T {step-up shunt, 7.3 um square, about 80 fF: with the
+series spiral it takes the follower's 26 to 52 ohm a side
+up to 50 (bomvar design, 5)} 960 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CSN model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 2 0 {name=l29 lab=outn}
 C {lab_pin.sym} 900 30 2 0 {name=l30 lab=gnd}
-C {capa.sym} 1000 0 0 0 {name=CWON value=20f m=1}
-C {lab_pin.sym} 1000 -30 2 0 {name=l31 lab=outn}
-C {lab_pin.sym} 1000 30 2 0 {name=l32 lab=gnd}
-T {wire loads, estimates until the buffer is drawn: input 10 fF (from the core's
-collector line), output 20 fF (the run to the output pads)} 880 80 0 0 0.2 0.2 {}
+T {as CSP} 960 -10 0 0 0.2 0.2 {}

@@ -104,7 +104,7 @@ def ngspice(deck, folder, header, netlist, outputs, transistors=True):
 
 def buffer_dc_subckt(netlist):
     """bomvar_buffer as signoff supplies it, renamed bomvar_buffer_dc, with each MIM whose
-    one end is an output port (the DC blocks) shorted by 1 mohm."""
+    one end is op or on (the DC blocks' far plates) shorted by 1 mohm."""
     text = open(netlist, errors="replace").read()
     m = re.search(r"(?ims)^\.subckt\s+bomvar_buffer\s.*?^\.ends\b[^\n]*", text)
     if not m:
@@ -117,7 +117,7 @@ def buffer_dc_subckt(netlist):
         elif line.lower().startswith(".ends"):
             line = ".ends bomvar_buffer_dc"
         elif (len(w) >= 4 and w[0][0] in "xX" and "cap_cmim" in (t.lower() for t in w)
-              and {w[1].lower(), w[2].lower()} & {"outp", "outn"}):
+              and {w[1].lower(), w[2].lower()} & {"op", "on"}):
             line = f"r{w[0]}_dc {w[1]} {w[2]} 1e-3"
             shorted += 1
         out.append(line)

@@ -13,6 +13,8 @@ codes   codes_c0.txt .. codes_c5.txt, sp at 23, 24 and 25 GHz, two-port
         range_db     = s21_db_c0 - s21_db_c5
         phase_spread_deg = max - min of phase_deg_ck (code 0, at 0, included)
         s11_max_db   = max of s11_db_ck
+        s22_db_ck    = 20 log10 |S22_k| (the floating output at 100 ohm), at 24 GHz
+        s22_max_db   = max of s22_db_ck
 spirals codes_llo_cK.txt / codes_lhi_cK.txt (the spirals bench) and noise_llo.txt /
         noise_lhi.txt (noise --spirals), every spiral's L and own C 10 % low / high:
         s21_max_db, step_min_db, step_max_db, range_db, phase_spread_deg, and nf_db, with
@@ -110,7 +112,7 @@ def codes_figures(nets, paths=None):
     if len(nets) != N_CODES:
         raise ValueError(f"codes_figures: {len(nets)} networks, need {N_CODES}")
     paths = list(paths) if paths is not None else [n.name for n in nets]
-    s21, s11, s21_lo, s21_hi = [], [], [], []
+    s21, s11, s22, s21_lo, s21_hi = [], [], [], [], []
     for net, path in zip(nets, paths):
         check_not_swapped(net, F0, path=path)
         s = s_at(net, F0, path=path)
@@ -120,13 +122,18 @@ def codes_figures(nets, paths=None):
         if s[0, 0] == 0:
             raise ReduceError(path, "S11 is exactly zero at 24 GHz: its dB "
                                     "figure would be -inf (ideal match in the deck?)")
+        if s[1, 1] == 0:
+            raise ReduceError(path, "S22 is exactly zero at 24 GHz: its dB "
+                                    "figure would be -inf (ideal match in the deck?)")
         s21.append(s[1, 0])
         s11.append(s[0, 0])
+        s22.append(s[1, 1])
         s21_lo.append(s_at(net, F_TABLE[0], path=path)[1, 0])
         s21_hi.append(s_at(net, F_TABLE[2], path=path)[1, 0])
 
     g = [db20(x) for x in s21]
     r = [db20(x) for x in s11]
+    r2 = [db20(x) for x in s22]
     ph = relative_phase_deg(s21)
     st = step_db(g)
 
@@ -137,6 +144,7 @@ def codes_figures(nets, paths=None):
         "range_db": g[0] - g[-1],
         "phase_spread_deg": float(ph.max() - ph.min()),
         "s11_max_db": max(r),
+        "s22_max_db": max(r2),
     }
     for k in range(N_CODES):
         fig[f"s21_db_c{k}"] = g[k]
@@ -144,6 +152,8 @@ def codes_figures(nets, paths=None):
         fig[f"phase_deg_c{k}"] = float(ph[k])
     for k in range(N_CODES):
         fig[f"s11_db_c{k}"] = r[k]
+    for k in range(N_CODES):
+        fig[f"s22_db_c{k}"] = r2[k]
     table = [(k, g[k], float(ph[k]), r[k], db20(s21_lo[k]), db20(s21_hi[k]))
              for k in range(N_CODES)]
     return fig, table

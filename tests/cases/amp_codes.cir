@@ -11,6 +11,8 @@
 *   S21 = (V2/sqrt 100)/(Vs/(2 sqrt 50)) = gm (60/110) Z 2 sqrt(50)/10
 *   |S21_0| = 0.1 x 0.545455 x 50 x 1.414214/sqrt(1.022739) = 3.81406 = 11.6275 dB
 *   phase -atan(0.150796) = -8.5755 deg at every code: spread 0, range 15 dB
+*   S22: 100 ohm || cout against the 100 ohm port, x = w 100 cout = 0.301593:
+*   S22 = -jx / (2 + jx), |S22| = 0.149109 = -16.530 dB at every code
 *   S12 = 0 (unilateral), so the port check passes.
 * g1 drives current out of op's side into op: V(op) - V(on) = + gm V(in) Z.
 v1 in 0 dc 0 ac 1 portnum 1 z0 50

@@ -2,13 +2,15 @@
 * bomvar: test case: a buffer subcircuit with one output DC block only
 * ------------------------------------------------------------------------------
 * a buffer subcircuit with one output DC block only (XCBN left out), for model.py's buffer_dc_subckt
-.subckt bomvar_buffer cp cn outp outn vbuf vdd gnd
-XRBP cp bp gnd rppd w=6e-6 l=0.4e-6 m=1 b=0
+.subckt bomvar_buffer cp cn outp outn op on vbuf vdd gnd
+XRBP cp bp gnd rppd w=7.5e-6 l=0.5e-6 m=1 b=0
 XQFP vdd bp fp gnd npn13G2 nx=2
 XQKP fp vbuf gnd gnd npn13G2 nx=8
-XCBP fp outp cap_cmim w=26e-6 l=26e-6 m=1
-XRBN cn bn gnd rppd w=6e-6 l=0.4e-6 m=1 b=0
+XCBP fp op cap_cmim w=26e-6 l=26e-6 m=1
+XRBN cn bn gnd rppd w=7.5e-6 l=0.5e-6 m=1 b=0
 XQFN vdd bn fn gnd npn13G2 nx=2
 XQKN fn vbuf gnd gnd npn13G2 nx=8
 XCW cp gnd cap_cmim w=5e-6 l=5e-6 m=1
+XCSP outp gnd cap_cmim w=7.3e-6 l=7.3e-6 m=1
+XCSN outn gnd cap_cmim w=7.3e-6 l=7.3e-6 m=1
 .ends

@@ -18,7 +18,8 @@ Each block is one leaf cell: an xschem schematic for the transistor-level cells,
 the levels above them, SystemVerilog for the sequencer. The signal path:
 
 ```
-                 vdd -- Lload (Q=10) -------+-- cp ---------- [buffer] -- Cblk -- outp
+                 vdd -- Lload (Q=10) -------+-- cp ---------- [buffer] -- Cblk -- Lsu --+-- outp
+                                            |                                   Csh to gnd
                                             |                                      > 100 ohm diff
  rfin --[balun]-- inp -- Q_in (28 units) -- shared node (x)  (cn, outn likewise) -- outn
  50 ohm (Q=10)     ^          |                 |
@@ -36,7 +37,8 @@ The blocks, their cells and what each holds:
 | input stage and steering array (the drawn core) | bomvar_core, bomvar_slice | 2 x 28 input units npn13G2 Nx=1, collectors tied per side; per unit a ballast R_u, a signal and a dump cascode (npn13G2 Nx=1, equal) and a phase-compensation capacitance; dummy units at both ends of each row; one MIM bypass per base net |
 | cascode switches | bomvar_switch | per segment: level shifters vddd to vdd, the signal/dump invariant, two sg13_hv_pmos selectors per base net |
 | bias mirror | bomvar_bias | iref into an npn13G2 reference: the input base bias (balun centre tap), vb_on and vb_off as low-impedance followers, the buffer sinks' bias |
-| output buffer | bomvar_buffer | differential emitter follower, 1.5 mA a side, npn13G2 sinks, small base stoppers, MIM DC blocks at the outputs |
+| output buffer (drawn) | bomvar_buffer | differential emitter follower, 1.5 mA a side, npn13G2 sinks, small base stoppers, MIM DC blocks, and the step-up's shunt MIMs at the output pins |
+| output step-up | bomvar_stepup (spice/passives.spice) | a series spiral a side (200 pH, Q = 10, lumped) from each DC block's far plate (op, on) to the pin: with the shunt MIMs, the follower's 26 to 52 ohm a side up to 50 |
 | passives (not drawn) | spice/passives.spice | balun with centre tap, Le pair, load pair; Q = 10 at 24 GHz, with no DC drop beyond a real spiral's |
 | top | spice/bomvar.spice | the cells above, wired; the macro's ports |
 | sequencer | logic/bomvar_seq.sv | latches the code on a strobe; thermometer decode; make-before-break, one segment a slot |
@@ -232,10 +234,32 @@ PCells; extraction is capacitance only, and DRC, LVS and the extraction are sign
 
 As drawn: 30 columns a side (28 units and a dummy at each end) at an 11.6 um pitch, set by
 two Nx=1 cascodes side by side with shared rings, so each line is about 340 um long, not the
-140 um first assumed; the core is 380.4 x 91.5 um (34,807 um2, signoff/core.toml). Each line sits over the pins it connects;
-cp and cn run on TopMetal1 over the compensation row, ep on TopMetal1 over the input units;
-12 um neutralising plates at the row ends cancel the unit nodes' leak into the collector lines.
-Extracted wiring: cp 95 fF, xp 69 fF, ep 58 fF, inp 40 fF.
+140 um first assumed; the core is 392.4 x 91.5 um (35,905 um2, signoff/core.toml). Each line
+sits over the pins it connects; cp and cn run on TopMetal1 over the compensation row, ep on
+TopMetal1 over the input units, with a grounded TopMetal1 shield midway between each
+collector line and its emitter line (3.3 um from each, joined to the gnd frame on Metal5 at
+its ends), so that no extraction halo decides their coupling; 18 um neutralising plates at
+the row ends cancel the unit nodes' leak into the collector lines and centre the on-minus-off
+residual over the corners (design failures, 52).
+
+**The wider halo.** The kit's Magic rules couple two wires only within an 8 um side halo.
+Run once outside CI: Magic's `extract halo 16um` (the kit's .magicrc) on signoff's flattened
+GDS of the core (build/signoff/core/cells/bomvar_core/flat.gds), once more at 8 um, the
+coupling changes between named nets added to signoff's extracted netlist, and that netlist
+simulated through `extracted =` in a scratch copy of signoff/bomvar.toml (`signoff sim
+COPY codes spirals noise unit stability kick model -j 3`), beside the same benches on the
+signed-off extraction, on the drawing of the commit that brought the shields (before the
+buffer was drawn). cp to ep: 0.11 fF at 16 um (6.05 fF on the unshielded drawing); the
+largest change of any named pair is 4.3 fF, db[0] to gnd. Every row of those benches at all five corners (127 figures; p1db, the
+unmet stretch row, aside) moved by less than a tenth of its margin against the signed-off
+extraction; the largest, as a share of the margin: nf_lhi at slow_hot 5.211 to 5.185 dB
+(0.09), k_min at fast_hot 455 to 493 (0.08), s21_max_lhi at slow_hot 12.24 to 12.37 dB
+(0.06). The phase spread at 8 um and 16 um: tt 2.70 and 2.76 deg, slow_cold 2.16 and 2.23,
+slow_hot 0.78 and 0.76, fast_cold 3.02 and 3.04, fast_hot 2.54 and 2.57 (the unshielded
+drawing gave 4.18 and 5.67 at tt); with every spiral 10 % high, 3.15 and 3.21 deg at
+fast_cold (8.08 on the unshielded drawing's 16 um extraction). Not run on it: the steps
+bench (the mismatch sigma), and the power, power-up, switch, loop, start-up, code-change and
+logic benches, whose rows are DC, transient or logic figures.
 
 Extraction gives no wire inductance or resistance, yet a line this long has about 240 pH end
 to end, near the load's own reactance: the script that draws the lines also writes their
@@ -249,6 +273,34 @@ shares: each code's gain goes as its count of units, and the ladder moves every 
 0.012 dB at most, the range by 0.017 dB and the phase spread by 0.12 deg against the lumped
 form, within a tenth of each margin (design failures, 40). The passives stay lumped models
 outside the drawn core.
+
+**The drawn buffer.** One KLayout script (layout/bomvar_buffer.py, `make layout`) places the
+kit's PCells with the P half above y = 0 and the N half its mirror image, so the two match by
+construction: the sinks (Nx=8) nearest the axis with their bases on one vbuf line (Metal3)
+between them, the followers (Nx=2) above them with each emitter straight over its sink's
+collector (fp, one Metal3 strap), the base stoppers (rppd 7.5 x 0.5 um, the kit's least
+length) at the followers' bases, fed from the input on TopMetal1 at the cell's left edge;
+to the right, the DC blocks (cmim 26 um, the follower's emitter to the top plate on
+TopMetal1, the bottom plate op or on out to the step-up spiral's landing pad on Metal5) and
+the step-up's shunt MIMs (cmim 6.4 um, top plate the output pin); a Metal5 gnd frame on
+substrate taps around it. 76.1 x 62.0 um (4,718 um2). Its own configuration,
+signoff/buffer.toml (tt, slow_hot, fast_cold): DRC, LVS, the extraction, the lines' R and L
+(layout/bomvar_buffer_wiring.spice, generated, under a [[rebuilt]] entry), one row (the
+gain into 100 ohm with the step-up, at least -7 dB: -5.14 dB at tt, -6.15 at slow_hot,
+-4.30 at fast_cold, `signoff run signoff/buffer.toml`) and a planted drawing fault
+(tests/faults/buffer_base_open.patch, the stopper's strap short of the follower's base,
+which LVS catches). signoff/bomvar.toml simulates the buffer's extraction in every bench.
+
+**The output's step-up.** The follower's differential output impedance after its DC blocks
+is 52 to 104 ohm over the corners (S22 -9.7 dB at fast_cold). A series spiral a side (200 pH,
+Q = 10, lumped in spice/passives.spice as bomvar_stepup, between the buffer's op, on and the
+pins) and a shunt MIM a side at the pins (6.4 um, about 65 fF) take it up to 100 ohm: S22
+-14.3 dB at slow_hot and -14.9 dB at fast_cold (`signoff sim signoff/bomvar.toml codes
+--corner C -j 1`), for about 0.6 dB of S21 at slow_hot. The codes bench prints S22 at every
+code (s22_db_c0 .. c5) and the project row s22 holds the largest at -10 dB or less (budget
+-12) at every corner. The line from the core's collector-line ports to the buffer is not
+drawn yet: spice/bomvar_output.spice holds 10 fF a side for it until the whole macro is
+drawn.
 
 ## 6. Files, set-up and tests
 
@@ -391,7 +443,10 @@ transistors -23.95 dBm, model -23.93 (bench -23.92); at -20 dBm the transistors'
 it: its curve is a static one, fitted at DC.
 
 **The planted fault.** tests/faults/buffer_sink_doubled.patch draws the buffer's sinks at
-Nx=16 in place of 8 (about 3 mA a side): the power row catches it (23.67 mW at tt against
+Nx=16 in place of 8 (about 3 mA a side), in the schematic and the drawing alike, so LVS
+matches: the power row catches it (23.67 mW at tt on the drawn buffer, `signoff sim
+signoff/bomvar.toml power --corner tt -j 1` with the patch applied; the figures that follow
+are from the schematic buffer before it was drawn) (23.67 mW at tt against
 19.50 clean, `signoff sim signoff/bomvar.toml power model --corner tt -j 2` in a patched copy
 under build/ and `signoff sim signoff/bomvar.toml power --corner tt -j 2` in the clean tree),
 and the model shows it: p1db_in_dbm -20.78 dBm in place of -25.90, S21 at code 0 18.28 dB in

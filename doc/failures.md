@@ -450,3 +450,53 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     reduction's windows now take both ends on the resampling grid (np.linspace), since with a
     0.3 ns window the 0.25 ps by which np.arange's grid missed the centre read 0.6 % on the
     test cases' pulses.
+
+## The shielded core and the drawn buffer
+
+52. **A coupling that only a wider halo saw, and a residual that plates alone can't centre.**
+    cp and ep ran 8.3 um apart on TopMetal1 for 340 um: the kit's 8 um halo saw no coupling,
+    a 16 um halo 6.05 fF (the review of the signed-off macro, G1). Fix: a grounded TopMetal1
+    shield midway between them (1.64 um, 3.3 um from each), joined to the gnd frame on Metal5
+    at its ends; the 16 um extraction then couples cp to ep by 0.11 fF (cn to en 0.11) and takes
+    2.0 fF of cp's capacitance to gnd away, 1.0 fF of which it puts on the base nets; no named
+    pair moves by more than 4.3 fF (db[0] to gnd) (bomvar design, 5: the wider-halo run).
+    The shield added 6 fF to the line (258.6 to 264.6 fF at tt) and moved unit_dc by
+    +0.012 fF at every corner, to -0.080 fF (fast_cold) .. +0.016 (slow_hot); the phase
+    spread was 3.82 deg at tt, 3.91 at fast_cold.
+    Tried outside CI, each with `signoff sim signoff/bomvar.toml unit codes --corner C -j 1`
+    on the drawing with `-rd neut=UM` (the load at 127, 129 and 131 pH): plates of 16 um gave
+    unit_dc -0.007 fF at tt, -0.037 at fast_cold, +0.047 at slow_hot and spreads 3.00 and
+    3.32 deg (tt, fast_cold); 18 um +0.012, -0.016, +0.062 and 2.70, 3.02 deg; 20 um +0.030,
+    +0.005 and 2.44, 2.79 deg, for 0.85 dB less S21 at slow_hot than 12 um. Each 4 um moves
+    unit_dc by about +0.04 fF at tt and fast_cold and +0.03 at slow_hot, but the residual's
+    spread over the corners (0.084 to 0.096 fF) is wider than the +-0.04 fF window: it is the
+    devices' (the on cascode's collector junction against the compensation's emitter junction,
+    which the hbt corners scale apart), which no metal plate moves. Kept: 18 um, the load at
+    129 pH, the residual centred (-0.016 to +0.062 fF) and the spread at most 3.02 deg; the
+    window and the 3 deg stay on the pending list (phase-residual).
+
+53. **The core's gain phase read 359.4 deg at fast_cold.** With the plates at 18 um the core's
+    gain (gm bench, signoff/core.toml) lies near 180 deg at fast_cold, and its six codes fell
+    either side of the wrap (-178.5 .. 178.7 deg): the bench took the spread from the raw
+    phases. Fix: each code's phase against code 0's, taken back into -180 to 180 deg before
+    the largest and smallest: 2.76 deg there.
+
+54. **The output's S22 at -9.7 dB at fast_cold.** The follower's differential output is 52 to
+    104 ohm over the corners (the review of the later work, H2). Fix: a step-up to 100 ohm, a
+    series spiral from each DC block's far plate to the pin (lumped, Q = 10) and a shunt MIM
+    at the pin, drawn in the buffer. From the codes bench at slow_hot and fast_cold
+    (`signoff sim signoff/bomvar.toml codes --corner C -j 1`, the drawn buffer): 150 pH with
+    7.3 um MIMs (the review's estimate) gave S22 -10.8 dB at slow_hot; 190 pH, 6.6 um -13.5 and
+    -15.7 dB; 220 pH, 6.2 um -14.9 and -13.8; kept 200 pH, 6.4 um: -14.3 dB (slow_hot) and
+    -14.9 dB (fast_cold), for about 0.6 dB of S21 at slow_hot (13.56 dB).
+
+55. **Why every operating point steps gmin.** A deck of one npn13G2 at the kit's typical
+    models with its base and emitter on gnd and its collector at 1.5 V (an off device, as the
+    compensation junctions, the dummies and every dumped or switched-off segment are) prints
+    "The temperature limiting function received NaN" on the first Newton iteration and goes
+    to dynamic gmin stepping; the same device at 0.85 V of Vbe converges directly. A steps
+    sample with the code changed by `alter` on the enables' sources in place of `alterparam`
+    and `reset` still stepped gmin six times (22.7 against 21.2 s of CPU, the same vd to
+    1e-9), since every new operating point starts again from the junctions' initial values;
+    `gminsteps=0`, with and without `srcsteps=1`, and `gminsteps=10` each took 160 to 190 s
+    and lost the operating point. The cost stands (pending: op-direct, ci-cpu).

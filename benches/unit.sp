@@ -7,7 +7,7 @@
 * load's DC drop is 2 mV) in place of the load and buffer, driven in the differential mode as
 * the signal drives them (cn at 180 degrees): the drawn core couples each line to its own
 * side's cascode emitters and, through the neutralising plates, to the other side's shared
-* node, and the two cancel only in that mode (docs/failures.md, 38). Im(Y) / omega into cp at
+* node, and the two cancel only in that mode (design failures, 38). Im(Y) / omega into cp at
 * 24 GHz is the capacitance that the core shows the output node. From code 0 (every segment on the
 * signal path) to code 5 (every switched segment dumped) 23 slices move (8 + 6 + 4 + 3 + 2), so
 *   dc_unit_ff = (C(code 0) - C(code 5)) / 23

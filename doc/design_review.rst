@@ -262,15 +262,20 @@ fix and the test named are the ones set for the finding and are not in this tree
        8.08 deg at fast_cold, the main row missed. Spirals 10 % low: NF 5.31 dB at slow_hot,
        0.19 dB from its limit.
      - high
-     - Shield or space each line from every line that carries another signal, so that the halo
-       decides nothing; bring the on-minus-off residual at the collector line toward zero. Not
-       yet built.
-     - The spirals bench (the codes bench's six codes with every spiral's L and own C 10 %
-       low and high) and the noise bench at both, as project rows at every corner on the
-       specification's limits (s21_max_llo ... nf_lhi; bomvar design, 4). Built: every row
-       met, thinnest NF 5.32 dB (low, slow_hot) and phase spread 5.53 deg (high, fast_cold).
-       The shielded drawing, the residual within +-0.04 fF a unit and the recorded 16 um halo
-       run: not yet built (the pending list, halo-shield and phase-residual).
+     - A grounded TopMetal1 shield midway between each collector line and its emitter line,
+       joined to the gnd frame; neutralising plates of 18 um and the load retuned (129 pH),
+       which centre the on-minus-off residual over the corners (design failures, 52). Built.
+       The residual within +-0.04 fF a unit at every corner and the spread at most 3 deg at
+       every corner: not met (-0.016 to +0.062 fF, 3.02 deg at fast_cold; the pending list,
+       phase-residual): the residual's spread over the corners is the devices' and wider
+       than the window.
+     - The spirals bench and the noise bench at both tolerances, as project rows at every
+       corner (s21_max_llo ... nf_lhi; bomvar design, 4). Built. The recorded 16 um halo run
+       (bomvar design, 5), on the commit that brought the shield: cp to ep 0.11 fF (6.05
+       before); every row of the codes, spirals, noise, unit, stability, kick and model
+       benches at five corners moved by less than a tenth of its margin (the most, nf_lhi at
+       slow_hot, 0.09 of it); the phase spread 2.76 deg at tt (5.67 before) and, spirals 10 %
+       high, 3.21 deg at fast_cold (8.08 before). Built.
    * - G2
      - The bias cell's helper loop (QH, MH1/MH2, CC) is a feedback amplifier whose loop gain
        and phase margin no bench measures; its start-up is shown only inside the whole macro's
@@ -296,7 +301,9 @@ fix and the test named are the ones set for the finding and are not in this tree
        a case, the gate tighter; design failures, 51); the spirals' tolerance in a bench of
        its own, so a fault rerunning a codes row does not run it. Tried and left: faster
        operating points (gminfactor 10, noopiter), each of which lost a mismatch sample
-       (design failures, 50). The 70 % aim is not reached: 183.4 CPU-minutes against the
+       (design failures, 50); codes changed by ``alter`` in place of ``reset``, and
+       gminsteps 0 or 10 (design failures, 55: one off npn13G2 alone meets the kit model's
+       NaN, so every operating point steps gmin). The 70 % aim is not reached: 183.4 CPU-minutes against the
        earlier tree's 185.8, both .ci/run at once on one 8-core machine (the pending list,
        ci-cpu).
      - CPU of .ci/run, printed in the front page with the machine's core count, beside the
@@ -314,10 +321,12 @@ fix and the test named are the ones set for the finding and are not in this tree
        buffer's differential output impedance moves from 51 to 104 ohm over the corners (S22
        -10 to -24 dB).
      - low
-     - The buffer drawn with its lines, their R and L generated as the core's; S22 printed at
-       every setting. Not yet built: the buffer is not drawn.
-     - The buffer's analog configuration; the codes bench prints S22. Not yet built (the
-       pending list, buffer-drawn and buffer-config).
+     - The buffer drawn (layout/bomvar_buffer.py; bomvar design, 5), its lines' R and L
+       generated as the core's (layout/bomvar_buffer_wiring.spice, a [[rebuilt]] entry); S22
+       printed at every code. Built. The line from the core's collector-line ports to the
+       buffer is not drawn yet (10 fF a side, an estimate; the pending list, macro-drawn).
+     - signoff/buffer.toml: DRC, LVS, the extraction, the gain row and the planted drawing
+       fault buffer_base_open; the codes bench's s22_db_c0 .. c5 and the row s22. Built.
    * - G6
      - Two runs at once shared the logic benches' folders: the flow bench wrote build/logic/flow
        and the logic bench build/logic, so ``signoff sim signoff/bomvar.toml logic flow
@@ -351,9 +360,12 @@ fix and the test named are the ones set for the finding and are not in this tree
      - A lossless step-up to 100 ohm at the drawn buffer's output (about 150 pH series, about
        80 fF shunt, a side); settings' input reflections within 0.05 of each other from 23 to
        25 GHz; the lines' capacitance generated with their R and L where no extraction holds
-       it; steps and S22 judged in the whole macro. Not yet built: the buffer is not drawn.
-     - S22 printed at every code and corner (project row <= -10 dB, budget -12); the word's
-       rows in the whole macro. Not yet built (the pending list, buffer-match).
+       it; steps and S22 judged in the whole macro. Built: the step-up (200 pH series spirals,
+       6.4 um shunt MIMs; design failures, 54), S22 -14.3 dB at slow_hot and -14.9 dB at
+       fast_cold on the drawn buffer. The settings' input reflections wait for the fine gain
+       stage (the pending list, fine-match).
+     - S22 printed at every code and corner, project row s22 (<= -10 dB, budget -12), in the
+       whole macro. Built. The word's rows: not yet built, with the fine gain stage.
    * - H3
      - A fine-only strobe during a change is lost: a strobe of code 5, fine 3 during a walk to
        code 5, fine 0 is dropped, since the sequencer compares only the code; the next chirp
@@ -401,15 +413,15 @@ fix and the test named are the ones set for the finding and are not in this tree
        5.53 deg at fast_cold; a shield beside cp and cn will move the tank.
      - medium
      - The spirals' rows at every corner (built: the spirals bench and the noise bench's
-       tolerance runs, every row met, the figures above); the retune after shielding waits
-       for the shielded drawing (not yet built).
+       tolerance runs, every row met); the load retuned after shielding (129 pH) and the
+       output's step-up: see the datasheet's results for the margins of the last run. Built.
      - The spirals and noise benches' project rows at every corner. Built.
    * - K3
      - The wider halo's coupling is all there is to find: at 30 um as at 16 um, cp couples to
        ep and cn to en by about 6 fF each; every other named pair moves by less.
      - note
      - None beyond G1.
-     - The 16 um run that G1 asks for. Not yet built.
+     - The 16 um run that G1 asks for (bomvar design, 5). Built.
    * - K4
      - ``make codes`` promised a table and printed 27 lines of name = value.
      - low

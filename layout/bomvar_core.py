@@ -5,7 +5,7 @@
 # via_stack, ptap1). Run by make layout:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bomvar_core.py \
 #     -rd out=build/layout/bomvar_core.gds [-rd cell=bomvar_slice] [-rd wiring=build/layout/bomvar_wiring.spice]
-#     [-rd png=docs/layout.png] [-rd ladder=DIR -rd slices=NETLIST -rd cfrom=NETLIST] [-rd neut=UM]
+#     [-rd png=doc/layout.png] [-rd ladder=DIR -rd slices=NETLIST -rd cfrom=NETLIST] [-rd neut=UM]
 #
 # Floor plan (um; P half drawn at y > 0, N half its mirror image about y = 0):
 #   y  0        base bus: one Metal3 track per base net, shared by P and N
@@ -46,9 +46,8 @@ SEGMENTS = {"0": 8, "1": 6, "2": 4, "3": 3, "4": 2, "F": 5}   # units per segmen
 # apart, a smooth curve that is not quadratic in the distance. The order puts each segment where
 # its columns' mean share is the row's, so every code's gain goes as its count of units: the
 # ladder then moves each step by 0.011 dB at most, the range by 0.015 dB and the phase spread by
-# 0.12 deg, against the lumped R and L that the benches use (docs/failures.md, 40). The earlier
-# order, which matched only each segment's mean square distance, moved the code 4 to 5 step by
-# 0.19 dB and the range by 0.27 dB. Outermost column first.
+# 0.12 deg, against the lumped R and L that the benches use (design failures, 40).
+# Outermost column first.
 LEFT = ["0", "F", "1", "3", "0", "2", "1", "4", "F", "2", "0", "0", "1"]
 ORDER = LEFT + ["3", "F"] + LEFT[::-1]
 assert all(ORDER.count(k) == n for k, n in SEGMENTS.items()) and len(ORDER) == 28
@@ -64,43 +63,33 @@ MIMS = ["sb[0]", "sb[1]", "sb[2]", "sb[3]", "sb[4]", "db[0]", "db[1]", "db[2]", 
 CP = 11.6           # column pitch: two Nx=1 devices whose 0.5 um Activ rings are shared (5.8 each)
 DXS, DXD = -2.9, 2.9  # signal and dump cascode centres from the column centre (ring shared at 0)
 XSC = DXS - 0.8     # the signal collector's strap up to cp, at its pin's outer end: 3.7 um from
-                    # the up strap at the column centre (2.9 apart, the two straps' sides were
-                    # the largest drawn part of up's leak into cp)
+                    # the up strap at the column centre, whose side faces it (up's leak into cp)
 TP, TW = 1.2, 0.6   # bus track pitch and width (Metal3 0.21 space rule, with room for 1x1 vias)
 Y_C = 10.4          # cascode centre: its pSD clears the 12-track bus (+-6.9) by 0.2
-Y_VDD, W_VDD = 11.9, 1.6  # dump collectors' supply, on Metal3 just above the cascodes: each dump
-                          # collector rises into it through one via stack, and it stays 4.2 um
-                          # from cp's edge (1.6 beside it, as first drawn, it took 24 fF of cp).
-                          # Not wider: 3.2 um over the cascodes' emitters, with a finger over
-                          # each up strap, cut up's leak into cp by 0.5 fF but cost 0.26 dB of
-                          # S21 and 0.18 dB of NF at slow_hot (the up nodes' C to vdd)
+Y_VDD, W_VDD = 11.9, 1.6  # dump collectors' supply, on Metal3 just above the cascodes: one via
+                          # stack a dump collector, 4.2 um from cp's edge so it loads the line
+                          # little; no wider, since over the up straps it loads the up nodes
+                          # (design failures, 32)
 Y_K = 17.9          # compensation row: its pSD 0.4 above the cascodes'
-Y_CP, W_CP = Y_K, 2.0     # collector line, on TopMetal1 over the compensation row, so that each
-                          # compensation emitter rises into it through one via stack (an 8 um
-                          # strap each, down to a line beside the row, was 16 fF of cp) and the
-                          # signal collectors' straps are 6.4 um long. TopMetal1: 0.018 ohm/sq
-                          # and far from the substrate. Its R stands in series with the core's
-                          # own output C, inside the load's tank: 2.1 ohm on Metal3 (1.2 um)
-                          # cost 3.6 dB at slow_hot
+Y_CP, W_CP = Y_K, 2.0     # collector line, on TopMetal1 over the compensation row: one via stack
+                          # a compensation emitter, 6.4 um signal-collector straps. TopMetal1
+                          # (0.018 ohm/sq, far from the substrate): its R stands in series with
+                          # the core's own output C, inside the load's tank (design failures, 26)
 DXK = 3.5 - (COMP_NX - 1) * 1.85   # the compensation device's origin from the column centre:
                     # its emitter stack stays 3.5 from the up strap at the column centre
 Y_R = Y_K + 5.3     # ballast: its poly 0.8 above the compensation device's Activ ring
 Y_XP, W_XP = Y_R + RL + 0.28, 0.5  # shared line, on Metal3 over the ballast's top contact: it
                           # carries no current along it (each column's runs from its input unit to
                           # its ballast), so it is narrow
-Y_I = Y_R + 5.5     # input unit (mirrored: collector down), its pSD 0.6 above the ballast's head:
-                    # the xp strap from ballast to collector is 3.6 um (5.7 beside a line of
-                    # its own, 11 fF of xp). Not lower: ep's edge, below, stays 8.2 um from
-                    # cp's, beyond the extraction's 8 um halo (at 7.98 um cp and ep shared
-                    # 6.2 fF, and the core's phase spread doubled)
+Y_I = Y_R + 5.5     # input unit (mirrored: collector down), its pSD 0.6 above the ballast's head,
+                    # so the xp strap from ballast to collector is 3.6 um; ep's edge, below, is
+                    # then 8.3 um from cp's, with room for the gnd shield midway (Y_SH)
 # The input unit's lines lie on the unit itself, so that its straps are a via stack each (a strap's
-# edges cost about 35 aF/um to the substrate, and 9 um straps up to lines beside the row made a
-# third of ep's capacitance):
+# edges cost about 35 aF/um to the substrate; design failures, 30):
 Y_EP, W_EP = Y_I - 0.7, 1.64  # emitter line, on TopMetal1 (its least width) over the input
                           # units, 0.7 toward the collector side so that its edge keeps 1.0 from
-                          # inp (0.6 from it, the two shared 8.6 fF beyond the units' own): all 28
-                          # emitters' current, 3.5 ohm end to end (3 um of Metal3 was 10.2); the
-                          # emitter's Metal2 pin rises to it through one via stack, Y_IE
+                          # inp: all 28 emitters' current, 3.5 ohm end to end; the emitter's
+                          # Metal2 pin rises to it through one via stack, Y_IE
 Y_IE = Y_I - 0.3          # inside the emitter pin (Y_I +- 0.78), under the line
 XIB = 0.7                 # the base's tap, left of the unit's centre, clear of that stack
 Y_INP, W_INP = Y_I + 1.6, 1.0  # input line (base current only), on Metal3 over the base pin
@@ -231,9 +220,9 @@ for s, net in HALF.items():
     for xa, xb in ((X0 - NEUT, X0), (X1, X1 + NEUT)) if NEUT > 0 else ():   # stubs over the plates
         box("TM1", xa, s * Y_CP - NEUT_W / 2 - 0.2, xb, s * Y_CP + NEUT_W / 2 + 0.2)
     line("vdd", s * Y_VDD, W_VDD)
-    # Lines run only as far as their last taps: ep and inp to the outermost units (over the
-    # dummies they were 23 um longer, 7 %), xp and xn to the neutralising risers in the dummy
-    # columns; cp and vdd span the dummies, for the plates and the vdd joins.
+    # Lines run only as far as their last taps (a line's length is its capacitance): ep and inp
+    # to the outermost units, xp and xn to the neutralising risers in the dummy columns; cp and
+    # vdd span the dummies, for the plates and the vdd joins.
     line(net["xp"], s * Y_XP, W_XP, "M3", XC[0] - 0.5, XC[-1] + 0.5)
     line(net["inp"], s * Y_INP, W_INP, "M3", XC[1] - 1.2, XC[-2] + 1.2)
     line(net["ep"], s * Y_EP, W_EP, "TM1", XC[1] - 1.2, XC[-2] + 1.2)
@@ -334,8 +323,8 @@ for j, x in enumerate(XC[1:-1], start=1):
 if cellname == "bomvar_core" and NEUT > 0:
     for s, y_from in ((1, -Y_XP), (-1, Y_XP)):
         for x_end, d in ((XC[0], 1), (XC[-1], -1)):
-            # both risers inside the dummy column, 4 um apart (1 um apart, side by side over
-            # 36 um, they shared 6.8 fF) and 5 um from the vdd joins
+            # both risers inside the dummy column, 4 um apart, so xp and xn share little
+            # (design failures, 30), and 5 um from the vdd joins
             xr = x_end + d * (0.5 if s > 0 else 4.5)
             vstrap("M4", xr, y_from, s * Y_CP, M4W)
             via("M3", "M4", xr, y_from)

@@ -17,7 +17,7 @@
 * xcs (cap_cmim 20 um square, about 600 fF) tunes out the leakage inductance that the primary
 * shows at 24 GHz and blocks DC at rfin. lp, ls and xcs are set for noise first: the drawn
 * input line's series R and the emitter line's L and C moved the optimum, and 480 / 520 pH with
-* Le at 20 pH gave the least NF at slow_hot with S11 still near -25 dB (docs/failures.md, 36).
+* Le at 20 pH gave the least NF at slow_hot with S11 still near -25 dB (design failures, 36).
 * The centre tap takes the input bias (vbias) through xrfeed (rsil, about 20 ohm), and is
 * damped to ground by xrcm (rsil, about 25 ohm) in series with xccm (cap_cmim 36 um square,
 * about 1.9 pF), so the common mode of the untailed pair is terminated. cpri, cinp, cinn: the windings' own capacitance at their open ends.
@@ -85,7 +85,7 @@ csn cn gnd {csp}
 * (270 fF at tt, unit bench). No resistor beside them: the spirals' own Q = 10 loss, Q / (omega C)
 * at resonance, already sets the tank's R, and an rppd in parallel (300 ohm before) cost 3.5 dB
 * of S21 and 0.5 dB of NF at slow_hot once the drawn line had added its capacitance
-* (docs/failures.md, 35); the phase row keeps its margin at the higher R.
+* (design failures, 35); the phase row keeps its margin at the higher R.
 .subckt bomvar_load cp cn vdd gnd
 xsp cp cn vdd gnd bomvar_load_spiral
 .ends bomvar_load

@@ -13,7 +13,7 @@ bit 4 = 2; code k puts bits 0 .. k-1 on the dump path. Every unit is its own ins
 instance expands to one device per unit), never m=, since m copies share one mismatch draw.} -200 -620 0 0 0.3 0.3 {}
 T {Dummy slices at both ends of each row are drawn in the layout with every pin on gnd; they are
 not in this schematic, since LVS drops shorted dummies and an HBT at zero current stalls the
-simulator's self-heating (docs/failures.md).} -200 -700 0 0 0.25 0.25 {}
+simulator's self-heating (design failures, 3 and 4).} -200 -700 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -440 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -410 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 -380 0 0 {name=p3 lab=ep}

@@ -33,8 +33,8 @@ The macro's signal path and blocks:
 ## 3. Results
 
 Every row is checked by signoff at every corner (tt, slow_cold, slow_hot, fast_cold,
-fast_hot), on the extracted core with its lines' series R and L, the switch, bias and buffer
-cells from their schematics; "worst" is the worst of the five corners and where it fell. The
+fast_hot), on the extracted core and the extracted buffer with their lines' series R and L,
+the switch and bias cells from their schematics; "worst" is the worst of the five corners and where it fell. The
 datasheet (doc/datasheet.md, 5) has the same table with its notes, the code-change figures at
 every corner and the plots; what is not met or not built is in signoff/pending.
 
@@ -97,7 +97,7 @@ installs the pinned Python packages of requirements.txt into `$(PYTHON)` (python
 netlists the xschem cells into build/netlist and draws the core into build/layout.
 
     make codes      # S21, phase and S11 per code at the typical corner, as a table
-    make test       # pytest, the logic synthesis check, the core's and the macro's sign-off, then the pending list
+    make test       # pytest, the logic synthesis check, the core's, the buffer's and the macro's sign-off, then the pending list
 
 `make test` is the test command that CI (.ci/run) runs. Its last run, in a fresh clone with an
 empty HOME on an 8-core machine, alone: 26.2 minutes of wall time and 184.0 CPU-minutes (user
@@ -115,7 +115,7 @@ any of them):
 | `make sim CORNER=slow` | .sp and .noise over all codes (the codes and noise benches) at slow_cold and slow_hot; `fast`, `tt` or one corner's name also work |
 | `make codes` | S21, phase and S11 per code at tt, as a table |
 | `make mc SEED=7` | the 30-sample fixed-seed mismatch run of the gain steps at tt, with that draw |
-| `make layout lvs pex` | draws the core (build/layout/bomvar_core.gds) and its lines' R and L; signoff's DRC and LVS of it (signoff/core.toml); its capacitance extraction, which every bench simulates |
+| `make layout lvs pex` | draws the core and the buffer (build/layout/bomvar_core.gds, bomvar_buffer.gds) and their lines' R and L; signoff's DRC and LVS of the core (signoff/core.toml); its capacitance extraction. The buffer's DRC, LVS and extraction are in `signoff run signoff/buffer.toml`; every bench simulates both extractions |
 | `make model` | the model bench at CORNER (tt by default): fits the Verilog-A model (model/bomvar.va) from block runs, compiles it with OpenVAF, compares it with the transistors (S21 error per code, input P1dB) and prints its table per code |
 | `make logic` | Yosys, then the sequencer's Icarus bench and its OpenROAD flow through signoff (benches logic and flow), judged on the logic rows |
 | `make plots` | the datasheet's plots (doc/s21.png, doc/codechange.png, doc/layout.png) from runs at tt; installs matplotlib at its pin |
@@ -129,11 +129,11 @@ packages, and the rest come with the machine.
 
 | tool | what for |
 |---|---|
-| `signoff` | the project's sign-off (signoff/bomvar.toml, signoff/core.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, signoff/pending, which `make test` prints; SIGNOFF FAIL that something failing is not |
+| `signoff` | the project's sign-off (signoff/bomvar.toml, signoff/core.toml, signoff/buffer.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, signoff/pending, which `make test` prints; SIGNOFF FAIL that something failing is not |
 | ngspice 45 (with XSPICE's d_cosim) and the IHP SG13G2 kit under `$PDK_ROOT` | every bench; the code-change bench runs the sequencer's RTL inside ngspice |
 | xschem | the leaf cells' netlists |
 | Icarus Verilog, Yosys (with read_slang), OpenROAD (the stock flow) | the sequencer's bench, synthesis check and flow |
-| KLayout (with the kit's PCells), Magic, netgen | the drawn core; signoff runs the kit's DRC, Magic's extraction and netgen's LVS |
+| KLayout (with the kit's PCells), Magic, netgen | the drawn core and buffer; signoff runs the kit's DRC, Magic's extraction and netgen's LVS |
 | OpenVAF | the Verilog-A model |
 | GNU make, Python 3 with pip | the build; numpy, scikit-rf and pytest at the versions in requirements.txt; matplotlib for `make plots` |
 
@@ -160,5 +160,5 @@ The project's folders:
 | logic/ | the sequencer's SystemVerilog, its bench, its d_cosim wrapper and its flow |
 | model/ | the Verilog-A model |
 | signoff/ | the configurations, the copy of the locked limits, the pending list |
-| layout/ | the core's KLayout script, its bench, and the generated wiring netlist |
+| layout/ | the core's and the buffer's KLayout scripts, their benches, the lines' R and L formulas (lines.py) and the generated wiring netlists |
 | doc/ | the documents above and the plots |

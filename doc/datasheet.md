@@ -19,8 +19,8 @@ The design, its budgets and the reasons for its sizes are in bomvar design (doc/
 The macro's blocks and its signal path:
 
 ```
-                 vdd -- load L (Q=10) -----+-- cp -------- [bomvar_buffer] -- MIM -- outp
-                                           |                                           > 100 ohm diff
+                 vdd -- load L (Q=10) -----+-- cp -------- [bomvar_buffer] -- MIM -- L (step-up) --+-- outp
+                                           |                                            MIM to gnd  > 100 ohm diff
  rfin -- C --[balun]-- inp -- 28 input units -- xp -- 28 x R_u -- signal cascode -- cp  (cn, outn alike)
  50 ohm      (Q=10)     ^        |                             \- dump cascode --- vdd
                   ct: vbias,     Le (Q=10)          segments of 8 6 4 3 2 units + 5 fixed
@@ -38,7 +38,8 @@ The blocks and where each is held:
 | input stage and steering array | bomvar_core (xschem; drawn by layout/bomvar_core.py) | 2 x 28 npn13G2 input units, a poly ballast, a signal and a dump cascode and a compensation junction per unit, dummies; common-centroid |
 | cascode switches | bomvar_switch (xschem) | level shifters vddd to vdd and sg13_hv PMOS selectors; a dump base is on whenever its signal base is off, vddd absent too |
 | bias | bomvar_bias (xschem) | iref mirror: input bias, vb_on and vb_off with reservoirs, the buffer's sink bias |
-| output buffer | bomvar_buffer (xschem) | differential emitter followers, 1.5 mA a side, MIM DC blocks |
+| output buffer | bomvar_buffer (xschem, drawn) | differential emitter followers, 1.5 mA a side, MIM DC blocks, the step-up's shunt MIMs at the pins |
+| output step-up | bomvar_stepup (spice/passives.spice) | a 200 pH series spiral a side (Q = 10, lumped) from each DC block to its pin: with the shunt MIMs, the followers' 26 to 52 ohm a side up to the 100 ohm output |
 | passives | spice/passives.spice | balun with centre tap, Le pair, load spirals; lumped, Q = 10, not drawn |
 | top level | spice/bomvar.spice | the above, wired |
 | sequencer | logic/bomvar_seq.sv | synthesisable SystemVerilog, 100 MHz at vddd |
@@ -107,9 +108,9 @@ vddd absent every segment sits on its dump path (code 5).
 ## 5. Results
 
 Every row is checked by signoff (signoff/bomvar.toml, with the specification's rows from the
-locked signoff/bomvar.limits.toml) at every corner, on the extracted core with its lines' series
-R and L; the switch, bias and buffer cells are simulated from their schematics, as they are not
-drawn. "tt" is the typical corner's figure, "worst" the worst of the five corners and where it
+locked signoff/bomvar.limits.toml) at every corner, on the extracted core and the extracted
+buffer with their lines' series R and L; the switch and bias cells are simulated from their
+schematics, as they are not drawn. "tt" is the typical corner's figure, "worst" the worst of the five corners and where it
 fell (for a row bounded on both sides, its least and greatest); the step sigmas are over 30
 fixed-seed mismatch samples. Rows not met or not built are listed in signoff/pending and in
 section 8.
@@ -224,12 +225,16 @@ the input devices' Vce.
 ## 7. Layout
 
 The drawn core (input units, ballasts, cascode pairs, compensation, bypass MIMs and dummies) is
-380.4 x 91.5 um, 34,807 um2 (as `make layout` reports it): 30 columns a side (28 units and a dummy at each end) at an 11.6
-um pitch, common-centroid, the P and N rows mirrored, each unit's signal and dump device side
-by side and wired alike. DRC and LVS were clean in signoff's run of signoff/core.toml in the CI run of 2026-12-22; every bench
-of the macro simulates the core's capacitance-only extraction, with the series R and L of its
-lines from their drawn length and width. The switch, bias and buffer cells and the passives are
-not drawn. Figure 3 is the core's picture, drawn by `make layout PNG=doc/layout.png` (also
+392.4 x 91.5 um, 35,905 um2 (as `make layout` reports it): 30 columns a side (28 units and a
+dummy at each end) at an 11.6 um pitch, common-centroid, the P and N rows mirrored, each
+unit's signal and dump device side by side and wired alike, a grounded TopMetal1 shield
+between each collector line and its emitter line. The drawn buffer (followers, sinks, base
+stoppers, DC blocks and the step-up's shunt MIMs, P and N mirrored about its axis) is
+76.1 x 62.0 um, 4,718 um2. DRC and LVS of both: signoff/core.toml and signoff/buffer.toml
+(results below from the CI run named in section 5); every bench of the macro simulates both
+capacitance-only extractions, with the series R and L of their lines from their drawn length
+and width. The switch and bias cells, the lines between the cells and the passives are not
+drawn. Figure 3 is the core's picture, drawn by `make layout PNG=doc/layout.png` (also
 made by `make plots`).
 
 ![Figure 3: the drawn core](layout.png)
@@ -242,8 +247,8 @@ What is not met or not built is listed in signoff/pending, which `make test` pri
 |---|---|
 | input P1dB (stretch row p1db) | unmet at every corner: -25.90 dBm at tt, -23.92 dBm at best (fast_hot), -26.44 dBm at worst (slow_cold), against -20 dBm. Out of reach by analysis (the design review, R9): the specification's 1.5 mA follower clips at about -9.6 dBm out into 100 ohm, so -20 dBm in would need at most about 10.4 dB of S21 at every corner, below the gain row's 10 dB at the corners with the least gain. The row gates nothing and is not bought by weakening another |
 | direct operating points | every operating point still takes one dynamic gmin stepping: out of reach after three recorded attempts (design failures, 19 and 41), since the kit's npn13G2 model meets a NaN at the first iteration on devices whose Vbe is 0 or reverse, as the compensation junctions are by design. CI stays within its time (section 5) |
-| drawn switch, bias and buffer cells; a second stage for a finer gain word | not built (later work): those three cells are simulated from their schematics; the buffer's output match (S22 at most -10 dB at every code and corner) waits for its drawing |
-| phase spread on any extraction | not built: the core's long lines are not yet shielded from the lines that carry another signal, so an extraction with a 16 um coupling halo moves the phase spread (5.67 deg at tt against 4.18 signed off, the review of the signed-off macro, G1); the collector line's residual is not yet within +-0.04 fF a unit |
+| drawn switch and bias cells, the lines between the cells; a second stage for a finer gain word | not built (later work): those two cells are simulated from their schematics; the line from the core to the buffer is an estimate (10 fF a side) |
+| the collector line's residual within +-0.04 fF a unit and the phase spread at most 3 deg at every corner | not met: -0.016 to +0.062 fF (slow_hot over), the spread at most 3.02 deg (fast_cold), on the shielded drawing before the buffer was drawn (bomvar design, 5; design failures, 52). The shield makes the main figure hold on a 16 um halo extraction: every row within a tenth of its margin, the phase spread 2.76 deg at tt (5.67 on the unshielded drawing) |
 | CI's CPU at 70 % of the earlier tree's | not met: 183.4 CPU-minutes (user 181.3, sys 2.1) against 185.8 (user 183.8, sys 2.0) for the earlier tree (the signed-off macro with the documents in doc/), the two .ci/run in fresh clones with an empty HOME at the same time on one 8-core machine, 47.6 minutes of wall time each: 98.7 %, not the 70 % aimed at. The steps bench is about half of either (150 mismatch samples, six operating points each, each with its dynamic gmin stepping), the kick bench now 20 % less, the stability bench a further lever (the pending list, ci-cpu) |
 
 The per-column ladder of the drawn lines, run outside CI against the lumped R and L that every

@@ -51,7 +51,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 build/netlist/bomvar_core.spice: xschem/bomvar_slice.sch xschem/bomvar_slice.sym
 
-# The main job: S21, phase and S11 per code at the typical corner, as a table.
+# The main job: S21, phase, S11 and S22 per code at the typical corner, as a table.
 codes: python-deps netlists layout
 	signoff sim $(CONFIG) codes --corner tt $(SIGNOFF_J)
 	$(PYTHON) python/reduce.py codes --summary --dir build/signoff/bomvar.sim.codes/spec/codes/tt

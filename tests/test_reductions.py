@@ -136,23 +136,24 @@ def test_table_keeps_figures_parsable():
     assert tabled == plain
     table = [ln for ln in res.stdout.splitlines() if ln.startswith("#")]
     assert len(table) == 7                       # heading and six codes
-    assert table[1].split()[1:] == ["0", "12.000", "0.000", "-12.000", "3.000", "12.500",
-                                    "11.500"]
-    assert table[3].split()[5] == "3.100"        # code 2 to 3: 6.1 - 3.0
-    assert table[6].split()[5] == "-"            # nothing after code 5
+    assert table[1].split()[1:] == ["0", "12.000", "0.000", "-12.000", "-10.000", "3.000",
+                                    "12.500", "11.500"]
+    assert table[3].split()[6] == "3.100"        # code 2 to 3: 6.1 - 3.0
+    assert table[6].split()[6] == "-"            # nothing after code 5
 
 
 def test_summary_is_the_table_and_the_row_figures():
-    # make codes: one line a code (no '#'), then the six row figures, none per code
+    # make codes: one line a code (no '#'), then the seven row figures, none per code
     res = reduce_cli("codes", "--dir", os.path.join(CASES, "codes_phase180"), "--summary")
     assert res.returncode == 0, res.stderr
     out = res.stdout.splitlines()
-    assert out[0].split()[0] == "code" and len(out) == 13
-    assert out[1].split()[:6] == ["0", "12.000", "0.000", "-12.000", "3.000", "12.500"]
+    assert out[0].split()[0] == "code" and len(out) == 14
+    assert out[1].split()[:7] == ["0", "12.000", "0.000", "-12.000", "-10.000", "3.000", "12.500"]
     got = {k: float(v) for k, v in (ln.split(" = ") for ln in out[7:])}
     assert got == pytest.approx({"s21_max_db": 12.0, "step_min_db": 2.8,
                                  "step_max_db": 3.1, "range_db": 14.9,
-                                 "phase_spread_deg": 7.0, "s11_max_db": -9.8}, abs=1e-6)
+                                 "phase_spread_deg": 7.0, "s11_max_db": -9.8,
+                                 "s22_max_db": -10.0}, abs=1e-6)
     bad = reduce_cli("noise", "--dir", os.path.join(CASES, "noise_known"), "--summary")
     assert bad.returncode == 1 and "--summary" in bad.stderr
 

@@ -107,7 +107,7 @@ def codes_figures(nets, paths=None):
     """Six two-port Networks (codes 0..5) -> (figures, table rows).
 
     figures is an ordered dict name -> float; table rows are tuples
-    (code, s21_db, phase_deg, s11_db, s21_db_23g, s21_db_25g).
+    (code, s21_db, phase_deg, s11_db, s22_db, s21_db_23g, s21_db_25g).
     """
     if len(nets) != N_CODES:
         raise ValueError(f"codes_figures: {len(nets)} networks, need {N_CODES}")
@@ -154,7 +154,7 @@ def codes_figures(nets, paths=None):
         fig[f"s11_db_c{k}"] = r[k]
     for k in range(N_CODES):
         fig[f"s22_db_c{k}"] = r2[k]
-    table = [(k, g[k], float(ph[k]), r[k], db20(s21_lo[k]), db20(s21_hi[k]))
+    table = [(k, g[k], float(ph[k]), r[k], r2[k], db20(s21_lo[k]), db20(s21_hi[k]))
              for k in range(N_CODES)]
     return fig, table
 
@@ -171,16 +171,17 @@ def _t(x):
 
 
 CODES_ROW_FIGURES = ("s21_max_db", "step_min_db", "step_max_db", "range_db",
-                     "phase_spread_deg", "s11_max_db")
+                     "phase_spread_deg", "s11_max_db", "s22_max_db")
 
 
 def codes_table_lines(table):
-    """One '#' line a code: S21, phase relative to code 0, S11, the step to the next code
-    (none after the last) and S21 at 23 and 25 GHz."""
-    lines = ["# code   S21 dB   phase deg   S11 dB   step to next dB   S21 dB 23 GHz   S21 dB 25 GHz"]
-    for i, (k, g, ph, r, lo, hi) in enumerate(table):
+    """One '#' line a code: S21, phase relative to code 0, S11, S22, the step to the next
+    code (none after the last) and S21 at 23 and 25 GHz."""
+    lines = ["# code   S21 dB   phase deg   S11 dB   S22 dB   step to next dB   S21 dB 23 GHz"
+             "   S21 dB 25 GHz"]
+    for i, (k, g, ph, r, r2, lo, hi) in enumerate(table):
         step = f"{_t(g - table[i + 1][1]):17.3f}" if i + 1 < len(table) else f"{'-':>17s}"
-        lines.append(f"# {k:4d} {_t(g):8.3f} {_t(ph):11.3f} {_t(r):8.3f} {step} "
+        lines.append(f"# {k:4d} {_t(g):8.3f} {_t(ph):11.3f} {_t(r):8.3f} {_t(r2):8.3f} {step} "
                      f"{_t(lo):15.3f} {_t(hi):15.3f}")
     return lines
 

@@ -96,7 +96,7 @@ On a fresh machine, from a fresh clone, these two commands do all the set-up the
 installs the pinned Python packages of requirements.txt into `$(PYTHON)` (python3 unless set),
 netlists the xschem cells into build/netlist and draws the core into build/layout.
 
-    make codes      # S21, phase and S11 per code at the typical corner, as a table
+    make codes      # S21, phase, S11 and S22 per code at the typical corner, as a table
     make test       # pytest, the logic synthesis check, the core's, the buffer's and the macro's sign-off, then the pending list
 
 `make test` is the test command that CI (.ci/run) runs. Its last run, in a fresh clone with an
@@ -113,7 +113,7 @@ any of them):
 | command | what it does |
 |---|---|
 | `make sim CORNER=slow` | .sp and .noise over all codes (the codes and noise benches) at slow_cold and slow_hot; `fast`, `tt` or one corner's name also work |
-| `make codes` | S21, phase and S11 per code at tt, as a table |
+| `make codes` | S21, phase, S11 and S22 per code at tt, as a table |
 | `make mc SEED=7` | the 30-sample fixed-seed mismatch run of the gain steps at tt, with that draw |
 | `make layout lvs pex` | draws the core and the buffer (build/layout/bomvar_core.gds, bomvar_buffer.gds) and their lines' R and L; signoff's DRC and LVS of the core (signoff/core.toml); its capacitance extraction. The buffer's DRC, LVS and extraction are in `signoff run signoff/buffer.toml`; every bench simulates both extractions |
 | `make model` | the model bench at CORNER (tt by default): fits the Verilog-A model (model/bomvar.va) from block runs, compiles it with OpenVAF, compares it with the transistors (S21 error per code, input P1dB) and prints its table per code |

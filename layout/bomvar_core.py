@@ -106,13 +106,13 @@ Y_LAND = -Y_TOP     # MIM leads land (Metal4 to TopMetal1) between the inn line 
                     # 4.5 um beyond en's edge
 Y_MIM = Y_LAND - 20.9  # MIM origin: its Metal5 top 2 um below the landing pads
 STRAP = 0.3         # Metal2 strap width (0.2 least)
-NEUT, NEUT_W = float(globals().get("neut") or 18.0), 5.6  # neutralising plates under cp and
+NEUT, NEUT_W = float(globals().get("neut") or 20.0), 5.6  # neutralising plates under cp and
                           # cn: their reach past the lines' ends, where cp and cn run on as stubs
                           # 0.4 um wider over them. Each 4 um more moves unit_dc by about +0.04 fF
                           # at tt (0.03 at slow_hot, 0.04 at fast_cold) and costs about 0.25 dB of
                           # S21 and 0.04 dB of NF at slow_hot (the plates' and stubs' C on cp and
-                          # xn); 18 um centres the residual over the corners (design failures, 52).
-                          # -rd neut=UM tries another
+                          # xn); 20 um holds the phase spread under 3 deg at every corner, the
+                          # spirals' tolerance too (design failures, 52). -rd neut=UM tries another
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 

@@ -81,8 +81,8 @@ csn cn gnd {csp}
 * Load pair: the spirals resonate the collector line (the drawn core's extracted line, the
 * compensation junctions, the cascodes, the buffer and the spirals' own csp) near 24 GHz,
 * centred so that the corners' S21 at 24 GHz is about even (the peak moves from slow_hot to
-* fast_cold by about 10 %): 129 pH on the line as drawn with its shields and 18 um plates
-* (270 fF at tt, unit bench). No resistor beside them: the spirals' own Q = 10 loss, Q / (omega C)
+* fast_cold by about 10 %): 129 pH on the line as drawn with its shields and 20 um plates
+* (about 280 fF at tt with the output's input, unit bench). No resistor beside them: the spirals' own Q = 10 loss, Q / (omega C)
 * at resonance, already sets the tank's R, and an rppd in parallel (300 ohm before) cost 3.5 dB
 * of S21 and 0.5 dB of NF at slow_hot once the drawn line had added its capacitance
 * (design failures, 35); the phase row keeps its margin at the higher R.

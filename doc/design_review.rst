@@ -263,19 +263,18 @@ fix and the test named are the ones set for the finding and are not in this tree
        0.19 dB from its limit.
      - high
      - A grounded TopMetal1 shield midway between each collector line and its emitter line,
-       joined to the gnd frame; neutralising plates of 18 um and the load retuned (129 pH),
-       which centre the on-minus-off residual over the corners (design failures, 52). Built.
-       The residual within +-0.04 fF a unit at every corner and the spread at most 3 deg at
-       every corner: not met (-0.016 to +0.062 fF, 3.02 deg at fast_cold; the pending list,
-       phase-residual): the residual's spread over the corners is the devices' and wider
-       than the window.
+       joined to the gnd frame; neutralising plates of 20 um and the load retuned (129 pH)
+       (design failures, 52). Built. The phase spread under 3 deg at every corner, the
+       spirals' tolerance too (at most 2.96 deg). The residual within +-0.04 fF a unit: met
+       at four corners, not at slow_hot (+0.078 fF; the pending list, phase-residual).
      - The spirals bench and the noise bench at both tolerances, as project rows at every
        corner (s21_max_llo ... nf_lhi; bomvar design, 4). Built. The recorded 16 um halo run
-       (bomvar design, 5), on the commit that brought the shield: cp to ep 0.11 fF (6.05
-       before); every row of the codes, spirals, noise, unit, stability, kick and model
-       benches at five corners moved by less than a tenth of its margin (the most, nf_lhi at
-       slow_hot, 0.09 of it); the phase spread 2.76 deg at tt (5.67 before) and, spirals 10 %
-       high, 3.21 deg at fast_cold (8.08 before). Built.
+       (bomvar design, 5): cp to ep 0.11 fF (6.05 before); of 133 figures of the codes,
+       spirals, noise, unit, stability, kick and model benches at five corners, all but two
+       moved by less than a tenth of their margin; nf_lhi (0.15) and s21_max_lhi (0.12) at
+       slow_hot, both toward the safe side, miss it (the pending list, halo-margin). The
+       phase spread 2.19 deg at tt (5.67 before) and, spirals 10 % high, 2.50 deg at
+       fast_cold (8.08 before).
    * - G2
      - The bias cell's helper loop (QH, MH1/MH2, CC) is a feedback amplifier whose loop gain
        and phase margin no bench measures; its start-up is shown only inside the whole macro's

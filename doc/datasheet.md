@@ -225,7 +225,7 @@ the input devices' Vce.
 ## 7. Layout
 
 The drawn core (input units, ballasts, cascode pairs, compensation, bypass MIMs and dummies) is
-392.4 x 91.5 um, 35,905 um2 (as `make layout` reports it): 30 columns a side (28 units and a
+396.4 x 91.5 um, 36,271 um2 (as `make layout` reports it): 30 columns a side (28 units and a
 dummy at each end) at an 11.6 um pitch, common-centroid, the P and N rows mirrored, each
 unit's signal and dump device side by side and wired alike, a grounded TopMetal1 shield
 between each collector line and its emitter line. The drawn buffer (followers, sinks, base
@@ -248,7 +248,8 @@ What is not met or not built is listed in signoff/pending, which `make test` pri
 | input P1dB (stretch row p1db) | unmet at every corner: -25.90 dBm at tt, -23.92 dBm at best (fast_hot), -26.44 dBm at worst (slow_cold), against -20 dBm. Out of reach by analysis (the design review, R9): the specification's 1.5 mA follower clips at about -9.6 dBm out into 100 ohm, so -20 dBm in would need at most about 10.4 dB of S21 at every corner, below the gain row's 10 dB at the corners with the least gain. The row gates nothing and is not bought by weakening another |
 | direct operating points | every operating point still takes one dynamic gmin stepping: out of reach after three recorded attempts (design failures, 19 and 41), since the kit's npn13G2 model meets a NaN at the first iteration on devices whose Vbe is 0 or reverse, as the compensation junctions are by design. CI stays within its time (section 5) |
 | drawn switch and bias cells, the lines between the cells; a second stage for a finer gain word | not built (later work): those two cells are simulated from their schematics; the line from the core to the buffer is an estimate (10 fF a side) |
-| the collector line's residual within +-0.04 fF a unit and the phase spread at most 3 deg at every corner | not met: -0.016 to +0.062 fF (slow_hot over), the spread at most 3.02 deg (fast_cold), on the shielded drawing before the buffer was drawn (bomvar design, 5; design failures, 52). The shield makes the main figure hold on a 16 um halo extraction: every row within a tenth of its margin, the phase spread 2.76 deg at tt (5.67 on the unshielded drawing) |
+| the collector line's residual within +-0.04 fF a unit at every corner | not met at slow_hot: +0.078 fF; the other corners +0.005 to +0.039 fF (bomvar design, 5; design failures, 52). The phase spread is under 3 deg at every corner with the spirals' tolerance too |
+| every row within a tenth of its margin on a 16 um halo extraction | not met for two figures at slow_hot with the spirals 10 % high, both moving toward their limits' safe side: NF 5.310 to 5.282 dB (0.15 of its margin), S21 11.14 to 11.27 dB (0.12); the other 131 within a tenth, the phase spread 2.19 deg at tt (5.67 on the unshielded drawing) (bomvar design, 5) |
 | CI's CPU at 70 % of the earlier tree's | not met: 183.4 CPU-minutes (user 181.3, sys 2.1) against 185.8 (user 183.8, sys 2.0) for the earlier tree (the signed-off macro with the documents in doc/), the two .ci/run in fresh clones with an empty HOME at the same time on one 8-core machine, 47.6 minutes of wall time each: 98.7 %, not the 70 % aimed at. The steps bench is about half of either (150 mismatch samples, six operating points each, each with its dynamic gmin stepping), the kick bench now 20 % less, the stability bench a further lever (the pending list, ci-cpu) |
 
 The per-column ladder of the drawn lines, run outside CI against the lumped R and L that every

@@ -234,32 +234,38 @@ PCells; extraction is capacitance only, and DRC, LVS and the extraction are sign
 
 As drawn: 30 columns a side (28 units and a dummy at each end) at an 11.6 um pitch, set by
 two Nx=1 cascodes side by side with shared rings, so each line is about 340 um long, not the
-140 um first assumed; the core is 392.4 x 91.5 um (35,905 um2, signoff/core.toml). Each line
+140 um first assumed; the core is 396.4 x 91.5 um (36,271 um2, signoff/core.toml). Each line
 sits over the pins it connects; cp and cn run on TopMetal1 over the compensation row, ep on
 TopMetal1 over the input units, with a grounded TopMetal1 shield midway between each
 collector line and its emitter line (3.3 um from each, joined to the gnd frame on Metal5 at
-its ends), so that no extraction halo decides their coupling; 18 um neutralising plates at
-the row ends cancel the unit nodes' leak into the collector lines and centre the on-minus-off
-residual over the corners (design failures, 52).
+its ends), so that no extraction halo decides their coupling; 20 um neutralising plates at
+the row ends cancel the unit nodes' leak into the collector lines and hold the phase spread
+under 3 deg at every corner (design failures, 52).
 
 **The wider halo.** The kit's Magic rules couple two wires only within an 8 um side halo.
-Run once outside CI: Magic's `extract halo 16um` (the kit's .magicrc) on signoff's flattened
-GDS of the core (build/signoff/core/cells/bomvar_core/flat.gds), once more at 8 um, the
-coupling changes between named nets added to signoff's extracted netlist, and that netlist
-simulated through `extracted =` in a scratch copy of signoff/bomvar.toml (`signoff sim
-COPY codes spirals noise unit stability kick model -j 3`), beside the same benches on the
-signed-off extraction, on the drawing of the commit that brought the shields (before the
-buffer was drawn). cp to ep: 0.11 fF at 16 um (6.05 fF on the unshielded drawing); the
-largest change of any named pair is 4.3 fF, db[0] to gnd. Every row of those benches at all five corners (127 figures; p1db, the
-unmet stretch row, aside) moved by less than a tenth of its margin against the signed-off
-extraction; the largest, as a share of the margin: nf_lhi at slow_hot 5.211 to 5.185 dB
-(0.09), k_min at fast_hot 455 to 493 (0.08), s21_max_lhi at slow_hot 12.24 to 12.37 dB
-(0.06). The phase spread at 8 um and 16 um: tt 2.70 and 2.76 deg, slow_cold 2.16 and 2.23,
-slow_hot 0.78 and 0.76, fast_cold 3.02 and 3.04, fast_hot 2.54 and 2.57 (the unshielded
-drawing gave 4.18 and 5.67 at tt); with every spiral 10 % high, 3.15 and 3.21 deg at
-fast_cold (8.08 on the unshielded drawing's 16 um extraction). Not run on it: the steps
-bench (the mismatch sigma), and the power, power-up, switch, loop, start-up, code-change and
-logic benches, whose rows are DC, transient or logic figures.
+Run once outside CI on this drawing (the 20 um plates, the drawn buffer): Magic's `extract
+halo 16um` (the kit's .magicrc) on signoff's flattened GDS of the core
+(build/signoff/core/cells/bomvar_core/flat.gds), once more at 8 um, the coupling changes
+between named nets added to signoff's extracted netlist, and that netlist simulated through
+`extracted =` in a scratch copy of signoff/bomvar.toml (`signoff sim COPY codes spirals noise
+unit stability kick model -j 3`), beside the same benches on the signed-off extraction. cp
+to ep: 0.11 fF at 16 um (6.05 fF on the unshielded drawing); the largest change of any named
+pair is 4.3 fF, db[0] to gnd; cp loses about 2 fF of its own capacitance to gnd, 1 fF of
+which reappears on the base nets. Of the 133 figures (the rows at five corners; p1db, the
+unmet stretch row, aside), every one moved by less than a tenth of its margin but two, both
+at slow_hot with every spiral 10 % high, both toward their limits' safe side: nf_lhi 5.310
+to 5.282 dB (0.15 of its 0.19 dB margin) and s21_max_lhi 11.14 to 11.27 dB (0.12 of 1.14).
+There the tank sits on its skirt at 24 GHz, where 1 fF of line moves S21 by about 0.1 dB,
+and the step-up and the longer plates have thinned both margins: on the shielded drawing
+before them (18 um plates, the schematic buffer) every figure was within a tenth (the
+largest nf_lhi, 0.09), with the same moves (-0.027 dB and +0.135 dB). Listed (the pending
+list, halo-margin). The phase spread at 8 um and 16 um: tt 2.12 and 2.19 deg, slow_cold 1.84
+and 1.88, slow_hot 1.09 and 1.07, fast_cold 2.75 and 2.78, fast_hot 2.18 and 2.22 (the
+unshielded drawing gave 4.18 and 5.67 at tt); with every spiral 10 % high 2.43 and 2.50 deg
+at fast_cold (8.08 on the unshielded drawing's 16 um extraction), 10 % low 2.96 and 3.00 at
+slow_cold. Not run on it: the steps bench (the mismatch sigma), and the power, power-up,
+switch, loop, start-up, code-change and logic benches, whose rows are DC, transient or logic
+figures.
 
 Extraction gives no wire inductance or resistance, yet a line this long has about 240 pH end
 to end, near the load's own reactance: the script that draws the lines also writes their

@@ -468,12 +468,18 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     unit_dc -0.007 fF at tt, -0.037 at fast_cold, +0.047 at slow_hot and spreads 3.00 and
     3.32 deg (tt, fast_cold); 18 um +0.012, -0.016, +0.062 and 2.70, 3.02 deg; 20 um +0.030,
     +0.005 and 2.44, 2.79 deg, for 0.85 dB less S21 at slow_hot than 12 um. Each 4 um moves
-    unit_dc by about +0.04 fF at tt and fast_cold and +0.03 at slow_hot, but the residual's
-    spread over the corners (0.084 to 0.096 fF) is wider than the +-0.04 fF window: it is the
-    devices' (the on cascode's collector junction against the compensation's emitter junction,
-    which the hbt corners scale apart), which no metal plate moves. Kept: 18 um, the load at
-    129 pH, the residual centred (-0.016 to +0.062 fF) and the spread at most 3.02 deg; the
-    window and the 3 deg stay on the pending list (phase-residual).
+    unit_dc by about +0.04 fF at tt and fast_cold and +0.03 at slow_hot; the residual's width
+    over the corners narrows only slowly (0.096 fF at 12 um, 0.084 at 16, 0.078 at 18, 0.073
+    at 20) while its centre moves by about 0.01 fF a um, so no plate length puts all five
+    corners in the +-0.04 fF window (at 16 um, where it is centred, it is 0.084 wide). The part
+    that moves with the corner is, as far as these runs show, the devices' (the on cascode's
+    collector junction against the compensation's emitter junction, which the hbt corners
+    scale apart). Kept: 20 um and the load at 129 pH (with the drawn buffer, `signoff sim
+    signoff/bomvar.toml codes spirals noise unit --corner C -j 2` at each corner): unit_dc
+    +0.005 fF (fast_cold) to +0.078 (slow_hot), within the window at four corners; the phase
+    spread at most 2.75 deg (fast_cold), and with the spirals 10 % low or high at most 2.96
+    deg (slow_cold, low), under 3 deg everywhere; 0.22 dB of S21 and 0.02 dB of NF at
+    slow_hot against 18 um. The window at slow_hot stays on the pending list (phase-residual).
 
 53. **The core's gain phase read 359.4 deg at fast_cold.** With the plates at 18 um the core's
     gain (gm bench, signoff/core.toml) lies near 180 deg at fast_cold, and its six codes fell
@@ -500,3 +506,14 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     1e-9), since every new operating point starts again from the junctions' initial values;
     `gminsteps=0`, with and without `srcsteps=1`, and `gminsteps=10` each took 160 to 190 s
     and lost the operating point. The cost stands (pending: op-direct, ci-cpu).
+
+56. **Two figures moved by more than a tenth of their margin on the 16 um extraction.** With
+    the step-up and the 20 um plates in, the wider-halo run (bomvar design, 5) moved nf_lhi at
+    slow_hot from 5.310 to 5.282 dB (0.15 of its margin) and s21_max_lhi there from 11.14 to
+    11.27 dB (0.12), both toward the safe side; the same moves on the drawing before (-0.027
+    and +0.135 dB) were within a tenth of the wider margins it had then. Cause: the shield holds
+    the coupling (cp to ep 0.11 fF), but the wider halo still takes about 2 fF of cp's own
+    capacitance to gnd away, and with every spiral 10 % high the tank at slow_hot sits on its
+    skirt at 24 GHz. Tried: the load at 125 pH in place of 129, to move the skirt: S21 with the
+    spirals high at slow_hot 11.96 dB and NF 5.22, but NF with them low 5.473 dB (0.03 from its
+    limit); dropped. Not fixed (the pending list, halo-margin).

@@ -516,4 +516,10 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     capacitance to gnd away, and with every spiral 10 % high the tank at slow_hot sits on its
     skirt at 24 GHz. Tried: the load at 125 pH in place of 129, to move the skirt: S21 with the
     spirals high at slow_hot 11.96 dB and NF 5.22, but NF with them low 5.473 dB (0.03 from its
-    limit); dropped. Not fixed (the pending list, halo-margin).
+    limit); dropped. A second TopMetal1 gnd shield on cp's inner side, 3.3 um from its edge
+    (with 18 um plates and the load at 126 pH, `signoff sim` of the halo copy and of
+    signoff/bomvar.toml, spirals and noise at slow_hot): s21_max_lhi moved 11.23 to 11.34 dB
+    (0.09 of its margin), nf_lhi 5.302 to 5.277 dB (0.13); dropped, as it added 6 fF to the
+    line and left nf_lhi past a tenth: the halo's change is spread over the capacitance to gnd
+    of ep, xp, vdd and the base nets (2 to 4 fF each), not cp's alone. Not fixed (the pending
+    list, halo-margin).

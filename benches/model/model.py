@@ -67,9 +67,15 @@ def env(name):
 
 
 def run(cmd, log, folder):
-    with open(os.path.join(folder, log), "w") as fh:
-        done = subprocess.run(cmd, cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
-    text = open(os.path.join(folder, log), errors="replace").read()
+    """Run cmd in folder, its output into log and its error stream into log + '.stderr'; the
+    text returned is the output, then the error stream. Kept apart, so that a line the deck
+    prints (model_dc ...) can't be cut by a note that ngspice writes to its error stream at
+    the same moment (design failures, 57)."""
+    path = os.path.join(folder, log)
+    with open(path, "w") as out, open(path + ".stderr", "w") as err:
+        done = subprocess.run(cmd, cwd=folder, stdout=out, stderr=err)
+    text = (open(path, errors="replace").read() + "\n"
+            + open(path + ".stderr", errors="replace").read())
     return done.returncode, text
 
 
@@ -94,7 +100,8 @@ def ngspice(deck, folder, header, netlist, outputs, transistors=True):
     if code != 0 or bad:
         why = (text[text.rfind("\n", 0, bad.start()) + 1:].split("\n")[0].strip()[:160]
                if bad else f"exit status {code}")
-        raise BenchError(f"ngspice {deck}: {why}; see {os.path.join(folder, log)}")
+        raise BenchError(f"ngspice {deck}: {why}; see {os.path.join(folder, log)} and its "
+                         f".stderr")
     missing = [o for o in outputs if not os.path.isfile(os.path.join(folder, o))]
     if missing:
         raise BenchError(f"ngspice {deck} wrote no {' '.join(missing)}; see "

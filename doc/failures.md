@@ -523,3 +523,12 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     line and left nf_lhi past a tenth: the halo's change is spread over the capacitance to gnd
     of ep, xp, vdd and the base nets (2 to 4 fF each), not cp's alone. Not fixed (the pending
     list, halo-margin).
+
+57. **The model bench lost its operating-point line at slow_hot in CI.** front.sp echoes
+    "model_dc v(cp) v(cn) v(inp) v(inn) i(vmvb)" and the bench read it from ngspice's log, where
+    its output and its error stream were written together: in the CI run of the drawn buffer
+    the line came out as "model_dc 1.49766 1.49766 0.7642 0.7642 2.9Note: Starting dynamic gmin
+    stepping", cut by the next analysis's note, and the bench stopped (model_s21 and p1db gave
+    no value at slow_hot). Cause: the two streams in one file, a race that earlier runs won.
+    Fix: the bench writes the output to the log and the error stream to log.stderr, and reads
+    the printed lines from the output alone.

@@ -209,19 +209,20 @@ spice/passives.spice scales every spiral's L and own C by one parameter, spiral_
 resistors follow L, so Q stays 10 at 24 GHz); the spirals bench (benches/spirals.sp) runs the
 codes bench's six codes at 0.9 and 1.1, the noise bench its NF at both too, and project rows hold S21, the steps, the range, the
 phase spread and NF at each tolerance to the specification's limits at every corner
-(s21_max_llo ... nf_lhi in signoff/bomvar.toml). From `signoff sim signoff/bomvar.toml codes
-noise -j 4` on the commit that brought them (the core extracted; the tolerances then ran in
-the codes bench, with the same decks' lines), the worst corner of each:
+(s21_max_llo ... nf_lhi in signoff/bomvar.toml). From the CI run of the commit that brought
+the drawn buffer (the core shielded, 20 um plates, the load at 129 pH, the output's step-up),
+the worst corner of each:
 
 | tolerance | S21 at code 0 | steps | range | phase spread | NF |
 |---|---|---|---|---|---|
-| as designed | 14.87 dB (slow_hot) | 2.857 to 3.252 dB | 14.79 to 15.51 dB | 4.18 deg (tt) | 5.01 dB (slow_hot) |
-| L and C 10 % low | 11.49 dB (fast_hot) | 2.852 to 3.191 dB | 14.78 to 15.28 dB | 3.89 deg (slow_cold) | 5.32 dB (slow_hot) |
-| L and C 10 % high | 13.20 dB (slow_hot) | 2.896 to 3.270 dB | 15.01 to 15.58 dB | 5.53 deg (fast_cold) | 5.06 dB (slow_hot) |
+| as designed | 13.33 dB (slow_hot) | 2.825 to 3.133 dB | 14.85 to 15.02 dB | 2.75 deg (fast_cold) | 5.15 dB (slow_hot) |
+| L and C 10 % low | 12.05 dB (fast_hot) | 2.863 to 3.151 dB | 14.89 to 15.07 dB | 2.96 deg (slow_cold) | 5.35 dB (slow_hot) |
+| L and C 10 % high | 11.14 dB (slow_hot) | 2.814 to 3.117 dB | 14.64 to 14.96 dB | 2.43 deg (fast_cold) | 5.31 dB (slow_hot) |
 
-The thinnest margins are NF with the spirals low at slow_hot (0.18 dB) and the phase spread
-with them high at fast_cold (2.47 deg); both are the review's figures (K2), which the shielded
-drawing, not yet built, has to keep.
+The thinnest margins are NF at slow_hot with the spirals low (0.15 dB) and high (0.19 dB),
+and S21 at slow_hot with them high (1.14 dB): the step-up's spirals and the longer plates
+cost S21 and NF there (design failures, 52 and 54), while the shield took the phase spread
+with the spirals high from 5.53 to 2.43 deg at fast_cold (the review of the documents, K2).
 
 ## 5. Layout
 

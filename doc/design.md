@@ -209,8 +209,8 @@ spice/passives.spice scales every spiral's L and own C by one parameter, spiral_
 resistors follow L, so Q stays 10 at 24 GHz); the spirals bench (benches/spirals.sp) runs the
 codes bench's six codes at 0.9 and 1.1, the noise bench its NF at both too, and project rows hold S21, the steps, the range, the
 phase spread and NF at each tolerance to the specification's limits at every corner
-(s21_max_llo ... nf_lhi in signoff/bomvar.toml). From the CI run of the commit that brought
-the drawn buffer (the core shielded, 20 um plates, the load at 129 pH, the output's step-up),
+(s21_max_llo ... nf_lhi in signoff/bomvar.toml). From the last CI run, on the tree with the
+drawn buffer (the core shielded, 20 um plates, the load at 129 pH, the output's step-up),
 the worst corner of each:
 
 | tolerance | S21 at code 0 | steps | range | phase spread | NF |
@@ -293,8 +293,8 @@ the step-up's shunt MIMs (cmim 6.4 um, top plate the output pin); a Metal5 gnd f
 substrate taps around it. 76.1 x 62.0 um (4,718 um2). Its own configuration,
 signoff/buffer.toml (tt, slow_hot, fast_cold): DRC, LVS, the extraction, the lines' R and L
 (layout/bomvar_buffer_wiring.spice, generated, under a [[rebuilt]] entry), one row (the
-gain into 100 ohm with the step-up, at least -7 dB: -5.14 dB at tt, -6.15 at slow_hot,
--4.30 at fast_cold, `signoff run signoff/buffer.toml`) and a planted drawing fault
+gain into 100 ohm with the step-up, at least -7 dB: -5.15 dB at tt, -6.15 at slow_hot,
+-4.32 at fast_cold in the last CI run, on the tree with the drawn buffer) and a planted drawing fault
 (tests/faults/buffer_base_open.patch, the stopper's strap short of the follower's base,
 which LVS catches). signoff/bomvar.toml simulates the buffer's extraction in every bench.
 
@@ -302,8 +302,9 @@ which LVS catches). signoff/bomvar.toml simulates the buffer's extraction in eve
 is 52 to 104 ohm over the corners (S22 -9.7 dB at fast_cold). A series spiral a side (200 pH,
 Q = 10, lumped in spice/passives.spice as bomvar_stepup, between the buffer's op, on and the
 pins) and a shunt MIM a side at the pins (6.4 um, about 65 fF) take it up to 100 ohm: S22
--14.3 dB at slow_hot and -14.9 dB at fast_cold (`signoff sim signoff/bomvar.toml codes
---corner C -j 1`), for about 0.6 dB of S21 at slow_hot. The codes bench prints S22 at every
+at worst -14.2 dB at slow_hot and -14.9 dB at fast_cold in the last CI run, on the tree with
+the drawn buffer (with 18 um plates, `signoff sim signoff/bomvar.toml codes --corner C -j 1`: -14.3
+and -14.9 dB), for about 0.6 dB of S21 at slow_hot. The codes bench prints S22 at every
 code (s22_db_c0 .. c5) and the project row s22 holds the largest at -10 dB or less (budget
 -12) at every corner. The line from the core's collector-line ports to the buffer is not
 drawn yet: spice/bomvar_output.spice holds 10 fF a side for it until the whole macro is

@@ -26,9 +26,9 @@ import pya
 FOL_NX = 2          # follower QF: npn13G2 Nx=2 (1.5 mA near the fT peak)
 SINK_NX = 8         # sink QK: npn13G2 Nx=8, at the bias cell's unit density
 RB_W, RB_L = "7.5u", "0.5u"   # base stopper rppd: 0.5 um is the kit's least length; 7.5 um
-                              # keeps the 6 um x 0.4 um squares (about 20 ohm with its heads)
+                              # keeps the squares of the 6 um x 0.4 um first sized
 CB_W = "26u"        # DC block cap_cmim, 26 um square (about 1 pF: -j6.6 ohm at 24 GHz)
-CS_W = "6.4u"       # the step-up's shunt cap_cmim (about 80 fF a side, bomvar design, 5)
+CS_W = "6.4u"       # the step-up's shunt cap_cmim (about 65 fF a side, bomvar design, 5)
 
 # ---- placement (um) ---------------------------------------------------------------------------
 XK, YK = 0.0, 4.0   # sink origin: its base bar (local y -1.14) 2.86 um from vbuf, its ring

@@ -92,10 +92,10 @@ xsp cp cn vdd gnd bomvar_load_spiral
 
 * Output step-up's series spirals: with the buffer's shunt MIMs at the pins (xschem/
 * bomvar_buffer.sch, CSP and CSN) they take the follower's 26 to 52 ohm a side (after its DC
-* block) up to the 50 ohm a side of the 100 ohm output: an L-section centred on about 36 ohm,
-* Q = sqrt(50 / 36 - 1) = 0.62, so about 25 ohm in series (less the DC block's -j3.3) and
-* 80 ohm in shunt (bomvar design, 5). op and on are the DC blocks' far plates; the spirals' own
-* C sits half at each end.
+* block) up to the 50 ohm a side of the 100 ohm output, an L-section: 200 pH (30 ohm at
+* 24 GHz) in series and the 6.4 um MIMs (about 65 fF) in shunt, set on the drawn buffer for the
+* least of the worst S22 over the corners, slow_hot against fast_cold (design failures, 54).
+* op and on are the DC blocks' far plates; the spirals' own C sits half at each end.
 .subckt bomvar_stepup op on outp outn gnd
 .param w0 = {2 * 3.14159265 * 24e9}
 .param lsu = {200p * spiral_scale} q = 10 rdc = 0.3 csu = {5f * spiral_scale}

@@ -68,7 +68,7 @@ T {as CBP} 560 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CSP model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -230 2 0 {name=l25 lab=outp}
 C {lab_pin.sym} 900 -170 2 0 {name=l26 lab=gnd}
-T {step-up shunt, 7.3 um square, about 80 fF: with the
+T {step-up shunt, 6.4 um square, about 65 fF: with the
 series spiral it takes the follower's 26 to 52 ohm a side
 up to 50 (bomvar design, 5)} 960 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CSN model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}

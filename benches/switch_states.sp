@@ -47,7 +47,7 @@ xle ep en 0 bomvar_le
 xload cp cn vdd 0 bomvar_load
 xcore inp inn ep en cp cn vdd sb4 sb3 sb2 sb1 sb0 db4 db3 db2 db1 db0 vb_on vb_off 0 bomvar_core
 xbias irefp vbias vb_on vb_off vbuf vdd 0 bomvar_bias
-xbuffer cp cn outp outn vbuf vdd 0 bomvar_output
+xoutput cp cn outp outn vbuf vdd 0 bomvar_output
 rload outp outn 100
 rcmp outp 0 1meg
 rcmn outn 0 1meg

@@ -26,7 +26,7 @@ xsw s4 s3 s2 s1 s0 d4 d3 d2 d1 d0 sb4 sb3 sb2 sb1 sb0 db4 db3 db2 db1 db0
 +   vb_on vb_off vdd vddd 0 bomvar_switch
 xbias irefp vbias vb_on vb_off vbuf vdd 0 bomvar_bias
 * the buffer stays: its sinks load vbuf as in the macro, and its inputs are on the held lines
-xbuffer cp cn outp outn vbuf vdd 0 bomvar_output
+xoutput cp cn outp outn vbuf vdd 0 bomvar_output
 rcmp outp 0 1meg
 rcmn outn 0 1meg
 vcp cp 0 dc {vdd - 0.002} ac 1

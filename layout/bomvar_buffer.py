@@ -20,7 +20,9 @@
 # collector) joins across on Metal4.
 import sys
 
-import pya
+sys.path.insert(0, "layout")    # the scripts run from the project's root (make layout)
+from kitdraw import Drawing         # noqa: E402
+from lines import rl                # noqa: E402
 
 # ---- sizes: the schematic's (xschem/bomvar_buffer.sch); change them here ------------------------
 FOL_NX = 2          # follower QF: npn13G2 Nx=2 (1.5 mA near the fT peak)
@@ -50,63 +52,13 @@ YC_PIN, YB_PIN = 1.24, -1.14    # npn13G2 collector and base bars' centres (loca
 XV = XK + 0.3       # the vdd join across the halves (Metal4): 1.15 um left of the sinks' first
                     # emitter stack
 
-LIB = "SG13_dev"
-L = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0)}
-PIN = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2)}
-TXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25), "TM1": (126, 25)}
-ORDER = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-VIA_NAME = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
-            "TM1": "TopMetal1"}
-
 cellname = "bomvar_buffer"
 out = globals().get("out") or "build/layout/%s.gds" % cellname
 wiring = globals().get("wiring") or ""
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell(cellname)
-lib = pya.Library.library_by_name(LIB)
-if lib is None:
-    raise SystemExit("the kit's PCell library %s is not loaded: set KLAYOUT_PATH" % LIB)
-layer = {k: ly.layer(*v) for k, v in L.items()}
-pinlayer = {k: ly.layer(*v) for k, v in PIN.items()}
-txtlayer = {k: ly.layer(*v) for k, v in TXT.items()}
-_variants = {}
-
-
-def pcell(name, **params):
-    """One variant per parameter set: IHP's PCells are made once each, one at a time."""
-    key = (name, tuple(sorted(params.items())))
-    if key not in _variants:
-        pid = lib.layout().pcell_id(name)
-        _variants[key] = ly.add_pcell_variant(lib, pid, params)
-    return _variants[key]
-
-
-def place(ci, x, y, mirror=False):
-    t = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-    top.insert(pya.DCellInstArray(ci, t))
-
-
-def box(lay, x1, y1, x2, y2):
-    top.shapes(layer[lay]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(b, t, x, y, n=1, rows=None, pads=True):
-    """A via stack from b to t, n columns and n rows unless rows is given; pads=True adds a 0.42 um square on each layer between, which
-    a 1x1 stack's own pads (under Metal2 to Metal5's 0.144 um2 least area) need."""
-    place(pcell("via_stack", b_layer=VIA_NAME[b], t_layer=VIA_NAME[t], vn_columns=n,
-                vn_rows=n if rows is None else rows), x, y)
-    if pads:
-        for lay in ORDER[ORDER.index(b) + 1:ORDER.index(t)]:
-            box(lay, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-
-
-def label(lay, name, x, y):
-    top.shapes(pinlayer[lay]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-    top.shapes(pinlayer[lay]).insert(pya.DText(name, x, y))
-    top.shapes(txtlayer[lay]).insert(pya.DText(name, x, y))
+draw = Drawing(cellname)
+ly, top = draw.ly, draw.top
+pcell, place, box, via, label = draw.pcell, draw.place, draw.box, draw.via, draw.label
 
 
 FOL = pcell("npn13G2", model="npn13G2", Nx=FOL_NX)
@@ -133,25 +85,25 @@ for s, net in NETS.items():
     # sink base to vbuf: Metal2 straps down to y = 0 (one strap for both halves, below)
     # sink emitter to gnd: via stacks along its Metal2 strip up to a Metal5 strap to the frame
     for x in (XK + 2.0, XK + 6.0, XK + 10.0):
-        via("M2", "M5", x, s * YK, 3, 2, pads=False)
+        via("M2", "M5", x, s * YK, 3, 2)
     box("M5", XL, s * YK - 0.6, sink_x1, s * YK + 0.6)
     # fp: the follower's emitter, straight down to the sink's collector bar on Metal3, and up
     # to the DC block's top plate on TopMetal1
-    via("M1", "M3", XFE, s * (YK + YC_PIN))
+    via("M1", "M3", XFE, s * (YK + YC_PIN), pads=True)
     box("M3", XFE - 0.3, s * (YK + YC_PIN), XFE + 0.3, s * YF)
-    via("M2", "TM1", XFE, s * YF)
+    via("M2", "TM1", XFE, s * YF, pads=True)
     box("TM1", XFE - TMW / 2, s * YF - TMW / 2, XM + cb / 2, s * YF + TMW / 2)
     lines.append((net["o"], "TM1", TMW, XM + 0.4 - XFE, 2 * YF))   # to the top plate's edge
     # vdd: Metal3 over the follower's collector bar
     for x in (XFE - 0.925 * FOL_NX + 0.4, XFE + 0.925 * FOL_NX - 0.4):
-        via("M1", "M3", x, s * (YF + YC_PIN))
+        via("M1", "M3", x, s * (YF + YC_PIN), pads=True)
     box("M3", XV - 0.6, s * (YF + YC_PIN) - 0.3, fol_x1, s * (YF + YC_PIN) + 0.3)
     label("M3", "vdd", XF, s * (YF + YC_PIN))
     # bp: the stopper's upper head along Metal1 into the follower's base bar
     box("M1", XR + rbw - 0.02, s * (YF + YB_PIN) - 0.12, XF - 0.9, s * (YF + YB_PIN) + 0.12)
     # cp: TopMetal1 from the left edge down onto the stopper's lower head
     yl = s * (YR - 0.28)
-    via("M1", "TM1", XR + 1.0, yl)
+    via("M1", "TM1", XR + 1.0, yl, pads=True)
     box("TM1", XL - 1.0, yl - TMW / 2, XR + 1.0 + TMW / 2, yl + TMW / 2)
     lines.append((net["c"], "TM1", TMW, XR + 1.0 - (XL - 1.0), 2 * abs(yl)))
     label("TM1", net["c"], XL - 0.5, yl)
@@ -166,16 +118,16 @@ for s, net in NETS.items():
 # the sinks' bases and vbuf: one Metal2 strap a place from the P base bar to the N one, on vbuf
 for x in (XK + 3.0, XK + 9.0):
     for s in (1, -1):
-        via("M1", "M2", x, s * (YK + YB_PIN), pads=False)
+        via("M1", "M2", x, s * (YK + YB_PIN))
     box("M2", x - 0.15, -(YK + YB_PIN), x + 0.15, YK + YB_PIN)
-    via("M2", "M3", x, 0.0, pads=False)
+    via("M2", "M3", x, 0.0)
 box("M3", XK - 1.0, -0.3, sink_x1, 0.3)
 label("M3", "vbuf", XK, 0.0)
 
 # vdd joined across on Metal4, left of the sinks' emitter stacks (their Metal4 pads are gnd)
 box("M4", XV - 0.5, -(YF + YC_PIN), XV + 0.5, YF + YC_PIN)
 for s in (1, -1):
-    via("M3", "M4", XV, s * (YF + YC_PIN), 2, pads=False)
+    via("M3", "M4", XV, s * (YF + YC_PIN), 2)
 
 # ---- gnd frame: Metal5 on substrate taps ------------------------------------------------------
 box("M5", XL - 1.0, YT - 1.0, XRT + 1.0, YT + 1.0)
@@ -188,11 +140,11 @@ for y in (YT, -YT):
     for i in range(nt + 1):
         x = round(XL + i * (XRT - XL) / nt, 1)
         place(PTAP, x - 0.39, y - 0.39)
-        via("M1", "M5", x, y, 2, pads=False)
+        via("M1", "M5", x, y, 2)
 for x in (XL, XRT):
     for y in (-20.0, -10.0, 10.0, 20.0):
         place(PTAP, x - 0.39, y - 0.39)
-        via("M1", "M5", x, y, 2, pads=False)
+        via("M1", "M5", x, y, 2)
 
 ly.write(out)
 print("wrote %s: %s, %.1f x %.1f um" % (out, cellname, top.dbbox().width(), top.dbbox().height()))
@@ -203,8 +155,6 @@ print("wrote %s: %s, %.1f x %.1f um" % (out, cellname, top.dbbox().width(), top.
 # emitter line's R and L sit at op in the lumped form, beyond the DC block: in series with it
 # and with the step-up's spiral that follows, and with only the plate's few fF between.
 if wiring:
-    sys.path.insert(0, "layout")    # the scripts run from the project's root (make layout)
-    from lines import rl            # noqa: E402
     PORTS = "cp cn outp outn op on vbuf vdd gnd"
     rows = []
     for port, lay, w, length, d in lines:

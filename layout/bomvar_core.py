@@ -28,6 +28,10 @@ import sys
 
 import pya
 
+sys.path.insert(0, "layout")    # the scripts run from the project's root (make layout)
+from kitdraw import VIA_NAME, Drawing  # noqa: E402
+from lines import rl                 # noqa: E402
+
 # ---- sizes: the schematic's (xschem/bomvar_slice.sch, bomvar_core.sch); change them here --------
 NPN_NX = 1          # input unit, signal and dump cascodes: npn13G2 Nx=1
 COMP_NX = 1         # compensation junction: npn13G2 Nx=1, collector and base both on db
@@ -116,13 +120,6 @@ NEUT, NEUT_W = float(globals().get("neut") or 20.0), 5.6  # neutralising plates 
 JUMP = 1.8          # the up strap's Metal1 jumper reaches this far each side of cp's centre
 M4W = 0.4           # Metal4 strap width
 
-LIB = "SG13_dev"
-L = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0)}
-PIN = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2)}
-TXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25), "TM1": (126, 25)}
-VIA_NAME = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
-            "TM1": "TopMetal1"}
-
 cellname = globals().get("cell") or "bomvar_core"
 out = globals().get("out") or "build/layout/%s.gds" % cellname
 wiring = globals().get("wiring") or ""
@@ -134,49 +131,10 @@ if cellname == "bomvar_slice":
     TRACKS = ["sb", "db"]
     MIMS = []
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell(cellname)
-lib = pya.Library.library_by_name(LIB)
-if lib is None:
-    raise SystemExit("the kit's PCell library %s is not loaded: set KLAYOUT_PATH" % LIB)
-layer = {k: ly.layer(*v) for k, v in L.items()}
-pinlayer = {k: ly.layer(*v) for k, v in PIN.items()}
-txtlayer = {k: ly.layer(*v) for k, v in TXT.items()}
-_variants = {}
-
-
-def pcell(name, **params):
-    """One variant per parameter set: IHP's PCells are made once each, one at a time."""
-    key = (name, tuple(sorted(params.items())))
-    if key not in _variants:
-        pid = lib.layout().pcell_id(name)
-        _variants[key] = ly.add_pcell_variant(lib, pid, params)
-    return _variants[key]
-
-
-def place(ci, x, y, mirror=False):
-    t = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-    top.insert(pya.DCellInstArray(ci, t))
-
-
-def box(lay, x1, y1, x2, y2):
-    top.shapes(layer[lay]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(b, t, x, y, n=1):
-    place(pcell("via_stack", b_layer=VIA_NAME[b], t_layer=VIA_NAME[t], vn_columns=n, vn_rows=n), x, y)
-
-
-def vstrap(lay, x, y1, y2, w):
-    box(lay, x - w / 2, y1, x + w / 2, y2)
-
-
-def label(lay, name, x, y):
-    top.shapes(pinlayer[lay]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-    top.shapes(pinlayer[lay]).insert(pya.DText(name, x, y))
-    top.shapes(txtlayer[lay]).insert(pya.DText(name, x, y))
+draw = Drawing(cellname)
+ly, top = draw.ly, draw.top
+pcell, place, box, vstrap, via, label = (draw.pcell, draw.place, draw.box, draw.vstrap, draw.via,
+                                          draw.label)
 
 
 NPN = pcell("npn13G2", model="npn13G2", Nx=NPN_NX)
@@ -391,8 +349,6 @@ print("wrote %s: %s, %.1f x %.1f um" % (out, cellname, top.dbbox().width(), top.
 # taps spread along it and the feed at the centre, a line acts on its port as R / 12 and L / 12
 # (each half carries a current that grows linearly to the centre: a third of its impedance, and
 # the two halves in parallel): the lumped form, one R and L per port.
-sys.path.insert(0, "layout")        # the scripts run from the project's root (make layout)
-from lines import rl                # noqa: E402
 PORTED = {"cp": "cn", "ep": "en", "inp": "inn"}   # xp/xn have no port: see the ladder below
 
 

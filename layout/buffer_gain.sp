@@ -5,8 +5,8 @@
 * spirals and the input line estimate (bomvar_output), its sinks biased by the bias cell fed as
 * on the chip (benches/feed.inc), cp and cn held at vdd less the load's 2 mV DC drop and driven
 * in the differential mode, the outputs into a floating 100 ohm. gain_db is
-* 20 log10 |v(outp - outn) / v(cp - cn)|; s22_db the output's reflection at 100 ohm with cp
-* and cn at AC ground (a second run).
+* 20 log10 |v(outp - outn) / v(cp - cn)|. (The output's reflection is the macro's: the codes
+* bench's s22 row.)
 .param code = 0
 .include ../benches/feed.inc
 .include ../spice/passives.spice

@@ -119,12 +119,10 @@ def codes_figures(nets, paths=None):
         if s[1, 0] == 0:
             raise ReduceError(path, "S21 is exactly zero at 24 GHz: no signal "
                                     "path (deck not wired?)")
-        if s[0, 0] == 0:
-            raise ReduceError(path, "S11 is exactly zero at 24 GHz: its dB "
-                                    "figure would be -inf (ideal match in the deck?)")
-        if s[1, 1] == 0:
-            raise ReduceError(path, "S22 is exactly zero at 24 GHz: its dB "
-                                    "figure would be -inf (ideal match in the deck?)")
+        for name, value in (("S11", s[0, 0]), ("S22", s[1, 1])):
+            if value == 0:
+                raise ReduceError(path, f"{name} is exactly zero at 24 GHz: its dB "
+                                        f"figure would be -inf (ideal match in the deck?)")
         s21.append(s[1, 0])
         s11.append(s[0, 0])
         s22.append(s[1, 1])

@@ -163,5 +163,5 @@ The project's folders:
 | logic/ | the sequencer's SystemVerilog, its bench, its d_cosim wrapper and its flow |
 | model/ | the Verilog-A model |
 | signoff/ | the configurations, the copy of the locked limits, the pending list |
-| layout/ | the core's and the buffer's KLayout scripts, their benches, the lines' R and L formulas (lines.py) and the generated wiring netlists |
+| layout/ | the core's and the buffer's KLayout scripts, their shared drawing helpers (kitdraw.py) and the lines' R and L formulas (lines.py), their benches, and the generated wiring netlists |
 | doc/ | the documents above and the plots |

@@ -101,8 +101,8 @@ netlists the xschem cells into build/netlist and draws the core into build/layou
     make test       # pytest, the logic synthesis check, the core's, the buffer's and the macro's sign-off, then the pending list
 
 `make test` is the test command that CI (.ci/run) runs. Its last run, in a fresh clone with an
-empty HOME on an 8-core machine, alone, on the tree with the drawn buffer: 20.1
-minutes of wall time and 138.8 CPU-minutes (user 137.2, sys 1.6), so about 70 minutes on 2
+empty HOME on an 8-core machine, alone, on the tree with the drawn buffer: 20.6
+minutes of wall time and 142.6 CPU-minutes (user 140.9, sys 1.6), so about 71 minutes on 2
 cores of the same speed. The tree before it took 184.0 CPU-minutes alone on this machine
 earlier the same day, not at the same time, so the two are not compared here: the aim of
 70 % of the earlier tree's CPU, measured side by side, stays on the pending list (ci-cpu;

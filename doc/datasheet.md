@@ -179,8 +179,8 @@ at tt, 2.55 deg at slow_hot and 2.78 deg at fast_cold (bound 4 deg); so did the 
 alone (signoff/buffer.toml): DRC clean, LVS matched, its gain into 100 ohm with the step-up
 -5.15 dB at tt, -6.15 dB at slow_hot and -4.32 dB at fast_cold (bound -7 dB), its planted
 drawing fault caught by LVS. CI time: `.ci/run` in a fresh clone with an empty HOME on an
-8-core machine, on the tree with the drawn buffer, alone: 20.1 minutes of wall time
-and 138.8 CPU-minutes (user + sys), so about 70 minutes on a 2-core machine of the same speed.
+8-core machine, on the tree with the drawn buffer, alone: 20.6 minutes of wall time
+and 142.6 CPU-minutes (user + sys), so about 71 minutes on a 2-core machine of the same speed.
 The tree before it took 184.0 CPU-minutes alone on this machine earlier the same day; the two
 were not run side by side, so no share is claimed (the pending list, ci-cpu).
 

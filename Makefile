@@ -22,7 +22,7 @@ SIGNOFF_J := $(if $(JOBS),-j $(JOBS))
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
-CELLS     := bomvar_core bomvar_switch bomvar_bias bomvar_buffer bomvar_slice
+CELLS     := bomvar_core bomvar_switch bomvar_bias bomvar_buffer bomvar_fine bomvar_slice
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 XSCHEM    := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PIP       := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
@@ -33,7 +33,7 @@ corners_fast := fast_cold,fast_hot
 SIM_CORNERS   = $(or $(corners_$(CORNER)),$(CORNER))
 
 .PHONY: all python-deps netlists codes sim mc unit stability kick test pytest logic logic-run \
-        logic-synth logic-flow vectors signoff pending layout lvs pex model plots clean
+        logic-synth logic-flow vectors signoff pending layout lvs pex model plots word clean
 
 all: netlists
 
@@ -55,6 +55,12 @@ build/netlist/bomvar_core.spice: xschem/bomvar_slice.sch xschem/bomvar_slice.sym
 codes: python-deps netlists layout
 	signoff sim $(CONFIG) codes --corner tt $(SIGNOFF_J)
 	$(PYTHON) python/reduce.py codes --summary --dir build/signoff/bomvar.sim.codes/spec/codes/tt
+
+# The gain word: the 36 settings' S21, phase, S11 and S22 at a corner (one corner's name), as a
+# table, then the word's row figures.
+word: python-deps netlists layout
+	signoff sim $(CONFIG) word --corner $(CORNER) $(SIGNOFF_J)
+	$(PYTHON) python/reduce.py word --summary --dir build/signoff/bomvar.sim.word/spec/word/$(CORNER)
 
 # .sp and .noise over all codes at a corner (slow, fast, tt or one corner's name).
 sim: python-deps netlists layout

@@ -29,7 +29,7 @@ rsrc rfin 0 50
 rload outp outn 100
 rcmp outp 0 1meg
 rcmn outn 0 1meg
-xdut rfin outp outn vdd vddd 0 irefp 0 0 0 0 0 dump dump dump dump dump bomvar
+xdut rfin outp outn vdd vddd 0 irefp 0 0 0 0 0 dump dump dump dump dump 0 0 0 0 0 bomvar
 .control
 set wr_singlescale
 let steer = 0

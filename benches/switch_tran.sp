@@ -9,7 +9,11 @@
 * cell with its rails), fed as every bench feeds it (feed.inc; its static enables drive nothing
 * here). Reset gives code 5, which the operating point holds; then strobes of code 0, 1, 0 and 5,
 * each taken on a 100 MHz clock edge te: 5 -> 0 and 0 -> 5 (every segment), 0 -> 1 and 1 -> 0
-* (the largest segment, its base net the largest).
+* (the largest segment, its base net the largest). The word's fine setting moves with them:
+* fine 0, then 3 with code 1 (code and fine together), 3 still with codes 0 and 5, and a strobe
+* of code 5, fine 1, 60 ns into the walk 0 -> 5 (fine alone, taken after the walk; the review
+* of the later work, H3). The fine stage's enables at e3 and at the end are printed as
+* fine_mask_e3 (fine 3: 7 expected) and fine_mask_end (fine 1: 1 expected).
 * The gain is read as a DC proxy: the share of the input devices' current that reaches the
 * signal cascodes, the collector lines' current (lcp, lcn) over the emitter lines' (lep, len).
 * At each unit node the signal and dump cascodes share one emitter, so the signal current
@@ -27,6 +31,7 @@
 .param e2 = {e1 + tlong}
 .param e3 = {e2 + tshort}
 .param e4 = {e3 + tshort}
+.param e5 = {e4 + 60n}
 .param tend = {e4 + tlong}
 .csparam e1 = {e1}
 .csparam e2 = {e2}
@@ -38,7 +43,7 @@ rsrc rfin 0 50
 rload outp outn 100
 rcmp outp 0 1meg
 rcmn outn 0 1meg
-xdut rfin outp outn vdd vddd 0 irefp es4 es3 es2 es1 es0 ed4 ed3 ed2 ed1 ed0 bomvar
+xdut rfin outp outn vdd vddd 0 irefp es4 es3 es2 es1 es0 ed4 ed3 ed2 ed1 ed0 ef4 ef3 ef2 ef1 ef0 bomvar
 
 * the sequencer's inputs: 0/1 V stimuli; clock edges at 5 ns + k 10 ns, strobe and code
 * change at the falling edge before te and the strobe falls at the one after
@@ -47,11 +52,16 @@ vrst rst_n 0 pwl(0 0 12n 0 12.1n 1)
 vstb strobe 0 pwl(0 0 {e1 - 5n} 0 {e1 - 4.9n} 1 {e1 + 5n} 1 {e1 + 5.1n} 0
 + {e2 - 5n} 0 {e2 - 4.9n} 1 {e2 + 5n} 1 {e2 + 5.1n} 0
 + {e3 - 5n} 0 {e3 - 4.9n} 1 {e3 + 5n} 1 {e3 + 5.1n} 0
-+ {e4 - 5n} 0 {e4 - 4.9n} 1 {e4 + 5n} 1 {e4 + 5.1n} 0)
++ {e4 - 5n} 0 {e4 - 4.9n} 1 {e4 + 5n} 1 {e4 + 5.1n} 0
++ {e5 - 5n} 0 {e5 - 4.9n} 1 {e5 + 5n} 1 {e5 + 5.1n} 0)
 * code 0, then 1 (bit 0), 0, 5 (bits 2 and 0)
 vc2 c2 0 pwl(0 0 {e4 - 5n} 0 {e4 - 4.9n} 1)
 vc1 c1 0 0
 vc0 c0 0 pwl(0 0 {e2 - 5n} 0 {e2 - 4.9n} 1 {e3 - 5n} 1 {e3 - 4.9n} 0 {e4 - 5n} 0 {e4 - 4.9n} 1)
+* fine 0, 3 from e2 (bits 1 and 0), 1 from e5 (bit 0), e5 60 ns into the walk from e4
+vfi2 fi2 0 0
+vfi1 fi1 0 pwl(0 0 {e2 - 5n} 0 {e2 - 4.9n} 1 {e5 - 5n} 1 {e5 - 4.9n} 0)
+vfi0 fi0 0 pwl(0 0 {e2 - 5n} 0 {e2 - 4.9n} 1)
 
 * bridges: 1 ps, not XSPICE's default 1 ns; the enables leave at vddd with 100 ps edges. An
 * unknown output (before the RTL's reset has acted) is code 5's level, the reset state.
@@ -59,10 +69,12 @@ vc0 c0 0 pwl(0 0 {e2 - 5n} 0 {e2 - 4.9n} 1 {e3 - 5n} 1 {e3 - 4.9n} 0 {e4 - 5n} 0
 .model tosig dac_bridge out_low = 0 out_high = {vddd} out_undef = 0 t_rise = 100p t_fall = 100p
 .model todump dac_bridge out_low = 0 out_high = {vddd} out_undef = {vddd} t_rise = 100p t_fall = 100p
 .model sequencer d_cosim simulation = "ivlng" sim_args = ["bomvar_seq_cosim.vvp"]
-ain [clk rst_n strobe c2 c1 c0] [dclk drst dstb dc2 dc1 dc0] tologic
-aseq [dclk drst dstb dc2 dc1 dc0] [ds4 ds3 ds2 ds1 ds0 dd4 dd3 dd2 dd1 dd0 dbusy derr] sequencer
+ain [clk rst_n strobe c2 c1 c0 fi2 fi1 fi0] [dclk drst dstb dc2 dc1 dc0 dfi2 dfi1 dfi0] tologic
+aseq [dclk drst dstb dc2 dc1 dc0 dfi2 dfi1 dfi0]
++ [ds4 ds3 ds2 ds1 ds0 dd4 dd3 dd2 dd1 dd0 df4 df3 df2 df1 df0 dbusy derr] sequencer
 asig [ds4 ds3 ds2 ds1 ds0] [qs4 qs3 qs2 qs1 qs0] tosig
 adump [dd4 dd3 dd2 dd1 dd0] [qd4 qd3 qd2 qd1 qd0] todump
+afine [df4 df3 df2 df1 df0] [qf4 qf3 qf2 qf1 qf0] tosig
 
 * the enables' drivers: the kit's sg13g2_buf_2 transistor sizes, at vddd
 .include enable_driver.inc
@@ -76,6 +88,11 @@ xdd3 ed3 qd3 vddd 0 enable_driver
 xdd2 ed2 qd2 vddd 0 enable_driver
 xdd1 ed1 qd1 vddd 0 enable_driver
 xdd0 ed0 qd0 vddd 0 enable_driver
+xdf4 ef4 qf4 vddd 0 enable_driver
+xdf3 ef3 qf3 vddd 0 enable_driver
+xdf2 ef2 qf2 vddd 0 enable_driver
+xdf1 ef1 qf1 vddd 0 enable_driver
+xdf0 ef0 qf0 vddd 0 enable_driver
 
 .options method=gear
 
@@ -84,6 +101,7 @@ set num_threads=1
 shell iverilog -g2012 -o bomvar_seq_cosim.vvp $ROOT/logic/bomvar_seq.sv $ROOT/logic/bomvar_seq_cosim.sv || kill $$
 save xdut.vb_on xdut.vb_off xdut.xcore.xcore.xp xdut.xcore.xcore.xn xdut.xcore.ep_w xdut.xcore.en_w
 save l.xdut.xcore.lcp#branch l.xdut.xcore.lcn#branch l.xdut.xcore.lep#branch l.xdut.xcore.len#branch
+save ef4 ef3 ef2 ef1 ef0
 tran 1n $&tend
 let share = abs(i(l.xdut.xcore.lcp) + i(l.xdut.xcore.lcn)) / abs(i(l.xdut.xcore.lep) + i(l.xdut.xcore.len))
 let g = 20 * log10(share)
@@ -136,6 +154,24 @@ while k < 4
   echo "change $&cf to $&ct: gain $&gbefore -> $&gfinal dB (share), settled $&tsk ns after the strobe"
   let k = k + 1
 end
+* the fine stage's enables, as a number (bit k = fine_en[k] above 0.5 V, under the least
+* vddd's half), at e3 and at the end
+let fm = 0
+let fe = 0
+let wb = 1
+foreach en ef0 ef1 ef2 ef3 ef4
+  meas tran va find v($en) at=$&e3
+  meas tran vb find v($en) at=$&tend
+  if va gt 0.5
+    let fm = fm + wb
+  end
+  if vb gt 0.5
+    let fe = fe + wb
+  end
+  let wb = 2 * wb
+end
+echo "fine_mask_e3 = $&fm"
+echo "fine_mask_end = $&fe"
 meas tran vpmin min vcep from=$&e1 to=$&tend
 meas tran vnmin min vcen from=$&e1 to=$&tend
 let settle_ns = settle

@@ -13,9 +13,9 @@
 #   y 11.7    follower QF (Nx=2), base from its stopper at the left, emitter fp, collector vdd
 #   x -8.1    base stopper RB (rppd) beside the follower's base, cp on TopMetal1 from the left edge
 #   x 18      DC block CB (cmim 26 um): top plate fp (TopMetal1 from the follower's emitter),
-#             bottom plate op (Metal5), which runs out to the landing pad of the step-up's
-#             series spiral (a lumped model, spice/passives.spice)
-#   x 50      shunt MIM CS of the step-up: top plate outp (TopMetal1, the output pin), bottom gnd
+#             bottom plate op (Metal5), the cell's output, which runs out to the landing pad
+#             of the step-up's series spiral (a lumped model, spice/passives.spice); the
+#             step-up's shunt C is the fine stage's input capacitance, beyond the spiral
 # A Metal5 gnd frame on substrate taps surrounds it all; vdd (Metal3 over each follower's
 # collector) joins across on Metal4.
 import sys
@@ -30,7 +30,6 @@ SINK_NX = 8         # sink QK: npn13G2 Nx=8, at the bias cell's unit density
 RB_W, RB_L = "7.5u", "0.5u"   # base stopper rppd: 0.5 um is the kit's least length; 7.5 um
                               # keeps the squares of the 6 um x 0.4 um first sized
 CB_W = "26u"        # DC block cap_cmim, 26 um square (about 1 pF: -j6.6 ohm at 24 GHz)
-CS_W = "6.4u"       # the step-up's shunt cap_cmim (about 65 fF a side, bomvar design, 5)
 
 # ---- placement (um) ---------------------------------------------------------------------------
 XK, YK = 0.0, 4.0   # sink origin: its base bar (local y -1.14) 2.86 um from vbuf, its ring
@@ -42,10 +41,9 @@ YR = YF - 1.14 - 0.78  # its upper head (local y 0.78) level with the follower's
 SINK_RING = XK + 1.85 * (SINK_NX - 1) + 3.35   # the sink's ring's right edge (16.3 at Nx=8)
 XM, YM = SINK_RING + 1.7, 1.0   # DC block origin: its Metal5 plate 1.1 um right of the sink's
                                 # ring, 0.4 from y 0
-XS, YS = XM + float(CB_W.rstrip("u")) + 6.0, 8.0  # shunt MIM origin: its plate 1.4 um right of
-                                                  # the op pad
+XP = XM + float(CB_W.rstrip("u")) + 4.6  # the op landing pad's right end
 XL = -14.0                      # the gnd frame's centre lines, left and right
-XRT = XS + float(CS_W.rstrip("u")) + 3.7
+XRT = XP + 3.7
 YT = 30.0               # and top (the N half's bottom at -YT): 2.4 um beyond the DC block's plate
 TMW = 1.64          # TopMetal1's least width
 YC_PIN, YB_PIN = 1.24, -1.14    # npn13G2 collector and base bars' centres (local, unmirrored)
@@ -65,15 +63,14 @@ FOL = pcell("npn13G2", model="npn13G2", Nx=FOL_NX)
 SINK = pcell("npn13G2", model="npn13G2", Nx=SINK_NX)
 RB = pcell("rppd", w=RB_W, l=RB_L, b="0")
 CB = pcell("cmim", model="cap_cmim", w=CB_W, l=CB_W)
-CS = pcell("cmim", model="cap_cmim", w=CS_W, l=CS_W)
 PTAP = pcell("ptap1")
-cb, cs = float(CB_W.rstrip("u")), float(CS_W.rstrip("u"))
+cb = float(CB_W.rstrip("u"))
 rbw = float(RB_W.rstrip("u"))
 sink_x1 = XK + 1.85 * (SINK_NX - 1) + 0.925   # the sink's pins' right end (local 13.875 at Nx=8)
 fol_x1 = XF + 1.85 * (FOL_NX - 1) + 0.925
 XFE = XF + 0.925 * (FOL_NX - 1)                # the follower's emitter strip's centre
 
-NETS = {1: dict(c="cp", o="op", out="outp"), -1: dict(c="cn", o="on", out="outn")}
+NETS = {1: dict(c="cp", o="op"), -1: dict(c="cn", o="on")}
 lines = []                      # (port, layer, width, length, distance from its pair) for the wiring
 for s, net in NETS.items():
     m = s < 0
@@ -81,7 +78,6 @@ for s, net in NETS.items():
     place(FOL, XF, s * YF, m)
     place(RB, XR, s * YR, m)
     place(CB, XM, s * YM, m)
-    place(CS, XS, s * YS, m)
     # sink base to vbuf: Metal2 straps down to y = 0 (one strap for both halves, below)
     # sink emitter to gnd: via stacks along its Metal2 strip up to a Metal5 strap to the frame
     for x in (XK + 2.0, XK + 6.0, XK + 10.0):
@@ -109,11 +105,8 @@ for s, net in NETS.items():
     label("TM1", net["c"], XL - 0.5, yl)
     # op: the DC block's bottom plate (Metal5) out to the series spiral's landing pad
     yo = s * (YM + cb / 2)
-    box("M5", XM + cb, yo - 1.5, XS - 1.4, yo + 1.5)
-    label("M5", net["o"], XS - 2.5, yo)
-    # outp: the shunt MIM's top plate is the output pin; its bottom plate to the frame
-    label("TM1", net["out"], XS + cs / 2, s * (YS + cs / 2))
-    box("M5", XS + cs, s * YS - 0.6, XRT, s * (YS + cs) + 0.6)
+    box("M5", XM + cb, yo - 1.5, XP, yo + 1.5)
+    label("M5", net["o"], XP - 1.1, yo)
 
 # the sinks' bases and vbuf: one Metal2 strap a place from the P base bar to the N one, on vbuf
 for x in (XK + 3.0, XK + 9.0):
@@ -155,7 +148,7 @@ print("wrote %s: %s, %.1f x %.1f um" % (out, cellname, top.dbbox().width(), top.
 # emitter line's R and L sit at op in the lumped form, beyond the DC block: in series with it
 # and with the step-up's spiral that follows, and with only the plate's few fF between.
 if wiring:
-    PORTS = "cp cn outp outn op on vbuf vdd gnd"
+    PORTS = "cp cn op on vbuf vdd gnd"
     rows = []
     for port, lay, w, length, d in lines:
         r, lh = rl(lay, w, length, d)

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// bomvar: the gain-code sequencer (latch on strobe, make-before-break; 100 MHz, vddd)
+// bomvar: the gain-word sequencer (latch on strobe, make-before-break; 100 MHz, vddd)
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -16,12 +16,14 @@ module bomvar_seq #(
 ) (
     input  logic       clk,
     input  logic       rst_n,     // asynchronous, active low
-    input  logic       strobe,    // latch code on this rising edge
-    input  logic [2:0] code,      // 0 = maximum gain .. 5 = minimum gain
+    input  logic       strobe,    // latch the word (code, fine) on this rising edge
+    input  logic [2:0] code,      // 0 = maximum gain .. 5 = minimum gain, 3 dB steps
+    input  logic [2:0] fine,      // 0 .. 5, 0.5 dB steps within a code
     output logic [4:0] sig_en,    // segment current to the output
     output logic [4:0] dump_en,   // segment current to the supply
-    output logic       busy,      // a make-before-break change in progress
-    output logic       code_err   // last strobe carried code 6 or 7
+    output logic [4:0] fine_en,   // the fine stage's thermometer: fine_en[k] = fine > k
+    output logic       busy,      // a change in progress
+    output logic       code_err   // last strobe carried code or fine 6 or 7
 );
 
   // Thermometer decode, the bit map (bomvar design, 3): bit 0 = 8 units, bit 1 = 6,
@@ -30,6 +32,18 @@ module bomvar_seq #(
   // dump_of(k) and its complement; two adjacent codes differ in one segment only.
   function automatic logic [4:0] dump_of(input logic [2:0] k);
     case (k)
+      3'd0:    return 5'b00000;
+      3'd1:    return 5'b00001;
+      3'd2:    return 5'b00011;
+      3'd3:    return 5'b00111;
+      3'd4:    return 5'b01111;
+      default: return 5'b11111;
+    endcase
+  endfunction
+
+  // The fine stage's thermometer (bomvar design, 3): bit k set for fine > k.
+  function automatic logic [4:0] therm(input logic [2:0] f);
+    case (f)
       3'd0:    return 5'b00000;
       3'd1:    return 5'b00001;
       3'd2:    return 5'b00011;
@@ -59,23 +73,31 @@ module bomvar_seq #(
   // A change walks through every code between the old and the new one, one segment a slot of
   // OVERLAP + 1 cycles: the make (enables = the union of two adjacent codes' tables), OVERLAP
   // edges later the break (the next code's table), one edge later the next make. A strobe
-  // during a change is taken after it, the last one winning (bomvar design, 8).
+  // during a change is taken after it, the last one winning (bomvar design, 8). The fine
+  // setting moves on the edge of a change's first slot (its first make), or on the strobe's
+  // edge when only fine changes; a fine-only change left pending after a walk moves on the
+  // edge after the walk's last break, with busy held until then (FINE).
   typedef enum logic [1:0] {
     IDLE,   // settled on cur
     HOLD,   // a segment in overlap: both of its enables high
-    GAP     // settled on cur, the next slot of the change begins on the next edge
+    GAP,    // settled on cur, the next slot of the change begins on the next edge
+    FINE    // the walk has ended; the pending word's fine setting moves on this edge
   } state_t;
 
   state_t     state;
   logic [2:0] cur;     // the code whose table the enables hold (in HOLD: the one left)
   logic [2:0] nxt;     // in HOLD: the code being moved to (cur +- 1)
   logic [2:0] tgt;     // the code the running change ends on
-  logic [2:0] pend;    // the last valid code strobed during the change
+  logic [2:0] pend;    // the last valid word strobed during the change: its code
+  logic [2:0] pend_f;  // and its fine setting
   logic       pend_v;
+  logic [2:0] cur_f;   // the fine setting fine_en holds
+  logic [2:0] tgt_f;   // the fine setting of the running change's word
+  logic       fine_due;  // the running change's first make has yet to move fine_en
   logic [CW-1:0] cnt;  // edges since the make
 
   logic valid, take;
-  assign valid = (code <= 3'd5);
+  assign valid = (code <= 3'd5) && (fine <= 3'd5);
   assign take  = strobe && valid;
 
   // One step of the walk from a towards b (a != b).
@@ -85,14 +107,16 @@ module bomvar_seq #(
 
   // The target once the change ends on c: the newest valid strobe, this edge's included.
   logic       next_v;
-  logic [2:0] next_c;
+  logic [2:0] next_c, next_f;
   assign next_v = take || pend_v;
   assign next_c = take ? code : pend;
+  assign next_f = take ? fine : pend_f;
 
   always_ff @(posedge clk or negedge rst_q_n)
     if (!rst_q_n) begin
       sig_en   <= 5'b00000;  // code 5: every segment on the dump path
       dump_en  <= 5'b11111;
+      fine_en  <= 5'b00000;  // fine 0
       busy     <= 1'b0;
       code_err <= 1'b0;
       state    <= IDLE;
@@ -100,24 +124,41 @@ module bomvar_seq #(
       nxt      <= 3'd5;
       tgt      <= 3'd5;
       pend     <= 3'd5;
+      pend_f   <= 3'd0;
       pend_v   <= 1'b0;
+      cur_f    <= 3'd0;
+      tgt_f    <= 3'd0;
+      fine_due <= 1'b0;
       cnt      <= '0;
     end else begin
-      if (strobe) code_err <= !valid;  // refused: the code is dropped, the enables hold
+      if (strobe) code_err <= !valid;  // refused: the word is dropped, the enables hold
       case (state)
-        IDLE:
+        IDLE, FINE:
           if (take && code != cur) begin  // make of the first slot, on the strobe's edge
             tgt     <= code;
+            tgt_f   <= fine;
+            fine_en <= therm(fine);
+            cur_f   <= fine;
             nxt     <= step(cur, code);
             sig_en  <= ~dump_of(cur) | ~dump_of(step(cur, code));
             dump_en <= dump_of(cur) | dump_of(step(cur, code));
             cnt     <= CW'(1);
             busy    <= 1'b1;
+            pend_v  <= 1'b0;
             state   <= HOLD;
+          end else begin  // fine alone, on this edge: the strobe's, or the pending word's
+            if (take || state == FINE) begin
+              fine_en <= therm(next_f);
+              cur_f   <= next_f;
+            end
+            pend_v <= 1'b0;
+            busy   <= 1'b0;
+            state  <= IDLE;
           end
         HOLD: begin
           if (take) begin
             pend   <= code;
+            pend_f <= fine;
             pend_v <= 1'b1;
           end
           if (cnt == CW'(OVERLAP)) begin  // break: the old enable falls
@@ -127,9 +168,15 @@ module bomvar_seq #(
             if (nxt != tgt) begin
               state <= GAP;
             end else if (next_v && next_c != nxt) begin  // the change ends: take the strobe
-              tgt    <= next_c;
+              tgt      <= next_c;
+              tgt_f    <= next_f;
+              fine_due <= 1'b1;  // the next change's first make moves fine_en
+              pend_v   <= 1'b0;
+              state    <= GAP;
+            end else if (next_v && next_f != cur_f) begin  // fine alone is left: next edge
+              pend_f <= next_f;
               pend_v <= 1'b0;
-              state  <= GAP;
+              state  <= FINE;
             end else begin
               pend_v <= 1'b0;
               busy   <= 1'b0;
@@ -142,7 +189,13 @@ module bomvar_seq #(
         default: begin  // GAP: make of the next slot
           if (take) begin
             pend   <= code;
+            pend_f <= fine;
             pend_v <= 1'b1;
+          end
+          if (fine_due) begin
+            fine_en  <= therm(tgt_f);
+            cur_f    <= tgt_f;
+            fine_due <= 1'b0;
           end
           nxt     <= step(cur, tgt);
           sig_en  <= ~dump_of(cur) | ~dump_of(step(cur, tgt));

@@ -16,7 +16,8 @@ module tb_bomvar_seq;
   logic       rst_n = 1'b1;  // power-up: not yet in reset
   logic       strobe = 1'b0;
   logic [2:0] code = 3'd0;
-  logic [4:0] sig_en, dump_en;
+  logic [2:0] fine = 3'd0;     // the fine setting; the tests that leave it at 0 test the code
+  logic [4:0] sig_en, dump_en, fine_en;
   logic       busy, code_err;
 
   bomvar_seq dut (.*);
@@ -76,13 +77,20 @@ module tb_bomvar_seq;
     return -1;
   endfunction
 
+  // The fine stage's thermometer (bomvar design, 3), written apart from the RTL.
+  function automatic logic [4:0] exp_fine(input int f);
+    logic [4:0] t;
+    for (int k = 0; k < 5; k++) t[k] = (f > k);
+    return t;
+  endfunction
+
   function automatic int ones(input logic [4:0] v);
     return v[0] + v[1] + v[2] + v[3] + v[4];
   endfunction
 
   // Any bit of v at x or z.
-  function automatic bit unknown(input logic [11:0] v);
-    for (int i = 0; i < 12; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) return 1;
+  function automatic bit unknown(input logic [16:0] v);
+    for (int i = 0; i < 17; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) return 1;
     return 0;
   endfunction
 
@@ -98,10 +106,15 @@ module tb_bomvar_seq;
   // next code n, OVERLAP edges with the union of the two codes' enables, then one edge with
   // n's own. busy is high while the list is not used up. A strobe during a change is kept,
   // the last valid one winning, and starts the next change on the edge after the one that
-  // ends the current change, if it names another code.
+  // ends the current change, if it names another code. The fine setting moves on the edge of
+  // a change's first make, on the strobe's edge when only fine changes, and, when the word
+  // left pending at a change's end differs from it in fine alone, on the edge after that end,
+  // busy high until then.
   logic [4:0] q_sig[$], q_dump[$];
   int         m_code = 5, m_tgt = 5, m_pend = 5;
-  bit         m_pend_v = 0;
+  int         m_f = 0, m_tgt_f = 0, m_pend_f = 0;
+  bit         m_pend_v = 0, m_fine_due = 0, m_finewait = 0;
+  logic [4:0] e_fine = 5'b00000;
   logic       m_err = 1'b0;
   int         m_sync = 0;  // edges since rst_n rose; the third is the first that acts
   logic [4:0] e_sig = 5'b00000, e_dump = 5'b11111;
@@ -128,6 +141,11 @@ module tb_bomvar_seq;
     m_code = 5;
     m_tgt = 5;
     m_pend_v = 0;
+    m_f = 0;
+    m_tgt_f = 0;
+    m_fine_due = 0;
+    m_finewait = 0;
+    e_fine = exp_fine(0);
     m_err = 1'b0;
     m_sync = 0;
     m_known = 1;
@@ -137,7 +155,7 @@ module tb_bomvar_seq;
     e_err = 1'b0;
   endtask
 
-  task automatic model_edge(input logic s, input logic [2:0] c);
+  task automatic model_edge(input logic s, input logic [2:0] c, input logic [2:0] f);
     bit ok;
     if (!rst_n) begin
       model_reset();
@@ -147,35 +165,55 @@ module tb_bomvar_seq;
       m_sync++;
       return;
     end
-    ok = (c < 3'd6);
+    ok = (c < 3'd6) && (f < 3'd6);
     if (s) m_err = !ok;
-    if (q_sig.size() == 0) begin
+    if (m_finewait) begin  // the edge after a change's end, fine alone left pending
+      m_finewait = 0;
       if (s && ok && c != m_code) begin
         schedule(m_code, c);
         m_tgt = c;
+        m_f = f;
+      end else m_f = (s && ok) ? f : m_pend_f;
+      e_fine = exp_fine(m_f);
+    end else if (q_sig.size() == 0) begin
+      if (s && ok) begin
+        if (c != m_code) begin
+          schedule(m_code, c);
+          m_tgt = c;
+        end
+        m_f = f;
+        e_fine = exp_fine(m_f);
       end
     end else if (s && ok) begin
       m_pend = c;
+      m_pend_f = f;
       m_pend_v = 1;
     end
     if (q_sig.size() > 0) begin
       e_sig  = q_sig.pop_front();
       e_dump = q_dump.pop_front();
+      if (m_fine_due) begin  // the first make of a change taken from a pending word
+        m_f = m_tgt_f;
+        e_fine = exp_fine(m_f);
+        m_fine_due = 0;
+      end
       if (q_sig.size() == 0) begin  // this edge ends the change
         m_code = m_tgt;
         if (m_pend_v && m_pend != m_code) begin
           schedule(m_code, m_pend);
           m_tgt = m_pend;
-        end
+          m_tgt_f = m_pend_f;
+          m_fine_due = 1;
+        end else if (m_pend_v && m_pend_f != m_f) m_finewait = 1;
         m_pend_v = 0;
       end
     end
-    e_busy = (q_sig.size() > 0);
+    e_busy = (q_sig.size() > 0) || m_finewait;
     e_err  = m_err;
   endtask
 
   always @(negedge rst_n) model_reset();
-  always @(posedge clk) model_edge(strobe, code);
+  always @(posedge clk) model_edge(strobe, code, fine);
 
   // ---- monitors, every falling edge ------------------------------------------------
   // Inputs change just after a falling edge, so each sample sees one rising edge's result.
@@ -197,18 +235,21 @@ module tb_bomvar_seq;
 
     // Unknown outputs, the invariant, and the model.
     checks++;
-    if (unknown({sig_en, dump_en, busy, code_err})) begin
-      fail($sformatf("unknown output: sig_en=%b dump_en=%b busy=%b code_err=%b rst_n=%b",
-                     sig_en, dump_en, busy, code_err, rst_n));
+    if (unknown({sig_en, dump_en, fine_en, busy, code_err})) begin
+      fail($sformatf("unknown output: sig_en=%b dump_en=%b fine_en=%b busy=%b code_err=%b rst_n=%b",
+                     sig_en, dump_en, fine_en, busy, code_err, rst_n));
       p_valid = 1'b0;
       reset_since = 0;
       return;
     end
     if ((sig_en | dump_en) !== 5'b11111)
       fail($sformatf("invariant: sig_en=%b dump_en=%b", sig_en, dump_en));
-    if (m_known && (sig_en !== e_sig || dump_en !== e_dump || busy !== e_busy || code_err !== e_err))
-      fail($sformatf("model: want sig_en=%b dump_en=%b busy=%b code_err=%b, got %b %b %b %b",
-                     e_sig, e_dump, e_busy, e_err, sig_en, dump_en, busy, code_err));
+    if (m_known && (sig_en !== e_sig || dump_en !== e_dump || fine_en !== e_fine ||
+                    busy !== e_busy || code_err !== e_err))
+      fail($sformatf("model: want sig_en=%b dump_en=%b fine_en=%b busy=%b code_err=%b, got %b %b %b %b %b",
+                     e_sig, e_dump, e_fine, e_busy, e_err, sig_en, dump_en, fine_en, busy, code_err));
+    if (busy === 1'b0 && ones(fine_en) != 0 && fine_en !== exp_fine(ones(fine_en)))
+      fail($sformatf("idle on a fine_en that is no setting: %b", fine_en));
 
     // One segment a slot: at most one segment in overlap, busy high while one is; settled
     // enables (busy low) hold a code's table.
@@ -271,6 +312,27 @@ module tb_bomvar_seq;
                      what, k, err, sig_en, dump_en, code_err, busy));
   endtask
 
+  task automatic expect_word(input int k, input int f, input logic err, input string what);
+    expect_state(k, err, what);
+    checks++;
+    if (fine_en !== exp_fine(f))
+      fail($sformatf("%s: want fine %0d, got fine_en=%b", what, f, fine_en));
+  endtask
+
+  // From idle: strobe the word (k, f), wait for the change to end, check its length (a
+  // fine-only change takes no busy cycle) and the result; fine is left at f.
+  task automatic go_word(input int k, input int f, input string what);
+    int from, n, want;
+    from = code_of(sig_en, dump_en);
+    fine = f[2:0];
+    cycle(1'b1, k[2:0]);
+    wait_idle(n);
+    want = (from == k) ? 0 : ((from > k ? from - k : k - from) * SLOT - 1);
+    checks++;
+    if (n != want) fail($sformatf("%s: busy for %0d cycles, want %0d", what, n, want));
+    expect_word(k, f, 1'b0, what);
+  endtask
+
   // From idle: strobe k, wait for the change to end, check its length and the result.
   task automatic go(input int k, input string what);
     int from, n, want;
@@ -318,7 +380,7 @@ module tb_bomvar_seq;
   endfunction
 
   // ---- vector table for the SPICE benches: +vectors=PATH writes it ----------------
-  int m_sig[6], m_dump[6];
+  int m_sig[6], m_dump[6], m_fine[6];
 
   task automatic write_vectors(input string path);
     int fd;
@@ -331,13 +393,17 @@ module tb_bomvar_seq;
     $fdisplay(fd, "* bomvar: the gain-code table of the SPICE benches, generated by logic/tb_bomvar_seq.sv");
     $fdisplay(fd, "* ------------------------------------------------------------------------------");
     $fdisplay(fd, "* sig_mask and dump_mask are the decimal sig_en[4:0] and dump_en[4:0] that the RTL");
-    $fdisplay(fd, "* outputs after a strobe of code k (bit map: bomvar design, 3); the including deck");
-    $fdisplay(fd, "* defines .param code; codes outside 0..5 give -1. Remade by make vectors, not edited.");
+    $fdisplay(fd, "* outputs after a strobe of code k, fine_mask its fine_en[4:0] after a strobe of fine");
+    $fdisplay(fd, "* setting j (bit map: bomvar design, 3); the including deck defines .param code and");
+    $fdisplay(fd, "* fine; values outside 0..5 give -1. Remade by make vectors, not edited.");
     $fwrite(fd, ".param sig_mask = {");
     for (int k = 0; k < 6; k++) $fwrite(fd, "code==%0d ? %0d : ", k, m_sig[k]);
     $fwrite(fd, "-1}\n");
     $fwrite(fd, ".param dump_mask = {");
     for (int k = 0; k < 6; k++) $fwrite(fd, "code==%0d ? %0d : ", k, m_dump[k]);
+    $fwrite(fd, "-1}\n");
+    $fwrite(fd, ".param fine_mask = {");
+    for (int k = 0; k < 6; k++) $fwrite(fd, "fine==%0d ? %0d : ", k, m_fine[k]);
     $fwrite(fd, "-1}\n");
     $fclose(fd);
     $display("wrote the code table");
@@ -498,11 +564,57 @@ module tb_bomvar_seq;
     expect_state(5, 1'b1, "code 6 on the first edge out of reset");
     go(2, "first valid strobe after reset");
 
+    // The gain word. Every word to every word: the length of busy, the end state with its
+    // fine setting, and (monitors, model) every edge.
+    go_word(0, 0, "word: set 0, 0");
+    for (int a = 0; a < 36; a++)
+      for (int b = 0; b < 36; b++) begin
+        go_word(a / 6, a % 6, $sformatf("word: set %0d", a));
+        go_word(b / 6, b % 6, $sformatf("word: %0d -> %0d", a, b));
+      end
+
+    // A strobe on each edge of the walk 0 -> 5 (fine 0) and one past its end, of the same
+    // code with fine 1 to 5 (fine alone left pending: it moves on the edge after the walk's
+    // last break, busy held until then; the review of the later work, H3), or of another
+    // code with a fine setting (the next change moves fine on its first make).
+    len = 5 * SLOT;
+    for (int t = 0; t <= len; t++)
+      for (int w = 0; w < 10; w++) begin
+        int k2, f2;
+        k2 = (w < 5) ? 5 : (w - 5);
+        f2 = (w < 5) ? w + 1 : (5 - (w - 5));
+        go_word(0, 0, "word: set 0, 0");
+        fine = 3'd0;
+        cycle(1'b1, 3'd5);
+        for (int i = 0; i < t; i++) cycle(1'b0, 3'(i));
+        fine = f2[2:0];
+        cycle(1'b1, k2[2:0]);
+        fine = 3'd0;
+        wait_idle(n);
+        expect_word(k2, f2, 1'b0, $sformatf("word: strobe of %0d, %0d, %0d edges into 0 -> 5", k2, f2, t));
+      end
+
+    // Fine 6 and 7 refused (with code_err), with a valid code or not, from every word's
+    // code; the enables and fine_en hold; a valid strobe clears code_err.
+    for (int a = 0; a < 6; a++)
+      for (int f2 = 6; f2 < 8; f2++) begin
+        go_word(a, 5 - a, $sformatf("word: set %0d, %0d", a, 5 - a));
+        fine = f2[2:0];
+        cycle(1'b1, 3'((a + 2) % 6));
+        expect_word(a, 5 - a, 1'b1, $sformatf("word: fine %0d refused at %0d", f2, a));
+        fine = 3'd0;
+        cycle(1'b0, 3'd0);
+        expect_word(a, 5 - a, 1'b1, "word: code_err holds");
+        go_word(a, 0, $sformatf("word: valid strobe clears code_err at %0d", a));
+      end
+
     // Random soak against the model (fixed seed): strobes on about one edge in three,
-    // every code, and a reset about every 700 cycles, asserted anywhere in a cycle.
+    // every code and fine value, and a reset about every 700 cycles, asserted anywhere in a
+    // cycle.
     for (int i = 0; i < 30000; i++) begin
       s = ($unsigned($random(seed)) % 3) == 0;
       c = $random(seed);
+      fine = $random(seed);
       if (($unsigned($random(seed)) % 700) == 0) begin
         #(skew()) rst_n = 1'b0;
         @(negedge clk);
@@ -513,14 +625,24 @@ module tb_bomvar_seq;
     end
     wait_idle(n);
 
-    // Vectors: what the DUT outputs once a strobe of each code has been taken.
+    // Vectors: what the DUT outputs once a strobe of each code, then of each fine setting,
+    // has been taken.
+    fine = 3'd0;
     for (int k = 0; k < 6; k++) begin
       cycle(1'b1, k[2:0]);
       wait_idle(n);
-      expect_state(k, 1'b0, $sformatf("vector code %0d", k));
+      expect_word(k, 0, 1'b0, $sformatf("vector code %0d", k));
       m_sig[k]  = sig_en;
       m_dump[k] = dump_en;
     end
+    for (int f2 = 0; f2 < 6; f2++) begin
+      fine = f2[2:0];
+      cycle(1'b1, 3'd5);
+      wait_idle(n);
+      expect_word(5, f2, 1'b0, $sformatf("vector fine %0d", f2));
+      m_fine[f2] = fine_en;
+    end
+    fine = 3'd0;
     if ($value$plusargs("vectors=%s", path)) write_vectors(path);
 
     // The figure, failures = N, is the very last line (no $fatal): the logic_failures row

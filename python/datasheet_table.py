@@ -61,6 +61,8 @@ LINES = (
     ("code change: gain settled to 0.1 dB", ("codechange_settle",)),
     ("code change: vb_on, vb_off excursion", ("codechange_rail",)),
     ("code change: input Vce", ("codechange_vce",)),
+    ("code change: fine_en after code and fine together (7 is fine 3)", ("codechange_fine_together",)),
+    ("code change: fine_en after fine alone during a walk (1 is fine 1)", ("codechange_fine_alone",)),
     ("bias loop: phase margin", ("loop_pm",)),
     ("bias cell alone, after a 1 ms vdd ramp: off its operating point", ("bias_startup",)),
     ("spirals 10 % low: S21 at code 0", ("s21_max_llo",)),
@@ -75,6 +77,16 @@ LINES = (
     ("spirals 10 % high: range", ("range_lhi",)),
     ("spirals 10 % high: phase spread", ("phase_spread_lhi",)),
     ("spirals 10 % high: NF at code 0", ("nf_lhi",)),
+    ("fine stage: its input reflection's change over the settings", ("fine_match",)),
+    ("word: smallest fine step", ("fine_step_min",)),
+    ("word: largest fine step", ("fine_step_max",)),
+    ("word: fine total F5, smallest over the codes", ("fine_total_min",)),
+    ("word: fine total F5, largest over the codes", ("fine_total_max",)),
+    ("word: smallest step g to g+1", ("word_step_min",)),
+    ("word: largest step g to g+1", ("word_step_max",)),
+    ("word: phase spread over the 36 settings", ("word_phase_spread",)),
+    ("word: S11, worst setting", ("word_s11",)),
+    ("word: S22, worst setting", ("word_s22",)),
 )
 
 

@@ -3,7 +3,9 @@
 * ------------------------------------------------------------------------------
 * The leaf cells (xschem, netlisted into build/netlist), the drawn core's lines and the
 * passives, wired. Ports as below. Bit i of sig_en, dump_en, sb and db is segment i:
-* bit 0 = 8 units, bit 1 = 6, bit 2 = 4, bit 3 = 3, bit 4 = 2.
+* bit 0 = 8 units, bit 1 = 6, bit 2 = 4, bit 3 = 3, bit 4 = 2. fine_en[k] = 1 for fine > k
+* (the fine stage's thermometer code, bomvar design, 3). The output: the buffer and its
+* step-up (bomvar_output), the fine stage, the output coil.
 .include passives.spice
 .include bomvar_output.spice
 .include ../layout/bomvar_wiring.spice
@@ -11,6 +13,7 @@
 .subckt bomvar rfin outp outn vdd vddd gnd iref
 + sig_en[4] sig_en[3] sig_en[2] sig_en[1] sig_en[0]
 + dump_en[4] dump_en[3] dump_en[2] dump_en[1] dump_en[0]
++ fine_en[4] fine_en[3] fine_en[2] fine_en[1] fine_en[0]
 xbalun rfin inp inn vbias gnd bomvar_balun
 xle ep en gnd bomvar_le
 xload cp cn vdd gnd bomvar_load
@@ -21,5 +24,13 @@ xswitch sig_en[4] sig_en[3] sig_en[2] sig_en[1] sig_en[0]
 + sb[4] sb[3] sb[2] sb[1] sb[0] db[4] db[3] db[2] db[1] db[0]
 + vb_on vb_off vdd vddd gnd bomvar_switch
 xbias iref vbias vb_on vb_off vbuf vdd gnd bomvar_bias
-xoutput cp cn outp outn vbuf vdd gnd bomvar_output
+xoutput cp cn ap an vbuf vdd gnd bomvar_output
+xfine ap an fp fn fine_en[4] fine_en[3] fine_en[2] fine_en[1] fine_en[0] vddd gnd bomvar_fine
+xcoil fp fn outp outn gnd bomvar_outcoil
+* The fine stage's lines, not drawn yet: an estimate of 5 fF a side at its input (from the
+* step-up's spirals) and at its output (to the coil's), until the whole macro is drawn.
+cwap ap gnd 5f
+cwan an gnd 5f
+cwfp fp gnd 5f
+cwfn fn gnd 5f
 .ends bomvar

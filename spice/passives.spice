@@ -67,7 +67,7 @@ rqn en gnd {w0 * le / (1 / q - rdc / (w0 * le))}
 * the vdd end is AC ground).
 .subckt bomvar_load_spiral cp cn vdd gnd
 .param w0 = {2 * 3.14159265 * 24e9}
-.param lload = {129p * spiral_scale} q = 10 rdc = 0.5 csp = {9.3f * spiral_scale}
+.param lload = {128p * spiral_scale} q = 10 rdc = 0.5 csp = {9.3f * spiral_scale}
 llp vdd mp {lload}
 rdcp mp cp {rdc}
 rqp vdd cp {w0 * lload / (1 / q - rdc / (w0 * lload))}
@@ -81,8 +81,10 @@ csn cn gnd {csp}
 * Load pair: the spirals resonate the collector line (the drawn core's extracted line, the
 * compensation junctions, the cascodes, the buffer and the spirals' own csp) near 24 GHz,
 * centred so that the corners' S21 at 24 GHz is about even (the peak moves from slow_hot to
-* fast_cold by about 10 %): 129 pH on the line as drawn with its shields and 20 um plates
-* (about 280 fF at tt with the output's input, unit bench). No resistor beside them: the spirals' own Q = 10 loss, Q / (omega C)
+* fast_cold by about 10 %): 128 pH on the line as drawn with its shields and 20 um plates
+* (about 280 fF at tt with the output's input, unit bench), a step below the 129 pH set before
+* the fine stage so that its loss leaves S21 with every spiral 10 % high about as much margin
+* as NF with them 10 % low (design failures, 58). No resistor beside them: the spirals' own Q = 10 loss, Q / (omega C)
 * at resonance, already sets the tank's R, and an rppd in parallel (300 ohm before) cost 3.5 dB
 * of S21 and 0.5 dB of NF at slow_hot once the drawn line had added its capacitance
 * (design failures, 35); the phase row keeps its margin at the higher R.
@@ -90,12 +92,13 @@ csn cn gnd {csp}
 xsp cp cn vdd gnd bomvar_load_spiral
 .ends bomvar_load
 
-* Output step-up's series spirals: with the buffer's shunt MIMs at the pins (xschem/
-* bomvar_buffer.sch, CSP and CSN) they take the follower's 26 to 52 ohm a side (after its DC
-* block) up to the 50 ohm a side of the 100 ohm output, an L-section: 200 pH (30 ohm at
-* 24 GHz) in series and the 6.4 um MIMs (about 65 fF) in shunt, set on the drawn buffer for the
-* least of the worst S22 over the corners, slow_hot against fast_cold (design failures, 54).
-* op and on are the DC blocks' far plates; the spirals' own C sits half at each end.
+* Output step-up's series spirals: with the fine stage's input capacitance in shunt (its bridge
+* fingers, about 70 fF a side; xschem/bomvar_fine.sch) they take the follower's 26 to 52 ohm a
+* side (after its DC block) up to the 50 ohm a side of the 100 ohm output, an L-section: 200 pH
+* (30 ohm at 24 GHz) in series, set on the drawn buffer for the least of the worst S22 over the
+* corners (design failures, 54; the buffer's own 6.4 um shunt MIMs went when the stage's
+* capacitance took their place, 58). op and on are the DC blocks' far plates; outp and outn
+* here are the stage's inputs; the spirals' own C sits half at each end.
 .subckt bomvar_stepup op on outp outn gnd
 .param w0 = {2 * 3.14159265 * 24e9}
 .param lsu = {200p * spiral_scale} q = 10 rdc = 0.3 csu = {5f * spiral_scale}
@@ -110,3 +113,22 @@ rqn on outn {w0 * lsu / (1 / q - rdc / (w0 * lsu))}
 con on gnd {csu}
 cnn outn gnd {csu}
 .ends bomvar_stepup
+
+* Output coil: a series spiral a side between the fine stage's DC blocks and the pins, 150 pH
+* (23 ohm at 24 GHz, about 0.25 dB of loss at Q = 10): with the stage's own capacitance at its
+* output (its bridge fingers, about 70 fF a side) a low-pass half-section to 50 ohm a side, so
+* that the pins see 100 ohm (the s22 and word_s22 rows; bomvar design, 12).
+.subckt bomvar_outcoil fp fn outp outn gnd
+.param w0 = {2 * 3.14159265 * 24e9}
+.param lco = {150p * spiral_scale} q = 10 rdc = 0.3 cco = {5f * spiral_scale}
+llp fp mp {lco}
+rdcp mp outp {rdc}
+rqp fp outp {w0 * lco / (1 / q - rdc / (w0 * lco))}
+cfp fp gnd {cco}
+cpp outp gnd {cco}
+lln fn mn {lco}
+rdcn mn outn {rdc}
+rqn fn outn {w0 * lco / (1 / q - rdc / (w0 * lco))}
+cfn fn gnd {cco}
+cnn outn gnd {cco}
+.ends bomvar_outcoil

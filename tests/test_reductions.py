@@ -265,3 +265,39 @@ def test_spirals_flag_refused_but_for_noise(what, folder):
     res = reduce_cli(what, "--spirals", "--dir", os.path.join(CASES, folder))
     assert res.returncode == 1
     assert "--spirals" in res.stderr
+
+
+def test_word_known():
+    """The 36 settings' figures: F5 2.3 to 2.7, steps 0.3 to 0.7 within codes and at the
+    joins, a phase spread of 3.5 deg (setting 20's dip stays inside), S11 and S22 maxima."""
+    f = figures(reduce_cli("word", "--dir", os.path.join(CASES, "word_known")))
+    expected = {"fine_step_min_db": 0.3, "fine_step_max_db": 0.7, "fine_total_min_db": 2.3,
+                "fine_total_max_db": 2.7, "word_step_min_db": 0.3, "word_step_max_db": 0.7,
+                "word_phase_spread_deg": 3.5, "word_s11_max_db": -8.5, "word_s22_max_db": -11.0}
+    assert set(f) == set(expected)
+    for name, value in expected.items():
+        assert f[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_word_summary_is_a_line_a_setting_and_the_rows_figures():
+    res = reduce_cli("word", "--summary", "--dir", os.path.join(CASES, "word_known"))
+    assert res.returncode == 0, res.stderr
+    lines = res.stdout.splitlines()
+    assert lines[0].split()[:3] == ["setting", "code", "fine"]
+    table = lines[1:37]
+    assert [int(ln.split()[0]) for ln in table] == list(range(36))
+    assert float(table[20].split()[4]) == pytest.approx(0.5, abs=1e-3)    # the phase's dip
+    assert float(table[17].split()[-1]) == pytest.approx(0.3, abs=1e-3)   # code 2's join
+    assert table[35].split()[-1] == "-"
+    assert len(lines) == 37 + 9
+
+
+def test_word_refuses_a_missing_setting(tmp_path):
+    src = os.path.join(CASES, "word_known")
+    for name in os.listdir(src):
+        if name != "word_c3_f4.txt":
+            shutil.copy(os.path.join(src, name), tmp_path / name)
+    res = reduce_cli("word", "--dir", str(tmp_path))
+    assert res.returncode == 1
+    assert "word_c3_f4.txt" in res.stderr
+    assert res.stdout == ""

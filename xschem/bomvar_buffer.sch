@@ -9,12 +9,10 @@ bomvar: the output buffer (differential emitter follower)
 ------------------------------------------------------------
 bomvar_buffer: differential emitter follower, 1.5 mA a side (the specification's current),
 into the floating 100 ohm output through MIM DC blocks, so no port can pull the emitters at DC.
-The DC blocks' far plates (op, on) land on the series spirals of the output's step-up to 100 ohm
-(bomvar_stepup, spice/passives.spice); its shunt MIMs are here, at the output pins.} -200 -420 0 0 0.3 0.3 {}
+The DC blocks' far plates (op, on), the cell's outputs, land on the series spirals of the output's
+step-up to 100 ohm (bomvar_stepup, spice/passives.spice), whose shunt C is the fine stage's input.} -200 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=cp}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=cn}
-C {iopin.sym} -300 -240 0 0 {name=p3 lab=outp}
-C {iopin.sym} -300 -210 0 0 {name=p4 lab=outn}
 C {opin.sym} -300 -90 0 0 {name=p8 lab=op}
 C {opin.sym} -300 -60 0 0 {name=p9 lab=on}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=vbuf}
@@ -65,13 +63,3 @@ C {sg13g2_pr/cap_cmim.sym} 500 280 0 0 {name=CBN model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 500 250 2 0 {name=l23 lab=fn}
 C {lab_pin.sym} 500 310 2 0 {name=l24 lab=on}
 T {as CBP} 560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CSP model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -230 2 0 {name=l25 lab=outp}
-C {lab_pin.sym} 900 -170 2 0 {name=l26 lab=gnd}
-T {step-up shunt, 6.4 um square, about 65 fF: with the
-series spiral it takes the follower's 26 to 52 ohm a side
-up to 50 (bomvar design, 5)} 960 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CSN model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 2 0 {name=l29 lab=outn}
-C {lab_pin.sym} 900 30 2 0 {name=l30 lab=gnd}
-T {as CSP} 960 -10 0 0 0.2 0.2 {}

@@ -17,12 +17,6 @@ T {cp} -95 -5 0 0 0.2 0.2 {}
 L 4 -100 20 -120 20 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=cn dir=in}
 T {cn} -95 15 0 0 0.2 0.2 {}
-L 4 100 0 120 0 {}
-B 5 117.5 -2.5 122.5 2.5 {name=outp dir=inout}
-T {outp} 95 -5 0 1 0.2 0.2 {}
-L 4 100 20 120 20 {}
-B 5 117.5 17.5 122.5 22.5 {name=outn dir=inout}
-T {outn} 95 15 0 1 0.2 0.2 {}
 L 4 -100 40 -120 40 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=op dir=out}
 T {op} -95 35 0 0 0.2 0.2 {}

@@ -14,9 +14,10 @@
 .include front_dc.inc
 xbias irefp vbias vb_on vb_off vbuf vdd 0 bomvar_bias
 ivb vbias 0 dc {ivb}
-* op and on, the DC blocks' far plates, straight onto the outputs: the step-up's series spirals
-* are a short at DC, its shunt MIMs open
-xbuf cp cn outp outn outp outn vbuf vdd 0 bomvar_buffer_dc
+* op and on, the DC blocks' far plates and the cell's outputs, into the 100 ohm load: the
+* step-up's series spirals are a short at DC, and the fine stage, matched, loads the buffer with
+* the same 100 ohm
+xbuf cp cn outp outn vbuf vdd 0 bomvar_buffer_dc
 vdif dif 0 dc 0
 ecp cp 0 vol = 'vcp_dc + 0.5 * v(dif)'
 ecn cn 0 vol = 'vcn_dc - 0.5 * v(dif)'

@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
 * bomvar: model bench, block run 2: the buffer into 100 ohm, driven at cp and cn
 * ------------------------------------------------------------------------------
-* The buffer cell and its step-up (bomvar_output) with its sinks biased by the bias cell (fed as on the chip, benches/feed.inc),
+* The buffer cell and its step-up (bomvar_output), the fine stage at fine 0 and the output coil,
+* as at the top level, with the buffer's sinks biased by the bias cell (fed as on the chip, benches/feed.inc),
 * its inputs driven by ideal sources at the front's DC levels and vbias loaded by the input
 * pair's draw, as in the macro (front_dc.inc: from the front's operating point; before the
 * front has run, vdd and no draw), its outputs into a floating 100 ohm. Two .ac points at
@@ -16,7 +17,9 @@
 .include front_dc.inc
 xbias irefp vbias vb_on vb_off vbufb vdd 0 bomvar_bias
 vibuf vbufb vbuf 0
-xbuf cp cn outp outn vbuf vdd 0 bomvar_output
+xbuf cp cn ap an vbuf vdd 0 bomvar_output
+xfine ap an fp fn f4 f3 f2 f1 f0 vddd 0 bomvar_fine
+xcoil fp fn outp outn 0 bomvar_outcoil
 ivb vbias 0 dc {ivb}
 vcp cp 0 dc {vcp_dc} ac 1
 vcn cn 0 dc {vcn_dc} ac 0

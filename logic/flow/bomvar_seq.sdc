@@ -16,14 +16,15 @@ set_timing_derate -late 1.05
 
 # The chip's logic drives the inputs through a buf_4; the outputs drive the switch cell's
 # level-shifter inputs (two sg13_hv gates) and the wire to them, or the chip's logic.
-set data_in [get_ports {strobe code[*]}]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n strobe code[*]}]
+set data_in [get_ports {strobe code[*] fine[*]}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n strobe code[*] fine[*]}]
 set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
 
 # Port budgets against the registers' mean clock arrival ('-clock clk' before the tree):
-# strobe and code come from the chip's registers on the same clock, 2 ns late at most;
-# busy and code_err go back to them, and the enables to the switch cell, with 2 ns left.
+# strobe, code and fine come from the chip's registers on the same clock, 2 ns late at most;
+# busy and code_err go back to them, and the enables to the switch cell and the fine stage,
+# with 2 ns left.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 2.0 $data_in

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # bomvar: the reduction command line: figures as name = number
 # ------------------------------------------------------------------------------
-"""Command line: python3 python/reduce.py codes|noise|steps|stability|kick|spirals [--dir DIR]
+"""Command line: python3 python/reduce.py codes|noise|steps|stability|kick|spirals|word [--dir DIR]
 [--table] [--spirals]
 
 Prints one figure a line, ``name = number``, on stdout, and nothing else there
@@ -46,18 +46,19 @@ def build_parser():
     p = argparse.ArgumentParser(
         prog="reduce.py",
         description="Reduce bomvar bench output (ngspice wrdata) to figures.")
-    p.add_argument("what", choices=["codes", "noise", "steps", "stability", "kick", "spirals"],
+    p.add_argument("what", choices=["codes", "noise", "steps", "stability", "kick", "spirals", "word"],
                    help="codes: codes_c0..5.txt; noise: noise.txt; spirals: codes_llo_c0..5.txt "
                         "and codes_lhi_c0..5.txt; "
                         "steps: steps_c0..5.txt; stability: stab_c0..5_*.txt; "
-                        "kick: kick_c0..5_t0..2.txt (stability.KICK_CASES)")
+                        "kick: kick_c0..5_t0..2.txt (stability.KICK_CASES); "
+                        "word: word_c0..5_f0..5.txt")
     p.add_argument("--dir", default=None,
                    help="run folder (default $SIGNOFF_DIR, else the current folder)")
     p.add_argument("--table", action="store_true",
                    help="also print a human table as '#' lines")
     p.add_argument("--summary", action="store_true",
-                   help="codes: the table, one line a code, then only the rows' figures "
-                        "(make codes)")
+                   help="codes, word: the table, one line a code or setting, then only the "
+                        "rows' figures (make codes, make word)")
     p.add_argument("--spirals", action="store_true",
                    help="noise: also the spirals' tolerance runs (noise_llo.txt, "
                         "noise_lhi.txt), figures nf_db_llo and nf_db_lhi")
@@ -91,6 +92,9 @@ def main(argv=None) -> int:
         elif args.what == "kick":
             fig, table = stability.reduce_kick(folder)
             lines = stability.kick_table_lines(table)
+        elif args.what == "word":
+            fig, table = figures.reduce_word(folder)
+            lines = figures.word_table_lines(table)
         elif args.what == "spirals":
             fig, lines = figures.reduce_spirals("codes", folder), []
         else:
@@ -106,11 +110,11 @@ def main(argv=None) -> int:
         print(f"{prog}: error: {exc}", file=sys.stderr)
         return 1
     if args.summary:
-        if args.what != "codes":
-            print(f"{prog}: error: --summary applies to codes alone", file=sys.stderr)
+        rows = {"codes": figures.CODES_ROW_FIGURES, "word": figures.WORD_ROW_FIGURES}
+        if args.what not in rows:
+            print(f"{prog}: error: --summary applies to codes and word alone", file=sys.stderr)
             return 1
-        out = [ln[2:] for ln in lines] + [format_figure(k, fig[k])
-                                          for k in figures.CODES_ROW_FIGURES]
+        out = [ln[2:] for ln in lines] + [format_figure(k, fig[k]) for k in rows[args.what]]
     elif args.table:
         out = lines + out
     sys.stdout.write("\n".join(out) + "\n")

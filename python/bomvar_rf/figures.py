@@ -23,6 +23,12 @@ noise   noise.txt, .noise at 24 GHz, source Rs and terminations noiseless
         F = 1 + inoise^2 / (4 k T0 Rs), T0 = 290 K  -> nf_db = 10 log10 F
 steps   steps_c0.txt .. steps_c5.txt, .ac at 24 GHz, complex vd = v(outp) - v(outn)
         step_k_db = 20 log10 |vd_(k-1) / vd_k|,  k = 1..5
+word    word_cK_fJ.txt (code K, fine J, 0..5 each), two-port as codes; setting g = 6 K + J
+        s21_db_g, all at 24 GHz; fine steps within a code (J to J+1)
+        -> fine_step_min_db, fine_step_max_db; the fine total F5 of each code (J 0 to 5)
+        -> fine_total_min_db, fine_total_max_db; every word step g to g+1
+        -> word_step_min_db, word_step_max_db; the phase relative to g = 0, unwrapped over
+        g -> word_phase_spread_deg; word_s11_max_db, word_s22_max_db over the 36
 
 The phase unwrap: each code's phase relative to code 0 is first taken in
 (-180, 180], then walked from code 0 to code 5 so that no step between
@@ -181,6 +187,74 @@ def codes_table_lines(table):
         step = f"{_t(g - table[i + 1][1]):17.3f}" if i + 1 < len(table) else f"{'-':>17s}"
         lines.append(f"# {k:4d} {_t(g):8.3f} {_t(ph):11.3f} {_t(r):8.3f} {_t(r2):8.3f} {step} "
                      f"{_t(lo):15.3f} {_t(hi):15.3f}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# word
+
+N_FINE = 6
+WORD_ROW_FIGURES = ("fine_step_min_db", "fine_step_max_db", "fine_total_min_db",
+                    "fine_total_max_db", "word_step_min_db", "word_step_max_db",
+                    "word_phase_spread_deg", "word_s11_max_db", "word_s22_max_db")
+
+
+def word_path(folder, k, j):
+    return os.path.join(folder, f"word_c{k}_f{j}.txt")
+
+
+def reduce_word(folder):
+    """word_c0_f0.txt .. word_c5_f5.txt -> (figures, table rows).
+
+    Table rows: (setting, code, fine, s21_db, phase_deg, s11_db, s22_db), in setting order."""
+    s21, s11, s22, where = [], [], [], []
+    for k in range(N_CODES):
+        for j in range(N_FINE):
+            path = word_path(folder, k, j)
+            net = load_code_network(path)
+            check_not_swapped(net, F0, path=path)
+            s = s_at(net, F0, path=path)
+            if s[1, 0] == 0:
+                raise ReduceError(path, "S21 is exactly zero at 24 GHz: no signal path")
+            for name, value in (("S11", s[0, 0]), ("S22", s[1, 1])):
+                if value == 0:
+                    raise ReduceError(path, f"{name} is exactly zero at 24 GHz: its dB "
+                                            f"figure would be -inf")
+            s21.append(s[1, 0])
+            s11.append(s[0, 0])
+            s22.append(s[1, 1])
+            where.append((k, j))
+    g = np.array([db20(x) for x in s21])
+    ph = relative_phase_deg(s21)
+    r = [db20(x) for x in s11]
+    r2 = [db20(x) for x in s22]
+    by_code = g.reshape(N_CODES, N_FINE)
+    fine_steps = (by_code[:, :-1] - by_code[:, 1:]).ravel()
+    totals = by_code[:, 0] - by_code[:, -1]
+    word_steps = step_db(g)
+    fig = {
+        "fine_step_min_db": float(fine_steps.min()),
+        "fine_step_max_db": float(fine_steps.max()),
+        "fine_total_min_db": float(totals.min()),
+        "fine_total_max_db": float(totals.max()),
+        "word_step_min_db": float(word_steps.min()),
+        "word_step_max_db": float(word_steps.max()),
+        "word_phase_spread_deg": float(ph.max() - ph.min()),
+        "word_s11_max_db": max(r),
+        "word_s22_max_db": max(r2),
+    }
+    table = [(i, k, j, float(g[i]), float(ph[i]), r[i], r2[i]) for i, (k, j) in enumerate(where)]
+    return fig, table
+
+
+def word_table_lines(table):
+    """One '#' line a setting: S21, phase relative to setting 0, S11, S22 and the step to
+    the next setting."""
+    lines = ["# setting code fine   S21 dB   phase deg   S11 dB   S22 dB   step to next dB"]
+    for i, (n, k, j, g, ph, r, r2) in enumerate(table):
+        step = f"{_t(g - table[i + 1][3]):17.3f}" if i + 1 < len(table) else f"{'-':>17s}"
+        lines.append(f"# {n:7d} {k:4d} {j:4d} {_t(g):8.3f} {_t(ph):11.3f} {_t(r):8.3f} "
+                     f"{_t(r2):8.3f} {step}")
     return lines
 
 

@@ -63,6 +63,11 @@ WALK_S21_DEG = [30.0, 90.0, 150.0, -160.0, -140.0, -130.0]
 # steps_known: the design's nominal steps (bomvar design, 1).
 STEPS_VD_DB = [8.0, 5.08, 1.98, -0.94, -4.04, -6.96]
 STEPS_VD_DEG = [170.0, -175.0, 160.0, 179.0, -179.0, 0.0]
+# word_known: coarse codes 3.0 dB apart, fine steps 0.5 dB but 0.7 (code 2, fine 2 to 3) and
+# 0.3 (code 4, fine 4 to 5), so F5 is 2.5 except 2.7 (code 2) and 2.3 (code 4); the phase walks
+# 0.1 deg a setting but -1.5 deg at setting 20; S11 -20 dB but -8.5 at setting 7; S22 -15 dB but
+# -11.0 at setting 33.
+WORD_FINE = {2: [0.5, 0.5, 0.7, 0.5, 0.5], 4: [0.5, 0.5, 0.5, 0.5, 0.3]}
 # noise_known: NF = 4.000 dB with Rs = 50 ohm.
 NF_KNOWN_DB = 4.0
 
@@ -76,6 +81,14 @@ def good_cases():
         vd = polar(STEPS_VD_DB[k], STEPS_VD_DEG[k])
         write(f"steps_known/steps_c{k}.txt",
               header(["frequency", "vd", "vd"]) + row([24e9, vd.real, vd.imag]))
+    for k in range(6):
+        steps = WORD_FINE.get(k, [0.5] * 5)
+        for j in range(6):
+            g = 12.0 - 3.0 * k - sum(steps[:j])
+            n = 6 * k + j
+            write(f"word_known/word_c{k}_f{j}.txt",
+                  sp_file(g, 100.0 + 0.1 * n - (1.5 if n == 20 else 0.0),
+                          -8.5 if n == 7 else -20.0, s22_db=-11.0 if n == 33 else -15.0))
     inoise = math.sqrt((10 ** (NF_KNOWN_DB / 10) - 1) * 4 * K_BOLTZMANN * 290.0 * 50.0)
     write("noise_known/noise.txt",
           header(["frequency", "inoise_spectrum", "onoise_spectrum"])

@@ -1,0 +1,46 @@
+* ------------------------------------------------------------------------------
+* bomvar: fine bench: the fine stage alone, its input reflection in each setting
+* ------------------------------------------------------------------------------
+* The fine stage (bomvar_fine) and the output coil (bomvar_outcoil) as at the top level, driven
+* at the stage's inputs ap and an by a floating 100 ohm port (port 1, where the buffer's step-up
+* sees it) and loaded at the pins by another (port 2); fine 0 to 5 at 23, 24 and 25 GHz, into
+* fine_fJ.txt. fine_match is the largest |S11(fine J) - S11(fine 0)| over J and the three
+* frequencies: the change the step-up's source sees between settings (the review of the later
+* work, H2); fine_loss_db the stage's and coil's insertion loss at fine 0, 24 GHz.
+.include ../spice/passives.spice
+.param vddd = 1.2 fine = 0
+vddd vddd 0 {vddd}
+vf4 f4 0 {vddd * (fine > 4)}
+vf3 f3 0 {vddd * (fine > 3)}
+vf2 f2 0 {vddd * (fine > 2)}
+vf1 f1 0 {vddd * (fine > 1)}
+vf0 f0 0 {vddd * (fine > 0)}
+xfine ap an fp fn f4 f3 f2 f1 f0 vddd 0 bomvar_fine
+xcoil fp fn outp outn 0 bomvar_outcoil
+v1 ap an dc 0 ac 1 portnum 1 z0 100
+v2 outp outn dc 0 ac 0 portnum 2 z0 100
+* DC references for the floating ports
+r1 ap 0 1meg
+r2 an 0 1meg
+r3 outp 0 1meg
+r4 outn 0 1meg
+.control
+set wr_singlescale
+set wr_vecnames
+let match = 0
+foreach j 0 1 2 3 4 5
+  alterparam fine = $j
+  reset
+  sp lin 3 23e9 25e9
+  wrdata fine_f{$j}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  let d = vecmax(abs(s_1_1 - sp1.s_1_1))
+  if d gt const.match
+    let const.match = d
+  end
+end
+let fine_match = const.match
+let fine_loss_db = -db(sp1.s_2_1[1])
+echo "fine_match = $&fine_match"
+echo "fine_loss_db = $&fine_loss_db"
+.endc
+.end

@@ -19,8 +19,8 @@ The design, its budgets and the reasons for its sizes are in bomvar design (doc/
 The macro's blocks and its signal path:
 
 ```
-                 vdd -- load L (Q=10) -----+-- cp -------- [bomvar_buffer] -- MIM -- L (step-up) --+-- outp
-                                           |                                            MIM to gnd  > 100 ohm diff
+                 vdd -- load L (Q=10) -----+-- cp -- [bomvar_buffer] -- MIM -- L (step-up) --+-- [bomvar_fine] -- MIM -- L (coil) -- outp
+                                           |                                   0 to 2.5 dB, fine_en[4:0]     > 100 ohm diff
  rfin -- C --[balun]-- inp -- 28 input units -- xp -- 28 x R_u -- signal cascode -- cp  (cn, outn alike)
  50 ohm      (Q=10)     ^        |                             \- dump cascode --- vdd
                   ct: vbias,     Le (Q=10)          segments of 8 6 4 3 2 units + 5 fixed
@@ -38,8 +38,10 @@ The blocks and where each is held:
 | input stage and steering array | bomvar_core (xschem; drawn by layout/bomvar_core.py) | 2 x 28 npn13G2 input units, a poly ballast, a signal and a dump cascode and a compensation junction per unit, dummies; common-centroid |
 | cascode switches | bomvar_switch (xschem) | level shifters vddd to vdd and sg13_hv PMOS selectors; a dump base is on whenever its signal base is off, vddd absent too |
 | bias | bomvar_bias (xschem) | iref mirror: input bias, vb_on and vb_off with reservoirs, the buffer's sink bias |
-| output buffer | bomvar_buffer (xschem, drawn) | differential emitter followers, 1.5 mA a side, MIM DC blocks, the step-up's shunt MIMs at the pins |
-| output step-up | bomvar_stepup (spice/passives.spice) | a 200 pH series spiral a side (Q = 10, lumped) from each DC block to its pin: with the shunt MIMs, the followers' 26 to 52 ohm a side up to the 100 ohm output |
+| output buffer | bomvar_buffer (xschem, drawn) | differential emitter followers, 1.5 mA a side, MIM DC blocks |
+| output step-up | bomvar_stepup (spice/passives.spice) | a 200 pH series spiral a side (Q = 10, lumped) from each DC block to the fine stage: with the stage's input capacitance, the followers' 26 to 52 ohm a side up to 100 ohm differential |
+| fine gain stage | bomvar_fine (xschem) | a switched bridged-T a side, 0 to 2.5 dB in 0.5 dB steps, matched to 100 ohm in every setting; MIM DC blocks at its outputs |
+| output coil | bomvar_outcoil (spice/passives.spice) | a 150 pH series spiral a side (Q = 10, lumped) from the stage's DC blocks to the pins |
 | passives | spice/passives.spice | balun with centre tap, Le pair, load spirals; lumped, Q = 10, not drawn |
 | top level | spice/bomvar.spice | the above, wired |
 | sequencer | logic/bomvar_seq.sv | synthesisable SystemVerilog, 100 MHz at vddd |
@@ -57,6 +59,7 @@ The macro's ports (spice/bomvar.spice):
 | gnd | supply | ground |
 | iref | in | reference current, 180 uA, from the chip's PMOS mirror at vdd; the pin sits about one Vbe above gnd |
 | sig_en[4:0], dump_en[4:0] | in, vddd levels | per segment: signal path on, dump path on; driven by the sequencer |
+| fine_en[4:0] | in, vddd levels | the fine gain setting, thermometer-coded: fine_en[k] = 1 for fine > k; all 0 is full gain; driven by the sequencer |
 
 The sequencer's ports (logic/bomvar_seq.sv; parameter OVERLAP, 3 cycles):
 
@@ -64,11 +67,12 @@ The sequencer's ports (logic/bomvar_seq.sv; parameter OVERLAP, 3 cycles):
 |---|---|---|
 | clk | in | 100 MHz clock |
 | rst_n | in | asynchronous reset, active low, released through a two-flop synchroniser |
-| strobe | in | chirp-boundary strobe: the code is taken on a rising clock edge with strobe high |
+| strobe | in | chirp-boundary strobe: the word (code and fine) is taken on a rising clock edge with strobe high |
 | code[2:0] | in | gain code: 0 = maximum gain, 5 = minimum; 6 and 7 are refused |
-| sig_en[4:0], dump_en[4:0] | out | to the macro's pins of the same names |
-| busy | out | high from a change's first make to its last break |
-| code_err | out | high after a refused code, until the next valid strobe |
+| fine[2:0] | in | fine setting: 0 to 5, 0.5 dB steps within the code; 6 and 7 are refused |
+| sig_en[4:0], dump_en[4:0], fine_en[4:0] | out | to the macro's pins of the same names |
+| busy | out | high from a change's first make to its last break (and one edge more when a fine setting strobed during the change is left to move) |
+| code_err | out | high after a refused code or fine setting, until the next valid strobe |
 
 One bit map holds for sig_en, dump_en and the base nets sb and db; code k (0 = maximum gain)
 puts bits 0 to k-1 on the dump path:
@@ -84,6 +88,11 @@ puts bits 0 to k-1 on the dump path:
 
 The units on the signal path are then 28, 20, 14, 10, 7 and 5 for codes 0 to 5. Reset and
 power-up give code 5; for every bit, sig_en[i] | dump_en[i] holds at every clock cycle.
+
+The fine gain word: fine (0 to 5) takes 0.5 dB steps within each code's 3 dB, fine_en[k] = 1
+for fine > k; the gain setting g = 6 code + fine runs from 0 (maximum gain) to 35, nominally
+-0.5 g dB from g = 0. `make word CORNER=...` prints the 36 settings' S21, phase, S11 and S22
+at a corner.
 
 ## 4. Supplies and operating range
 
@@ -232,12 +241,11 @@ The drawn core (input units, ballasts, cascode pairs, compensation, bypass MIMs 
 dummy at each end) at an 11.6 um pitch, common-centroid, the P and N rows mirrored, each
 unit's signal and dump device side by side and wired alike, a grounded TopMetal1 shield
 between each collector line and its emitter line. The drawn buffer (followers, sinks, base
-stoppers, DC blocks and the step-up's shunt MIMs, P and N mirrored about its axis) is
-76.1 x 62.0 um, 4,718 um2. DRC and LVS of both: signoff/core.toml and signoff/buffer.toml
+stoppers and DC blocks, P and N mirrored about its axis) is 68.3 x 62.0 um, 4,235 um2. DRC and LVS of both: signoff/core.toml and signoff/buffer.toml
 (results below from the CI run named in section 5); every bench of the macro simulates both
 capacitance-only extractions, with the series R and L of their lines from their drawn length
 and width. The switch and bias cells, the lines between the cells and the passives are not
-drawn. Figure 3 is the core's picture, drawn by `make layout PNG=doc/layout.png` (also
+drawn, nor is the fine gain stage (a schematic). Figure 3 is the core's picture, drawn by `make layout PNG=doc/layout.png` (also
 made by `make plots`).
 
 ![Figure 3: the drawn core](layout.png)
@@ -250,7 +258,8 @@ What is not met or not built is listed in signoff/pending, which `make test` pri
 |---|---|
 | input P1dB (stretch row p1db) | unmet at every corner: -25.92 dBm at tt, -23.02 dBm at best (slow_hot), -25.97 dBm at worst (fast_cold), in the CI run of the drawn buffer, against -20 dBm. Out of reach by analysis (the design review, R9): the specification's 1.5 mA follower clips at about -9.6 dBm out into 100 ohm, so -20 dBm in would need at most about 10.4 dB of S21 at every corner, below the gain row's 10 dB at the corners with the least gain. The row gates nothing and is not bought by weakening another |
 | direct operating points | every operating point still takes one dynamic gmin stepping: out of reach after three recorded attempts (design failures, 19 and 41), since the kit's npn13G2 model meets a NaN at the first iteration on devices whose Vbe is 0 or reverse, as the compensation junctions are by design. CI stays within its time (section 5) |
-| drawn switch and bias cells, the lines between the cells; a second stage for a finer gain word | not built (later work): those two cells are simulated from their schematics; the line from the core to the buffer is an estimate (10 fF a side) |
+| drawn switch, bias and fine-stage cells, the lines between the cells | not built (later work): those three cells are simulated from their schematics; the line from the core to the buffer is an estimate (10 fF a side), the fine stage's lines 5 fF a side at its input and output |
+| the model's map of the gain word | not built: the Verilog-A model maps the six codes at fine 0; its map of the 36 settings, model_s21 at each and the plot of gain and phase against the setting are not built (the pending list, fine-model) |
 | the collector line's residual within +-0.04 fF a unit at every corner | not met at slow_hot: +0.078 fF; the other corners +0.005 to +0.039 fF (bomvar design, 5; design failures, 52). The phase spread is under 3 deg at every corner with the spirals' tolerance too |
 | every row within a tenth of its margin on a 16 um halo extraction | not met for two figures at slow_hot with the spirals 10 % high, both moving toward their limits' safe side: NF 5.310 to 5.282 dB (0.15 of its margin), S21 11.14 to 11.27 dB (0.12); the other 131 within a tenth, the phase spread 2.19 deg at tt (5.67 on the unshielded drawing) (bomvar design, 5) |
 | CI's CPU at 70 % of the earlier tree's | not met: 183.4 CPU-minutes (user 181.3, sys 2.1) against 185.8 (user 183.8, sys 2.0) for the earlier tree (the signed-off macro with the documents in doc/), the two .ci/run in fresh clones with an empty HOME at the same time on one 8-core machine, 47.6 minutes of wall time each: 98.7 %, not the 70 % aimed at. The steps bench is about half of either (150 mismatch samples, six operating points each, each with its dynamic gmin stepping), the kick bench now 20 % less, the stability bench a further lever (the pending list, ci-cpu) |

@@ -18,9 +18,8 @@ Each block is one leaf cell: an xschem schematic for the transistor-level cells,
 the levels above them, SystemVerilog for the sequencer. The signal path:
 
 ```
-                 vdd -- Lload (Q=10) -------+-- cp ---------- [buffer] -- Cblk -- Lsu --+-- outp
-                                            |                                   Csh to gnd
-                                            |                                      > 100 ohm diff
+                 vdd -- Lload (Q=10) -------+-- cp -- [buffer] -- Cblk -- Lsu --+-- [fine stage] -- Cblk -- Lco -- outp
+                                            |                                   (0 to 2.5 dB, fine_en)      > 100 ohm diff
  rfin --[balun]-- inp -- Q_in (28 units) -- shared node (x)  (cn, outn likewise) -- outn
  50 ohm (Q=10)     ^          |                 |
              ct: bias, R+C    Le (Q=10)      R_u -- node_u --+-- sig cascode  (base sb[i]) -- cp
@@ -37,11 +36,13 @@ The blocks, their cells and what each holds:
 | input stage and steering array (the drawn core) | bomvar_core, bomvar_slice | 2 x 28 input units npn13G2 Nx=1, collectors tied per side; per unit a ballast R_u, a signal and a dump cascode (npn13G2 Nx=1, equal) and a phase-compensation capacitance; dummy units at both ends of each row; one MIM bypass per base net |
 | cascode switches | bomvar_switch | per segment: level shifters vddd to vdd, the signal/dump invariant, two sg13_hv_pmos selectors per base net |
 | bias mirror | bomvar_bias | iref into an npn13G2 reference: the input base bias (balun centre tap), vb_on and vb_off as low-impedance followers, the buffer sinks' bias |
-| output buffer (drawn) | bomvar_buffer | differential emitter follower, 1.5 mA a side, npn13G2 sinks, small base stoppers, MIM DC blocks, and the step-up's shunt MIMs at the output pins |
-| output step-up | bomvar_stepup (spice/passives.spice) | a series spiral a side (200 pH, Q = 10, lumped) from each DC block's far plate (op, on) to the pin: with the shunt MIMs, the follower's 26 to 52 ohm a side up to 50 |
+| output buffer (drawn) | bomvar_buffer | differential emitter follower, 1.5 mA a side, npn13G2 sinks, small base stoppers, MIM DC blocks |
+| output step-up | bomvar_stepup (spice/passives.spice) | a series spiral a side (200 pH, Q = 10, lumped) from each DC block's far plate (op, on) to the fine stage: with the stage's input capacitance in shunt, the follower's 26 to 52 ohm a side up to 50 |
+| fine gain stage | bomvar_fine | a switched bridged-T a side, 0 to 2.5 dB in 0.5 dB steps, matched to 100 ohm differential in every setting; thermometer-coded sg13_lv_nmos fingers, MIM DC blocks at its outputs (section 11) |
+| output coil | bomvar_outcoil (spice/passives.spice) | a series spiral a side (150 pH, Q = 10, lumped) from the stage's DC blocks to the pins: with the stage's output capacitance, a half-section to 50 ohm a side |
 | passives (not drawn) | spice/passives.spice | balun with centre tap, Le pair, load pair; Q = 10 at 24 GHz, with no DC drop beyond a real spiral's |
 | top | spice/bomvar.spice | the cells above, wired; the macro's ports |
-| sequencer | logic/bomvar_seq.sv | latches the code on a strobe; thermometer decode; make-before-break, one segment a slot |
+| sequencer | logic/bomvar_seq.sv | latches the word (code and fine) on a strobe; thermometer decodes; make-before-break, one segment a slot; the fine stage's enables (section 8) |
 
 **Segments.** Unit slices, not weighted devices, so every node of every segment is the same
 per unit. 28 units a side: segments of 8, 6, 4, 3 and 2 units and a fixed share of 5 (weights
@@ -130,6 +131,7 @@ The macro's ports, at the top level (spice/bomvar.spice):
 | gnd | supply | ground |
 | iref | in | reference current from the chip's PMOS mirror at vdd; the pin sits about one Vbe above gnd |
 | sig_en[4:0], dump_en[4:0] | in (vddd) | per segment: signal path on, dump path on (section 3) |
+| fine_en[4:0] | in (vddd) | the fine stage's setting, thermometer-coded: fine_en[k] = 1 for fine > k (section 3); 0 gives the macro's full gain |
 
 The sequencer's ports (logic/bomvar_seq.sv), synchronous to a 100 MHz clock at 1.2 V:
 
@@ -139,9 +141,10 @@ The sequencer's ports (logic/bomvar_seq.sv), synchronous to a 100 MHz clock at 1
 | rst_n | in | asynchronous reset, released through a synchroniser |
 | strobe | in | chirp-boundary strobe: latch code |
 | code[2:0] | in | gain code, 0 = maximum gain, 5 = minimum; 6 and 7 are refused |
-| sig_en[4:0], dump_en[4:0] | out | to the macro's ports of the same names |
+| fine[2:0] | in | fine setting, 0 to 5, 0.5 dB steps within the code; 6 and 7 are refused |
+| sig_en[4:0], dump_en[4:0], fine_en[4:0] | out | to the macro's ports of the same names |
 | busy | out | high while a change is moving segments |
-| code_err | out | high after a refused code, until the next valid strobe |
+| code_err | out | high after a refused code or fine setting, until the next valid strobe |
 
 The benches' port convention: port 1 is rfin at 50 ohm; port 2 is a floating 100 ohm port
 between outp and outn. Two grounded 50 ohm ports would pull the followers at DC, since a
@@ -167,6 +170,11 @@ units on the signal path are then 28, 20, 14, 10, 7 and 5. Reset and power-up gi
 every bit, sig_en[i] | dump_en[i] holds at every cycle, reset included. The sequencer's RTL
 bench writes this map, as the RTL outputs it, into spice/codes.spice, which every SPICE bench
 includes; signoff's rebuilt check compares the committed table with the one the RTL gives.
+
+The fine stage's map: fine_en[k] = 1 for fine > k, k = 0 to 4 (a thermometer code); fine 0 (all
+0) is the macro's full gain, fine 5 (all 1) 2.5 dB less. Bit k turns the bridge finger Bk off
+and the shunt stack S(k+1) on (section 11). The gain setting is g = 6 code + fine, 0 to 35,
+nominally -0.5 g dB from g = 0. The benches set fine by `.param fine` (benches/feed.inc).
 
 ## 4. Budgets
 
@@ -512,7 +520,17 @@ strobed while busy is high (the edge of the final break included) is kept, and i
 from the code the change ends on, the next change starts one edge after that break, with busy
 held high between them. Earlier strobes in the same change are dropped (the last wins).
 
-**Refused codes.** A strobe of code 6 or 7 changes no enable and no pending code; it raises
+**The gain word.** The strobe takes the whole word, code and fine (0 to 5 each). fine_en holds
+the fine setting's thermometer (section 3) and moves once a change: on the edge of the
+change's first make when the code changes (together with that make), on the strobe's own edge
+when only fine changes (no busy cycle: the fine stage has no make-before-break to keep, its
+settings being matched each), and, when the word left pending at a change's last break
+differs from the one reached in fine alone, on the edge after that break, with busy held high
+until it (the review of the later work, H3: a strobe of code 5, fine 3 during a walk to code
+5, fine 0 is taken, not dropped). A pending word whose code differs starts the next change as
+before, and its fine setting moves on that change's first make.
+
+**Refused codes.** A strobe of code or fine 6 or 7 changes no enable and no pending word; it raises
 code_err on its edge, whether busy or not. code_err stays high until the next valid strobe,
 which clears it on its own edge, even one of the code already held (no change then).
 
@@ -533,9 +551,13 @@ their end (valid and refused codes), two strobes in one change (the last wins), 
 after a valid one, refused codes from every code, strobe low, reset asserted after each edge of
 the changes 0 to 5, 5 to 0 and 2 to 3 with a pending code and code_err set, reset asserted
 again one or two edges into a release, and power-up reset with no clock edge; then 30,000
-cycles of seeded random strobes, codes and resets. It writes the final enables of each code
-into the code table (make vectors, spice/codes.spice) and prints failures = N last (row
-logic_failures).
+cycles of seeded random strobes, codes and resets. The word: the model holds the whole word
+(fine_en compared on every cycle like the enables); every word to every word (36 x 36, with
+the length of busy and the fine setting reached), a strobe on each edge of the walk 0 to 5 and
+one past its end of code 5 with fine 1 to 5 (fine alone pending) or of another code with a
+fine setting, fine 6 and 7 refused from every code, and random fine values in the soak. It
+writes the final enables of each code and the fine_en of each fine setting into the code
+table (make vectors, spice/codes.spice) and prints failures = N last (row logic_failures).
 
 **Flow.** logic/flow: the stock ORFS flow ($FLOW_HOME, platform ihp-sg13g2, Yosys through
 read_slang) into the bench's run folder ($SIGNOFF_DIR/flow; build/logic/flow when run from
@@ -545,9 +567,9 @@ make alone), by logic/flow/run.sh (make logic-flow; bench flow):
 |---|---|---|
 | clock | 10 ns, uncertainty 0.2 ns setup, 0.05 ns hold | 100 MHz |
 | derate | 0.95 early, 1.05 late, cells and nets | the specification's 5 % |
-| ports | strobe and code 0 to 2 ns, outputs 2 ns budget, from the registers' mean clock arrival; inputs from a buf_4, 10 fF on each output | the chip's logic on the same clock; the switch cell's shifter inputs |
+| ports | strobe, code and fine 0 to 2 ns, outputs 2 ns budget, from the registers' mean clock arrival; inputs from a buf_4, 10 fF on each output | the chip's logic on the same clock; the switch cell's shifter inputs and the fine stage's inverters |
 | rst_n | asynchronous: 5 ns bound to the synchroniser, no hold check | the synchroniser takes its release |
-| die, core | 130 um square, 95 um core | 3,500 um2 of cells at 40 %, room for a TopMetal1 stripe |
+| die, core | 130 um square, 95 um core | about 5,600 um2 of cells with the gain word's registers, room for a TopMetal1 stripe |
 | corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), both repaired after the tree, 0.1 ns margins | the logic supply's extremes |
 | tree | clusters of 8, buffers 100 um apart | Liberty's fanout limit of 8 |
 | routing | Metal2 to Metal5, tracks on the cells' 0.48 / 0.42 um grid, adjustment 0.3 | |
@@ -561,12 +583,12 @@ GDS (the platform's minimal deck); that DRC's global and 800 um window density r
 this 130 um block: Activ, GatPoly, Metal1 to 5, TopMetal1 and 2) are left out, since only the
 chip's top level with its fill can meet them.
 
-Results (`signoff sim signoff/bomvar.toml flow -j 2`, the same as `make logic-flow`; the stock
-flow with its KLayout DRC 86 to 96 s on 2 threads in four runs on the shared machine, the
-whole bench 90 to 101 s): 265 cells (fillers aside), 3,732 um2; setup slack 4.62 ns slow
-and 4.85 ns fast, both on the rst_n bound (register and port paths 4.82 and 6.57 ns); hold slack 0.32 ns slow and 0.094 ns fast (a strobe input path);
-no routing, antenna, DRC, slew, capacitance or fanout violation; no failure of the routed
-netlist in the logic bench.
+Results (`signoff sim signoff/bomvar.toml flow -j 1`, the same as `make logic-flow`, on the
+sequencer with the gain word): 408 cells (fillers aside), 5,623 um2; setup slack 4.23 ns slow
+and 4.85 ns fast; hold slack 0.29 ns slow and 0.089 ns fast; no routing, antenna, DRC, slew,
+capacitance or fanout violation; no failure of the routed netlist in the logic bench. (The
+sequencer of the code alone: 265 cells, 3,732 um2, setup 4.62 and 4.85 ns, hold 0.32 and
+0.094 ns.)
 
 ## 9. Code-change transient
 
@@ -637,6 +659,15 @@ of one CPU core (fast_hot: 62 s of CPU for `signoff sim signoff/bomvar.toml code
 fast_hot -j 1`, extraction included). With the earlier RTL, which swapped every changing segment
 on one edge, the same bench gave 52.7 mV and 0.473 V at slow_cold (design failures, 47).
 
+**The fine setting in the same run.** The strobes carry the whole word: fine 0, then fine 3
+with code 1 (code and fine together), fine 3 with codes 0 and 5, and a strobe of code 5 with
+fine 1 60 ns into the walk 0 to 5 (fine alone, left pending: the review of the later work,
+H3). The fine stage's enables leave the sequencer through the same drivers; the bench prints
+them as numbers at the third strobe (fine_mask_e3, fine 3's 7) and at the end (fine_mask_end,
+fine 1's 1), the rows codechange_fine_together and codechange_fine_alone. At slow_hot (`signoff
+sim signoff/bomvar.toml codechange --corner slow_hot` on this tree): 7 and 1, settle_ns 236.2,
+rail_dip_mv 12.5, vce_min_v 0.591.
+
 ## 10. Bias loop and start-up
 
 bomvar_bias holds the pin at one Vbe with a helper loop: QH senses the pin, the PMOS mirror
@@ -688,3 +719,88 @@ vdd reaches 0.75 V and 0.8 V at 0.77 ms. Outside CI, with RST made 1000 times lo
 23 Mohm), the ramp still started the cell at four corners, since the mirror pulls the pin up
 until QH conducts, and at slow_cold the transient stopped with a time step too small in QREF
 at 0.75 ms: RST stays, as the DC path that leaves the loop no all-off state.
+
+## 11. Fine gain stage
+
+The later work's second stage: a finer gain word, g = 6 code + fine (0 to 35), each fine step
+0.5 dB within a code's 3 dB, for an array that tapers or calibrates its channels. The stage is
+passive, since 2.5 mW is left of the 22 mW at tt: a switched attenuator between the buffer's
+step-up and the pins, matched to 100 ohm differential in every setting.
+
+**Why one bridged-T and not three bits.** The plan drew three bits of 0.5, 1 and 2 dB in
+cascade, each a bridged-T with a series switch. An sg13_lv_nmos at the least length has about
+640 ohm um of channel resistance at tt and about 0.5 fF/um at its drain and source (a 20 um
+device: 35 ohm and 10.5 fF at tt, 53 ohm at slow_hot): Ron x C is about 0.3 ps. At 24 GHz
+every series switch therefore costs loss and capacitance together: three in cascade, each
+of a few ohm, are several hundred um of device and over 1.5 dB at slow_hot, while the spirals'
+crossing leaves S21 at slow_hot (every spiral 10 % high) only about 1.1 dB above its 10 dB.
+bomvar_fine (xschem/bomvar_fine.sch) has one series bridge a side whose resistance the
+setting chooses:
+
+- arms RA, RB of 50 ohm (rppd 4 um x 0.5 um) from a to m and m to b; the bridge from a to b is
+  six sg13_lv_nmos in parallel, BB always on and B4 .. B0 on for fine <= k; the shunt from mp
+  to mn is six stacks, S0 always on and S1 .. S5 on for fine >= k. Each setting is a matched
+  bridged-T (bridge R x shunt R a side = 50^2): the bridge goes from 4.5 ohm (fine 0, 0.75 dB)
+  to 21.8 ohm (fine 5), the shunt a side from 556 to 115 ohm, in steps sized for 0.479 dB
+  each (the macro around the stage adds about 0.02 dB to each).
+- Both the bridge and the shunt are wholly channel resistance. Ron moves by -17 % (fast_cold)
+  to +39 % (slow_hot) over the corners, but a matched bridged-T's loss is set by the ratio of
+  its bridge to its arms and of its arms to its shunt: with bridge and shunt moving together,
+  the loss of every setting moves only to second order. This holds only where the two move
+  alike, which a device's finger width decides: a 0.5 um single finger moves 18 % more than a
+  2 um finger at slow_cold, a 0.52 um long one 25 % less. So every finger is 2 um wide at
+  0.13 um: the bridge as multi-finger devices, the shunt as stacks of 3 to 5 single 2 um
+  fingers in series (the stacks' Ron ratio to the bridge's moves by 3 % over the corners).
+  With 0.5 um shunt fingers the fine total F5 spread 0.19 dB over the corners; with the
+  stacks it spreads 0.05 dB (design failures, 60).
+- The arms set the match. rsil moves by +-11.5 % over the corners, rppd by +-6.5 % (as drawn
+  here, heads included); with rsil arms the settings' input reflection moved by 0.058 from
+  fine 0 at fast_cold, with rppd by 0.050.
+- Gates through rhigh (about 23 kohm): each gate follows its channel at 24 GHz, so the gate
+  capacitance does not load the line. Each side has its own gate resistors: a gate net
+  shared by a P and an N finger is a virtual ground for the differential signal and loads
+  each side with the whole gate capacitance (design failures, 59).
+- Every channel is held at gnd DC through the arms and RM (rhigh to gnd at m); MIM DC blocks
+  CB (26 um, about 1 pF) at the outputs keep a DC-coupled load off the channels (the review
+  of the later work, H5). The five inverters (the least sizes, at vddd) give the bridge's
+  gates the complements of fine_en.
+
+Its enables are therefore five thermometer bits, fine_en[4:0], one a step, where the plan had
+three binary bits: each step is its own finger pair, monotonic by construction, and the
+sequencer does the decoding (section 8), as it does for the code.
+
+**Its capacitance, absorbed.** The bridge fingers put about 70 fF a side at each of a and b.
+At a it takes the place of the buffer's step-up shunt MIMs (6.4 um, about 65 fF; they are gone
+from the drawn buffer, design failures, 58); at b a series spiral a side to the pin, the
+output coil (bomvar_outcoil, 150 pH, Q = 10, lumped like the others), makes a half-section to
+50 ohm. Without the coil S22 was -6.9 dB at slow_hot, and S21 1.0 dB lower.
+
+**The load retuned.** The stage's loss at fine 0 is about 1.0 to 1.1 dB in the macro (the
+bridged-T's 0.75 dB, the coil's 0.25 dB). With the load at 129 pH, S21 with every spiral
+10 % high at slow_hot came to 10.02 dB; at 128 pH it is 10.23 dB, with NF with them 10 % low
+at slow_hot 5.41 dB (design failures, 58).
+
+**Benches and rows.** The word bench (benches/word.sp) runs the whole macro at each of the 36
+settings, 23, 24 and 25 GHz, ports as in the codes bench; `python/reduce.py word` gives the
+fine steps within each code, the fine total F5 of each code, every step g to g+1 (the joins
+between codes included), the phase spread over the 36 and S11 and S22 over them, each a
+project row at every corner (signoff/bomvar.toml): fine steps 0.5 +- 0.2 dB, F5 2.55 +- 0.1 dB
+(H1), every word step 0.2 to 0.8 dB (so monotonic), phase spread at most 8 deg, S11 at most
+-7 dB, S22 at most -10 dB. The locked rows stay on the six codes at fine 0 (the codes bench).
+The fine bench (benches/fine.sp) drives the stage and the coil alone between 100 ohm ports:
+fine_match, the largest change of its input reflection from fine 0 over the settings and 23 to
+25 GHz (H2, at most 0.05), and its loss at fine 0. `make word CORNER=...` prints the 36
+settings' table. The word is judged from whole-macro runs, not from a cascade of the codes with
+the stage's states (H4): 36 operating points a corner, about 3 CPU-minutes a corner.
+
+**Crossings, run once outside CI.** The fine bench at fast and hot on the low logic supply
+(`signoff sim signoff/bomvar.toml fine --corner fast_hot --at vddd=1.08`): fine_match 0.009,
+loss at fine 0 1.40 dB. The outputs DC-coupled to a load at a 0.8 V common mode (a scratch
+copy of the word bench, code 0 at fine 0 to 5, each pin through 1 kohm to 0.8 V, slow_cold and
+slow_hot): the stage's channels stay at 5 to 7 uV behind its DC blocks, F5 2.515 and 2.532 dB
+(2.514 and 2.555 with the floating port). slow_cold, the slow and cold case, is one of the five
+corners of every row. Nothing missed.
+
+**A planted fault.** tests/faults/fine_shunt_bit_low.patch labels the gate resistor of the
+shunt stack S3 fine_en[1] for fine_en[2]: the steps from fine 1 to 2 and 2 to 3 become about
+0.78 and 0.23 dB, and the fine-step row (fine_step_min) catches it (signoff's fault check).

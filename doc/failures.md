@@ -532,3 +532,45 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     no value at slow_hot). Cause: the two streams in one file, a race that earlier runs won.
     Fix: the bench writes the output to the log and the error stream to log.stderr, and reads
     the printed lines from the output alone.
+
+58. **The fine stage's loss took S21 with every spiral 10 % high under its limit.** Three
+    bits of 0.5, 1 and 2 dB in cascade, each with its own series switch, were set aside by
+    reckoning: at 24 GHz an sg13_lv_nmos's Ron x C of about 0.3 ps makes each series switch
+    cost loss and capacitance together (bomvar design, 11). The first cut of one bridged-T a
+    side, at the top level after the buffer's step-up, gave S21 at code 0 11.20 dB at slow_hot
+    (13.33 without it) and S22 -6.9 dB (the word bench's first form, code 0, fine 0 to 5): the
+    bridge fingers' 70 fF a side sat beside the step-up's 65 fF shunt MIMs at the input and
+    unmatched at the output. Fix: the buffer's shunt MIMs removed (the stage's input
+    capacitance takes their place), a 150 pH output coil a side, the bridge at 4.5 ohm at
+    fine 0: S21 12.32 dB at slow_hot, S22 -15.7 dB. Tried: the stage before the step-up, at
+    the DC blocks (S21 at slow_hot 11.69 to 11.93 dB, S22 -6.7 to -9.9 dB with the step-up
+    at 120 to 250 pH); bridges of 2.5 to 6 ohm (S21 at slow_hot 11.79 to 12.27 dB, no better);
+    half the shunt at fine 0 (0.04 dB). S21 with every spiral 10 % high at slow_hot was then
+    10.02 dB; the load went from 129 to 128 pH (10.23 dB there, NF with them 10 % low 5.41 dB
+    at slow_hot; at 127 pH 10.44 and 5.44 dB). `signoff sim signoff/bomvar.toml spirals noise
+    --corner slow_hot` for each.
+
+59. **A gate net shared by the P and N halves loaded each side with its whole gate
+    capacitance.** The fine stage's first deck fed each finger pair's gates (P and N) from one
+    resistor: S11 -1.5 dB and 6.9 dB of loss at fine 0 (the stage alone between 100 ohm ports,
+    tt). Cause: for the differential signal the shared gate net is a virtual ground, so each
+    side's gate capacitance, about 0.5 fF/um of the 200 um a side, went to ground. Fix: every
+    finger has its own gate resistor on each side (S11 -6.3 dB with the capacitance then left,
+    which the step-up and the output coil absorb).
+
+60. **The fine total spread 0.19 dB over the corners with narrow shunt fingers.** The shunt
+    fingers were first single devices 0.44 to 0.57 um wide at 0.13 um: F5 at code 0 came to
+    2.446 dB at slow_cold and 2.640 at fast_cold (bridge fingers 4 um wide), over the 2.55 +-
+    0.1 dB row at slow_cold. Cause: the design rests on bridge and shunt moving together over
+    the corners, and a narrow finger's Ron moves 9 % more than a wide one's at slow_cold and
+    5 % less at fast_cold (W 0.5 um against 100 um at 0.13 um, op at 10 uA; a 0.52 um long
+    finger moves 25 % less). Fix: every finger 2 um wide, the shunt as stacks of 3 to 5 single
+    2 um fingers in series: F5 2.51 to 2.56 dB over the five corners.
+
+61. **The settings' input reflection moved by 0.058 at fast_cold.** The fine bench's
+    fine_match (the largest change of the stage's input reflection from fine 0, 23 to 25 GHz)
+    was 0.058 at fast_cold with rsil arms, over the 0.05 of H2; the change's real part followed
+    the arms' corner (+0.022 at slow_hot, -0.040 at fast_cold at fine 5). Cause: the arms set
+    the bridged-T's match, and rsil moves by +-11.5 % over the corners (1 um x 6.1 um, heads
+    included). Fix: rppd arms, 4 um x 0.5 um (+-6.5 %): 0.050 at fast_cold, 0.025 at the others.
+    The margin at fast_cold is thin.

@@ -29,6 +29,7 @@ worked out in its comments.  The decks:
 | codes_walk/ | the same with phase 30 90 150 -160 -140 -130 deg | relative phase 0 60 120 170 190 200; spread 200 (not 340) |
 | steps_known/ | vd 8.0 5.08 1.98 -0.94 -4.04 -6.96 dBV | steps 2.92 3.10 2.92 3.10 2.92 |
 | noise_known/ | inoise^2 = (10^0.4 - 1) x 4 k 290 K x 50 ohm | NF = 4.000 dB; 2.4451 dB with --rs 100 |
+| word_known/ | the 36 settings (word_cK_fJ.txt): codes 3.0 dB apart, fine steps 0.5 dB but 0.7 (code 2, fine 2 to 3) and 0.3 (code 4, fine 4 to 5); phase 100 + 0.1 g deg but 1.5 lower at g = 20; S11 -20 dB but -8.5 at g = 7; S22 -15 dB but -11 at g = 33 | fine steps 0.3 to 0.7, F5 2.3 to 2.7, word steps 0.3 to 0.7, phase spread 3.5, S11 -8.5, S22 -11 |
 | bad/ | one file for each fault the reader refuses (codes_*, noise_*, steps_*); test_bad_inputs.py lists each with the words its message must carry | exit non-zero, message naming the file, no figure |
 | stab_first/, stab_last/, stab_middle/ | the stability bench's 24 files (codes 0 to 5: open, cm25, short and the single-ended se file) at 0.1, 24 and 100 GHz; every two-port S11 0.5, S22 0.4, S21 3, S12 x; one point with x = 0.05, all others x at most 0.029 | k_min 1.975, mu_min 1.428571, at code 0 / open / 0.1 GHz, code 5 / common mode / 100 GHz, and code 3 / short / 24 GHz |
 | kick_first/, kick_last/, kick_middle/ | the kick bench's fourteen files (codes 0 and 5 at terminations t0 to t2, codes 1 to 4 at t0 and t1); each signal a ramp plus a pulse even about each window's centre; late over early 0.01 everywhere but one signal at 0.2; the tank 0.95 but one file at 0.9 | ring_ratio_max 0.2 (at code 0 / open / in_s, code 5 / short / out_d, code 3 / open / col_d); tank_ratio 0.9 |

@@ -727,8 +727,9 @@ The later work's second stage: a finer gain word, g = 6 code + fine (0 to 35), e
 passive, since 2.5 mW is left of the 22 mW at tt: a switched attenuator between the buffer's
 step-up and the pins, matched to 100 ohm differential in every setting.
 
-**Why one bridged-T and not three bits.** The plan drew three bits of 0.5, 1 and 2 dB in
-cascade, each a bridged-T with a series switch. An sg13_lv_nmos at the least length has about
+**Why one bridged-T and not three bits.** The stage was first laid out as three bits of 0.5, 1
+and 2 dB in cascade, each a bridged-T with a series switch (the review of the later work
+assumed that form). An sg13_lv_nmos at the least length has about
 640 ohm um of channel resistance at tt and about 0.5 fF/um at its drain and source (a 20 um
 device: 35 ohm and 10.5 fF at tt, 53 ohm at slow_hot): Ron x C is about 0.3 ps. At 24 GHz
 every series switch therefore costs loss and capacitance together: three in cascade, each
@@ -765,8 +766,8 @@ setting chooses:
   of the later work, H5). The five inverters (the least sizes, at vddd) give the bridge's
   gates the complements of fine_en.
 
-Its enables are therefore five thermometer bits, fine_en[4:0], one a step, where the plan had
-three binary bits: each step is its own finger pair, monotonic by construction, and the
+Its enables are therefore five thermometer bits, fine_en[4:0], one a step, not three binary
+ones: each step is its own finger pair, monotonic by construction, and the
 sequencer does the decoding (section 8), as it does for the code.
 
 **Its capacitance, absorbed.** The bridge fingers put about 70 fF a side at each of a and b.

@@ -117,3 +117,28 @@ def test_page_without_markers_is_refused(tmp_path, capsys):
     assert status == 1
     assert "marker lines" in capsys.readouterr().err
     assert page.read_text() == "# a page with no markers\n"
+
+
+def test_word_table_from_known_runs(tmp_path):
+    """The word table: a line a setting, S21 and phase at each corner given, from the known
+    word case (tests/cases/word_known) given as two corners."""
+    page = tmp_path / "page.md"
+    page.write_text(f"head\n{dt.WORD_BEGIN}\nold\n{dt.WORD_END}\ntail\n")
+    folder = os.path.join(ROOT, "tests", "cases", "word_known")
+    assert dt.main(["--word", f"tt={folder}", f"slow_hot={folder}", "--datasheet", str(page),
+                    "--run", "a test run"]) == 0
+    text = page.read_text()
+    lines = [ln for ln in text.split("\n") if ln.startswith("| ") and not ln.startswith("| g ")]
+    assert len(lines) == 36
+    assert lines[0] == "| 0 | 0 | 0 | 12.00 dB | 0.00 deg | 12.00 dB | 0.00 deg |"
+    assert lines[20].startswith("| 20 | 3 | 2 | ")
+    assert "0.50 deg" in lines[20]
+    assert text.startswith("head\n") and text.endswith("tail\n") and "old" not in text
+
+
+def test_word_table_refuses_a_bad_argument(tmp_path, capsys):
+    page = tmp_path / "page.md"
+    page.write_text(f"{dt.WORD_BEGIN}\n{dt.WORD_END}\n")
+    assert dt.main(["--word", "tt", "--datasheet", str(page), "--run", "x"]) == 1
+    assert "CORNER=DIR" in capsys.readouterr().err
+    assert page.read_text() == f"{dt.WORD_BEGIN}\n{dt.WORD_END}\n"

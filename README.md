@@ -8,7 +8,8 @@ and an S21 phase held within 8 degrees over the codes, so that an array's beam d
 when its gain changes. Each unit slice of its steering array has a signal cascode and a dump
 cascode of equal size on complementary bases, so no emitter node's capacitance moves with the
 code; a synthesisable sequencer latches the code on a chirp-boundary strobe and moves the array
-make-before-break, one segment at a time.
+make-before-break, one segment at a time. A passive fine stage after the buffer adds 0.5 dB
+steps within each code: the gain word g = 6 code + fine sets 36 gains about 0.5 dB apart.
 
 The datasheet (doc/datasheet.md) gives the ports, bit map, operating range, results, plots
 and layout; bomvar design (doc/design.md) the design and the reasons for its sizes.
@@ -18,8 +19,8 @@ and layout; bomvar design (doc/design.md) the design and the reasons for its siz
 The macro's signal path and blocks:
 
 ```
-                 vdd -- load L (Q=10) -----+-- cp -------- [bomvar_buffer] -- MIM -- outp
-                                           |                                           > 100 ohm diff
+                 vdd -- load L (Q=10) -----+-- cp -- [bomvar_buffer] -- MIM -- L -- [bomvar_fine] -- MIM -- L -- outp
+                                           |                            0 to 2.5 dB, fine_en[4:0]    > 100 ohm diff
  rfin -- C --[balun]-- inp -- 28 input units -- xp -- 28 x R_u -- signal cascode -- cp  (cn, outn alike)
  50 ohm      (Q=10)     ^        |                             \- dump cascode --- vdd
                   ct: vbias,     Le (Q=10)          segments of 8 6 4 3 2 units + 5 fixed
@@ -27,14 +28,14 @@ The macro's signal path and blocks:
                                 gnd
  sig_en, dump_en (vddd) --> [bomvar_switch: level shift, invariant, PMOS selectors] --> sb[i], db[i]
  iref --> [bomvar_bias] --> vbias (balun centre tap), vb_on, vb_off, vbuf (buffer sinks)
- code, strobe --> [bomvar_seq: latch, make-before-break] --> sig_en[4:0], dump_en[4:0]
+ code, fine, strobe --> [bomvar_seq: latch, make-before-break] --> sig_en[4:0], dump_en[4:0], fine_en[4:0]
 ```
 
 ## 3. Results
 
 Every row is checked by signoff at every corner (tt, slow_cold, slow_hot, fast_cold,
 fast_hot), on the extracted core and the extracted buffer with their lines' series R and L,
-the switch and bias cells from their schematics; "worst" is the worst of the five corners and where it fell. The
+the switch, bias and fine-stage cells from their schematics; "worst" is the worst of the five corners and where it fell. The
 datasheet (doc/datasheet.md, 5) has the same table with its notes, the code-change figures at
 every corner and the plots; what is not met or not built is in signoff/pending.
 

@@ -6,7 +6,10 @@ bomvar is a variable-gain low-noise amplifier hard macro for a radar imaging sen
 SG13G2: 50 ohm single-ended in, 100 ohm differential out, six gain codes 3 dB apart over 15 dB,
 with the S21 phase held within 8 degrees over the codes, so that an array's beam does not steer
 when its gain changes. A gain code is latched on a chirp-boundary strobe by the macro's
-sequencer, which moves the steering array make-before-break, one segment at a time.
+sequencer, which moves the steering array make-before-break, one segment at a time. A second,
+passive stage after the buffer takes a fine gain setting of 0 to 2.5 dB in 0.5 dB steps within
+each code, so the gain word g = 6 code + fine sets 36 gains about 0.5 dB apart, the phase still
+within 8 degrees over all of them.
 
 Each of the steering array's 28 unit slices a side has a signal cascode and a dump cascode of
 equal size, driven by complementary bases, so every emitter node always sees one conducting
@@ -28,7 +31,7 @@ The macro's blocks and its signal path:
                                 gnd
  sig_en, dump_en (vddd) --> [bomvar_switch: level shift, invariant, PMOS selectors] --> sb[i], db[i]
  iref --> [bomvar_bias] --> vbias (balun centre tap), vb_on, vb_off, vbuf (buffer sinks)
- code, strobe --> [bomvar_seq: latch, make-before-break] --> sig_en[4:0], dump_en[4:0]
+ code, fine, strobe --> [bomvar_seq: latch, make-before-break] --> sig_en[4:0], dump_en[4:0], fine_en[4:0]
 ```
 
 The blocks and where each is held:
@@ -118,8 +121,8 @@ vddd absent every segment sits on its dump path (code 5).
 
 Every row is checked by signoff (signoff/bomvar.toml, with the specification's rows from the
 locked signoff/bomvar.limits.toml) at every corner, on the extracted core and the extracted
-buffer with their lines' series R and L; the switch and bias cells are simulated from their
-schematics, as they are not drawn. "tt" is the typical corner's figure, "worst" the worst of the five corners and where it
+buffer with their lines' series R and L; the switch, bias and fine-stage cells are simulated
+from their schematics, as they are not drawn. "tt" is the typical corner's figure, "worst" the worst of the five corners and where it
 fell (for a row bounded on both sides, its least and greatest); the step sigmas are over 30
 fixed-seed mismatch samples. Rows not met or not built are listed in signoff/pending and in
 section 8.
@@ -208,6 +211,13 @@ The code-change rows of the same run, at each corner (bench codechange):
 | fast_cold | 212.8 ns | 13.4 mV | 0.663 V |
 | fast_hot | 220.0 ns | 11.5 mV | 0.764 V |
 
+The gain word at tt and at slow_hot, the corner of least gain (the word bench: the whole macro
+at each of the 36 settings, 24 GHz; phase relative to setting 0; `make word CORNER=...` prints
+it with S11 and S22 at any corner):
+
+<!-- word table: written by python/datasheet_table.py --word, not edited -->
+<!-- end of the word table -->
+
 Figure 1 shows S21 against frequency for each code at tt: magnitude, phase, and each code's
 phase less code 0's, whose spread at 24 GHz is the phase spread row. It was drawn by `make
 plots` (the plots bench, benches/plot_s21.sp, by `signoff sim signoff/bomvar.toml plots
@@ -222,7 +232,14 @@ every code between the old and the new one, one segment a slot of OVERLAP + 1 = 
 each slot the segment's new enable rises first and its old one falls OVERLAP = 3 cycles (30 ns)
 later, so each segment's current always has a path; a change of k codes keeps busy high for
 4k - 1 cycles, 190 ns for code 0 to 5. A strobe during a change is taken after it (the last
-one wins); codes 6 and 7 are refused and raise code_err.
+one wins); codes 6 and 7 are refused and raise code_err, as are fine settings 6 and 7.
+
+The strobe takes the whole word. fine_en moves once a change: with the first make when the code
+changes, on the strobe's own edge when only fine changes (no busy cycle: every fine setting is
+matched, so there is no order to keep), and, when a strobe during a change leaves a word that
+differs from the one reached in fine alone, on the edge after the change's last break, busy
+held high until then. The code-change bench runs such a word in the same transient (code 5,
+fine 1, 60 ns into the walk from code 0 to 5) and checks the fine stage's enables after it.
 
 The gain is within 0.1 dB of its final value at most 236 ns after the strobe's edge over the
 five corners (section 5), 23 to 46 ns after the last break; vb_on and vb_off move by at most
@@ -260,8 +277,8 @@ What is not met or not built is listed in signoff/pending, which `make test` pri
 | direct operating points | every operating point still takes one dynamic gmin stepping: out of reach after three recorded attempts (design failures, 19 and 41), since the kit's npn13G2 model meets a NaN at the first iteration on devices whose Vbe is 0 or reverse, as the compensation junctions are by design. CI stays within its time (section 5) |
 | drawn switch, bias and fine-stage cells, the lines between the cells | not built (later work): those three cells are simulated from their schematics; the line from the core to the buffer is an estimate (10 fF a side), the fine stage's lines 5 fF a side at its input and output |
 | the model's map of the gain word | not built: the Verilog-A model maps the six codes at fine 0; its map of the 36 settings, model_s21 at each and the plot of gain and phase against the setting are not built (the pending list, fine-model) |
-| the collector line's residual within +-0.04 fF a unit at every corner | not met at slow_hot: +0.078 fF; the other corners +0.005 to +0.039 fF (bomvar design, 5; design failures, 52). The phase spread is under 3 deg at every corner with the spirals' tolerance too |
-| every row within a tenth of its margin on a 16 um halo extraction | not met for two figures at slow_hot with the spirals 10 % high, both moving toward their limits' safe side: NF 5.310 to 5.282 dB (0.15 of its margin), S21 11.14 to 11.27 dB (0.12); the other 131 within a tenth, the phase spread 2.19 deg at tt (5.67 on the unshielded drawing) (bomvar design, 5) |
+| the collector line's residual within +-0.04 fF a unit at every corner | not met at slow_hot: +0.078 fF; the other corners +0.005 to +0.039 fF (bomvar design, 5; design failures, 52). The phase spread is under 3 deg at every corner (3.02 deg at slow_cold with every spiral 10 % low) |
+| every row within a tenth of its margin on a 16 um halo extraction | run on the drawing before the fine stage, not repeated since; not met there for two figures at slow_hot with the spirals 10 % high, both moving toward their limits' safe side: NF 5.310 to 5.282 dB (0.15 of its margin), S21 11.14 to 11.27 dB (0.12); the other 131 within a tenth, the phase spread 2.19 deg at tt (5.67 on the unshielded drawing) (bomvar design, 5) |
 | CI's CPU at 70 % of the earlier tree's | not met: 183.4 CPU-minutes (user 181.3, sys 2.1) against 185.8 (user 183.8, sys 2.0) for the earlier tree (the signed-off macro with the documents in doc/), the two .ci/run in fresh clones with an empty HOME at the same time on one 8-core machine, 47.6 minutes of wall time each: 98.7 %, not the 70 % aimed at. The steps bench is about half of either (150 mismatch samples, six operating points each, each with its dynamic gmin stepping), the kick bench now 20 % less, the stability bench a further lever (the pending list, ci-cpu) |
 
 The per-column ladder of the drawn lines, run outside CI against the lumped R and L that every

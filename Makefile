@@ -204,8 +204,8 @@ pex: layout netlists
 
 # The Verilog-A model (model/bomvar.va) against the transistors: the model bench fits it from
 # block runs at the corner, compiles it with OpenVAF (into the run folder under build/), runs it
-# and the whole macro, and prints s21_err_db and p1db_in_dbm; then its table per code (model
-# and transistors' S21 and phase, their difference). CORNER as for make sim: slow and fast run
+# and the whole macro, and prints s21_err_db and p1db_in_dbm; then its table per gain setting,
+# the 36 of the word (model and transistors' S21 and phase, their difference). CORNER as for make sim: slow and fast run
 # both of their corners, tt or a corner's name that one alone (bomvar design, 7).
 comma := ,
 model: python-deps netlists layout

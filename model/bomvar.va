@@ -2,19 +2,24 @@
 // bomvar: the macro's behavioural model at 24 GHz (Verilog-A, compiled with OpenVAF)
 // ------------------------------------------------------------------------------
 // Ports: rfin, 50 ohm single-ended; outp, outn, 100 ohm differential; code, the gain code as a
-// voltage (0 = maximum gain, rounded, held to 0..5). Valid at 24 GHz, into 100 ohm.
+// voltage (0 = maximum gain, rounded, held to 0..5); fine, the fine setting as a voltage
+// (rounded, held to 0..5). Valid at 24 GHz, into 100 ohm.
 //
 //   vs   = 2 V(rfin)                                  source EMF: rfin is matched, I = V / rin
 //   u    = rapp3(r1 vs; vsat1, pw1, e1) / r1          input pair, referred back to the source
 //   c    = h_k (cos(phi_k) u + sin(phi_k) / w0 du/dt) buffer input; h_k = |S21_k| / (sqrt(2) a2)
-//   vod  = a2 rapp3(c; vsat2, pw2, e2)                buffer output into 100 ohm
+//   vod  = a2 rapp3(c; vsat2, pw2, e2) g_j            buffer output into 100 ohm, through the
+//                                                     fine stage: g_j = 10^(fine_db_j / 20),
+//                                                     its phase fine_deg_j added to phi_k (the
+//                                                     stage is passive and after the clip)
 //   I(outp,outn) = (V(outp,outn) - 2 vod) / rout      a Thevenin source behind rout
 //   rapp3(x; v, p, e) = x (1 + e x^2) / (1 + (x / v)^(2 p))^(1 / (2 p))
 //                                                     unit slope at 0, clips near +-v; e is a
 //                                                     third-order term (the untailed pair
 //                                                     expands before it clips)
 //
-// At 24 GHz, du/dt = j w0 u, so the small-signal S21 = sqrt(2) vod / vs = |S21_k| e^(j phi_k).
+// At 24 GHz, du/dt = j w0 u, so the small-signal S21 = sqrt(2) vod / vs
+// = |S21_k| g_j e^(j (phi_k + fine_deg_j)): setting g = 6 k + j.
 // The phase is built from a plain and a ddt term: OpenVAF compiles continuous-time Verilog-A
 // only, so no delay. Every parameter is written by the model bench's fit (benches/model/
 // model.py, python/bomvar_rf/model_fit.py) at the corner it runs; the defaults below are its
@@ -29,13 +34,15 @@
 //                          into 100 ohm against v(cp,cn), output DC blocks shorted; the
 //                          clip is an output limit (a sink's whole current in the load),
 //                          so vsat2 = the sweep's clip in output volts (g0 vsat) / a2
+//   fine_db_j, fine_deg_j  block run 2 at fine j against fine 0, cascaded with the front at
+//                          code 0: the fine stage's gain and phase (0 at fine 0)
 `include "disciplines.vams"
 `include "constants.vams"
 
-module bomvar(rfin, outp, outn, code);
+module bomvar(rfin, outp, outn, code, fine);
     inout rfin, outp, outn;
-    input code;
-    electrical rfin, outp, outn, code;
+    input code, fine;
+    electrical rfin, outp, outn, code, fine;
 
     parameter real f0 = 24e9 from (0:inf);          // the model's one frequency
     parameter real rin = 50.0 from (0:inf);         // input port, single-ended
@@ -60,8 +67,18 @@ module bomvar(rfin, outp, outn, code);
     parameter real vsat2 = 0.273 from (0:inf);      // buffer's clip, V at its input at 24 GHz
     parameter real pw2 = 2.595 from (0:inf);        // its knee's sharpness
     parameter real e2 = -0.09914;                   // its third-order term, 1/V^2
+    parameter real fine_db_1 = -0.51;               // the fine stage at fine 1 to 5 against
+    parameter real fine_db_2 = -1.02;               // fine 0, gain (dB) and phase (deg)
+    parameter real fine_db_3 = -1.53;
+    parameter real fine_db_4 = -2.03;
+    parameter real fine_db_5 = -2.52;
+    parameter real fine_deg_1 = 0.0;
+    parameter real fine_deg_2 = 0.0;
+    parameter real fine_deg_3 = 0.0;
+    parameter real fine_deg_4 = 0.0;
+    parameter real fine_deg_5 = 0.0;
 
-    real k, g_db, ph, h, w0, vs, u, c, vod;
+    real k, j, g_db, ph, h, w0, vs, u, c, vod, gf_db, phf;
 
     analog function real rapp3;
         input x, v, p, e;
@@ -87,14 +104,28 @@ module bomvar(rfin, outp, outn, code);
         end else begin
             g_db = s21_db_5; ph = phase_deg_5;
         end
+        j = floor(V(fine) + 0.5);
+        if (j < 0.5) begin
+            gf_db = 0.0; phf = 0.0;
+        end else if (j < 1.5) begin
+            gf_db = fine_db_1; phf = fine_deg_1;
+        end else if (j < 2.5) begin
+            gf_db = fine_db_2; phf = fine_deg_2;
+        end else if (j < 3.5) begin
+            gf_db = fine_db_3; phf = fine_deg_3;
+        end else if (j < 4.5) begin
+            gf_db = fine_db_4; phf = fine_deg_4;
+        end else begin
+            gf_db = fine_db_5; phf = fine_deg_5;
+        end
         h = pow(10.0, g_db / 20.0) / (sqrt(2.0) * a2);
-        ph = ph * `M_PI / 180.0;
+        ph = (ph + phf) * `M_PI / 180.0;
 
         vs = 2.0 * V(rfin);
         I(rfin) <+ V(rfin) / rin;
         u = rapp3(r1 * vs, vsat1, pw1, e1) / r1;
         c = h * (cos(ph) * u + sin(ph) / w0 * ddt(u));
-        vod = a2 * rapp3(c, vsat2, pw2, e2);
+        vod = a2 * rapp3(c, vsat2, pw2, e2) * pow(10.0, gf_db / 20.0);
         I(outp, outn) <+ (V(outp, outn) - 2.0 * vod) / rout;
     end
 endmodule

@@ -25,12 +25,6 @@ xswitch sig_en[4] sig_en[3] sig_en[2] sig_en[1] sig_en[0]
 + vb_on vb_off vdd vddd gnd bomvar_switch
 xbias iref vbias vb_on vb_off vbuf vdd gnd bomvar_bias
 xoutput cp cn ap an vbuf vdd gnd bomvar_output
-xfine ap an fp fn fine_en[4] fine_en[3] fine_en[2] fine_en[1] fine_en[0] vddd gnd bomvar_fine
-xcoil fp fn outp outn gnd bomvar_outcoil
-* The fine stage's lines, not drawn yet: an estimate of 5 fF a side at its input (from the
-* step-up's spirals) and at its output (to the coil's), until the whole macro is drawn.
-cwap ap gnd 5f
-cwan an gnd 5f
-cwfp fp gnd 5f
-cwfn fn gnd 5f
+xfinal ap an outp outn fine_en[4] fine_en[3] fine_en[2] fine_en[1] fine_en[0] vddd gnd
++ bomvar_output_fine
 .ends bomvar

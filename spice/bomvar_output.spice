@@ -15,3 +15,17 @@ cwcn cn gnd 10f
 xbuffer cp cn op on vbuf vdd gnd bomvar_buffer_wired
 xstepup op on outp outn gnd bomvar_stepup
 .ends bomvar_output
+
+* The output after the step-up, for the top level and the model bench's buffer block: the fine
+* stage (bomvar_fine, its netlist from xschem) and the output coil (spice/passives.spice). The
+* fine stage's lines, not drawn yet: an estimate of 5 fF a side at its input (from the step-up's
+* spirals) and at its output (to the coil's), until the whole macro is drawn.
+.subckt bomvar_output_fine ap an outp outn fine_en[4] fine_en[3] fine_en[2] fine_en[1]
++ fine_en[0] vddd gnd
+xfine ap an fp fn fine_en[4] fine_en[3] fine_en[2] fine_en[1] fine_en[0] vddd gnd bomvar_fine
+xcoil fp fn outp outn gnd bomvar_outcoil
+cwap ap gnd 5f
+cwan an gnd 5f
+cwfp fp gnd 5f
+cwfn fn gnd 5f
+.ends bomvar_output_fine

@@ -55,6 +55,16 @@ def test_model_s21_is_the_cards_gain_and_phase(run_folder):
         assert d == pytest.approx(0, abs=1e-3)
 
 
+def test_model_s21_is_the_cards_word(run_folder):
+    """Every setting: the code's gain and phase with the fine stage's (0.5 dB, 0.2 deg a step)."""
+    for k in range(6):
+        for j in range(6):
+            s21 = mf.s21_of(os.path.join(run_folder, f"model_c{k}_f{j}.txt"))
+            assert 20 * math.log10(abs(s21)) == pytest.approx(GAIN_DB[k] - 0.5 * j, abs=1e-3)
+            d = (math.degrees(math.atan2(s21.imag, s21.real)) - PHASE_DEG[k] - 0.2 * j + 180) % 360 - 180
+            assert d == pytest.approx(0, abs=1e-3)
+
+
 def _p1db_by_hand():
     """The card's P1dB from its equations: the input pair is linear (vsat1 = 1 kV), so the
     buffer's input is c = h vs with h = |S21_0| / (sqrt(2) a2), and vod = a2 rapp3(c)."""

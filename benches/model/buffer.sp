@@ -9,7 +9,8 @@
 * 24 GHz, 1 V at cp alone, then at cn alone, into buffer_p.txt and buffer_n.txt: the currents
 * into cp and cn (the input admittances y11, y21 and y12, y22) and v(outp,outn) (the gains
 * a_p, a_n). The operating point gives ibuf, the buffer's draw on vbuf, printed as
-* model_ibuf.
+* model_ibuf. Then the same two points at fine 1 to 5 (buffer_p_fJ.txt, buffer_n_fJ.txt): the
+* fine stage's gain and phase against fine 0's.
 .param code = 0
 .include $ROOT/benches/feed.inc
 .include $ROOT/spice/passives.spice
@@ -18,8 +19,7 @@
 xbias irefp vbias vb_on vb_off vbufb vdd 0 bomvar_bias
 vibuf vbufb vbuf 0
 xbuf cp cn ap an vbuf vdd 0 bomvar_output
-xfine ap an fp fn f4 f3 f2 f1 f0 vddd 0 bomvar_fine
-xcoil fp fn outp outn 0 bomvar_outcoil
+xfinal ap an outp outn f4 f3 f2 f1 f0 vddd 0 bomvar_output_fine
 ivb vbias 0 dc {ivb}
 vcp cp 0 dc {vcp_dc} ac 1
 vcn cn 0 dc {vcn_dc} ac 0
@@ -43,5 +43,24 @@ let icp = -i(vcp)
 let icn = -i(vcn)
 let vod = v(outp) - v(outn)
 wrdata buffer_n.txt icp icn vod
+* the fine stage's other settings: the same two runs each, into buffer_p_fJ.txt, buffer_n_fJ.txt
+foreach j 1 2 3 4 5
+  alterparam fine = $j
+  reset
+  alter @vcp[acmag] = 1
+  alter @vcn[acmag] = 0
+  ac lin 1 24e9 24e9
+  let icp = -i(vcp)
+  let icn = -i(vcn)
+  let vod = v(outp) - v(outn)
+  wrdata buffer_p_f{$j}.txt icp icn vod
+  alter @vcp[acmag] = 0
+  alter @vcn[acmag] = 1
+  ac lin 1 24e9 24e9
+  let icp = -i(vcp)
+  let icn = -i(vcn)
+  let vod = v(outp) - v(outn)
+  wrdata buffer_n_f{$j}.txt icp icn vod
+end
 .endc
 .end

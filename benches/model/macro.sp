@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------
 * The macro as the codes bench simulates it (benches/macro.inc: spice/bomvar.spice, the
 * extracted core and its lines, the feed), ports as there: port 1 rfin at 50 ohm, port 2 a
-* floating 100 ohm port between outp and outn. One sp point a code, into macro_cK.txt.
+* floating 100 ohm port between outp and outn. One sp point a setting (code K, fine J), into
+* macro_cK_fJ.txt.
 * model.py prepends the corner's header and the cells, and replaces $ROOT.
 .param code = 0
 .include $ROOT/benches/macro.inc
@@ -16,10 +17,13 @@ rcmn outn 0 1meg
 set wr_singlescale
 set wr_vecnames
 foreach k 0 1 2 3 4 5
-  alterparam code = $k
-  reset
-  sp lin 1 24e9 24e9
-  wrdata macro_c{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  foreach j 0 1 2 3 4 5
+    alterparam code = $k
+    alterparam fine = $j
+    reset
+    sp lin 1 24e9 24e9
+    wrdata macro_c{$k}_f{$j}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  end
 end
 .endc
 .end

@@ -9,19 +9,21 @@ models, options, temperature, vdd), SIGNOFF_NETLIST (the cells as signoff suppli
 the core extracted) and SIGNOFF_DIR (the run folder). In the run folder, in this order:
 
   1. OpenVAF compiles model/bomvar.va into bomvar.osdi.
-  2. Block run 2, the buffer (buffer.sp), first pass: its input admittance, the front's
-     load, and its draw on vbuf.
+  2. Block run 2, the buffer (buffer.sp; with the step-up, the fine stage and the output
+     coil, as at the top level), first pass: its input admittance, the front's load, and its
+     draw on vbuf.
   3. Block run 1, the front per code (front.sp), loaded by the buffer's input; its operating
      point at code 0 (the collectors' and inputs' DC levels, the input pair's draw on vbias)
      then biases block run 2's second pass (a_p, a_n), the buffer's DC sweep (bufdc.sp, on
      the cell with its output DC blocks shorted) and the input stage's (stage.sp, code 0).
   4. The fit (bomvar_rf.model_fit) into model_card.inc.
-  5. The compiled model's S21 per code (model_sp.sp) and its tones at code 0 (model_tone.sp).
-  6. The transistors' S21 per code, the whole macro (macro.sp).
+  5. The compiled model's S21 at each of the 36 settings, code K and fine J (model_sp.sp), and
+     its tones at code 0, fine 0 (model_tone.sp).
+  6. The transistors' S21 at each of the 36 settings, the whole macro (macro.sp).
 
-Prints, once all is computed: s21_err_db (the worst code's |S21 model - S21 transistors|,
+Prints, once all is computed: s21_err_db (the worst setting's |S21 model - S21 transistors|,
 dB), phase_err_deg (the same for the phase), p1db_in_dbm (input P1dB at code 0 from the
-model), the fitted parameters, and a table per code on '#' lines. Exits 1, printing no
+model), the fitted parameters, and a table per setting on '#' lines. Exits 1, printing no
 figure, when a compile, a simulation or the fit fails.
 """
 
@@ -44,6 +46,8 @@ from bomvar_rf import model_fit as mf  # noqa: E402
 BENCH = os.path.join(ROOT, "benches", "model")
 VA = os.path.join(ROOT, "model", "bomvar.va")
 TONE_DBM = list(range(-40, 6))          # model_tone.sp: -40 to +5 dBm, file index dBm + 40
+N_FINE = 6                              # the fine settings 0 to 5 (bomvar design, 11)
+SETTINGS = [(k, j) for k in range(6) for j in range(N_FINE)]   # setting g = 6 k + j
 
 # ngspice log lines that void a run (as signoff reads a deck's log), and the fallback of a
 # failed operating point, which leaves nodes unsettled.
@@ -208,6 +212,14 @@ def main():
                for k, s in enumerate(s21_fit)}
     params |= {"r1": r1, "vsat1": stage["vsat"], "pw1": stage["pw"], "e1": stage["e"],
                "a2": a2, "vsat2": mf.clip_at_rf(bufc, a2), "pw2": bufc["pw"], "e2": bufc["e"]}
+    # the fine stage: block run 2 at fine j, cascaded with the front at code 0, against fine 0
+    for j in range(1, N_FINE):
+        bj = mf.buffer_block(os.path.join(folder, f"buffer_p_f{j}.txt"),
+                             os.path.join(folder, f"buffer_n_f{j}.txt"))
+        r = complex(mf.cascade_s21(fronts[0]["v(cp)"], fronts[0]["v(cn)"], bj["a_p"], bj["a_n"])) \
+            / s21_fit[0]
+        params[f"fine_db_{j}"] = 20 * math.log10(abs(r))
+        params[f"fine_deg_{j}"] = math.degrees(math.atan2(r.imag, r.real))
     with open(os.path.join(folder, "model_card.inc"), "w") as fh:
         fh.write(f"* the fit at {os.environ.get('SIGNOFF_CORNER', '?')} (benches/model/model.py)\n")
         fh.write(".model bomvar_fit bomvar\n")
@@ -216,10 +228,10 @@ def main():
 
     # 5. the compiled model
     ngspice("model_sp.sp", folder, header, netlist,
-            [f"model_c{k}.txt" for k in range(mf.N_CODES)], transistors=False)
+            [f"model_c{k}_f{j}.txt" for k, j in SETTINGS], transistors=False)
     ngspice("model_tone.sp", folder, header, netlist,
             [f"tone_{n}.txt" for n in range(len(TONE_DBM))], transistors=False)
-    s21_model = [mf.s21_of(os.path.join(folder, f"model_c{k}.txt")) for k in range(mf.N_CODES)]
+    s21_model = [mf.s21_of(os.path.join(folder, f"model_c{k}_f{j}.txt")) for k, j in SETTINGS]
     gain = []
     for n, p in enumerate(TONE_DBM):
         d = read_wrdata(os.path.join(folder, f"tone_{n}.txt"))
@@ -229,8 +241,8 @@ def main():
     p1db = mf.p1db_dbm(TONE_DBM, gain)
 
     # 6. the transistors, the whole macro
-    ngspice("macro.sp", folder, header, netlist, [f"macro_c{k}.txt" for k in range(mf.N_CODES)])
-    s21_tr = [mf.s21_of(os.path.join(folder, f"macro_c{k}.txt")) for k in range(mf.N_CODES)]
+    ngspice("macro.sp", folder, header, netlist, [f"macro_c{k}_f{j}.txt" for k, j in SETTINGS])
+    s21_tr = [mf.s21_of(os.path.join(folder, f"macro_c{k}_f{j}.txt")) for k, j in SETTINGS]
 
     # figures
     db = lambda s: 20 * math.log10(abs(s))            # noqa: E731
@@ -239,20 +251,22 @@ def main():
     err_deg = [(deg(m / t) + 180.0) % 360.0 - 180.0 for m, t in zip(s21_model, s21_tr)]
     lines = [f"# model bench at {os.environ.get('SIGNOFF_CORNER', '?')}: S21 at 24 GHz, "
              f"the compiled model against the transistors (whole macro)",
-             "# code  model dB  transistors dB  diff dB  model deg  transistors deg  diff deg"]
-    for k in range(mf.N_CODES):
-        lines.append(f"# {k:4d}  {db(s21_model[k]):8.3f}  {db(s21_tr[k]):14.3f}  "
-                     f"{err_db[k]:+7.3f}  {deg(s21_model[k]):9.2f}  {deg(s21_tr[k]):15.2f}  "
-                     f"{err_deg[k]:+8.3f}")
+             "# setting code fine  model dB  transistors dB  diff dB  model deg  transistors deg"
+             "  diff deg"]
+    for n, (k, j) in enumerate(SETTINGS):
+        lines.append(f"# {n:7d} {k:4d} {j:4d}  {db(s21_model[n]):8.3f}  {db(s21_tr[n]):14.3f}  "
+                     f"{err_db[n]:+7.3f}  {deg(s21_model[n]):9.2f}  {deg(s21_tr[n]):15.2f}  "
+                     f"{err_deg[n]:+8.3f}")
     lines.append(f"# input stage fit: rms {stage['rms'] * 1e3:.2f} mV of drive; "
                  f"buffer fit: rms {bufc['rms'] * 1e3:.2f} mV of drive")
     figures = {"s21_err_db": max(abs(e) for e in err_db),
                "phase_err_deg": max(abs(e) for e in err_deg),
                "p1db_in_dbm": p1db}
-    figures |= {f"s21_model_db_c{k}": db(s) for k, s in enumerate(s21_model)}
-    figures |= {f"s21_tr_db_c{k}": db(s) for k, s in enumerate(s21_tr)}
-    figures |= {f"phase_model_deg_c{k}": deg(s) for k, s in enumerate(s21_model)}
-    figures |= {f"phase_tr_deg_c{k}": deg(s) for k, s in enumerate(s21_tr)}
+    at_fine0 = [n for n, (k, j) in enumerate(SETTINGS) if j == 0]
+    figures |= {f"s21_model_db_c{k}": db(s21_model[n]) for k, n in enumerate(at_fine0)}
+    figures |= {f"s21_tr_db_c{k}": db(s21_tr[n]) for k, n in enumerate(at_fine0)}
+    figures |= {f"phase_model_deg_c{k}": deg(s21_model[n]) for k, n in enumerate(at_fine0)}
+    figures |= {f"phase_tr_deg_c{k}": deg(s21_tr[n]) for k, n in enumerate(at_fine0)}
     figures |= {f"fit_{k}": v for k, v in params.items() if not k.startswith(("s21", "phase"))}
     figures["buffer_ibuf_ua"] = ibuf * 1e6
     for k, v in figures.items():

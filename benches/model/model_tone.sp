@@ -12,7 +12,8 @@ rl outp outn 100
 rcmp outp 0 1meg
 rcmn outn 0 1meg
 vcode code 0 dc 0
-nmodel rfin outp outn code bomvar_fit
+vfine fine 0 dc 0
+nmodel rfin outp outn code fine bomvar_fit
 .control
 pre_osdi bomvar.osdi
 set wr_singlescale

@@ -121,7 +121,7 @@ any of them):
 | `make word CORNER=tt` | the gain word: S21, phase, S11 and S22 at each of the 36 settings (code and fine) at a corner (one corner's name), as a table, then the word's row figures |
 | `make mc SEED=7` | the 30-sample fixed-seed mismatch run of the gain steps at tt, with that draw |
 | `make layout lvs pex` | draws the core and the buffer (build/layout/bomvar_core.gds, bomvar_buffer.gds) and their lines' R and L; signoff's DRC and LVS of the core (signoff/core.toml); its capacitance extraction. The buffer's DRC, LVS and extraction are in `signoff run signoff/buffer.toml`; every bench simulates both extractions |
-| `make model` | the model bench at CORNER (tt by default): fits the Verilog-A model (model/bomvar.va) from block runs, compiles it with OpenVAF, compares it with the transistors (S21 error per code, input P1dB) and prints its table per code |
+| `make model` | the model bench at CORNER (tt by default): fits the Verilog-A model (model/bomvar.va) from block runs, compiles it with OpenVAF, compares it with the transistors (S21 error at each of the 36 gain settings, input P1dB) and prints its table per setting |
 | `make logic` | Yosys, then the sequencer's Icarus bench and its OpenROAD flow through signoff (benches logic and flow), judged on the logic rows |
 | `make plots` | the datasheet's plots (doc/s21.png, doc/codechange.png, doc/layout.png) from runs at tt; installs matplotlib at its pin |
 | `make vectors` | writes spice/codes.spice, the code table that every bench uses, from the RTL |

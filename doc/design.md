@@ -370,8 +370,15 @@ failures, and the rebuilt check the generated code table (F9).
 **What it is.** model/bomvar.va is the macro's behavioural model at 24 GHz in Verilog-A,
 compiled by OpenVAF (into the model bench's run folder under build/, never committed) and run
 in ngspice through its .osdi: rfin, 50 ohm single-ended; outp and outn, 100 ohm
-differential; code, a voltage rounded to 0 to 5. For each code it gives the transistors' S21
-(gain and phase) at 24 GHz, and one compression curve for all codes. It holds only at 24 GHz
+differential; code and fine, voltages rounded to 0 to 5. For each code it gives the
+transistors' S21 (gain and phase) at 24 GHz, for each fine setting the fine stage's gain and
+phase against fine 0 (after the buffer's clip: the stage is passive), and one compression curve
+for all settings. The fine stage's parameters, fine_db_j and fine_deg_j, come from block run 2
+(the buffer with the step-up, the stage and the coil, as at the top level) at each fine
+setting, cascaded with the front at code 0 and taken against fine 0; model_s21 is the worst of
+the 36 settings, against the whole macro at each (`signoff sim signoff/bomvar.toml model
+--corner slow_hot` on this tree: 0.009 dB and 0.16 deg at worst, the fine stage's phase
+steps being the largest error). It holds only at 24 GHz
 and into 100 ohm: its input is an exact 50 ohm (S11 = 0, where the macro's is -17 to -24 dB),
 its phase is a plain and a ddt term fitted at 24 GHz (OpenVAF compiles continuous-time
 Verilog-A only, so there is no delay), and it has no noise, common mode, mismatch or code

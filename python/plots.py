@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 """python3 python/plots.py --dir RUN_FOLDER --out doc/s21.png [--run WORDS]
        [--codechange RUN_FOLDER --codechange-out doc/codechange.png]
+       [--word RUN_FOLDER --word-out doc/word.png]
 
 RUN_FOLDER is the plots bench's run at one corner (plot_s21_c0.txt .. c5.txt,
 ngspice wrdata of an sp analysis, benches/plot_s21.sp). Draws |S21| in dB and
@@ -16,6 +17,9 @@ With --codechange, also draws the code-change bench's run (codechange.txt,
 benches/switch_tran.sp): the gain proxy (the share of the input current that
 reaches the signal cascodes, in dB), vb_on and vb_off less their values before
 the first strobe, and the input devices' Vce, against time.
+
+With --word, also draws the word bench's run (word_cK_fJ.txt, benches/word.sp): S21 in dB
+and its phase relative to setting 0 at 24 GHz against the gain setting g = 6 code + fine.
 """
 
 import argparse
@@ -34,6 +38,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from bomvar_rf.errors import ReduceError  # noqa: E402
 from bomvar_rf.sparams import network_from_wrdata  # noqa: E402
 from bomvar_rf.wrdata import read_wrdata  # noqa: E402
+from bomvar_rf.figures import reduce_word  # noqa: E402
 
 CODES = range(6)
 UNITS = (28, 20, 14, 10, 7, 5)  # units on the signal path per code (bomvar design, 3)
@@ -103,6 +108,26 @@ def draw_codechange(folder, out, run):
     plt.close(fig)
 
 
+def draw_word(folder, out, run):
+    table = reduce_word(folder)[1]
+    g = [row[0] for row in table]
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2), dpi=80,
+                                      gridspec_kw={"height_ratios": (3, 2)})
+    top.plot(g, [row[3] for row in table], marker="o", ms=3, lw=1.0, color="C0")
+    top.set_ylabel("|S21| at 24 GHz (dB)")
+    bottom.plot(g, [row[4] for row in table], marker="o", ms=3, lw=1.0, color="C3")
+    bottom.set_ylabel("phase less g = 0's (deg)")
+    bottom.set_xlabel("gain setting g = 6 code + fine")
+    for axis in (top, bottom):
+        for k in range(1, 6):
+            axis.axvline(6 * k - 0.5, color="0.7", lw=0.6, ls=":")
+        axis.grid(True, lw=0.4, color="0.85")
+    top.set_title(f"bomvar gain word: S21 and phase at each setting\n({run})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80, pil_kwargs={"optimize": True})
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--dir", required=True, help="the plots bench's run folder at one corner")
@@ -113,9 +138,15 @@ def main(argv=None):
     parser.add_argument("--codechange-out", help="the PNG to write from it")
     parser.add_argument("--codechange-run", default="signoff sim, codechange bench, tt",
                         help="words naming that run, printed in its title")
+    parser.add_argument("--word", help="the word bench's run folder at one corner")
+    parser.add_argument("--word-out", help="the PNG to write from it")
+    parser.add_argument("--word-run", default="signoff sim, word bench, tt",
+                        help="words naming that run, printed in its title")
     args = parser.parse_args(argv)
     if bool(args.codechange) != bool(args.codechange_out):
         parser.error("--codechange and --codechange-out go together")
+    if bool(args.word) != bool(args.word_out):
+        parser.error("--word and --word-out go together")
     try:
         curves = s21_curves(args.dir)
         draw(curves, args.out, args.run)
@@ -123,6 +154,9 @@ def main(argv=None):
         if args.codechange:
             draw_codechange(args.codechange, args.codechange_out, args.codechange_run)
             written.append(args.codechange_out)
+        if args.word:
+            draw_word(args.word, args.word_out, args.word_run)
+            written.append(args.word_out)
     except ReduceError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -218,6 +218,11 @@ it with S11 and S22 at any corner):
 <!-- word table: written by python/datasheet_table.py --word, not edited -->
 <!-- end of the word table -->
 
+Figure 4 shows the same at tt against the setting: S21 and its phase relative to g = 0, the
+joins between codes marked (python/plots.py from the word bench's run at tt, by `make plots`).
+
+![Figure 4: the gain word at tt, S21 and phase against the setting](word.png)
+
 Figure 1 shows S21 against frequency for each code at tt: magnitude, phase, and each code's
 phase less code 0's, whose spread at 24 GHz is the phase spread row. It was drawn by `make
 plots` (the plots bench, benches/plot_s21.sp, by `signoff sim signoff/bomvar.toml plots
@@ -276,7 +281,6 @@ What is not met or not built is listed in signoff/pending, which `make test` pri
 | input P1dB (stretch row p1db) | unmet at every corner: -25.92 dBm at tt, -23.02 dBm at best (slow_hot), -25.97 dBm at worst (fast_cold), in the CI run of the drawn buffer, against -20 dBm. Out of reach by analysis (the design review, R9): the specification's 1.5 mA follower clips at about -9.6 dBm out into 100 ohm, so -20 dBm in would need at most about 10.4 dB of S21 at every corner, below the gain row's 10 dB at the corners with the least gain. The row gates nothing and is not bought by weakening another |
 | direct operating points | every operating point still takes one dynamic gmin stepping: out of reach after three recorded attempts (design failures, 19 and 41), since the kit's npn13G2 model meets a NaN at the first iteration on devices whose Vbe is 0 or reverse, as the compensation junctions are by design. CI stays within its time (section 5) |
 | drawn switch, bias and fine-stage cells, the lines between the cells | not built (later work): those three cells are simulated from their schematics; the line from the core to the buffer is an estimate (10 fF a side), the fine stage's lines 5 fF a side at its input and output |
-| a plot of gain and phase against the gain setting | not drawn: the word's table (section 5) gives the figures |
 | the collector line's residual within +-0.04 fF a unit at every corner | not met at slow_hot: +0.078 fF; the other corners +0.005 to +0.039 fF (bomvar design, 5; design failures, 52). The phase spread is under 3 deg at every corner (3.02 deg at slow_cold with every spiral 10 % low) |
 | every row within a tenth of its margin on a 16 um halo extraction | run on the drawing before the fine stage, not repeated since; not met there for two figures at slow_hot with the spirals 10 % high, both moving toward their limits' safe side: NF 5.310 to 5.282 dB (0.15 of its margin), S21 11.14 to 11.27 dB (0.12); the other 131 within a tenth, the phase spread 2.19 deg at tt (5.67 on the unshielded drawing) (bomvar design, 5) |
 | CI's CPU at 70 % of the earlier tree's | not met: 183.4 CPU-minutes (user 181.3, sys 2.1) against 185.8 (user 183.8, sys 2.0) for the earlier tree (the signed-off macro with the documents in doc/), the two .ci/run in fresh clones with an empty HOME at the same time on one 8-core machine, 47.6 minutes of wall time each: 98.7 %, not the 70 % aimed at. The steps bench is about half of either (150 mismatch samples, six operating points each, each with its dynamic gmin stepping), the kick bench now 20 % less, the stability bench a further lever (the pending list, ci-cpu) |

@@ -15,6 +15,8 @@
 .include ../build/netlist/bomvar_bias.spice
 .include ../build/netlist/bomvar_buffer.spice
 .param code = 0
+* the code table (spice/codes.spice) holds the fine stage's map too, which wants fine defined
+.param fine = 0
 .param vdd = 1.5 iref = 180u
 .func bit(m, i) {floor(m / 2**i) - 2 * floor(m / 2**(i + 1))}
 vdd vdd 0 {vdd}

@@ -296,23 +296,24 @@ between them, the followers (Nx=2) above them with each emitter straight over it
 collector (fp, one Metal3 strap), the base stoppers (rppd 7.5 x 0.5 um, the kit's least
 length) at the followers' bases, fed from the input on TopMetal1 at the cell's left edge;
 to the right, the DC blocks (cmim 26 um, the follower's emitter to the top plate on
-TopMetal1, the bottom plate op or on out to the step-up spiral's landing pad on Metal5) and
-the step-up's shunt MIMs (cmim 6.4 um, top plate the output pin); a Metal5 gnd frame on
-substrate taps around it. 76.1 x 62.0 um (4,718 um2). Its own configuration,
+TopMetal1, the bottom plate op or on, the cell's output, out to the step-up spiral's landing
+pad on Metal5); a Metal5 gnd frame on substrate taps around it. 68.3 x 62.0 um (4,235 um2;
+76.1 x 62.0 um with the step-up's shunt MIMs, which the fine stage's input capacitance
+replaced, section 11). Its own configuration,
 signoff/buffer.toml (tt, slow_hot, fast_cold): DRC, LVS, the extraction, the lines' R and L
 (layout/bomvar_buffer_wiring.spice, generated, under a [[rebuilt]] entry), one row (the
-gain into 100 ohm with the step-up, at least -7 dB: -5.15 dB at tt, -6.15 at slow_hot,
--4.32 at fast_cold in the last CI run, on the tree with the drawn buffer) and a planted drawing fault
+gain into 100 ohm with the step-up's spirals, at least -7 dB; figures in the datasheet, section
+5) and a planted drawing fault
 (tests/faults/buffer_base_open.patch, the stopper's strap short of the follower's base,
 which LVS catches). signoff/bomvar.toml simulates the buffer's extraction in every bench.
 
 **The output's step-up.** The follower's differential output impedance after its DC blocks
 is 52 to 104 ohm over the corners (S22 -9.7 dB at fast_cold). A series spiral a side (200 pH,
-Q = 10, lumped in spice/passives.spice as bomvar_stepup, between the buffer's op, on and the
-pins) and a shunt MIM a side at the pins (6.4 um, about 65 fF) take it up to 100 ohm: S22
-at worst -14.2 dB at slow_hot and -14.9 dB at fast_cold in the last CI run, on the tree with
-the drawn buffer (with 18 um plates, `signoff sim signoff/bomvar.toml codes --corner C -j 1`: -14.3
-and -14.9 dB), for about 0.6 dB of S21 at slow_hot. The codes bench prints S22 at every
+Q = 10, lumped in spice/passives.spice as bomvar_stepup, from the buffer's op, on) and a
+shunt C a side take it up to 100 ohm: first a shunt MIM at the pins (6.4 um, about 65 fF; S22
+at worst -14.2 dB at slow_hot and -14.9 dB at fast_cold on the tree with the drawn buffer),
+now the fine stage's own input capacitance, with the output coil after the stage (section
+11). The codes bench prints S22 at every
 code (s22_db_c0 .. c5) and the project row s22 holds the largest at -10 dB or less (budget
 -12) at every corner. The line from the core's collector-line ports to the buffer is not
 drawn yet: spice/bomvar_output.spice holds 10 fF a side for it until the whole macro is

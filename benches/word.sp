@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * bomvar: word bench: S-parameters at 23, 24 and 25 GHz for each of the 36 gain settings
 * ------------------------------------------------------------------------------
-* The gain word g = 6 code + fine (bomvar design, 12): every code 0 to 5 with every fine setting
+* The gain word g = 6 code + fine (bomvar design, 11): every code 0 to 5 with every fine setting
 * 0 to 5, the whole macro, ports as in the codes bench (rfin 50 ohm; a floating 100 ohm port
 * between outp and outn). Each setting's S-parameters go to word_cK_fJ.txt; python/reduce.py
 * word reduces them to the word's figures. The fine stage changes no operating point before its

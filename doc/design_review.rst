@@ -346,9 +346,9 @@ fix and the test named are the ones set for the finding and are not in this tree
      - high
      - F5 at 2.55 +- 0.1 dB at every corner, a project row. Built (bomvar design, 11): one
        bridged-T a side whose bridge and shunt are both channel resistance of 2 um fingers, so
-       that they move together over the corners and each setting's loss stays; F5 2.51 to
-       2.56 dB over the five corners in the word bench at slow_hot and the scratch runs before
-       it (design failures, 60).
+       that they move together over the corners and each setting's loss stays; F5 2.519 to
+       2.529 dB over the five corners in the CI run of the tree with the stage (design
+       failures, 60).
      - The word bench's rows at every corner: fine_step_min and fine_step_max (0.5 +- 0.2 dB),
        fine_total_min and fine_total_max (2.55 +- 0.1 dB), word_step_min and word_step_max
        (0.2 to 0.8 dB, so monotonic). Built.

@@ -117,7 +117,7 @@ cnn outn gnd {csu}
 * Output coil: a series spiral a side between the fine stage's DC blocks and the pins, 150 pH
 * (23 ohm at 24 GHz, about 0.25 dB of loss at Q = 10): with the stage's own capacitance at its
 * output (its bridge fingers, about 70 fF a side) a low-pass half-section to 50 ohm a side, so
-* that the pins see 100 ohm (the s22 and word_s22 rows; bomvar design, 12).
+* that the pins see 100 ohm (the s22 and word_s22 rows; bomvar design, 11).
 .subckt bomvar_outcoil fp fn outp outn gnd
 .param w0 = {2 * 3.14159265 * 24e9}
 .param lco = {150p * spiral_scale} q = 10 rdc = 0.3 cco = {5f * spiral_scale}

@@ -15,7 +15,7 @@ turns bridge finger Bk off and shunt finger S(k+1) on, so each step is its own f
 (bridge R x shunt R = 50^2 a side) at every setting. Bridge and shunt are both wholly channel
 resistance, of 2 um fingers at the least length: Ron moves by -20 to +40 % over the corners, but the
 two move together, so each setting's loss, set by their ratio, stays (the fine total over the
-corners within 0.05 dB; bomvar design, 12). One series bridge a side, not three bits in cascade:
+corners within 0.05 dB; bomvar design, 11). One series bridge a side, not three bits in cascade:
 its Ron x C of about 0.3 ps makes every series switch cost both loss and capacitance.
 Gates fed through rhigh (about 23 kohm) so that they follow the channel at 24 GHz; every channel at
 gnd DC through the arms and RM (H5: the MIMs CB keep a DC-coupled load off them).} -420 -1000 0 0 0.3 0.3 {}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 2100 -490 2 0 {name=l51 lab=bp}
 C {lab_pin.sym} 2100 -430 2 0 {name=l52 lab=fp}
 T {RA, RB: rppd 4 um x 0.5 um, 50 ohm with its heads, the
 bridged-T's arms: rppd moves +-6.5 % over the corners, rsil
-+-11.5 %, and the arms set the match (bomvar design, 12)} 1720 -400 0 0 0.2 0.2 {}
++-11.5 %, and the arms set the match (bomvar design, 11)} 1720 -400 0 0 0.2 0.2 {}
 T {RM: holds m, and through
 the arms a and b, at gnd DC} 1960 -520 0 0 0.2 0.2 {}
 T {CB: DC block, 26 um
@@ -610,4 +610,4 @@ C {lab_pin.sym} 1520 1060 2 0 {name=l208 lab=gnd}
 T {2.05 um, 1 finger each:
 on for fine 5: 4 in series} 1460 1140 0 0 0.2 0.2 {}
 T {The shunt, between mp and mn: stacks of single 2 um fingers, the bridge's finger width, so that their Ron
-follows the bridge's over the corners (a narrow or long finger does not, by 5 to 15 %; bomvar design, 12)} 300 600 0 0 0.2 0.2 {}
+follows the bridge's over the corners (a narrow or long finger does not, by 5 to 19 %; bomvar design, 11)} 300 600 0 0 0.2 0.2 {}

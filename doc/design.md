@@ -756,8 +756,9 @@ setting chooses:
   to +39 % (slow_hot) over the corners, but a matched bridged-T's loss is set by the ratio of
   its bridge to its arms and of its arms to its shunt: with bridge and shunt moving together,
   the loss of every setting moves only to second order. This holds only where the two move
-  alike, which a device's finger width decides: a 0.5 um single finger moves 18 % more than a
-  2 um finger at slow_cold, a 0.52 um long one 25 % less. So every finger is 2 um wide at
+  alike, which a device's finger shape decides: against a wide device of 4 um fingers, a 0.5 um
+  single finger's Ron moves 9 % more at slow_cold and 5 % less at fast_cold, a 0.52 um long
+  one 19 % less at slow_cold and 10 % more at slow_hot, while a 2 um finger stays within 2 %. So every finger is 2 um wide at
   0.13 um: the bridge as multi-finger devices, the shunt as stacks of 3 to 5 single 2 um
   fingers in series (the stacks' Ron ratio to the bridge's moves by 3 % over the corners).
   With 0.5 um shunt fingers the fine total F5 spread 0.19 dB over the corners; with the
@@ -784,10 +785,12 @@ from the drawn buffer, design failures, 58); at b a series spiral a side to the 
 output coil (bomvar_outcoil, 150 pH, Q = 10, lumped like the others), makes a half-section to
 50 ohm. Without the coil S22 was -6.9 dB at slow_hot, and S21 1.0 dB lower.
 
-**The load retuned.** The stage's loss at fine 0 is about 1.0 to 1.1 dB in the macro (the
-bridged-T's 0.75 dB, the coil's 0.25 dB). With the load at 129 pH, S21 with every spiral
-10 % high at slow_hot came to 10.02 dB; at 128 pH it is 10.23 dB, with NF with them 10 % low
-at slow_hot 5.41 dB (design failures, 58).
+**The load retuned.** The stage costs about 1.1 dB at fine 0 in the macro (the bridged-T's
+0.75 dB, the coil's 0.25 dB): S21 at code 0 went from 17.31 to 16.05 dB at tt and from 13.33 to
+12.25 dB at slow_hot (the CI runs before and with the stage, the load's retune included). With
+the load at 129 pH, S21 with every spiral 10 % high at slow_hot came to 10.02 dB; at 128 pH it
+is 10.16 dB in the CI run, with NF with them 10 % low at slow_hot 5.41 dB (design failures,
+58).
 
 **Benches and rows.** The word bench (benches/word.sp) runs the whole macro at each of the 36
 settings, 23, 24 and 25 GHz, ports as in the codes bench; `python/reduce.py word` gives the
@@ -807,7 +810,7 @@ the stage's states (H4): 36 operating points a corner, about 3 CPU-minutes a cor
 loss at fine 0 1.40 dB. The outputs DC-coupled to a load at a 0.8 V common mode (a scratch
 copy of the word bench, code 0 at fine 0 to 5, each pin through 1 kohm to 0.8 V, slow_cold and
 slow_hot): the stage's channels stay at 5 to 7 uV behind its DC blocks, F5 2.515 and 2.532 dB
-(2.514 and 2.555 with the floating port). slow_cold, the slow and cold case, is one of the five
+(2.523 and 2.528 in the word bench, the floating port, in the CI run). slow_cold, the slow and cold case, is one of the five
 corners of every row. Nothing missed.
 
 **A planted fault.** tests/faults/fine_shunt_bit_low.patch labels the gate resistor of the

@@ -564,7 +564,7 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     0.1 dB row at slow_cold. Cause: the design rests on bridge and shunt moving together over
     the corners, and a narrow finger's Ron moves 9 % more than a wide one's at slow_cold and
     5 % less at fast_cold (W 0.5 um against 100 um at 0.13 um, op at 10 uA; a 0.52 um long
-    finger moves 25 % less). Fix: every finger 2 um wide, the shunt as stacks of 3 to 5 single
+    finger moves 19 % less at slow_cold). Fix: every finger 2 um wide, the shunt as stacks of 3 to 5 single
     2 um fingers in series: F5 2.51 to 2.56 dB over the five corners.
 
 61. **The settings' input reflection moved by 0.058 at fast_cold.** The fine bench's

@@ -381,7 +381,7 @@ fix and the test named are the ones set for the finding and are not in this tree
      - Logic bench: every word to every word, a strobe of each word kind on each edge of the
        walk 0 to 5, fine 6 and 7 refused, random fine values in the soak, the reference model
        holding the whole word (row logic_failures); a mutant that drops the fine-only pending
-       word gave 1551 failures. The code-change bench's strobes of code and fine together
+       word, run once outside CI, gave 1551 failures. The code-change bench's strobes of code and fine together
        and of fine alone during the walk 0 to 5, rows codechange_fine_together and
        codechange_fine_alone. Built.
    * - H4
@@ -393,8 +393,9 @@ fix and the test named are the ones set for the finding and are not in this tree
        common mode kept), checked in CI against a whole-macro run of the 36 settings at one
        corner; or whole-macro runs within the CPU budget of G3. Built as whole-macro runs:
        the word bench runs the 36 settings at each corner (about 3 CPU-minutes a corner), so
-       no cascade and no cascade check are needed.
-     - CI's CPU time and wall time, with the core count, on the front page.
+       no cascade and no cascade check are needed; but CI now takes 39.2 minutes on 8 cores,
+       over its 30 (the pending list, ci-time).
+     - CI's CPU time and wall time, with the core count, on the front page. Still open.
    * - H5
      - The output pins lose their DC blocks if the fine stage follows them: a DC-coupled next
        block at 0.8 V lifts the stage's channels, leaving an on switch 0.28 V of gate drive at
@@ -405,7 +406,7 @@ fix and the test named are the ones set for the finding and are not in this tree
        held at gnd DC through the arms and an rhigh at each side's middle.
      - Run once outside CI: code 0 at fine 0 to 5 with each output tied through 1 kohm to a
        0.8 V source, at slow_cold and slow_hot: the channels stay at 5 to 7 uV and F5 is
-       2.515 and 2.532 dB (2.514 and 2.555 in the word bench). The ports table (bomvar design,
+       2.515 and 2.532 dB (2.523 and 2.528 in the word bench, CI run). The ports table (bomvar design,
        2). Built.
 
    * - K1

@@ -1,22 +1,25 @@
 * ------------------------------------------------------------------------------
 * bomvar: fine bench: the fine stage alone, its input reflection in each setting
 * ------------------------------------------------------------------------------
-* The fine stage (bomvar_fine) and the output coil (bomvar_outcoil) as at the top level, driven
+* The fine stage, its lines' estimates and the output coil (bomvar_output_fine, the top
+* level's), its enables from the sequencer's table (spice/codes.spice) at vddd, driven
 * at the stage's inputs ap and an by a floating 100 ohm port (port 1, where the buffer's step-up
 * sees it) and loaded at the pins by another (port 2); fine 0 to 5 at 23, 24 and 25 GHz, into
 * fine_fJ.txt. fine_match is the largest |S11(fine J) - S11(fine 0)| over J and the three
 * frequencies: the change the step-up's source sees between settings (the review of the later
 * work, H2); fine_loss_db the stage's and coil's insertion loss at fine 0, 24 GHz.
 .include ../spice/passives.spice
-.param vddd = 1.2 fine = 0
+.include ../spice/bomvar_output.spice
+.include ../spice/codes.spice
+.param code = 0 vddd = 1.2 fine = 0
+.func bit(m, i) {floor(m / 2**i) - 2 * floor(m / 2**(i + 1))}
 vddd vddd 0 {vddd}
-vf4 f4 0 {vddd * (fine > 4)}
-vf3 f3 0 {vddd * (fine > 3)}
-vf2 f2 0 {vddd * (fine > 2)}
-vf1 f1 0 {vddd * (fine > 1)}
-vf0 f0 0 {vddd * (fine > 0)}
-xfine ap an fp fn f4 f3 f2 f1 f0 vddd 0 bomvar_fine
-xcoil fp fn outp outn 0 bomvar_outcoil
+vf4 f4 0 {vddd * bit(fine_mask, 4)}
+vf3 f3 0 {vddd * bit(fine_mask, 3)}
+vf2 f2 0 {vddd * bit(fine_mask, 2)}
+vf1 f1 0 {vddd * bit(fine_mask, 1)}
+vf0 f0 0 {vddd * bit(fine_mask, 0)}
+xfinal ap an outp outn f4 f3 f2 f1 f0 vddd 0 bomvar_output_fine
 v1 ap an dc 0 ac 1 portnum 1 z0 100
 v2 outp outn dc 0 ac 0 portnum 2 z0 100
 * DC references for the floating ports

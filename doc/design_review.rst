@@ -364,9 +364,9 @@ fix and the test named are the ones set for the finding and are not in this tree
        25 GHz; the lines' capacitance generated with their R and L where no extraction holds
        it; steps and S22 judged in the whole macro. Built: the step-up (200 pH series spirals;
        design failures, 54), whose shunt C is now the fine stage's input capacitance, and an
-       output coil after the stage (150 pH a side; design failures, 58); the settings' input
-       reflections within 0.05 of fine 0's (the fine bench's fine_match; design failures,
-       61).
+       output coil after the stage (150 pH a side; design failures, 58). The settings' input
+       reflections within 0.05 of fine 0's: met at four corners (0.017 to 0.030), not at
+       fast_cold (0.052; design failures, 61; the pending list, bomvar:spec:fine_match).
      - S22 printed at every code and corner, project row s22 (<= -10 dB, budget -12), in the
        whole macro; the fine bench's row fine_match (<= 0.05); the word bench's rows, S22
        over the 36 settings (word_s22, <= -10 dB) among them. Built.

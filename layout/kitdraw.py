@@ -2,7 +2,7 @@
 # bomvar: drawing with the kit's PCells, for the drawing scripts
 # ------------------------------------------------------------------------------
 # One cell in a new layout, the kit's SG13_dev PCells placed in it, and the metal, via stacks and
-# port labels the scripts draw by hand (bomvar_core.py, bomvar_buffer.py). Lengths in um.
+# port labels that the drawing scripts place themselves (bomvar_core.py, bomvar_buffer.py). Lengths in um.
 import pya
 
 LIB = "SG13_dev"

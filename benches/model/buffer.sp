@@ -6,7 +6,7 @@
 * its inputs driven by ideal sources at the front's DC levels and vbias loaded by the input
 * pair's draw, as in the macro (front_dc.inc: from the front's operating point; before the
 * front has run, vdd and no draw), its outputs into a floating 100 ohm. Two .ac points at
-* 24 GHz, 1 V at cp alone, then at cn alone, into buffer_p.txt and buffer_n.txt: the currents
+* 24 GHz, 1 V at cp alone, then at cn alone, into buffer_p_f0.txt and buffer_n_f0.txt: the currents
 * into cp and cn (the input admittances y11, y21 and y12, y22) and v(outp,outn) (the gains
 * a_p, a_n). The operating point gives ibuf, the buffer's draw on vbuf, printed as
 * model_ibuf. Then the same two points at fine 1 to 5 (buffer_p_fJ.txt, buffer_n_fJ.txt): the
@@ -31,22 +31,13 @@ set wr_singlescale
 set wr_vecnames
 op
 echo "model_ibuf $&i(vibuf)"
-ac lin 1 24e9 24e9
-let icp = -i(vcp)
-let icn = -i(vcn)
-let vod = v(outp) - v(outn)
-wrdata buffer_p.txt icp icn vod
-alter @vcp[acmag] = 0
-alter @vcn[acmag] = 1
-ac lin 1 24e9 24e9
-let icp = -i(vcp)
-let icn = -i(vcn)
-let vod = v(outp) - v(outn)
-wrdata buffer_n.txt icp icn vod
-* the fine stage's other settings: the same two runs each, into buffer_p_fJ.txt, buffer_n_fJ.txt
-foreach j 1 2 3 4 5
-  alterparam fine = $j
-  reset
+* each fine setting, fine 0 first: 1 V at cp alone, then at cn alone, into buffer_p_fJ.txt
+* and buffer_n_fJ.txt
+foreach j 0 1 2 3 4 5
+  if $j gt 0
+    alterparam fine = $j
+    reset
+  end
   alter @vcp[acmag] = 1
   alter @vcn[acmag] = 0
   ac lin 1 24e9 24e9

@@ -146,15 +146,16 @@ def write_front_dc(folder, vcp, vcn, vinp, vinn, ivb):
 
 def buffer_run(folder, header, netlist):
     """Block run 2 with the front_dc.inc in place: (a_p, a_n, y.., ibuf)."""
-    text = ngspice("buffer.sp", folder, header, netlist, ["buffer_p.txt", "buffer_n.txt"])
+    text = ngspice("buffer.sp", folder, header, netlist,
+                   [f"buffer_{d}_f{j}.txt" for j in range(N_FINE) for d in "pn"])
     found = re.findall(r"(?m)^model_ibuf\s+(\S+)\s*$", text)
     if len(found) != 1:
         raise BenchError("buffer.sp printed no model_ibuf")
     ibuf = float(found[0])
     if not (math.isfinite(ibuf) and ibuf >= 0):
         raise BenchError(f"buffer.sp: the buffer's draw on vbuf is {ibuf}")
-    return mf.buffer_block(os.path.join(folder, "buffer_p.txt"),
-                           os.path.join(folder, "buffer_n.txt")), ibuf
+    return mf.buffer_block(os.path.join(folder, "buffer_p_f0.txt"),
+                           os.path.join(folder, "buffer_n_f0.txt")), ibuf
 
 
 def main():

@@ -109,6 +109,22 @@ def load_code_network(path):
     return network_from_wrdata(data)
 
 
+def checked_s_at_f0(net, path):
+    """The two-port's S matrix at 24 GHz, after the checks every codes-like file must pass:
+    not swapped, S21 not zero (a deck not wired), S11 and S22 not exactly zero (their dB
+    figures would be -inf)."""
+    check_not_swapped(net, F0, path=path)
+    s = s_at(net, F0, path=path)
+    if s[1, 0] == 0:
+        raise ReduceError(path, "S21 is exactly zero at 24 GHz: no signal "
+                                "path (deck not wired?)")
+    for name, value in (("S11", s[0, 0]), ("S22", s[1, 1])):
+        if value == 0:
+            raise ReduceError(path, f"{name} is exactly zero at 24 GHz: its dB "
+                                    f"figure would be -inf (ideal match in the deck?)")
+    return s
+
+
 def codes_figures(nets, paths=None):
     """Six two-port Networks (codes 0..5) -> (figures, table rows).
 
@@ -120,15 +136,7 @@ def codes_figures(nets, paths=None):
     paths = list(paths) if paths is not None else [n.name for n in nets]
     s21, s11, s22, s21_lo, s21_hi = [], [], [], [], []
     for net, path in zip(nets, paths):
-        check_not_swapped(net, F0, path=path)
-        s = s_at(net, F0, path=path)
-        if s[1, 0] == 0:
-            raise ReduceError(path, "S21 is exactly zero at 24 GHz: no signal "
-                                    "path (deck not wired?)")
-        for name, value in (("S11", s[0, 0]), ("S22", s[1, 1])):
-            if value == 0:
-                raise ReduceError(path, f"{name} is exactly zero at 24 GHz: its dB "
-                                        f"figure would be -inf (ideal match in the deck?)")
+        s = checked_s_at_f0(net, path)
         s21.append(s[1, 0])
         s11.append(s[0, 0])
         s22.append(s[1, 1])
@@ -211,15 +219,7 @@ def reduce_word(folder):
     for k in range(N_CODES):
         for j in range(N_FINE):
             path = word_path(folder, k, j)
-            net = load_code_network(path)
-            check_not_swapped(net, F0, path=path)
-            s = s_at(net, F0, path=path)
-            if s[1, 0] == 0:
-                raise ReduceError(path, "S21 is exactly zero at 24 GHz: no signal path")
-            for name, value in (("S11", s[0, 0]), ("S22", s[1, 1])):
-                if value == 0:
-                    raise ReduceError(path, f"{name} is exactly zero at 24 GHz: its dB "
-                                            f"figure would be -inf")
+            s = checked_s_at_f0(load_code_network(path), path)
             s21.append(s[1, 0])
             s11.append(s[0, 0])
             s22.append(s[1, 1])

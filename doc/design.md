@@ -765,7 +765,9 @@ setting chooses:
   stacks it spreads 0.05 dB (design failures, 60).
 - The arms set the match. rsil moves by +-11.5 % over the corners, rppd by +-6.5 % (as drawn
   here, heads included); with rsil arms the settings' input reflection moved by 0.058 from
-  fine 0 at fast_cold, with rppd by 0.050.
+  fine 0 at fast_cold, with rppd by 0.050, and by 0.052 with the top level's line estimates
+  at the stage's input and output: over the 0.05 asked at fast_cold, listed (design failures,
+  61).
 - Gates through rhigh (about 23 kohm): each gate follows its channel at 24 GHz, so the gate
   capacitance does not load the line. Each side has its own gate resistors: a gate net
   shared by a P and an N finger is a virtual ground for the differential signal and loads
@@ -799,15 +801,15 @@ between codes included), the phase spread over the 36 and S11 and S22 over them,
 project row at every corner (signoff/bomvar.toml): fine steps 0.5 +- 0.2 dB, F5 2.55 +- 0.1 dB
 (H1), every word step 0.2 to 0.8 dB (so monotonic), phase spread at most 8 deg, S11 at most
 -7 dB, S22 at most -10 dB. The locked rows stay on the six codes at fine 0 (the codes bench).
-The fine bench (benches/fine.sp) drives the stage and the coil alone between 100 ohm ports:
+The fine bench (benches/fine.sp) drives the stage, its line estimates and the coil (the top level's bomvar_output_fine) alone between 100 ohm ports:
 fine_match, the largest change of its input reflection from fine 0 over the settings and 23 to
 25 GHz (H2, at most 0.05), and its loss at fine 0. `make word CORNER=...` prints the 36
 settings' table. The word is judged from whole-macro runs, not from a cascade of the codes with
 the stage's states (H4): 36 operating points a corner, about 3 CPU-minutes a corner.
 
 **Crossings, run once outside CI.** The fine bench at fast and hot on the low logic supply
-(`signoff sim signoff/bomvar.toml fine --corner fast_hot --at vddd=1.08`): fine_match 0.009,
-loss at fine 0 1.40 dB. The outputs DC-coupled to a load at a 0.8 V common mode (a scratch
+(`signoff sim signoff/bomvar.toml fine --corner fast_hot --at vddd=1.08`, before the bench took
+the line estimates): fine_match 0.009, loss at fine 0 1.40 dB. The outputs DC-coupled to a load at a 0.8 V common mode (a scratch
 copy of the word bench, code 0 at fine 0 to 5, each pin through 1 kohm to 0.8 V, slow_cold and
 slow_hot): the stage's channels stay at 5 to 7 uV behind its DC blocks, F5 2.515 and 2.532 dB
 (2.523 and 2.528 in the word bench, the floating port, in the CI run). slow_cold, the slow and cold case, is one of the five

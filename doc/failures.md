@@ -572,5 +572,10 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     was 0.058 at fast_cold with rsil arms, over the 0.05 of H2; the change's real part followed
     the arms' corner (+0.022 at slow_hot, -0.040 at fast_cold at fine 5). Cause: the arms set
     the bridged-T's match, and rsil moves by +-11.5 % over the corners (1 um x 6.1 um, heads
-    included). Fix: rppd arms, 4 um x 0.5 um (+-6.5 %): 0.050 at fast_cold, 0.025 at the others.
-    The margin at fast_cold is thin.
+    included). Fix: rppd arms, 4 um x 0.5 um (+-6.5 %): 0.0497 at fast_cold, 0.025 at the others,
+    in a fine bench that drove the stage and coil without the top level's 5 fF line estimates
+    at the stage's input and output. With them (the bench now takes the top level's
+    bomvar_output_fine): 0.0519 at fast_cold, not met. Tried after: the always-on shunt stack S0
+    widened from 1.8 um to 2.0, 2.2 and 2.4 um (0.049, 0.047 and 0.045 at fast_cold), for
+    0.05 to 0.15 dB more loss at fine 0 with S21 at slow_hot, every spiral 10 % high, 0.16 dB
+    over its limit: not taken. Listed (the pending list, bomvar:spec:fine_match).

@@ -393,7 +393,7 @@ fix and the test named are the ones set for the finding and are not in this tree
        common mode kept), checked in CI against a whole-macro run of the 36 settings at one
        corner; or whole-macro runs within the CPU budget of G3. Built as whole-macro runs:
        the word bench runs the 36 settings at each corner (about 3 CPU-minutes a corner), so
-       no cascade and no cascade check are needed; but CI now takes 39.2 minutes on 8 cores,
+       no cascade and no cascade check are needed; but CI now takes 39.7 minutes on 8 cores,
        over its 30 (the pending list, ci-time).
      - CI's CPU time and wall time, with the core count, on the front page. Still open.
    * - H5

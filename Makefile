@@ -57,10 +57,11 @@ codes: python-deps netlists layout
 	$(PYTHON) python/reduce.py codes --summary --dir build/signoff/bomvar.sim.codes/spec/codes/tt
 
 # The gain word: the 36 settings' S21, phase, S11 and S22 at a corner (one corner's name), as a
-# table, then the word's row figures.
+# table, then the word's row figures. The whole macro's run of the 36 settings is the model
+# bench's (benches/model/macro.sp), which also serves the model's comparison.
 word: python-deps netlists layout
-	signoff sim $(CONFIG) word --corner $(CORNER) $(SIGNOFF_J)
-	$(PYTHON) python/reduce.py word --summary --dir build/signoff/bomvar.sim.word/spec/word/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) $(SIGNOFF_J)
+	$(PYTHON) python/reduce.py word --summary --dir build/signoff/bomvar.sim.model/spec/model/$(CORNER)
 
 # .sp and .noise over all codes at a corner (slow, fast, tt or one corner's name).
 sim: python-deps netlists layout
@@ -76,20 +77,20 @@ unit stability kick: python-deps netlists layout
 # The datasheet's plots (doc/datasheet.md, 5), drawn by python/plots.py from runs at tt: S21
 # magnitude and phase from 18 to 30 GHz per code (the plots bench, benches/plot_s21.sp, into
 # doc/s21.png), the code changes (the codechange bench, into doc/codechange.png), the gain
-# word (the word bench, into doc/word.png) and the layout's picture (doc/layout.png). matplotlib is not on the machine: this installs it at its pin.
+# word (the model bench's whole-macro run, into doc/word.png) and the layout's picture (doc/layout.png). matplotlib is not on the machine: this installs it at its pin.
 MATPLOTLIB := matplotlib==3.11.2
-PLOTS_RUN  := build/signoff/bomvar.sim.plots+codechange+word/spec
+PLOTS_RUN  := build/signoff/bomvar.sim.plots+codechange+model/spec
 
 plots: PNG = doc/layout.png
 plots: python-deps netlists layout
 	@$(PIP) $(MATPLOTLIB) || { echo "make: could not install $(MATPLOTLIB) into $(PYTHON)" >&2; exit 1; }
-	signoff sim $(CONFIG) plots codechange word --corner tt $(SIGNOFF_J)
+	signoff sim $(CONFIG) plots codechange model --corner tt $(SIGNOFF_J)
 	$(PYTHON) python/plots.py --dir $(PLOTS_RUN)/plots/tt --out doc/s21.png \
 	  --run "signoff sim, plots bench, tt, extracted core" \
 	  --codechange $(PLOTS_RUN)/codechange/tt --codechange-out doc/codechange.png \
 	  --codechange-run "signoff sim, codechange bench, tt, extracted core" \
-	  --word $(PLOTS_RUN)/word/tt --word-out doc/word.png \
-	  --word-run "signoff sim, word bench, tt, extracted core"
+	  --word $(PLOTS_RUN)/model/tt --word-out doc/word.png \
+	  --word-run "signoff sim, model bench's whole-macro run, tt, extracted core"
 
 # The sequencer's RTL bench (Icarus) and its synthesis check (Yosys). Run from make alone, the
 # logic bench works in build/logic; run by signoff, which sets $SIGNOFF_DIR to the bench's run

@@ -7,7 +7,9 @@
 * sees it) and loaded at the pins by another (port 2); fine 0 to 5 at 23, 24 and 25 GHz, into
 * fine_fJ.txt. fine_match is the largest |S11(fine J) - S11(fine 0)| over J and the three
 * frequencies: the change the step-up's source sees between settings (the review of the later
-* work, H2); fine_loss_db the stage's and coil's insertion loss at fine 0, 24 GHz.
+* work, H2); fine_loss_db the stage's and coil's insertion loss at fine 0, 24 GHz;
+* stage_step_min_db and stage_step_max_db the smallest and largest step from fine J to J+1 in
+* |S21| at 24 GHz, the stage's own fine steps (the word's rows hold them in the whole macro).
 .include ../spice/passives.spice
 .include ../spice/bomvar_output.spice
 .include ../spice/codes.spice
@@ -31,11 +33,13 @@ r4 outn 0 1meg
 set wr_singlescale
 set wr_vecnames
 let match = 0
+let g = vector(6)
 foreach j 0 1 2 3 4 5
   alterparam fine = $j
   reset
   sp lin 3 23e9 25e9
   wrdata fine_f{$j}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  let g[$j] = db(s_2_1[1])
   let d = vecmax(abs(s_1_1 - sp1.s_1_1))
   if d gt const.match
     let const.match = d
@@ -45,5 +49,10 @@ let fine_match = const.match
 let fine_loss_db = -db(sp1.s_2_1[1])
 echo "fine_match = $&fine_match"
 echo "fine_loss_db = $&fine_loss_db"
+let steps = g[0,4] - g[1,5]
+let stage_step_min_db = vecmin(steps)
+let stage_step_max_db = vecmax(steps)
+echo "stage_step_min_db = $&stage_step_min_db"
+echo "stage_step_max_db = $&stage_step_max_db"
 .endc
 .end

@@ -1,9 +1,11 @@
 * ------------------------------------------------------------------------------
 * bomvar: steps bench: differential output voltage at 24 GHz for each code, one mismatch sample a run
 * ------------------------------------------------------------------------------
-* signoff draws the sample (samples = 30 on the step rows); it holds across alterparam and
-* reset, so the six codes see the same devices. python/reduce.py steps gives step1_db ..
-* step5_db = 20 log10 |vd(k-1) / vd(k)|.
+* signoff draws the sample (samples = 30 on the step rows). The six codes are set by alter on
+* the enables' sources (their values from the sequencer's table, spice/codes.spice), not by
+* alterparam and reset, which would re-expand the netlist each time (about a sixth of a
+* sample's CPU); the devices, and so the sample, are the same for every code.
+* python/reduce.py steps gives step1_db .. step5_db = 20 log10 |vd(k-1) / vd(k)|.
 .param code = 0
 .include macro.inc
 vsrc src 0 dc 0 ac 1
@@ -14,9 +16,16 @@ rcmn outn 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
+let vh = @vddd[dc]
 foreach k 0 1 2 3 4 5
-  alterparam code = $k
-  reset
+  let sm = sig_mask_c{$k}
+  let dm = dump_mask_c{$k}
+  foreach i 0 1 2 3 4
+    let es = vh * (floor(sm / 2^$i) - 2 * floor(sm / 2^($i + 1)))
+    let ed = vh * (floor(dm / 2^$i) - 2 * floor(dm / 2^($i + 1)))
+    alter @vs{$i}[dc] = $&es
+    alter @vd{$i}[dc] = $&ed
+  end
   ac lin 1 24e9 24e9
   let vd = v(outp) - v(outn)
   wrdata steps_c{$k}.txt vd

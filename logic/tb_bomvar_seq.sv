@@ -405,6 +405,12 @@ module tb_bomvar_seq;
     $fwrite(fd, ".param fine_mask = {");
     for (int k = 0; k < 6; k++) $fwrite(fd, "fine==%0d ? %0d : ", k, m_fine[k]);
     $fwrite(fd, "-1}\n");
+    $fdisplay(fd, "* The same table as control-language vectors, for decks that set a setting's enables");
+    $fdisplay(fd, "* with alter on the enable sources, so the netlist is not re-expanded between settings:");
+    $fdisplay(fd, "* sig_mask_cK and dump_mask_cK for code K, fine_mask_fJ for fine setting J.");
+    for (int k = 0; k < 6; k++) $fdisplay(fd, ".csparam sig_mask_c%0d = %0d", k, m_sig[k]);
+    for (int k = 0; k < 6; k++) $fdisplay(fd, ".csparam dump_mask_c%0d = %0d", k, m_dump[k]);
+    for (int k = 0; k < 6; k++) $fdisplay(fd, ".csparam fine_mask_f%0d = %0d", k, m_fine[k]);
     $fclose(fd);
     $display("wrote the code table");
   endtask

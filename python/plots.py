@@ -18,7 +18,7 @@ benches/switch_tran.sp): the gain proxy (the share of the input current that
 reaches the signal cascodes, in dB), vb_on and vb_off less their values before
 the first strobe, and the input devices' Vce, against time.
 
-With --word, also draws the word bench's run (word_cK_fJ.txt, benches/word.sp): S21 in dB
+With --word, also draws the whole macro's run of the 36 settings (word_cK_fJ.txt, the model bench's benches/model/macro.sp): S21 in dB
 and its phase relative to setting 0 at 24 GHz against the gain setting g = 6 code + fine.
 """
 
@@ -138,9 +138,9 @@ def main(argv=None):
     parser.add_argument("--codechange-out", help="the PNG to write from it")
     parser.add_argument("--codechange-run", default="signoff sim, codechange bench, tt",
                         help="words naming that run, printed in its title")
-    parser.add_argument("--word", help="the word bench's run folder at one corner")
+    parser.add_argument("--word", help="the model bench's run folder at one corner (its word_cK_fJ.txt)")
     parser.add_argument("--word-out", help="the PNG to write from it")
-    parser.add_argument("--word-run", default="signoff sim, word bench, tt",
+    parser.add_argument("--word-run", default="signoff sim, model bench, tt",
                         help="words naming that run, printed in its title")
     args = parser.parse_args(argv)
     if bool(args.codechange) != bool(args.codechange_out):

@@ -19,11 +19,14 @@ the core extracted) and SIGNOFF_DIR (the run folder). In the run folder, in this
   4. The fit (bomvar_rf.model_fit) into model_card.inc.
   5. The compiled model's S21 at each of the 36 settings, code K and fine J (model_sp.sp), and
      its tones at code 0, fine 0 (model_tone.sp).
-  6. The transistors' S21 at each of the 36 settings, the whole macro (macro.sp).
+  6. The transistors' S-parameters at each of the 36 settings, the whole macro (macro.sp), at
+     23, 24 and 25 GHz: the model's comparison and the gain word's rows from the one run.
 
 Prints, once all is computed: s21_err_db (the worst setting's |S21 model - S21 transistors|,
 dB), phase_err_deg (the same for the phase), p1db_in_dbm (input P1dB at code 0 from the
-model), the fitted parameters, and a table per setting on '#' lines. Exits 1, printing no
+model), the fitted parameters, a table per setting on '#' lines, and the gain word's figures
+(python/reduce.py word on the same files: fine_step_min_db .. word_s22_max_db; bomvar
+design, 11). Exits 1, printing no
 figure, when a compile, a simulation or the fit fails.
 """
 
@@ -42,6 +45,7 @@ import numpy as np  # noqa: E402
 
 from bomvar_rf import read_wrdata, ReduceError  # noqa: E402
 from bomvar_rf import model_fit as mf  # noqa: E402
+from bomvar_rf import figures as rf_figures  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "model")
 VA = os.path.join(ROOT, "model", "bomvar.va")
@@ -241,9 +245,11 @@ def main():
                                     / amp_in))
     p1db = mf.p1db_dbm(TONE_DBM, gain)
 
-    # 6. the transistors, the whole macro
-    ngspice("macro.sp", folder, header, netlist, [f"macro_c{k}_f{j}.txt" for k, j in SETTINGS])
-    s21_tr = [mf.s21_of(os.path.join(folder, f"macro_c{k}_f{j}.txt")) for k, j in SETTINGS]
+    # 6. the transistors, the whole macro: the model's comparison and the word's rows
+    ngspice("macro.sp", folder, header, netlist,
+            [os.path.basename(rf_figures.word_path(folder, k, j)) for k, j in SETTINGS])
+    s21_tr = [mf.s21_of(rf_figures.word_path(folder, k, j)) for k, j in SETTINGS]
+    word_figures, _ = rf_figures.reduce_word(folder)
 
     # figures
     db = lambda s: 20 * math.log10(abs(s))            # noqa: E731
@@ -270,6 +276,7 @@ def main():
     figures |= {f"phase_tr_deg_c{k}": deg(s21_tr[n]) for k, n in enumerate(at_fine0)}
     figures |= {f"fit_{k}": v for k, v in params.items() if not k.startswith(("s21", "phase"))}
     figures["buffer_ibuf_ua"] = ibuf * 1e6
+    figures |= word_figures
     for k, v in figures.items():
         if not math.isfinite(v):
             raise BenchError(f"figure {k} is {v}")

@@ -5,17 +5,24 @@
 # into build/layout (make layout), before every simulation; each runs through signoff
 # (signoff/bomvar.toml), which supplies the kit's models, the corner and the cells, and extracts
 # the core.
-# Before its first Python step make installs requirements.txt into $(PYTHON), so that a fresh
-# clone needs no set-up of its own (doc/design.md, 6). JOBS=N limits signoff to N cores
-# (default: all the process may use).
+# Before its first Python step make gives the project its own virtual environment, build/venv,
+# made from $(PYTHON) (python3 unless set; packages it already holds at their pins are used, not
+# fetched again) and installs requirements.txt into it; its bin comes first on PATH for every
+# step make and signoff run, so python3 in a bench's post step is the project's, whatever
+# python3 the shell has (doc/design.md, 6). JOBS=N limits every signoff call to N cores
+# (default: all the process may use). CORNER and SEED are checked before anything runs or is
+# deleted: a bad one stops make with one line and exit 2.
 
 SHELL     := /bin/bash
 CONFIG    := signoff/bomvar.toml
 CORE_CONFIG := signoff/core.toml
 BUFFER_CONFIG := signoff/buffer.toml
 CORNER    ?= tt
-SEED      ?= 7
+SEED      ?=
 PYTHON    ?= python3
+VENV      := build/venv
+PY        := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PDK_ROOT  ?= /opt/pdk
 JOBS      ?=
 SIGNOFF_J := $(if $(JOBS),-j $(JOBS))
@@ -25,22 +32,52 @@ export PDK_ROOT
 CELLS     := bomvar_core bomvar_switch bomvar_bias bomvar_buffer bomvar_fine bomvar_slice
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 XSCHEM    := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
-PIP       := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
+PIP       := $(PY) -m pip install -q --disable-pip-version-check
 
 # make sim CORNER=slow runs both slow corners, fast both fast ones; a corner's own name runs it alone.
 corners_slow := slow_cold,slow_hot
 corners_fast := fast_cold,fast_hot
 SIM_CORNERS   = $(or $(corners_$(CORNER)),$(CORNER))
+comma := ,
+
+# The corners of the specification (the locked signoff/bomvar.limits.toml), read once. A target
+# that takes CORNER or SEED checks it here, when make reads this file, so that a bad value
+# stops make before signoff empties a folder or the layout is redrawn.
+CORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name *=/ {gsub(/^name *= *"|".*$$/, ""); print; c = 0}' signoff/bomvar.limits.toml)
+ifeq ($(CORNERS),)
+  $(error make: no corners read from signoff/bomvar.limits.toml)
+endif
+ifneq ($(filter sim word model unit stability kick,$(MAKECMDGOALS)),)
+  ifneq ($(words $(CORNER)),1)
+    $(error make: CORNER='$(CORNER)' is not a corner: use one of $(CORNERS), or slow or fast)
+  endif
+  ifeq ($(filter $(CORNER),$(CORNERS) slow fast),)
+    $(error make: CORNER=$(CORNER) is not a corner: use one of $(CORNERS), or slow or fast)
+  endif
+endif
+digitless = $(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(1)))))))))))
+ifneq ($(filter mc,$(MAKECMDGOALS)),)
+  ifneq ($(SEED),)
+    ifneq ($(words $(SEED))$(call digitless,$(SEED)),1)
+      $(error make: SEED='$(SEED)' is not a non-negative integer: give one, or no SEED for the sign-off's own draw)
+    endif
+  endif
+endif
 
 .PHONY: all python-deps netlists codes sim mc unit stability kick test pytest logic logic-run \
         logic-synth logic-flow vectors signoff pending layout lvs pex model plots word clean
 
 all: netlists
 
-# What the reduction tools and the tests import, at the pinned versions. pip leaves a package
-# that is already at its pin alone, so this costs a second when nothing is missing.
-python-deps:
-	@$(PIP) -r requirements.txt || { echo "make: could not install requirements.txt into $(PYTHON)" >&2; exit 1; }
+# What the reduction tools and the tests import, at the pinned versions, in the project's own
+# virtual environment (made once from $(PYTHON); remade by make clean).
+python-deps: $(VENV)/requirements.ok
+
+$(VENV)/requirements.ok: requirements.txt
+	@test -x $(PY) || $(PYTHON) -m venv --system-site-packages $(VENV) || \
+	  { echo "make: could not make a virtual environment in $(VENV) from $(PYTHON) (on Debian: apt install python3-venv)" >&2; exit 1; }
+	@$(PIP) -r requirements.txt || { echo "make: could not install requirements.txt into $(VENV)" >&2; exit 1; }
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -54,22 +91,29 @@ build/netlist/bomvar_core.spice: xschem/bomvar_slice.sch xschem/bomvar_slice.sym
 # The main job: S21, phase, S11 and S22 per code at the typical corner, as a table.
 codes: python-deps netlists layout
 	signoff sim $(CONFIG) codes --corner tt $(SIGNOFF_J)
-	$(PYTHON) python/reduce.py codes --summary --dir build/signoff/bomvar.sim.codes/spec/codes/tt
+	$(PY) python/reduce.py codes --summary --dir build/signoff/bomvar.sim.codes/spec/codes/tt
 
-# The gain word: the 36 settings' S21, phase, S11 and S22 at a corner (one corner's name), as a
-# table, then the word's row figures. The whole macro's run of the 36 settings is the model
-# bench's (benches/model/macro.sp), which also serves the model's comparison.
+# The gain word: the 36 settings' S21, phase, S11 and S22 at CORNER (as for make sim), as a
+# table a corner, then the word's row figures. The whole macro's run of the 36 settings is the
+# model bench's (benches/model/macro.sp), which also serves the model's comparison.
 word: python-deps netlists layout
-	signoff sim $(CONFIG) model --corner $(CORNER) $(SIGNOFF_J)
-	$(PYTHON) python/reduce.py word --summary --dir build/signoff/bomvar.sim.model/spec/model/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(SIM_CORNERS) $(SIGNOFF_J)
+	@for c in $(subst $(comma), ,$(SIM_CORNERS)); do echo "== the gain word at $$c"; \
+	  $(PY) python/reduce.py word --summary --dir build/signoff/bomvar.sim.model/spec/model/$$c || exit 1; done
 
-# .sp and .noise over all codes at a corner (slow, fast, tt or one corner's name).
+# .sp and .noise over all codes at a corner (slow, fast, tt or one corner's name), then the
+# codes table at each corner, as make codes prints it at tt.
 sim: python-deps netlists layout
 	signoff sim $(CONFIG) codes noise --corner $(SIM_CORNERS) $(SIGNOFF_J)
+	@for c in $(subst $(comma), ,$(SIM_CORNERS)); do echo "== the codes at $$c"; \
+	  $(PY) python/reduce.py codes --summary --dir build/signoff/bomvar.sim.codes+noise/spec/codes/$$c || exit 1; done
+	@echo "NF: nf_db with the spirals as drawn, nf_db_llo and nf_db_lhi with every spiral's L and own C 10 % low and high"
 
-# Fixed-seed mismatch of the gain steps: 30 samples at tt; SEED picks the draw.
+# Fixed-seed mismatch of the gain steps: 30 samples at tt. Without SEED, the sign-off's own
+# draw; SEED=N another draw.
 mc: python-deps netlists layout
-	signoff sim $(CONFIG) steps --corner tt --seed $(SEED) $(SIGNOFF_J)
+	signoff sim $(CONFIG) steps --corner tt $(if $(SEED),--seed $(SEED)) $(SIGNOFF_J)
+	@echo "make mc: $(if $(SEED),the draw of SEED=$(SEED),the sign-off's own draw (no SEED)), 30 samples at tt"
 
 unit stability kick: python-deps netlists layout
 	signoff sim $(CONFIG) $@ --corner $(SIM_CORNERS) $(SIGNOFF_J)
@@ -83,9 +127,9 @@ PLOTS_RUN  := build/signoff/bomvar.sim.plots+codechange+model/spec
 
 plots: PNG = doc/layout.png
 plots: python-deps netlists layout
-	@$(PIP) $(MATPLOTLIB) || { echo "make: could not install $(MATPLOTLIB) into $(PYTHON)" >&2; exit 1; }
+	@$(PIP) $(MATPLOTLIB) || { echo "make: could not install $(MATPLOTLIB) into $(VENV)" >&2; exit 1; }
 	signoff sim $(CONFIG) plots codechange model --corner tt $(SIGNOFF_J)
-	$(PYTHON) python/plots.py --dir $(PLOTS_RUN)/plots/tt --out doc/s21.png \
+	$(PY) python/plots.py --dir $(PLOTS_RUN)/plots/tt --out doc/s21.png \
 	  --run "signoff sim, plots bench, tt, extracted core" \
 	  --codechange $(PLOTS_RUN)/codechange/tt --codechange-out doc/codechange.png \
 	  --codechange-run "signoff sim, codechange bench, tt, extracted core" \
@@ -144,7 +188,7 @@ vectors: build/logic/tb_bomvar_seq.vvp
 
 # pytest's exit 5 (it collected no tests) is a failure here, not a pass.
 pytest: python-deps
-	$(PYTHON) -m pytest -q; status=$$?; \
+	$(PY) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests: that is a failure" >&2; exit 1; fi; exit $$status
 
 SHOW_PENDING := echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
@@ -199,18 +243,17 @@ layout:
 	  { echo "make layout: KLayout wrote no build/layout/bomvar_core.gds, bomvar_wiring.spice, bomvar_buffer.gds or bomvar_buffer_wiring.spice" >&2; exit 1; }
 
 lvs: layout netlists
-	signoff run $(CORE_CONFIG) --only drc,lvs
+	signoff run $(CORE_CONFIG) --only drc,lvs $(SIGNOFF_J)
 
 pex: layout netlists
-	signoff run $(CORE_CONFIG) --only drc,lvs,pex
-	signoff extract $(CORE_CONFIG) bomvar_core
+	signoff run $(CORE_CONFIG) --only drc,lvs,pex $(SIGNOFF_J)
+	signoff extract $(CORE_CONFIG) bomvar_core $(SIGNOFF_J)
 
 # The Verilog-A model (model/bomvar.va) against the transistors: the model bench fits it from
 # block runs at the corner, compiles it with OpenVAF (into the run folder under build/), runs it
 # and the whole macro, and prints s21_err_db and p1db_in_dbm; then its table per gain setting,
 # the 36 of the word (model and transistors' S21 and phase, their difference). CORNER as for make sim: slow and fast run
 # both of their corners, tt or a corner's name that one alone (bomvar design, 7).
-comma := ,
 model: python-deps netlists layout
 	signoff sim $(CONFIG) model --corner $(SIM_CORNERS) $(SIGNOFF_J)
 	@for c in $(subst $(comma), ,$(SIM_CORNERS)); do \

@@ -356,8 +356,15 @@ the planted-fault patches (whose first lines say that they are deliberate test b
 banner.
 
 **Set-up.** `make codes` and `make test` from a fresh clone do all the set-up themselves:
-make installs the pinned packages of requirements.txt into `$(PYTHON)` (python3 unless set)
-before its first Python step, and the xschem netlists are made into build/netlist. CI (.ci/run)
+before its first Python step make gives the project its own virtual environment, build/venv,
+made from `$(PYTHON)` (python3 unless set) with the base interpreter's packages visible, and
+installs the pinned packages of requirements.txt into it; the venv's bin comes first on PATH
+for every step make and signoff run, so a bench's post step (`python3 python/reduce.py ...`)
+and the model bench run the project's interpreter whatever python3 the shell has (the review
+of the drawn buffer and the gain word, L6: with Debian's own python3 first, pip refused to
+install into it). The xschem netlists are made into build/netlist. CORNER and SEED are
+checked when make reads the Makefile, so a bad value stops make with one line and exit 2
+before signoff empties a bench's folder or the layout is redrawn (L7; tests/test_make_args.py). CI (.ci/run)
 installs the Debian packages it needs and runs `make test`, the front page's test command (README.md, 4).
 
 **Tests.** Worst-of figures are tested with unequal values in more than one order, so that a

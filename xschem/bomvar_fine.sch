@@ -9,7 +9,7 @@ bomvar: the fine gain stage (a switched bridged-T attenuator)
 ------------------------------------------------------------
 bomvar_fine: the second gain stage, 0 to 2.5 dB in 0.5 dB steps (fine 0 to 5), matched to 100 ohm
 differential in every setting. One bridged-T a side: arms RA, RB of 50 ohm from a to m and m to b, a
-bridge from a to b and a shunt from mp to mn (so 556 to 117 ohm a side to the virtual ground). The
+bridge from a to b and a shunt from mp to mn (so 556 to 116 ohm a side to the virtual ground). The
 bridge and the shunt are thermometer-coded fingers of sg13_lv_nmos: fine_en[k] = 1 for fine > k
 turns bridge finger Bk off and shunt finger S(k+1) on, so each step is its own finger pair, matched
 (bridge R x shunt R = 50^2 a side) at every setting. Bridge and shunt are both wholly channel
@@ -58,7 +58,7 @@ C {lab_pin.sym} 220 -490 2 0 {name=l9 lab=vddd}
 C {lab_pin.sym} 220 -430 2 0 {name=l10 lab=gbbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -360 0 0 {name=MBBP
 l=0.13u
-w=29.90u
+w=29.69u
 ng=14
 m=1
 model=sg13_lv_nmos
@@ -68,15 +68,15 @@ C {lab_pin.sym} 280 -360 0 0 {name=l11 lab=gbbp}
 C {lab_pin.sym} 320 -390 2 0 {name=l12 lab=ap}
 C {lab_pin.sym} 320 -330 2 0 {name=l13 lab=bp}
 C {lab_pin.sym} 320 -360 2 0 {name=l14 lab=gnd}
-T {29.90 um, 14 fingers:
+T {29.69 um, 14 fingers:
 always on: with the others the bridge's 4.5 ohm at fine 0;
-alone (fine 5) 21.4 ohm} 260 -310 0 0 0.2 0.2 {}
+alone (fine 5) 21.6 ohm} 260 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 460 -460 0 0 {name=RGB4P w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -490 2 0 {name=l15 lab=fine_enb[4]}
 C {lab_pin.sym} 460 -430 2 0 {name=l16 lab=gb4p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 -360 0 0 {name=MB4P
 l=0.13u
-w=6.36u
+w=6.33u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -86,14 +86,14 @@ C {lab_pin.sym} 520 -360 0 0 {name=l17 lab=gb4p}
 C {lab_pin.sym} 560 -390 2 0 {name=l18 lab=ap}
 C {lab_pin.sym} 560 -330 2 0 {name=l19 lab=bp}
 C {lab_pin.sym} 560 -360 2 0 {name=l20 lab=gnd}
-T {6.36 um, 3 fingers:
+T {6.33 um, 3 fingers:
 on for fine <= 4} 500 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 -460 0 0 {name=RGB3P w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -490 2 0 {name=l21 lab=fine_enb[3]}
 C {lab_pin.sym} 700 -430 2 0 {name=l22 lab=gb3p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -360 0 0 {name=MB3P
 l=0.13u
-w=9.07u
+w=9.04u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -103,14 +103,14 @@ C {lab_pin.sym} 760 -360 0 0 {name=l23 lab=gb3p}
 C {lab_pin.sym} 800 -390 2 0 {name=l24 lab=ap}
 C {lab_pin.sym} 800 -330 2 0 {name=l25 lab=bp}
 C {lab_pin.sym} 800 -360 2 0 {name=l26 lab=gnd}
-T {9.07 um, 4 fingers:
+T {9.04 um, 4 fingers:
 on for fine <= 3} 740 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 940 -460 0 0 {name=RGB2P w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 -490 2 0 {name=l27 lab=fine_enb[2]}
 C {lab_pin.sym} 940 -430 2 0 {name=l28 lab=gb2p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -360 0 0 {name=MB2P
 l=0.13u
-w=14.26u
+w=14.23u
 ng=7
 m=1
 model=sg13_lv_nmos
@@ -120,14 +120,14 @@ C {lab_pin.sym} 1000 -360 0 0 {name=l29 lab=gb2p}
 C {lab_pin.sym} 1040 -390 2 0 {name=l30 lab=ap}
 C {lab_pin.sym} 1040 -330 2 0 {name=l31 lab=bp}
 C {lab_pin.sym} 1040 -360 2 0 {name=l32 lab=gnd}
-T {14.26 um, 7 fingers:
+T {14.23 um, 7 fingers:
 on for fine <= 2} 980 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1180 -460 0 0 {name=RGB1P w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 -490 2 0 {name=l33 lab=fine_enb[1]}
 C {lab_pin.sym} 1180 -430 2 0 {name=l34 lab=gb1p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -360 0 0 {name=MB1P
 l=0.13u
-w=25.38u
+w=25.39u
 ng=13
 m=1
 model=sg13_lv_nmos
@@ -137,14 +137,14 @@ C {lab_pin.sym} 1240 -360 0 0 {name=l35 lab=gb1p}
 C {lab_pin.sym} 1280 -390 2 0 {name=l36 lab=ap}
 C {lab_pin.sym} 1280 -330 2 0 {name=l37 lab=bp}
 C {lab_pin.sym} 1280 -360 2 0 {name=l38 lab=gnd}
-T {25.38 um, 13 fingers:
+T {25.39 um, 13 fingers:
 on for fine <= 1} 1220 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1420 -460 0 0 {name=RGB0P w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -490 2 0 {name=l39 lab=fine_enb[0]}
 C {lab_pin.sym} 1420 -430 2 0 {name=l40 lab=gb0p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -360 0 0 {name=MB0P
 l=0.13u
-w=57.24u
+w=57.52u
 ng=29
 m=1
 model=sg13_lv_nmos
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1480 -360 0 0 {name=l41 lab=gb0p}
 C {lab_pin.sym} 1520 -390 2 0 {name=l42 lab=ap}
 C {lab_pin.sym} 1520 -330 2 0 {name=l43 lab=bp}
 C {lab_pin.sym} 1520 -360 2 0 {name=l44 lab=gnd}
-T {57.24 um, 29 fingers:
+T {57.52 um, 29 fingers:
 on for fine 0 only} 1460 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1740 -460 0 0 {name=RAP w=4e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1740 -490 2 0 {name=l45 lab=ap}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 220 110 2 0 {name=l53 lab=vddd}
 C {lab_pin.sym} 220 170 2 0 {name=l54 lab=gbbn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 240 0 0 {name=MBBN
 l=0.13u
-w=29.90u
+w=29.69u
 ng=14
 m=1
 model=sg13_lv_nmos
@@ -195,7 +195,7 @@ C {lab_pin.sym} 460 110 2 0 {name=l59 lab=fine_enb[4]}
 C {lab_pin.sym} 460 170 2 0 {name=l60 lab=gb4n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 240 0 0 {name=MB4N
 l=0.13u
-w=6.36u
+w=6.33u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -210,7 +210,7 @@ C {lab_pin.sym} 700 110 2 0 {name=l65 lab=fine_enb[3]}
 C {lab_pin.sym} 700 170 2 0 {name=l66 lab=gb3n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 240 0 0 {name=MB3N
 l=0.13u
-w=9.07u
+w=9.04u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -225,7 +225,7 @@ C {lab_pin.sym} 940 110 2 0 {name=l71 lab=fine_enb[2]}
 C {lab_pin.sym} 940 170 2 0 {name=l72 lab=gb2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 240 0 0 {name=MB2N
 l=0.13u
-w=14.26u
+w=14.23u
 ng=7
 m=1
 model=sg13_lv_nmos
@@ -240,7 +240,7 @@ C {lab_pin.sym} 1180 110 2 0 {name=l77 lab=fine_enb[1]}
 C {lab_pin.sym} 1180 170 2 0 {name=l78 lab=gb1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 240 0 0 {name=MB1N
 l=0.13u
-w=25.38u
+w=25.39u
 ng=13
 m=1
 model=sg13_lv_nmos
@@ -255,7 +255,7 @@ C {lab_pin.sym} 1420 110 2 0 {name=l83 lab=fine_enb[0]}
 C {lab_pin.sym} 1420 170 2 0 {name=l84 lab=gb0n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 240 0 0 {name=MB0N
 l=0.13u
-w=57.24u
+w=57.52u
 ng=29
 m=1
 model=sg13_lv_nmos
@@ -325,7 +325,7 @@ C {lab_pin.sym} 460 570 2 0 {name=l111 lab=fine_en[0]}
 C {lab_pin.sym} 460 630 2 0 {name=l112 lab=gs1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 700 0 0 {name=MS1_0
 l=0.13u
-w=2.01u
+w=2.03u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -337,7 +337,7 @@ C {lab_pin.sym} 560 730 2 0 {name=l115 lab=s1_1}
 C {lab_pin.sym} 560 700 2 0 {name=l116 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 820 0 0 {name=MS1_1
 l=0.13u
-w=2.01u
+w=2.03u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -349,7 +349,7 @@ C {lab_pin.sym} 560 850 2 0 {name=l119 lab=s1_2}
 C {lab_pin.sym} 560 820 2 0 {name=l120 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 940 0 0 {name=MS1_2
 l=0.13u
-w=2.01u
+w=2.03u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -361,7 +361,7 @@ C {lab_pin.sym} 560 970 2 0 {name=l123 lab=s1_3}
 C {lab_pin.sym} 560 940 2 0 {name=l124 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 1060 0 0 {name=MS1_3
 l=0.13u
-w=2.01u
+w=2.03u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -373,7 +373,7 @@ C {lab_pin.sym} 560 1090 2 0 {name=l127 lab=s1_4}
 C {lab_pin.sym} 560 1060 2 0 {name=l128 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 1180 0 0 {name=MS1_4
 l=0.13u
-w=2.01u
+w=2.03u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -383,14 +383,14 @@ C {lab_pin.sym} 520 1180 0 0 {name=l129 lab=gs1}
 C {lab_pin.sym} 560 1150 2 0 {name=l130 lab=s1_4}
 C {lab_pin.sym} 560 1210 2 0 {name=l131 lab=mn}
 C {lab_pin.sym} 560 1180 2 0 {name=l132 lab=gnd}
-T {2.01 um, 1 finger each:
+T {2.03 um, 1 finger each:
 on for fine >= 1: 5 in series} 500 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 600 0 0 {name=RGS2 w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 570 2 0 {name=l133 lab=fine_en[1]}
 C {lab_pin.sym} 700 630 2 0 {name=l134 lab=gs2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 700 0 0 {name=MS2_0
 l=0.13u
-w=2.11u
+w=2.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -402,7 +402,7 @@ C {lab_pin.sym} 800 730 2 0 {name=l137 lab=s2_1}
 C {lab_pin.sym} 800 700 2 0 {name=l138 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 820 0 0 {name=MS2_1
 l=0.13u
-w=2.11u
+w=2.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -414,7 +414,7 @@ C {lab_pin.sym} 800 850 2 0 {name=l141 lab=s2_2}
 C {lab_pin.sym} 800 820 2 0 {name=l142 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 940 0 0 {name=MS2_2
 l=0.13u
-w=2.11u
+w=2.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -426,7 +426,7 @@ C {lab_pin.sym} 800 970 2 0 {name=l145 lab=s2_3}
 C {lab_pin.sym} 800 940 2 0 {name=l146 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1060 0 0 {name=MS2_3
 l=0.13u
-w=2.11u
+w=2.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -438,7 +438,7 @@ C {lab_pin.sym} 800 1090 2 0 {name=l149 lab=s2_4}
 C {lab_pin.sym} 800 1060 2 0 {name=l150 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1180 0 0 {name=MS2_4
 l=0.13u
-w=2.11u
+w=2.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -448,14 +448,14 @@ C {lab_pin.sym} 760 1180 0 0 {name=l151 lab=gs2}
 C {lab_pin.sym} 800 1150 2 0 {name=l152 lab=s2_4}
 C {lab_pin.sym} 800 1210 2 0 {name=l153 lab=mn}
 C {lab_pin.sym} 800 1180 2 0 {name=l154 lab=gnd}
-T {2.11 um, 1 finger each:
+T {2.13 um, 1 finger each:
 on for fine >= 2: 5 in series} 740 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 940 600 0 0 {name=RGS3 w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 570 2 0 {name=l155 lab=fine_en[2]}
 C {lab_pin.sym} 940 630 2 0 {name=l156 lab=gs3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 700 0 0 {name=MS3_0
 l=0.13u
-w=1.81u
+w=1.83u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -467,7 +467,7 @@ C {lab_pin.sym} 1040 730 2 0 {name=l159 lab=s3_1}
 C {lab_pin.sym} 1040 700 2 0 {name=l160 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 820 0 0 {name=MS3_1
 l=0.13u
-w=1.81u
+w=1.83u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -479,7 +479,7 @@ C {lab_pin.sym} 1040 850 2 0 {name=l163 lab=s3_2}
 C {lab_pin.sym} 1040 820 2 0 {name=l164 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 940 0 0 {name=MS3_2
 l=0.13u
-w=1.81u
+w=1.83u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -491,7 +491,7 @@ C {lab_pin.sym} 1040 970 2 0 {name=l167 lab=s3_3}
 C {lab_pin.sym} 1040 940 2 0 {name=l168 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1060 0 0 {name=MS3_3
 l=0.13u
-w=1.81u
+w=1.83u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -501,14 +501,14 @@ C {lab_pin.sym} 1000 1060 0 0 {name=l169 lab=gs3}
 C {lab_pin.sym} 1040 1030 2 0 {name=l170 lab=s3_3}
 C {lab_pin.sym} 1040 1090 2 0 {name=l171 lab=mn}
 C {lab_pin.sym} 1040 1060 2 0 {name=l172 lab=gnd}
-T {1.81 um, 1 finger each:
+T {1.83 um, 1 finger each:
 on for fine >= 3: 4 in series} 980 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1180 600 0 0 {name=RGS4 w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 570 2 0 {name=l173 lab=fine_en[3]}
 C {lab_pin.sym} 1180 630 2 0 {name=l174 lab=gs4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 700 0 0 {name=MS4_0
 l=0.13u
-w=1.91u
+w=1.93u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -520,7 +520,7 @@ C {lab_pin.sym} 1280 730 2 0 {name=l177 lab=s4_1}
 C {lab_pin.sym} 1280 700 2 0 {name=l178 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 820 0 0 {name=MS4_1
 l=0.13u
-w=1.91u
+w=1.93u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -532,7 +532,7 @@ C {lab_pin.sym} 1280 850 2 0 {name=l181 lab=s4_2}
 C {lab_pin.sym} 1280 820 2 0 {name=l182 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 940 0 0 {name=MS4_2
 l=0.13u
-w=1.91u
+w=1.93u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -544,7 +544,7 @@ C {lab_pin.sym} 1280 970 2 0 {name=l185 lab=s4_3}
 C {lab_pin.sym} 1280 940 2 0 {name=l186 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1060 0 0 {name=MS4_3
 l=0.13u
-w=1.91u
+w=1.93u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -554,14 +554,14 @@ C {lab_pin.sym} 1240 1060 0 0 {name=l187 lab=gs4}
 C {lab_pin.sym} 1280 1030 2 0 {name=l188 lab=s4_3}
 C {lab_pin.sym} 1280 1090 2 0 {name=l189 lab=mn}
 C {lab_pin.sym} 1280 1060 2 0 {name=l190 lab=gnd}
-T {1.91 um, 1 finger each:
+T {1.93 um, 1 finger each:
 on for fine >= 4: 4 in series} 1220 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1420 600 0 0 {name=RGS5 w=0.5e-6 l=7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 570 2 0 {name=l191 lab=fine_en[4]}
 C {lab_pin.sym} 1420 630 2 0 {name=l192 lab=gs5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=MS5_0
 l=0.13u
-w=2.00u
+w=2.02u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -573,7 +573,7 @@ C {lab_pin.sym} 1520 730 2 0 {name=l195 lab=s5_1}
 C {lab_pin.sym} 1520 700 2 0 {name=l196 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 820 0 0 {name=MS5_1
 l=0.13u
-w=2.00u
+w=2.02u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -585,7 +585,7 @@ C {lab_pin.sym} 1520 850 2 0 {name=l199 lab=s5_2}
 C {lab_pin.sym} 1520 820 2 0 {name=l200 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 940 0 0 {name=MS5_2
 l=0.13u
-w=2.00u
+w=2.02u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -597,7 +597,7 @@ C {lab_pin.sym} 1520 970 2 0 {name=l203 lab=s5_3}
 C {lab_pin.sym} 1520 940 2 0 {name=l204 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1060 0 0 {name=MS5_3
 l=0.13u
-w=2.00u
+w=2.02u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -607,7 +607,7 @@ C {lab_pin.sym} 1480 1060 0 0 {name=l205 lab=gs5}
 C {lab_pin.sym} 1520 1030 2 0 {name=l206 lab=s5_3}
 C {lab_pin.sym} 1520 1090 2 0 {name=l207 lab=mn}
 C {lab_pin.sym} 1520 1060 2 0 {name=l208 lab=gnd}
-T {2.00 um, 1 finger each:
+T {2.02 um, 1 finger each:
 on for fine 5: 4 in series} 1460 1140 0 0 0.2 0.2 {}
 T {The shunt, between mp and mn: stacks of single 2 um fingers, the bridge's finger width, so that their Ron
 follows the bridge's over the corners (a narrow or long finger does not, by 5 to 19 %; bomvar design, 11)} 300 600 0 0 0.2 0.2 {}

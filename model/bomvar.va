@@ -31,9 +31,12 @@
 //                          i(cp) - i(cn) against v(inp,inn) - v(ep,en)
 //   a2                     |a_p - a_n| / 2, the buffer's differential gain, block run 2
 //   vsat2, pw2, e2         fit of rapp3 to the buffer's DC sweep (bufdc.sp): v(outp,outn)
-//                          into 100 ohm against v(cp,cn), output DC blocks shorted; the
-//                          clip is an output limit (a sink's whole current in the load),
-//                          so vsat2 = the sweep's clip in output volts (g0 vsat) / a2
+//                          against v(cp,cn), output DC blocks shorted, into R = Re(Z_L),
+//                          the load at the cell's outputs at 24 GHz (block run 2); the
+//                          clip is an output current limit (a sink's whole current in the
+//                          load), so vsat2 = (g0 vsat / R) / |y_t|, y_t the current into
+//                          Z_L per volt of v(cp,cn) at 24 GHz; the fine stage's loss
+//                          follows the clip (in a2 and g_j)
 //   fine_db_j, fine_deg_j  block run 2 at fine j against fine 0, cascaded with the front at
 //                          code 0: the fine stage's gain and phase (0 at fine 0)
 `include "disciplines.vams"

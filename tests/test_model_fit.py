@@ -194,9 +194,25 @@ def test_the_bench_refuses_to_run_outside_signoff(monkeypatch):
         bench.main()
 
 
-def test_the_buffers_clip_is_kept_in_output_volts():
+def test_the_buffers_clip_is_a_current_limit_referred_to_its_input():
+    # 0.6 x 0.25 = 0.15 V into 50 ohm is 3 mA; at 24 GHz 3 mA takes 3e-3 / |y_t| of input
     fit = {"g0": 0.6, "vsat": 0.25}
-    assert mf.clip_at_rf(fit, 0.5) == pytest.approx(0.3)
-    assert mf.clip_at_rf({"g0": -0.6, "vsat": 0.25}, 0.5) == pytest.approx(0.3)
-    with pytest.raises(mf.ModelFitError, match="24 GHz gain 0"):
-        mf.clip_at_rf(fit, 0.0)
+    assert mf.clip_at_rf(fit, 50.0, 0.01) == pytest.approx(0.3)
+    assert mf.clip_at_rf({"g0": -0.6, "vsat": 0.25}, 50.0, 0.006 + 0.008j) == pytest.approx(0.3)
+    assert mf.clip_at_rf(fit, 100.0, 0.01) == pytest.approx(0.15)
+    with pytest.raises(mf.ModelFitError, match="load resistance 0"):
+        mf.clip_at_rf(fit, 0.0, 0.01)
+    with pytest.raises(mf.ModelFitError, match="24 GHz transadmittance 0"):
+        mf.clip_at_rf(fit, 50.0, 0)
+
+
+def test_the_load_at_the_buffers_outputs():
+    load = mf.emitter_load(case("model_load_p.txt"), case("model_load_n.txt"))
+    assert load["r"] == pytest.approx(81.081, rel=1e-4)
+    assert load["z"].imag == pytest.approx(-13.514, rel=1e-3)
+    assert load["y_t"] == pytest.approx(6e-3 + 1e-3j)
+
+
+def test_a_load_with_no_differential_current_is_refused():
+    with pytest.raises(mf.ModelFitError, match="no differential current"):
+        mf.emitter_load(case("model_load_p.txt"), case("model_load_reversed_n.txt"))

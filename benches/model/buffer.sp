@@ -8,7 +8,11 @@
 * front has run, vdd and no draw), its outputs into a floating 100 ohm. Two .ac points at
 * 24 GHz, 1 V at cp alone, then at cn alone, into buffer_p_f0.txt and buffer_n_f0.txt: the currents
 * into cp and cn (the input admittances y11, y21 and y12, y22) and v(outp,outn) (the gains
-* a_p, a_n). The operating point gives ibuf, the buffer's draw on vbuf, printed as
+* a_p, a_n), with ve = v(op,on) at the buffer cell's outputs (the DC blocks' far plates) and
+* ie, the differential current out of them into the step-up, (i_out,p - i_out,n) / 2, read in
+* the output lines' series L (layout/bomvar_buffer_wiring.spice): the load the followers see at
+* 24 GHz, ve / ie, and their current per input volt, for the clip (python/bomvar_rf/model_fit.py,
+* emitter_load). The operating point gives ibuf, the buffer's draw on vbuf, printed as
 * model_ibuf. Then the same two points at fine 1 to 5 (buffer_p_fJ.txt, buffer_n_fJ.txt): the
 * fine stage's gain and phase against fine 0's.
 .param code = 0
@@ -44,14 +48,18 @@ foreach j 0 1 2 3 4 5
   let icp = -i(vcp)
   let icn = -i(vcn)
   let vod = v(outp) - v(outn)
-  wrdata buffer_p_f{$j}.txt icp icn vod
+  let ve = v(xbuf.xbuffer.op_w) - v(xbuf.xbuffer.on_w)
+  let ie = (i(l.xbuf.xbuffer.lon) - i(l.xbuf.xbuffer.lop)) / 2
+  wrdata buffer_p_f{$j}.txt icp icn vod ve ie
   alter @vcp[acmag] = 0
   alter @vcn[acmag] = 1
   ac lin 1 24e9 24e9
   let icp = -i(vcp)
   let icn = -i(vcn)
   let vod = v(outp) - v(outn)
-  wrdata buffer_n_f{$j}.txt icp icn vod
+  let ve = v(xbuf.xbuffer.op_w) - v(xbuf.xbuffer.on_w)
+  let ie = (i(l.xbuf.xbuffer.lon) - i(l.xbuf.xbuffer.lop)) / 2
+  wrdata buffer_n_f{$j}.txt icp icn vod ve ie
 end
 .endc
 .end

@@ -14,8 +14,10 @@ the core extracted) and SIGNOFF_DIR (the run folder). In the run folder, in this
      draw on vbuf.
   3. Block run 1, the front per code (front.sp), loaded by the buffer's input; its operating
      point at code 0 (the collectors' and inputs' DC levels, the input pair's draw on vbias)
-     then biases block run 2's second pass (a_p, a_n), the buffer's DC sweep (bufdc.sp, on
-     the cell with its output DC blocks shorted) and the input stage's (stage.sp, code 0).
+     then biases block run 2's second pass (a_p, a_n, and the load at the buffer cell's
+     outputs with the current into it), the buffer's DC sweep (bufdc.sp, on the cell with
+     its output DC blocks shorted, into that load's resistance) and the input stage's
+     (stage.sp, code 0).
   4. The fit (bomvar_rf.model_fit) into model_card.inc.
   5. The compiled model's S21 at each of the 36 settings, code K and fine J (model_sp.sp), and
      its tones at code 0, fine 0 (model_tone.sp).
@@ -26,8 +28,12 @@ Prints, once all is computed: s21_err_db (the worst setting's |S21 model - S21 t
 dB), phase_err_deg (the same for the phase), p1db_in_dbm (input P1dB at code 0 from the
 model), the fitted parameters, a table per setting on '#' lines, and the gain word's figures
 (python/reduce.py word on the same files: fine_step_min_db .. word_s22_max_db; bomvar
-design, 11). Exits 1, printing no
-figure, when a compile, a simulation or the fit fails.
+design, 11).
+
+model.py --p1db (the p1db bench) runs 1 to 5 and then, in place of 6, the whole macro's
+transistors at code 0 in a 24 GHz transient at each of four input powers (macro_tone.sp): the
+input P1dB from the transistors and from the model at the same powers, and their difference
+(p1db_check). Exits 1, printing no figure, when a compile, a simulation or the fit fails.
 """
 
 from __future__ import annotations
@@ -50,6 +56,9 @@ from bomvar_rf import figures as rf_figures  # noqa: E402
 BENCH = os.path.join(ROOT, "benches", "model")
 VA = os.path.join(ROOT, "model", "bomvar.va")
 TONE_DBM = list(range(-40, 6))          # model_tone.sp: -40 to +5 dBm, file index dBm + 40
+# The p1db bench's input powers: the small-signal reference and three about the input P1dB
+# at tt (about -26.5 dBm); a P1dB outside -28 to -24 dBm stops the bench (p1db_dbm).
+XCHECK_DBM = [-40, -28, -26, -24]
 N_FINE = 6                              # the fine settings 0 to 5 (bomvar design, 11)
 SETTINGS = [(k, j) for k in range(6) for j in range(N_FINE)]   # setting g = 6 k + j
 
@@ -87,22 +96,27 @@ def run(cmd, log, folder):
     return done.returncode, text
 
 
-def ngspice(deck, folder, header, netlist, outputs, transistors=True):
+def ngspice(deck, folder, header, netlist, outputs, transistors=True, tag="", edits=()):
     """Run one of the bench's decks in folder: the corner's header and the cells first (for
-    the transistor decks), $ROOT replaced. Fails unless ngspice exits 0 with a clean log and
-    writes every file of outputs afresh."""
+    the transistor decks), $ROOT replaced, then each (old, new) of edits (each must be
+    found). Fails unless ngspice exits 0 with a clean log and writes every file of outputs
+    afresh. tag tells apart the run files of one deck run several times."""
     body = open(os.path.join(BENCH, deck)).read().replace("$ROOT", ROOT)
+    for old, new in edits:
+        if old not in body:
+            raise BenchError(f"{deck} holds no '{old}' to replace")
+        body = body.replace(old, new)
     head = [f"* bomvar model bench: {deck} at {os.environ.get('SIGNOFF_CORNER', '?')}"]
     if transistors:
         head += [f'.include "{header}"', f'.include "{netlist}"']
-    name = deck.replace(".sp", "_run.sp")
+    name = deck.replace(".sp", f"{tag}_run.sp")
     with open(os.path.join(folder, name), "w") as fh:
         fh.write("\n".join(head) + "\n" + body)
     for out in outputs:
         path = os.path.join(folder, out)
         if os.path.exists(path):
             os.remove(path)
-    log = deck.replace(".sp", ".log")
+    log = deck.replace(".sp", f"{tag}.log")
     code, text = run(["ngspice", "-b", name], log, folder)
     bad = BAD_LOG.search(text)
     if code != 0 or bad:
@@ -162,7 +176,37 @@ def buffer_run(folder, header, netlist):
                            os.path.join(folder, "buffer_n_f0.txt")), ibuf
 
 
-def main():
+def p1db_check(folder, header, netlist, model_gain):
+    """The p1db bench (model.py --p1db): the whole macro's transistors at code 0, fine 0, driven
+    at 24 GHz at each power of XCHECK_DBM (macro_tone.sp, one transient each); the gain of the
+    fundamental and each side's P1dB from the same powers (the model's from its tones at those
+    powers). Prints p1db_tr_dbm, p1db_model_dbm and p1db_err_db, |model - transistors|."""
+    gains, lines = [], ["# dBm  transistors dB  model dB  (each less its value at the lowest power)"]
+    for p in XCHECK_DBM:
+        amp = math.sqrt(8 * mf.Z_IN * 1e-3 * 10 ** (p / 10))
+        out = f"xtone_{p + 40:02d}.txt"
+        ngspice("macro_tone.sp", folder, header, netlist, [out], tag=f"_{p + 40:02d}",
+                edits=((".param amp = 0.01", f".param amp = {amp:.9g}"),
+                       ("wrdata tone.txt", f"wrdata {out}")))
+        d = read_wrdata(os.path.join(folder, out))
+        gains.append(20 * math.log10(mf.fundamental(d.require_scale("time"), d.real("vod"))
+                                     / amp))
+    model = [model_gain[TONE_DBM.index(p)] for p in XCHECK_DBM]
+    for p, g, m in zip(XCHECK_DBM, gains, model):
+        lines.append(f"# {p:4d}  {g - gains[0]:+14.3f}  {m - model[0]:+8.3f}")
+    p_tr, p_model = mf.p1db_dbm(XCHECK_DBM, gains), mf.p1db_dbm(XCHECK_DBM, model)
+    figures = {"p1db_tr_dbm": p_tr, "p1db_model_dbm": p_model,
+               "p1db_err_db": abs(p_model - p_tr)}
+    for k, v in figures.items():
+        if not math.isfinite(v):
+            raise BenchError(f"figure {k} is {v}")
+    with open(os.path.join(folder, "p1db_table.txt"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+    sys.stdout.write("\n".join(lines + [f"{k} = {v:.6f}" for k, v in figures.items()]) + "\n")
+    return 0
+
+
+def main(mode="model"):
     header, netlist, folder = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     folder = os.path.abspath(folder)
 
@@ -199,6 +243,11 @@ def main():
     buf, _ = buffer_run(folder, header, netlist)
     with open(os.path.join(folder, "buffer_dc.inc"), "w") as fh:
         fh.write(buffer_dc_subckt(netlist))
+    load = mf.emitter_load(os.path.join(folder, "buffer_p_f0.txt"),
+                           os.path.join(folder, "buffer_n_f0.txt"))
+    with open(os.path.join(folder, "bufdc_load.inc"), "w") as fh:
+        fh.write("* the load at the buffer cell's outputs at 24 GHz, Re(ve / ie), from buffer.sp\n")
+        fh.write(f".param rload_dc={load['r']:.9e}\n")
     ngspice("bufdc.sp", folder, header, netlist, ["bufdc.txt"])
     ngspice("stage.sp", folder, header, netlist, ["stage.txt"])
 
@@ -216,7 +265,8 @@ def main():
     params |= {f"phase_deg_{k}": math.degrees(math.atan2(s.imag, s.real))
                for k, s in enumerate(s21_fit)}
     params |= {"r1": r1, "vsat1": stage["vsat"], "pw1": stage["pw"], "e1": stage["e"],
-               "a2": a2, "vsat2": mf.clip_at_rf(bufc, a2), "pw2": bufc["pw"], "e2": bufc["e"]}
+               "a2": a2, "vsat2": mf.clip_at_rf(bufc, load["r"], load["y_t"]), "pw2": bufc["pw"],
+               "e2": bufc["e"]}
     # the fine stage: block run 2 at fine j, cascaded with the front at code 0, against fine 0
     for j in range(1, N_FINE):
         bj = mf.buffer_block(os.path.join(folder, f"buffer_p_f{j}.txt"),
@@ -244,6 +294,8 @@ def main():
         gain.append(20 * math.log10(mf.fundamental(d.require_scale("time"), d.real("vod"))
                                     / amp_in))
     p1db = mf.p1db_dbm(TONE_DBM, gain)
+    if mode == "p1db":
+        return p1db_check(folder, header, netlist, gain)
 
     # 6. the transistors, the whole macro: the model's comparison and the word's rows
     ngspice("macro.sp", folder, header, netlist,
@@ -276,6 +328,7 @@ def main():
     figures |= {f"phase_tr_deg_c{k}": deg(s21_tr[n]) for k, n in enumerate(at_fine0)}
     figures |= {f"fit_{k}": v for k, v in params.items() if not k.startswith(("s21", "phase"))}
     figures["buffer_ibuf_ua"] = ibuf * 1e6
+    figures["buffer_rload_ohm"] = load["r"]
     figures |= word_figures
     for k, v in figures.items():
         if not math.isfinite(v):
@@ -289,7 +342,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        if sys.argv[1:] not in ([], ["--p1db"]):
+            raise BenchError(f"usage: model.py [--p1db], not {' '.join(sys.argv[1:])}")
+        sys.exit(main("p1db" if sys.argv[1:] == ["--p1db"] else "model"))
     except (BenchError, ReduceError, OSError, ValueError) as exc:
         print(f"model bench: {exc}", file=sys.stderr)
         sys.exit(1)

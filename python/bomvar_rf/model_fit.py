@@ -20,8 +20,13 @@ Each DC sweep (x, y) is fitted by the one curve the model uses,
 
 after y is taken about its value at x = 0 and divided by its slope g0 there: v is the clip,
 p the knee's sharpness, e a third-order term (an untailed pair expands before it clips).
-The buffer's clip is an output limit (a sink's whole current in the load), so the model
-takes it at 24 GHz as |g0| v / a2 (clip_at_rf).
+The buffer's clip is an output current limit (a sink's whole current in the load). Its DC
+sweep (bufdc.sp) loads the followers with R = Re(Z_L), the differential resistance that the
+step-up, the fine stage, the coil and the 100 ohm port present at the cell's outputs at
+24 GHz (emitter_load, from block run 2), so the sweep's clip |g0| v in volts is a current
+|g0| v / R; referred to the buffer's input at 24 GHz through y_t, the differential current
+into that load per volt of v(cp,cn), the clip is |g0| v / (R |y_t|) (clip_at_rf). The fine
+stage's loss comes after it, in a2.
 The compression figure is taken from the compiled model's tones: the fundamental of
 v(outp,outn) over whole periods (fundamental), and the input power at which the gain has
 fallen 1 dB below its small-signal value (p1db_dbm).
@@ -183,13 +188,38 @@ def fit_compression(x, y, where="curve"):
     return {"g0": g0, "y0": y0, "vsat": float(v), "pw": float(p), "e": float(e), "rms": rms}
 
 
-def clip_at_rf(fit, gain_rf) -> float:
+def emitter_load(path_p, path_n) -> dict:
+    """Block run 2's two files at fine 0 -> the load at the buffer cell's outputs at F0.
+
+    Each file holds ve, v(op,on) at the cell's outputs (the DC blocks' far plates), and ie,
+    the differential current out of them, (i_out,p - i_out,n) / 2, per volt at cp (the p
+    file) or cn (the n file). For a differential drive of 1 V, v(cp,cn) = 1: ve and ie are
+    half the p file's less the n file's. Returns z (ve / ie, ohm), r = Re z and y_t = ie
+    (A per volt of v(cp,cn))."""
+    dp, dn = read_wrdata(path_p), read_wrdata(path_n)
+    ip, i_n = dp.row_near(F0), dn.row_near(F0)
+    ve = (complex(dp.complex("ve")[ip]) - complex(dn.complex("ve")[i_n])) / 2.0
+    ie = (complex(dp.complex("ie")[ip]) - complex(dn.complex("ie")[i_n])) / 2.0
+    for name, v in (("ve", ve), ("ie", ie)):
+        if not (math.isfinite(v.real) and math.isfinite(v.imag)):
+            raise ModelFitError(path_p, f"{name} is not finite")
+    if ie == 0:
+        raise ModelFitError(path_p, "no differential current into the buffer's load")
+    z = ve / ie
+    if not z.real > 0:
+        raise ModelFitError(path_p, f"the buffer's load has no positive resistance ({z:.4g} ohm)")
+    return {"z": z, "r": float(z.real), "y_t": ie}
+
+
+def clip_at_rf(fit, r_load, y_t) -> float:
     """The buffer's clip referred to its input at 24 GHz: the DC sweep's clip in output volts,
-    |g0| vsat, over the 24 GHz gain. The follower clips where a sink's current is all in the
-    load, an output limit: at 24 GHz the same output swing takes 1 / gain_rf of input."""
-    if not (gain_rf > 0 and math.isfinite(gain_rf)):
-        raise ModelFitError("buffer", f"24 GHz gain {gain_rf}")
-    return float(abs(fit["g0"]) * fit["vsat"] / gain_rf)
+    |g0| vsat, into r_load, is a current |g0| vsat / r_load (the follower clips where a sink's
+    whole current is in the load); at 24 GHz that current takes 1 / |y_t| of input."""
+    if not (r_load > 0 and math.isfinite(r_load)):
+        raise ModelFitError("buffer", f"load resistance {r_load}")
+    if not (abs(y_t) > 0 and math.isfinite(abs(y_t))):
+        raise ModelFitError("buffer", f"24 GHz transadmittance {y_t}")
+    return float(abs(fit["g0"]) * fit["vsat"] / r_load / abs(y_t))
 
 
 # ---------------------------------------------------------------------------

@@ -12,3 +12,5 @@ answers are worked out below and checked by tests/test_model_fit.py.
 | model_buffer_two_blocks.spice | a buffer with its two MIM DC blocks at outp and outn, and one more MIM elsewhere | both DC blocks shorted, the third MIM kept |
 | model_card_known.inc | a model card: S21 20, 17 ... 5 dB, phases 30, -150, 90, 0, 179, -45 deg; a linear input pair, a buffer clip of 0.1 V (pw2 = 20) | the compiled model's S21 per code is the card's; its P1dB is the describing function's, worked out in tests/test_model_va.py |
 | model_buffer_one_block.spice | the same with one DC block left out | refused: 1 output DC block found, expected 2 |
+| model_load_p.txt, model_load_n.txt | block run 2's load at the buffer cell's outputs: ve = 0.5 and -0.5, ie = 6e-3 + 1e-3j and its negative, for 1 V at cp, then at cn | for 1 V of v(cp,cn): ve = 0.5, ie = 6e-3 + 1e-3j, z = 0.5 / (6e-3 + 1e-3j) = 81.081 - 13.514j ohm, r = 81.081 ohm, y_t = 6e-3 + 1e-3j |
+| model_load_reversed_n.txt | the n file with ie's sign reversed: the current cancels | refused: no differential current into the load |

@@ -109,6 +109,15 @@ def ngspice(deck, folder, header, netlist, outputs, transistors=True, tag="", ed
     head = [f"* bomvar model bench: {deck} at {os.environ.get('SIGNOFF_CORNER', '?')}"]
     if transistors:
         head += [f'.include "{header}"', f'.include "{netlist}"']
+    if transistors:
+        # the corner's parameters (vdd, vddd) once more after the body, as signoff puts them
+        # after a deck's own: else feed.inc's defaults, read later, would win at every corner
+        params = [ln for ln in open(header, errors="replace").read().splitlines()
+                  if ln.lower().startswith(".param")]
+        end = re.search(r"(?im)^\.end\s*\Z", body)
+        if not end:
+            raise BenchError(f"{deck} does not end with .end")
+        body = body[:end.start()] + "\n".join(params) + "\n.end\n"
     name = deck.replace(".sp", f"{tag}_run.sp")
     with open(os.path.join(folder, name), "w") as fh:
         fh.write("\n".join(head) + "\n" + body)

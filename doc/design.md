@@ -801,27 +801,47 @@ the load at 129 pH, S21 with every spiral 10 % high at slow_hot came to 10.02 dB
 is 10.16 dB in the CI run, with NF with them 10 % low at slow_hot 5.41 dB (design failures,
 58).
 
-**Benches and rows.** The word bench (benches/word.sp) runs the whole macro at each of the 36
-settings, 23, 24 and 25 GHz, ports as in the codes bench; `python/reduce.py word` gives the
+**Benches and rows.** The model bench's whole-macro run (benches/model/macro.sp) takes the
+macro through each of the 36 settings at 23, 24 and 25 GHz, ports as in the codes bench, the
+settings set by alter on the enables' sources; `python/reduce.py word` on its files gives the
 fine steps within each code, the fine total F5 of each code, every step g to g+1 (the joins
 between codes included), the phase spread over the 36 and S11 and S22 over them, each a
 project row at every corner (signoff/bomvar.toml): fine steps 0.5 +- 0.2 dB, F5 2.55 +- 0.1 dB
 (H1), every word step 0.2 to 0.8 dB (so monotonic), phase spread at most 8 deg, S11 at most
--7 dB, S22 at most -10 dB. The locked rows stay on the six codes at fine 0 (the codes bench).
-The fine bench (benches/fine.sp) drives the stage, its line estimates and the coil (the top level's bomvar_output_fine) alone between 100 ohm ports:
+-7 dB, S22 at most -10 dB. The same run gives the model's comparison at each setting (section
+7): one run of the 36 settings a corner serves both (the review of the drawn buffer and the
+gain word, L4; until then the word bench ran them again). The locked rows stay on the six
+codes at fine 0 (the codes bench). The fine bench (benches/fine.sp) drives the stage, its line
+estimates and the coil (the top level's bomvar_output_fine) alone between 100 ohm ports:
 fine_match, the largest change of its input reflection from fine 0 over the settings and 23 to
-25 GHz (H2, at most 0.05), and its loss at fine 0. `make word CORNER=...` prints the 36
-settings' table. The word is judged from whole-macro runs, not from a cascade of the codes with
-the stage's states (H4): 36 operating points a corner, about 3 CPU-minutes a corner.
+25 GHz (H2, at most 0.05), its loss at fine 0, and its own fine steps in |S21| at 24 GHz
+(stage_step_min_db, stage_step_max_db; rows fine_stage_step_min and fine_stage_step_max,
+0.5 +- 0.2 dB). `make word CORNER=...` prints the 36 settings' table at each corner. The word
+is judged from whole-macro runs, not from a cascade of the codes with the stage's states (H4):
+36 operating points a corner.
+
+**F5 centred on the joins.** A join (g = 6k+5 to 6k+6) is the coarse step less F5. With the
+coarse steps of 2.827 (slow_hot) to 3.134 dB (tt) and F5 at 2.528 dB, the smallest join was
+0.298 dB, about two of the steps bench's coarse-step sigmas from the 0.2 dB row (the review of
+the drawn buffer and the gain word, L2). The stage's steps were sized for 0.479 dB each; they
+are now sized for 0.474 dB (bridge R_j = 50 (10^((0.748 + 0.474 j) / 20) - 1) ohm a side, shunt
+50^2 / R_j, fine 0 unchanged, so every figure at fine 0 stays): the bridge's always-on fingers
+BB from 29.4 to 29.69 um, B0 from 57.9 to 57.52 um, the others within 0.6 %, and the shunt
+stacks S1 to S5 1.1 to 1.3 % narrower. F5 and the joins at every corner are in the datasheet's
+results; the joins stay at least 0.12 dB inside 0.2 to 0.8 dB at every corner (about 2.5 of the
+steps bench's worst coarse-step sigma). The word under mismatch: see the failure notes, 63.
 
 **Crossings, run once outside CI.** The fine bench at fast and hot on the low logic supply
 (`signoff sim signoff/bomvar.toml fine --corner fast_hot --at vddd=1.08`, before the bench took
 the line estimates): fine_match 0.009, loss at fine 0 1.40 dB. The outputs DC-coupled to a load at a 0.8 V common mode (a scratch
-copy of the word bench, code 0 at fine 0 to 5, each pin through 1 kohm to 0.8 V, slow_cold and
-slow_hot): the stage's channels stay at 5 to 7 uV behind its DC blocks, F5 2.515 and 2.532 dB
-(2.523 and 2.528 in the word bench, the floating port, in the CI run). slow_cold, the slow and cold case, is one of the five
+copy of the word bench of the time, code 0 at fine 0 to 5, each pin through 1 kohm to 0.8 V,
+slow_cold and slow_hot, on the stage before F5 was centred): the stage's channels stay at 5 to
+7 uV behind its DC blocks, F5 2.515 and 2.532 dB (2.523 and 2.528 with the floating port, in
+the CI run of 1427c06). slow_cold, the slow and cold case, is one of the five
 corners of every row. Nothing missed.
 
 **A planted fault.** tests/faults/fine_shunt_bit_low.patch labels the gate resistor of the
 shunt stack S3 fine_en[1] for fine_en[2]: the steps from fine 1 to 2 and 2 to 3 become about
-0.78 and 0.23 dB, and the fine-step row (fine_step_min) catches it (signoff's fault check).
+0.78 and 0.23 dB in the whole macro, and the fine bench's step row on the stage alone
+(fine_stage_step_min: 0.24 dB under the patch at tt) catches it (signoff's fault check), so the
+fault reruns the fine bench, not the whole macro's 36 settings, at every corner.

@@ -579,3 +579,56 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     widened from 1.8 um to 2.0, 2.2 and 2.4 um (0.049, 0.047 and 0.045 at fast_cold), for
     0.05 to 0.15 dB more loss at fine 0 with S21 at slow_hot, every spiral 10 % high, 0.16 dB
     over its limit: not taken. Listed (the pending list, bomvar:spec:fine_match).
+
+## The sign-off's cost and the review's repairs
+
+62. **The steps bench re-expanded the netlist for every code.** Each `alterparam` and `reset`
+    between codes rebuilt the whole netlist, about a sixth of a steps sample's CPU. Fix: the
+    codes set by `alter` on the enables' sources, their values from the sequencer's table,
+    which spice/codes.spice now also carries as control vectors (`.csparam sig_mask_cK`, ...);
+    the same for the model bench's whole-macro run and the stability bench. One sample at tt,
+    ngspice alone: 37.2 to 32.4 s of CPU, vd the same to 1e-10.
+
+63. **The word's smallest join two coarse-step sigmas from its row** (the review of the drawn
+    buffer and the gain word, L2). word_step_min was 0.298 dB at slow_hot, the smallest coarse
+    step (2.827 dB) less F5 (2.528 dB). Fix: the stage's steps sized for 0.474 dB in place of
+    0.479 (bomvar design, 11), fine 0 unchanged: F5 2.479 to 2.500 dB, joins 0.351 (slow_hot)
+    to 0.648 dB (slow_cold) (`signoff sim signoff/bomvar.toml model fine` at the five corners,
+    outside CI). A first try at 0.470 dB left F5 2.457 dB at slow_hot, 0.007 dB inside
+    fine_total's 2.45. The word under mismatch at slow_hot, 30 samples (a scratch copy of
+    signoff/bomvar.toml with the model bench's macro.sp as a deck, run once outside CI): the
+    smallest join over the samples 0.222 dB (sample 29), the largest 0.632 dB (sample 15), every
+    sample inside 0.2 to 0.8 dB.
+
+64. **The model's compression 1.6 to 1.8 dB optimistic** (L1). Its DC sweep put 100 ohm
+    across the buffer's outputs and referred the clip to the input through a2, the gain to the
+    pins, which holds the step-up's transformation and the fine stage's loss: against a 24 GHz
+    transient of the transistors the model read -24.83 against -26.66 dBm at tt. Fix: the
+    sweep into Re(Z_L), the load the cell's outputs see at 24 GHz (82.6 ohm at tt, from block
+    run 2), its clip a current referred to the input through the 24 GHz transadmittance, the
+    stage's loss after it. Then, from the same four powers: tt -27.09 against -26.66 dBm (0.43
+    dB, row p1db_model), fast_cold -26.98 against -26.33 (0.66 dB, outside CI). The model now
+    compresses more sharply than the transistors past P1dB (its curve is static).
+
+65. **Cheaper operating points, tried and not kept.** Every operating point still steps gmin
+    (19, 41, 55). On one steps sample at tt (six operating points, ngspice alone): KLU in place
+    of Sparse 2025 against 719 iterations for one point, 64 against 37 s; gminfactor 5, 4758
+    iterations for the six (3 gives 4619); gminfactor 10, 3663 (the path that lost a sample,
+    50); noopiter 4217 (lost a sample, 50); itl1=5 the same 4619 (the direct attempt already
+    ends at its NaN). In the kick bench KLU's operating point takes 1918 iterations and Sparse's
+    613, but Sparse's transient 35 s against KLU's 26: no gain either way.
+
+66. **The model bench ran every corner at the typical supplies.** model.py put the corner's
+    header before the deck, whose feed (benches/feed.inc) sets vdd = 1.5 and vddd = 1.2 later,
+    and ngspice keeps the later value: the whole macro's S21 at code 0 at slow_hot read 12.71 dB
+    in the model bench against 12.25 in the codes bench. It came to light when the word's rows
+    moved to the model bench's run (word_step_min at slow_hot 0.324 against the word bench's
+    0.298). Fix: the corner's .param lines once more after each transistor deck's body, as
+    signoff does for a plain deck.
+
+67. **The lines' mutual inductance went negative** (L3). layout/lines.py used the long-line
+    form, M = 2e-7 l (ln(2 l / d) - 1 + d / l), good only for d much less than l: rl('TM1',
+    1.64, 5, 40) gave -4.1 pH, the buffer's op line 4.4 pH for 6.1. Fix: the exact form and the
+    short-bar term in the self inductance, L > 0 asserted (tests/test_lines.py); the wiring
+    netlists remade (the core's lines move by 0.1 to 0.3 %, the buffer's short lines from 4.4
+    to 6.1 pH and from 1.2 to 2.9 pH).

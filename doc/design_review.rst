@@ -5,7 +5,8 @@ bomvar: design review
 The findings of every review of bomvar, one row each: the design review (R1 to R9, one round,
 by reading), the second review of the design (cases 1 to 3), the review of the first cut (F1
 to F11), the review of the signed-off macro (G1 to G6), the review of the later work (H1 to
-H5) and the review of the documents and run folders (K1 to K4). Each row gives the failing
+H5), the review of the documents and run folders (K1 to K4) and the review of the drawn buffer
+and the gain word (L1 to L8). Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 The reviews of the first cut, of the signed-off macro and of the later work give each finding
@@ -440,6 +441,80 @@ fix and the test named are the ones set for the finding and are not in this tree
      - tests/test_reductions.py, test_summary_is_the_table_and_the_row_figures, on a known
        folder. Built.
 
+   * - L1
+     - The model's compression was fitted where the buffer does not clip: bufdc.sp put 100 ohm
+       across the buffer's outputs and the clip was referred through the gain to the pins, so
+       the model read -24.83 dBm at tt against the transistors' -26.66 (1.8 dB optimistic).
+     - medium
+     - The DC sweep into Re(Z_L), the load at the cell's outputs at 24 GHz from block run 2,
+       the clip a current referred to the input through the 24 GHz transadmittance, the fine
+       stage's loss after it (bomvar design, 7; design failures, 64). Built: tt -27.09 against
+       -26.66 dBm, fast_cold -26.98 against -26.33 (run once outside CI).
+     - The p1db bench (model.py --p1db, four powers) and its row p1db_model at tt. Built.
+   * - L2
+     - The smallest join (0.298 dB at slow_hot) was two coarse-step sigmas from the 0.2 dB
+       row; a mismatch run put it under 0.2 dB in 2 of 10 samples.
+     - medium
+     - F5 centred on the joins: the stage's steps sized for 0.474 dB, fine 0 unchanged
+       (bomvar design, 11; design failures, 63). Built; the joins at every corner are in the
+       datasheet's results. The word at slow_hot with 30 mismatch samples, once outside CI:
+       smallest join 0.222 dB, largest 0.632 dB.
+     - The word's rows word_step_min and word_step_max at every corner. Built.
+   * - L3
+     - layout/lines.py's long-line mutual inductance went negative for short, far pairs
+       (rl('TM1', 1.64, 5, 40) = -4.1 pH).
+     - low (medium for the assembly)
+     - The exact mutual inductance and the short-bar term, L > 0 asserted; the wiring netlists
+       remade (design failures, 67). Built.
+     - tests/test_lines.py, a short far pair and a long near one worked out from the formula;
+       the [[rebuilt]] entries of the wiring netlists. Built.
+   * - L4
+     - CI's cost: 40.5 minutes on 8 cores and 212 CPU-minutes on the review's machine, no room
+       for drawing the rest of the macro.
+     - high
+     - The steps, stability and model benches' codes by alter (no re-expansion); one
+       whole-macro run of the 36 settings for the word's rows and the model; the stability
+       bench's four cases from one run a code; the fine fault caught by the fine bench (bomvar
+       design, 12; design failures, 62, 65). Side by side on one 8-core machine: 211.8 against
+       258.4 CPU-minutes for a293b16, 82.0 %, not the 70 % asked. The largest change of any
+       figure from these alone, outside the word's rows: K, 1.4e-5 of its value (step sigmas
+       3e-6); the word's rows moved (word_step_min at slow_hot 0.298 to 0.324 dB), as the model
+       bench whose run they moved to held the typical supplies at every corner (design
+       failures, 66; fixed after that run). Still open, listed (ci-cpu,
+       ci-time).
+     - CI's CPU side by side with a293b16; the front page gives it with the core count.
+   * - L5
+     - The spirals' crossing keeps tenths of a dB (S21 10.16 dB at slow_hot spirals high, NF
+       5.41 dB spirals low).
+     - note
+     - None needed: the spirals' rows print the figures.
+     - The spirals' and noise benches' rows. Built.
+   * - L6
+     - With Debian's python3 first on PATH, make codes stopped at pip's
+       externally-managed-environment, and the benches' post steps ran the wrong python3.
+     - medium
+     - The project's own virtual environment, build/venv, made from $(PYTHON), its bin first on
+       PATH for every step make and signoff run (bomvar design, 6). Built.
+     - .ci/run (the venv made from pyenv's python3). Once outside CI, a venv made from Debian's
+       Python 3.13 took requirements.txt's pins; make codes itself was not run with it. Built.
+   * - L7
+     - A mistyped CORNER emptied the bench's folder before its error; SEED=-1 ran silently.
+     - medium
+     - CORNER and SEED checked when make reads the Makefile: one line, exit 2, nothing run or
+       deleted; make mc says which draw it ran. Built.
+     - tests/test_make_args.py (bad corners and seeds: exit 2, one line, build/ untouched).
+       Built.
+   * - L8
+     - make sim printed no codes table; make mc could not run the sign-off's draw; make model's
+       stretch row and make layout lvs pex's SIGNOFF PARTIAL were unexplained; JOBS missed some
+       signoff calls.
+     - low
+     - make sim and make word print the table at each corner; make mc without SEED runs the
+       sign-off's draw; the front page's commands table says what each prints; JOBS reaches
+       every signoff call. Built.
+     - tests/test_make_args.py (make -n: the seed, the corners, -j on every signoff call);
+       reading the commands' output. Built.
+
 2. Planted faults
 =================
 
@@ -479,3 +554,8 @@ signoff applies to a copy of the project; it must turn a passing item into a fai
        for 2.4 pF), a slip in xschem/bomvar_bias.sch
      - the bias loop's phase-margin row (loop_pm: -1.0 deg at fast_cold, 27.4 deg at
        slow_hot, against 45)
+   * - fine_shunt_bit_low
+     - tests/faults/fine_shunt_bit_low.patch
+     - the fine stage's shunt stack S3 gate resistor labelled fine_en[1] for fine_en[2], a slip
+       in xschem/bomvar_fine.sch
+     - the fine bench's step row on the stage alone (fine_stage_step_min: 0.24 dB at tt)

@@ -117,13 +117,15 @@ into build/layout. make needs GNU make, bash and the tools of section 6 on PATH.
     make codes      # S21, phase, S11 and S22 per code at the typical corner, as a table
     make test       # pytest, the logic synthesis check, the core's, the buffer's and the macro's sign-off, then the pending list
 
-`make test` is the test command that CI (.ci/run) runs. Its last run, in a fresh clone with an
-empty HOME on an 8-core machine, alone, on the tree with the fine gain stage and the gain word
-(1427c06), with SIGNOFF PASS for the core and the buffer and SIGNOFF OPEN for the macro (the
-fine stage's input match at fast_cold, on the pending list): 39.7 minutes of wall time and 208.7 CPU-minutes (user 206.3, sys 2.4), so about
-104 minutes on 2 cores of the same speed. That is over the 30 minutes on 8 cores that CI is
-kept within (the tree before the fine stage: 20.6 minutes and 142.6 CPU-minutes alone, not
-side by side): it stays on the pending list (ci-time, ci-cpu; doc/datasheet.md, 5).
+`make test` is the test command that CI (.ci/run) runs. Its cost, measured side by side on one
+8-core machine (the two .ci/run in fresh clones with an empty HOME at the same time): the tree
+with the sign-off's cost changes (02f09f2) 211.8 CPU-minutes (user 209.2, sys 2.6) against
+258.4 (user 255.3, sys 3.1) for a293b16, the tree before them: 82.0 %, not the 70 % aimed at
+(the pending list, ci-cpu; bomvar design, 12). Of its CPU, about two fifths is the steps
+bench's 900 operating points, each with a dynamic gmin stepping. Each run's wall time there,
+83.3 and 69.6 minutes, is that of two CI runs sharing the machine; on 2 cores of that speed a
+run alone takes about its CPU-minutes over 2, about 106 minutes. CI's wall time alone on 8
+cores is over the 25 minutes aimed at (the pending list, ci-time).
 
 ## 5. Commands
 

@@ -413,7 +413,7 @@ lines' R and L; the switch, bias and buffer cells as signoff supplies them), and
 | r1 | block run 1 at code 0 | \|v(inp,inn) - v(ep,en)\| per source volt |
 | vsat1, pw1, e1 | the input stage's DC sweep at code 0 (stage.sp: i(cp) - i(cn) against v(inp,inn) - v(ep,en), the inputs at their DC level in the front +- vd / 2) | rapp3 fitted to the sweep about its slope at 0 |
 | a2 | block run 2 | \|a_p - a_n\| / 2 |
-| vsat2, pw2, e2 | the buffer's DC sweep (bufdc.sp: the cell with its two output MIM DC blocks shorted, 100 ohm between the outputs, so the load carries the differential swing as the AC-coupled one does) | rapp3 fitted as above; the clip is an output limit (a sink's whole current in the load), so vsat2 = g0 vsat / a2 |
+| vsat2, pw2, e2 | the buffer's DC sweep (bufdc.sp: the cell with its two output MIM DC blocks shorted, Re(Z_L) between the outputs, Z_L the load the cell's outputs see at 24 GHz from block run 2: 82.6 ohm at tt) | rapp3 fitted as above; the clip is an output current limit (a sink's whole current in the load), so vsat2 = (g0 vsat / Re(Z_L)) / \|y_t\|, y_t the current into Z_L per volt of v(cp,cn) at 24 GHz; the fine stage's loss follows (the review of the drawn buffer and the gain word, L1) |
 
 The cut: the front sees the buffer only as its input admittance at 24 GHz (per side to
 ground and from cp to cn, stamped as a conductance and a capacitance, either of which may be
@@ -472,6 +472,16 @@ signoff/bomvar.toml model --corner fast_hot -j 2`, then crosscheck.py on its run
 transistors -23.95 dBm, model -23.93 (bench -23.92); at -20 dBm the transistors' gain is
 2.71 dB down, the model's 3.32. The model compresses more sharply past P1dB (1.2 dB more at -20 dBm) and less before
 it: its curve is a static one, fitted at DC.
+
+**P1dB since the clip's load was corrected (L1).** The figures above and the cross-check
+were made with 100 ohm across the buffer's outputs and the clip referred through a2; the model
+was then 1.6 to 1.8 dB optimistic against the transistors once the fine stage and the step-up
+were added. The p1db bench (model.py --p1db) now runs the whole macro's transistors at code 0 in
+a 24 GHz transient (macro_tone.sp) at -40, -28, -26 and -24 dBm and takes both sides' P1dB from
+those powers: tt -27.09 (model) against -26.66 dBm (transistors), row p1db_model (at most
+0.5 dB, tt); fast_cold -26.98 against -26.33, run once outside CI (design failures, 64). Until
+design failures, 66 the model bench ran every corner at the feed's typical supplies; its
+figures at the other corners above are of that bench.
 
 **The planted fault.** tests/faults/buffer_sink_doubled.patch draws the buffer's sinks at
 Nx=16 in place of 8 (about 3 mA a side), in the schematic and the drawing alike, so LVS
@@ -845,3 +855,26 @@ shunt stack S3 fine_en[1] for fine_en[2]: the steps from fine 1 to 2 and 2 to 3 
 0.78 and 0.23 dB in the whole macro, and the fine bench's step row on the stage alone
 (fine_stage_step_min: 0.24 dB under the patch at tt) catches it (signoff's fault check), so the
 fault reruns the fine bench, not the whole macro's 36 settings, at every corner.
+
+## 12. Sign-off cost
+
+The operating point is the unit of CI's cost: each takes a dynamic gmin stepping of about 700
+Newton iterations (the kit's npn13G2 meets a NaN at the first iteration on devices at zero or
+reverse Vbe, the dummies and compensation junctions; design failures, 19, 41, 55, 65). What
+the benches do so that no operating point is computed twice or for nothing (the review of the
+drawn buffer and the gain word, L4):
+
+- Codes and fine settings are set by `alter` on the enables' sources, from the sequencer's
+  table as control vectors (spice/codes.spice), in the steps, stability and model benches: the
+  netlist is not re-expanded between settings (design failures, 62).
+- One whole-macro run of the 36 settings a corner (the model bench's macro.sp) gives both the
+  model's comparison and the gain word's rows (section 11).
+- The stability bench runs one single-ended sp a code and takes its three floating-port cases
+  (the output common mode open, at 25 ohm, shorted) by terminating the mixed-mode common-mode
+  port; the floating port with the common mode at 25 ohm is run at code 0 as the check of the
+  conversion (K and mu within 1.2e-5 of the four runs at tt).
+- The planted fault in the fine stage is caught by the fine bench, which runs the stage alone.
+
+Side by side with a293b16 on one 8-core machine: 211.8 against 258.4 CPU-minutes, 82.0 %
+(README.md, 4). Not done: an operating point found without the stepping (op-direct), and the
+kick bench's 14 transients a corner, each with its own operating point.

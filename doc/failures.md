@@ -592,10 +592,9 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
 63. **The word's smallest join two coarse-step sigmas from its row** (the review of the drawn
     buffer and the gain word, L2). word_step_min was 0.298 dB at slow_hot, the smallest coarse
     step (2.827 dB) less F5 (2.528 dB). Fix: the stage's steps sized for 0.474 dB in place of
-    0.479 (bomvar design, 11), fine 0 unchanged: F5 2.479 to 2.500 dB, joins 0.351 (slow_hot)
-    to 0.648 dB (slow_cold) (`signoff sim signoff/bomvar.toml model fine` at the five corners,
-    outside CI). A first try at 0.470 dB left F5 2.457 dB at slow_hot, 0.007 dB inside
-    fine_total's 2.45. The word under mismatch at slow_hot, 30 samples (a scratch copy of
+    0.479 (bomvar design, 11), fine 0 unchanged: F5 2.493 to 2.501 dB, joins 0.326 (slow_hot)
+    to 0.635 dB (slow_cold) in the CI run of ac6f6d2. A first try at 0.470 dB left F5 lower by
+    about 0.02 dB (a five-corner check made before the model bench's supplies were mended, 66). The word under mismatch at slow_hot, 30 samples (a scratch copy of
     signoff/bomvar.toml with the model bench's macro.sp as a deck, run once outside CI): the
     smallest join over the samples 0.222 dB (sample 29), the largest 0.632 dB (sample 15), every
     sample inside 0.2 to 0.8 dB.

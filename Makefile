@@ -17,6 +17,7 @@ SHELL     := /bin/bash
 CONFIG    := signoff/bomvar.toml
 CORE_CONFIG := signoff/core.toml
 BUFFER_CONFIG := signoff/buffer.toml
+BIAS_CONFIG := signoff/bias.toml
 CORNER    ?= tt
 SEED      ?=
 PYTHON    ?= python3
@@ -205,8 +206,9 @@ pending:
 signoff: python-deps netlists logic-run layout
 	signoff run $(CORE_CONFIG) $(SIGNOFF_J); core=$$?; \
 	signoff run $(BUFFER_CONFIG) $(SIGNOFF_J); buffer=$$?; \
+	signoff run $(BIAS_CONFIG) $(SIGNOFF_J); bias=$$?; \
 	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); \
-	if [ $$core -ne 0 ]; then exit $$core; fi; if [ $$buffer -ne 0 ]; then exit $$buffer; fi; exit $$status
+	for s in $$core $$buffer $$bias; do if [ $$s -ne 0 ]; then exit $$s; fi; done; exit $$status
 
 # Everything CI runs (the front page, README.md, 4).
 test: netlists pytest logic-synth signoff
@@ -232,15 +234,16 @@ export PDK_ROOT
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/bomvar_core.gds build/layout/bomvar_wiring.spice build/layout/bomvar_buffer.gds \
-	  build/layout/bomvar_buffer_wiring.spice
+	  build/layout/bomvar_buffer_wiring.spice build/layout/bomvar_bias.gds
 	@tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_core.py -rd out=build/layout/bomvar_core.gds \
 	  -rd wiring=build/layout/bomvar_wiring.spice $(if $(PNG),-rd png=$(PNG)) && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_buffer.py -rd out=build/layout/bomvar_buffer.gds \
 	  -rd wiring=build/layout/bomvar_buffer_wiring.spice && \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_bias.py -rd out=build/layout/bomvar_bias.gds && \
 	test -s build/layout/bomvar_core.gds && test -s build/layout/bomvar_wiring.spice && test -s build/layout/bomvar_buffer.gds && \
-	test -s build/layout/bomvar_buffer_wiring.spice || \
-	  { echo "make layout: KLayout wrote no build/layout/bomvar_core.gds, bomvar_wiring.spice, bomvar_buffer.gds or bomvar_buffer_wiring.spice" >&2; exit 1; }
+	test -s build/layout/bomvar_buffer_wiring.spice && test -s build/layout/bomvar_bias.gds || \
+	  { echo "make layout: KLayout wrote no build/layout/bomvar_core.gds, bomvar_wiring.spice, bomvar_buffer.gds, bomvar_buffer_wiring.spice or bomvar_bias.gds" >&2; exit 1; }
 
 lvs: layout netlists
 	signoff run $(CORE_CONFIG) --only drc,lvs $(SIGNOFF_J)

@@ -7,6 +7,11 @@
 * sample's CPU); the devices, and so the sample, are the same for every code.
 * python/reduce.py steps gives step1_db .. step5_db = 20 log10 |vd(k-1) / vd(k)|.
 .param code = 0
+* gminfactor 10 (ngspice's default) in place of the configuration's 3, in this bench alone: each
+* operating point's gmin stepping in fewer, larger steps, about 14 % of a sample's CPU. All 150
+* samples converge with it, every figure within 2e-5 dB of the finer stepping's (design
+* failures, 69); the finer stepping stays where a sample was lost with the coarser (50).
+.option gminfactor=10
 .include macro.inc
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50

@@ -24,6 +24,13 @@ xswitch sig_en[4] sig_en[3] sig_en[2] sig_en[1] sig_en[0]
 + sb[4] sb[3] sb[2] sb[1] sb[0] db[4] db[3] db[2] db[1] db[0]
 + vb_on vb_off vdd vddd gnd bomvar_switch
 xbias iref vbias vb_on vb_off vbuf vdd gnd bomvar_bias
+* the bias rails' lines from the drawn bias cell to the balun's tap, the switch cell and the
+* buffer, not drawn yet: an estimate until the whole macro is drawn (the cell's own wiring is
+* in its extraction)
+cwvb vbias gnd 20f
+cwon vb_on gnd 20f
+cwof vb_off gnd 20f
+cwbf vbuf gnd 10f
 xoutput cp cn ap an vbuf vdd gnd bomvar_output
 xfinal ap an outp outn fine_en[4] fine_en[3] fine_en[2] fine_en[1] fine_en[0] vddd gnd
 + bomvar_output_fine

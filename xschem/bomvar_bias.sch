@@ -42,10 +42,11 @@ C {sg13g2_pr/cap_cmim.sym} 300 160 0 0 {name=CVB model=cap_cmim w=30e-6 l=30e-6 
 C {lab_pin.sym} 300 130 2 0 {name=l13 lab=vbias}
 C {lab_pin.sym} 300 190 2 0 {name=l14 lab=gnd}
 T {vbias bypass, about 1.3 pF} 360 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -240 0 0 {name=RX w=1e-6 l=0.45e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -240 0 0 {name=RX w=1.1e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -270 2 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 700 -210 2 0 {name=l16 lab=vb_on}
-T {about 186 ohm: V_x = 34 mV at 0.18 mA, so
+T {1.1 um x 0.5 um (0.5 um, the kit's least length; the squares of
+1 um x 0.45 um), about 186 ohm: V_x = 34 mV at 0.18 mA, so
 vb_on sits just under vdd (bomvar design, 1, headroom: 0 to 50 mV)} 760 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=ROFF w=1e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -130 2 0 {name=l17 lab=vb_on}
@@ -62,13 +63,14 @@ C {sg13g2_pr/rsil.sym} 700 200 0 0 {name=RVB w=2e-6 l=4.5e-6 model=rsil body=gnd
 C {lab_pin.sym} 700 170 2 0 {name=l23 lab=evb}
 C {lab_pin.sym} 700 230 2 0 {name=l24 lab=gnd}
 T {as RREF} 760 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -200 0 0 {name=CON model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -200 0 0 {name=CON model=cap_cmim w=80e-6 l=40e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1100 -230 2 0 {name=l25 lab=vb_on}
 C {lab_pin.sym} 1100 -170 2 0 {name=l26 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1250 -200 0 0 {name=COFF model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 -200 0 0 {name=COFF model=cap_cmim w=80e-6 l=40e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1250 -230 2 0 {name=l27 lab=vb_off}
 C {lab_pin.sym} 1250 -170 2 0 {name=l28 lab=gnd}
-T {reservoirs, 80 um square, about 9.6 pF each: 20 times
+T {reservoirs, two 80 um x 40 um each (a MIM is at most 5625 um2, MIM.g),
+about 9.6 pF each: 20 times
 one switched base net (0.5 pF), since the sequencer
 moves one segment at a time} 1080 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=RBF w=1e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -118,17 +120,3 @@ C {lab_pin.sym} 700 -230 2 0 {name=l50 lab=vbias}
 T {start, about 23 kohm pin to vbias: a DC path that
 leaves the loop no all-off state, so the operating
 point converges directly; 1 uA (27 mV across it)} 760 -280 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -200 0 0 {name=CWVB value=20f m=1}
-C {lab_pin.sym} 1500 -230 2 0 {name=l51 lab=vbias}
-C {lab_pin.sym} 1500 -170 2 0 {name=l52 lab=gnd}
-C {capa.sym} 1600 -200 0 0 {name=CWON value=20f m=1}
-C {lab_pin.sym} 1600 -230 2 0 {name=l53 lab=vb_on}
-C {lab_pin.sym} 1600 -170 2 0 {name=l54 lab=gnd}
-C {capa.sym} 1700 -200 0 0 {name=CWOF value=20f m=1}
-C {lab_pin.sym} 1700 -230 2 0 {name=l55 lab=vb_off}
-C {lab_pin.sym} 1700 -170 2 0 {name=l56 lab=gnd}
-C {capa.sym} 1800 -200 0 0 {name=CWBF value=10f m=1}
-C {lab_pin.sym} 1800 -230 2 0 {name=l57 lab=vbuf}
-C {lab_pin.sym} 1800 -170 2 0 {name=l58 lab=gnd}
-T {wire loads, estimates until the cell is drawn: the rails'
-runs to the balun tap, the switch cell and the buffer} 1480 -130 0 0 0.2 0.2 {}

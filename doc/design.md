@@ -319,6 +319,30 @@ code (s22_db_c0 .. c5) and the project row s22 holds the largest at -10 dB or le
 drawn yet: spice/bomvar_output.spice holds 10 fF a side for it until the whole macro is
 drawn.
 
+**The drawn bias cell.** One KLayout script (layout/bomvar_bias.py, `make layout`) places the
+kit's PCells in one row: QH, QREF and QVB (npn13G2 Nx=1, the input units' device in their
+orientation, each with its emitter resistor beside it, QREF and QVB on rsil of one size so
+that the reference and the rail follower sit at the units' current density), the resistors
+RPD, RST, RX, ROFF and RBF, then the PMOS mirror MH1 | MH2 side by side in one n-well. Over
+the row one Metal3 track a net (iref, vbias, hd, vb_off, vb_on, vbuf, vdd), each pin a
+track's left end; gnd a Metal2 track under the row and a Metal5 frame on substrate taps.
+Above the tracks the MIMs, each beside the tracks of the nets it holds: the reservoirs CON
+(vb_on) and COFF (vb_off), each two 80 x 40 um MIMs in parallel (a MIM is at most 5625 um2,
+the kit's MIM.g; the schematic's single 80 um square was not drawable, design failures, 68),
+then CVB (vbias), CBF (vbuf) and CC (iref to vbias, bottom plate on vbias). RX is drawn at
+1.1 x 0.5 um, the same squares as the schematic's 1 x 0.45 um at the kit's least length.
+302.0 x 124.2 um (37,508 um2, signoff/bias.toml). Its configuration, signoff/bias.toml (tt,
+slow_hot, fast_cold): DRC, LVS (25 devices, 11 nets) and one row on the extracted cell alone
+(layout/bias_rails.sp, the pin fed from the kit mirror as on the chip, each rail loaded by
+the bases it feeds): bias_off_step, vb_on less vb_off, at least 220 mV, which an off cascode
+needs to carry under 1e-3 of an on one's current at 85 C. Every bench of signoff/bomvar.toml
+simulates the cell's extraction (256 fF of wiring on its nets, most of it the MIMs' plates);
+the rails' lines to the other cells are not drawn yet, and their estimates (20 fF on vbias,
+vb_on and vb_off, 10 fF on vbuf) moved from the cell's schematic to the top level
+(spice/bomvar.spice). The planted fault in the cell (CC 4 um for 40 um) is a patch to the
+schematic and the drawing alike, so LVS matches and the loop bench's phase-margin row
+catches it (-9.7 deg at fast_cold).
+
 ## 6. Files, set-up and tests
 
 The project's files, by kind:

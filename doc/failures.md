@@ -631,3 +631,31 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     short-bar term in the self inductance, L > 0 asserted (tests/test_lines.py); the wiring
     netlists remade (the core's lines move by 0.1 to 0.3 %, the buffer's short lines from 4.4
     to 6.1 pH and from 1.2 to 2.9 pH).
+
+## The drawn bias cell
+
+68. **Two of the bias cell's schematic sizes could not be drawn.** The reservoirs CON and COFF
+    were one 80 um square MIM each (6400 um2), over the kit's largest MIM (5625 um2, MIM.g),
+    and RX was rppd 1 x 0.45 um, under the kit's least length of 0.5 um: the PCells drew them
+    and DRC flagged both. Fix, the schematic and the drawing alike: each reservoir two 80 x 40
+    um MIMs in parallel (the same 9.6 pF), RX 1.1 x 0.5 um (the same squares, about 186 ohm).
+    The rails' estimated wire loads came out with the drawing; on the extracted cell the codes
+    bench at tt moved by at most 0.002 dB (S21 at code 0 16.058 to 16.060 dB) and the cell's
+    own row, bias_off_step, is 251.8 mV at its worst corner (fast_cold) against 220.
+
+69. **The operating point with the junctions held off, and a coarser stepping in the steps
+    bench** (op-direct, ci-cpu). The kit's npn13G2 is a VBIC instance inside a subcircuit, and
+    ngspice's `alter @q.<path>.qnpn13g2[off] = 1` holds one off for the first iteration: a
+    device alone converged in 4 iterations in place of 139. On one steps sample at tt (six
+    operating points, ngspice alone, a scratch copy): all 247 VBIC instances off, 3701
+    iterations against 4619, still through the gmin stepping (the direct attempt ran out of
+    iterations at itl1=1000); only the 72 devices under 0.1 V in the converged solution off,
+    4814 (no gain); the direct attempt with the defaults ends on a singular matrix at a
+    dummy's internal collector node. itl2 of 20 to 500 and itl1=10: no useful gain. Not kept.
+    Kept: gminfactor 10 in the steps bench alone (its deck's own `.option`), which ran all 150
+    samples at the five corners (the whole bench, run once outside CI on the schematic bias
+    cell) with every figure within 2e-5 dB of the finer stepping's, and took a sample at tt from
+    25.1 to 21.6 s of CPU; run once more on the drawn bias cell, all 150 converged (step sigmas
+    0.021 to 0.046 dB); the
+    finer stepping (gminfactor 3) stays for every other bench, where the coarser lost a
+    mismatch sample once (50).

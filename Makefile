@@ -18,6 +18,7 @@ CONFIG    := signoff/bomvar.toml
 CORE_CONFIG := signoff/core.toml
 BUFFER_CONFIG := signoff/buffer.toml
 BIAS_CONFIG := signoff/bias.toml
+SWITCH_CONFIG := signoff/switch.toml
 CORNER    ?= tt
 SEED      ?=
 PYTHON    ?= python3
@@ -48,12 +49,17 @@ CORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name *=/ {gsub(/^
 ifeq ($(CORNERS),)
   $(error make: no corners read from signoff/bomvar.limits.toml)
 endif
-ifneq ($(filter sim word model unit stability kick,$(MAKECMDGOALS)),)
+ifneq ($(filter sim word model unit stability kick touchstone,$(MAKECMDGOALS)),)
   ifneq ($(words $(CORNER)),1)
     $(error make: CORNER='$(CORNER)' is not a corner: use one of $(CORNERS), or slow or fast)
   endif
   ifeq ($(filter $(CORNER),$(CORNERS) slow fast),)
     $(error make: CORNER=$(CORNER) is not a corner: use one of $(CORNERS), or slow or fast)
+  endif
+endif
+ifneq ($(filter touchstone,$(MAKECMDGOALS)),)
+  ifeq ($(filter $(CORNER),$(CORNERS)),)
+    $(error make: touchstone takes one corner: CORNER=$(CORNER) is not one of $(CORNERS))
   endif
 endif
 digitless = $(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(1)))))))))))
@@ -66,7 +72,7 @@ ifneq ($(filter mc,$(MAKECMDGOALS)),)
 endif
 
 .PHONY: all python-deps netlists codes sim mc unit stability kick test pytest logic logic-run \
-        logic-synth logic-flow vectors signoff pending layout lvs pex model plots word clean
+        logic-synth logic-flow vectors signoff pending layout lvs pex model plots word touchstone clean
 
 all: netlists
 
@@ -93,6 +99,14 @@ build/netlist/bomvar_core.spice: xschem/bomvar_slice.sch xschem/bomvar_slice.sym
 codes: python-deps netlists layout
 	signoff sim $(CONFIG) codes --corner tt $(SIGNOFF_J)
 	$(PY) python/reduce.py codes --summary --dir build/signoff/bomvar.sim.codes/spec/codes/tt
+
+# Touchstone 2.0 files at CORNER (one corner's name), one a gain code at fine 0, from the codes
+# bench's run: build/touchstone/bomvar_CORNER_cK.s2p, 18 to 30 GHz, port 1 rfin at 50 ohm,
+# port 2 outp to outn at 100 ohm.
+touchstone: python-deps netlists layout
+	signoff sim $(CONFIG) codes --corner $(CORNER) $(SIGNOFF_J)
+	$(PY) python/touchstone.py --dir build/signoff/bomvar.sim.codes/spec/codes/$(CORNER) --corner $(CORNER) \
+	  --out build/touchstone
 
 # The gain word: the 36 settings' S21, phase, S11 and S22 at CORNER (as for make sim), as a
 # table a corner, then the word's row figures. The whole macro's run of the 36 settings is the
@@ -207,8 +221,9 @@ signoff: python-deps netlists logic-run layout
 	signoff run $(CORE_CONFIG) $(SIGNOFF_J); core=$$?; \
 	signoff run $(BUFFER_CONFIG) $(SIGNOFF_J); buffer=$$?; \
 	signoff run $(BIAS_CONFIG) $(SIGNOFF_J); bias=$$?; \
+	signoff run $(SWITCH_CONFIG) $(SIGNOFF_J); switch=$$?; \
 	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); \
-	for s in $$core $$buffer $$bias; do if [ $$s -ne 0 ]; then exit $$s; fi; done; exit $$status
+	for s in $$core $$buffer $$bias $$switch; do if [ $$s -ne 0 ]; then exit $$s; fi; done; exit $$status
 
 # Everything CI runs (the front page, README.md, 4).
 test: netlists pytest logic-synth signoff
@@ -234,16 +249,18 @@ export PDK_ROOT
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/bomvar_core.gds build/layout/bomvar_wiring.spice build/layout/bomvar_buffer.gds \
-	  build/layout/bomvar_buffer_wiring.spice build/layout/bomvar_bias.gds
+	  build/layout/bomvar_buffer_wiring.spice build/layout/bomvar_bias.gds build/layout/bomvar_switch.gds
 	@tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_core.py -rd out=build/layout/bomvar_core.gds \
 	  -rd wiring=build/layout/bomvar_wiring.spice $(if $(PNG),-rd png=$(PNG)) && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_buffer.py -rd out=build/layout/bomvar_buffer.gds \
 	  -rd wiring=build/layout/bomvar_buffer_wiring.spice && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_bias.py -rd out=build/layout/bomvar_bias.gds && \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_switch.py -rd out=build/layout/bomvar_switch.gds && \
 	test -s build/layout/bomvar_core.gds && test -s build/layout/bomvar_wiring.spice && test -s build/layout/bomvar_buffer.gds && \
-	test -s build/layout/bomvar_buffer_wiring.spice && test -s build/layout/bomvar_bias.gds || \
-	  { echo "make layout: KLayout wrote no build/layout/bomvar_core.gds, bomvar_wiring.spice, bomvar_buffer.gds, bomvar_buffer_wiring.spice or bomvar_bias.gds" >&2; exit 1; }
+	test -s build/layout/bomvar_buffer_wiring.spice && test -s build/layout/bomvar_bias.gds && \
+	test -s build/layout/bomvar_switch.gds || \
+	  { echo "make layout: KLayout wrote no build/layout/bomvar_core.gds, bomvar_wiring.spice, bomvar_buffer.gds, bomvar_buffer_wiring.spice, bomvar_bias.gds or bomvar_switch.gds" >&2; exit 1; }
 
 lvs: layout netlists
 	signoff run $(CORE_CONFIG) --only drc,lvs $(SIGNOFF_J)

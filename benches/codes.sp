@@ -1,9 +1,11 @@
 * ------------------------------------------------------------------------------
-* bomvar: codes bench: S-parameters at 23, 24 and 25 GHz for each gain code 0 (maximum gain) to 5
+* bomvar: codes bench: S-parameters from 18 to 30 GHz for each gain code 0 (maximum gain) to 5
 * ------------------------------------------------------------------------------
 * Port 1: rfin, 50 ohm single-ended. Port 2: floating 100 ohm between outp and outn (a
-* grounded port would pull the follower emitters at DC). Each code's S-parameters go to
-* codes_cK.txt; python/reduce.py codes reduces them to the figures. Code 0 is also swept from
+* grounded port would pull the follower emitters at DC). Each code's S-parameters, 18 to 30
+* GHz in 0.5 GHz steps, go to codes_cK.txt; python/reduce.py codes reduces them to the figures
+* (at 23, 24 and 25 GHz), python/touchstone.py writes them as Touchstone files (make
+* touchstone). Code 0 is also swept from
 * 14 to 34 GHz in 0.1 GHz steps: c0_peak_ghz is where its |S21| peaks, c0_peak_db its value
 * there (the load's tuning over the corners).
 .param code = 0
@@ -19,7 +21,7 @@ set wr_vecnames
 foreach k 0 1 2 3 4 5
   alterparam code = $k
   reset
-  sp lin 3 23e9 25e9
+  sp lin 25 18e9 30e9
   wrdata codes_c{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
 end
 alterparam code = 0

@@ -31,6 +31,18 @@ cwvb vbias gnd 20f
 cwon vb_on gnd 20f
 cwof vb_off gnd 20f
 cwbf vbuf gnd 10f
+* the base nets' lines from the drawn switch cell to their columns in the core, not drawn yet:
+* an estimate of 15 fF each until the whole macro is drawn
+cwsb4 sb[4] gnd 15f
+cwsb3 sb[3] gnd 15f
+cwsb2 sb[2] gnd 15f
+cwsb1 sb[1] gnd 15f
+cwsb0 sb[0] gnd 15f
+cwdb4 db[4] gnd 15f
+cwdb3 db[3] gnd 15f
+cwdb2 db[2] gnd 15f
+cwdb1 db[1] gnd 15f
+cwdb0 db[0] gnd 15f
 xoutput cp cn ap an vbuf vdd gnd bomvar_output
 xfinal ap an outp outn fine_en[4] fine_en[3] fine_en[2] fine_en[1] fine_en[0] vddd gnd
 + bomvar_output_fine

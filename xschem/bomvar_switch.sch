@@ -354,11 +354,3 @@ C {lab_pin.sym} 2820 -30 2 0 {name=p94 sig_type=std_logic lab=vb_off}
 C {lab_pin.sym} 2820 0 2 0 {name=p95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 30 2 0 {name=p96 sig_type=std_logic lab=db[4:0]}
 T {selector db -> vb_off (sized as MSON)} 2890 -50 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 4200 0 0 0 {name=CWSB[4:0] value=15f m=1}
-C {lab_pin.sym} 4200 -30 2 0 {name=pw1 lab=sb[4:0]}
-C {lab_pin.sym} 4200 30 2 0 {name=pw2 lab=gnd}
-C {capa.sym} 4300 0 0 0 {name=CWDB[4:0] value=15f m=1}
-C {lab_pin.sym} 4300 -30 2 0 {name=pw3 lab=db[4:0]}
-C {lab_pin.sym} 4300 30 2 0 {name=pw4 lab=gnd}
-T {wire loads, estimates until the cell is drawn: each
-base net's run to its columns, 15 fF} 4180 80 0 0 0.2 0.2 {}

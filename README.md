@@ -35,7 +35,7 @@ The macro's signal path and blocks:
 
 Every row is checked by signoff at every corner (tt, slow_cold, slow_hot, fast_cold,
 fast_hot), on the extracted core and the extracted buffer with their lines' series R and L
-and the extracted bias cell, the switch and fine-stage cells from their schematics; "worst" is the worst of the five corners and where it fell. The
+and the extracted bias and switch cells, the fine-stage cell from its schematic; "worst" is the worst of the five corners and where it fell. The
 datasheet (doc/datasheet.md, 5) has the same table with its notes, the code-change figures at
 every corner and the plots; what is not met or not built is in signoff/pending.
 
@@ -114,11 +114,11 @@ gives the project its own virtual environment, build/venv, made from `$(PYTHON)`
 unless set; any Python 3 with its venv module: on Debian, the python3-venv package), installs
 the pinned packages of requirements.txt into it, and puts its bin first on PATH for every step
 that make and signoff run, so the benches' Python steps use it whatever python3 the shell
-finds first; it netlists the xschem cells into build/netlist and draws the core, the buffer
-and the bias cell into build/layout. make needs GNU make, bash and the tools of section 6 on PATH.
+finds first; it netlists the xschem cells into build/netlist and draws the core, the buffer,
+the bias cell and the switch cell into build/layout. make needs GNU make, bash and the tools of section 6 on PATH.
 
     make codes      # S21, phase, S11 and S22 per code at the typical corner, as a table
-    make test       # pytest, the logic synthesis check, the core's, the buffer's, the bias cell's and the macro's sign-off, then the pending list
+    make test       # pytest, the logic synthesis check, the core's, the buffer's, the bias and switch cells' and the macro's sign-off, then the pending list
 
 `make test` is the test command that CI (.ci/run) runs. Its cost, measured side by side on one
 8-core machine (the two .ci/run in fresh clones with an empty HOME at the same time): the tree
@@ -146,9 +146,10 @@ exit 2 before anything runs or is deleted, so the last good run under build/ sta
 |---|---|---|
 | `make sim CORNER=slow` | .sp and .noise over all codes (the codes and noise benches) at each corner of CORNER | signoff's figures and rows for each corner; then the codes table at each corner (code, S21, phase against code 0, S11, S22, the step to the next code, S21 at 23 and 25 GHz) with the six row figures; NF as nf_db (spirals as drawn), nf_db_llo and nf_db_lhi (every spiral's L and own C 10 % low and high) |
 | `make codes` | the codes bench at tt | the codes table at tt and the six row figures |
+| `make touchstone CORNER=tt` | the codes bench at one corner (CORNER a corner's own name), then one Touchstone 2.0 file a gain code at fine 0: build/touchstone/bomvar_CORNER_c0.s2p .. c5.s2p, 18 to 30 GHz in 0.5 GHz steps, port 1 rfin at 50 ohm, port 2 outp to outn at 100 ohm differential | signoff's figures and rows at that corner, then the files written |
 | `make word CORNER=tt` | the gain word: the whole macro at each of the 36 settings (code and fine) at each corner of CORNER (the model bench's run, which also fits and checks the model) | the model bench's figures and rows; then at each corner the word's table (setting, code, fine, S21, phase against setting 0, S11, S22, the step to the next setting) and the word's row figures |
 | `make mc` | the 30-sample mismatch run of the gain steps at tt: without SEED, the sign-off's own draw; `make mc SEED=7` another, fixed draw | each step's range and sigma over the samples and the five sigma rows; then which draw it was |
-| `make layout lvs pex` | draws the core, the buffer and the bias cell (build/layout/bomvar_core.gds, bomvar_buffer.gds, bomvar_bias.gds) and the core's and the buffer's lines' R and L; signoff's DRC and LVS of the core (signoff/core.toml); its capacitance extraction. The buffer's and the bias cell's DRC, LVS and extraction are in `signoff run signoff/buffer.toml` and `signoff run signoff/bias.toml`; every bench simulates the three extractions | the checks run (DRC, LVS, pex), each PASS or FAIL, then SIGNOFF PARTIAL: the checks left out (the core's row and its planted fault) make it partial, not a sign-off; only `make test` signs off |
+| `make layout lvs pex` | draws the core, the buffer, the bias cell and the switch cell (build/layout/bomvar_core.gds, bomvar_buffer.gds, bomvar_bias.gds, bomvar_switch.gds) and the core's and the buffer's lines' R and L; signoff's DRC and LVS of the core (signoff/core.toml); its capacitance extraction. The buffer's, the bias cell's and the switch cell's DRC, LVS and extraction are in `signoff run signoff/buffer.toml`, `signoff run signoff/bias.toml` and `signoff run signoff/switch.toml`; every bench simulates the four extractions | the checks run (DRC, LVS, pex), each PASS or FAIL, then SIGNOFF PARTIAL: the checks left out (the core's row and its planted fault) make it partial, not a sign-off; only `make test` signs off |
 | `make model` | the model bench at CORNER (tt by default): fits the Verilog-A model (model/bomvar.va) from block runs, compiles it with OpenVAF, compares it with the transistors | s21_err_db (the row model_s21) and the model's input P1dB, p1db_in_dbm, which is the stretch row p1db (at least -20 dBm, not met: the design review, R9), reported by signoff as "missed"; the fitted parameters; then its table per setting (model and transistors' S21 and phase, their difference) |
 | `make logic` | Yosys, then the sequencer's Icarus bench and its OpenROAD flow through signoff (benches logic and flow) | the logic rows' figures (failures, setup and hold slack, routing violations, the routed netlist's failures) and whether every row is met |
 | `make plots` | the datasheet's plots (doc/s21.png, doc/codechange.png, doc/word.png, doc/layout.png) from runs at tt; installs matplotlib at its pin | the runs' figures, and the plots written |
@@ -162,11 +163,11 @@ packages, and the rest come with the machine.
 
 | tool | what for |
 |---|---|
-| `signoff` | the project's sign-off (signoff/bomvar.toml, signoff/core.toml, signoff/buffer.toml, signoff/bias.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, signoff/pending, which `make test` prints; SIGNOFF FAIL that something failing is not |
+| `signoff` | the project's sign-off (signoff/bomvar.toml, signoff/core.toml, signoff/buffer.toml, signoff/bias.toml, signoff/switch.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, signoff/pending, which `make test` prints; SIGNOFF FAIL that something failing is not |
 | ngspice 45 (with XSPICE's d_cosim) and the IHP SG13G2 kit under `$PDK_ROOT` | every bench; the code-change bench runs the sequencer's RTL inside ngspice |
 | xschem | the leaf cells' netlists |
 | Icarus Verilog, Yosys (with read_slang), OpenROAD (the stock flow) | the sequencer's bench, synthesis check and flow |
-| KLayout (with the kit's PCells), Magic, netgen | the drawn core, buffer and bias cell; signoff runs the kit's DRC, Magic's extraction and netgen's LVS |
+| KLayout (with the kit's PCells), Magic, netgen | the drawn core, buffer, bias cell and switch cell; signoff runs the kit's DRC, Magic's extraction and netgen's LVS |
 | OpenVAF | the Verilog-A model |
 | GNU make, Python 3 with its venv module | the build; the project's virtual environment (build/venv) with numpy, scikit-rf and pytest at the versions in requirements.txt; matplotlib for `make plots` |
 
@@ -181,6 +182,17 @@ The documents:
 | doc/design_review.rst | the design review table: each finding of every review, its failing case, severity, fix (or the reason for none) and the test or run that covers it |
 | doc/failures.md | the design failures met, each with its cause and fix |
 
+The views a user of the macro gets, each from a command of section 5:
+
+| view | where | from |
+|---|---|---|
+| drawn cells (GDS) | build/layout/bomvar_core.gds, bomvar_buffer.gds, bomvar_bias.gds, bomvar_switch.gds | `make layout` |
+| extracted netlists | build/signoff/NAME/cells/CELL/ (signoff's capacitance-only extraction of each drawn cell) | `make test`, or `signoff run signoff/NAME.toml` |
+| Verilog-A model | model/bomvar.va, its parameters fitted at a corner | `make model CORNER=...` |
+| Touchstone 2.0, one file a code at fine 0 | build/touchstone/bomvar_CORNER_cK.s2p | `make touchstone CORNER=...` |
+| the sequencer's routed block | the flow bench's run folder under build/signoff/ (its OpenROAD flow of logic/bomvar_seq.sv) | `make logic` |
+| the whole macro's drawing, its LEF | not built yet: the fine stage and the top-level assembly are not drawn (signoff/pending, macro-drawn) | |
+
 The project's folders:
 
 | folder | what |
@@ -193,5 +205,5 @@ The project's folders:
 | logic/ | the sequencer's SystemVerilog, its bench, its d_cosim wrapper and its flow |
 | model/ | the Verilog-A model |
 | signoff/ | the configurations, the copy of the locked limits, the pending list |
-| layout/ | the core's, the buffer's and the bias cell's KLayout scripts, their shared drawing helpers (kitdraw.py) and the lines' R and L formulas (lines.py), their benches, and the generated wiring netlists |
+| layout/ | the core's, the buffer's, the bias cell's and the switch cell's KLayout scripts, their shared drawing helpers (kitdraw.py) and the lines' R and L formulas (lines.py), their benches, and the generated wiring netlists |
 | doc/ | the documents above and the plots |

@@ -121,8 +121,8 @@ vddd absent every segment sits on its dump path (code 5).
 
 Every row is checked by signoff (signoff/bomvar.toml, with the specification's rows from the
 locked signoff/bomvar.limits.toml) at every corner, on the extracted core and the extracted
-buffer with their lines' series R and L and the extracted bias cell; the switch and
-fine-stage cells are simulated from their schematics, as they are not drawn. "tt" is the typical corner's figure, "worst" the worst of the five corners and where it
+buffer with their lines' series R and L and the extracted bias and switch cells; the
+fine-stage cell is simulated from its schematic, as it is not drawn. "tt" is the typical corner's figure, "worst" the worst of the five corners and where it
 fell (for a row bounded on both sides, its least and greatest); the step sigmas are over 30
 fixed-seed mismatch samples. Rows not met or not built are listed in signoff/pending and in
 section 8.
@@ -326,12 +326,13 @@ unit's signal and dump device side by side and wired alike, a grounded TopMetal1
 between each collector line and its emitter line. The drawn buffer (followers, sinks, base
 stoppers and DC blocks, P and N mirrored about its axis) is 68.3 x 62.0 um, 4,235 um2. The
 drawn bias cell (the reference, the rail followers, the helper loop's PMOS mirror, the
-reservoir and bypass MIMs) is 302.0 x 124.2 um, 37,508 um2. DRC and LVS of each:
-signoff/core.toml, signoff/buffer.toml and signoff/bias.toml (results below from the CI run
-named in section 5); every bench of the macro simulates the three capacitance-only
-extractions, with the series R and L of the core's and the buffer's lines from their drawn
-length and width. The switch cell, the lines between the cells and the passives are not
-drawn, nor is the fine gain stage (a schematic). Figure 3 is the core's picture, drawn by `make layout PNG=doc/layout.png` (also
+reservoir and bypass MIMs) is 302.0 x 124.2 um, 37,508 um2; the drawn switch cell (five
+segments alike, the selectors at one end of each, the level shifters away from them) 134.1 x
+215.7 um, 28,919 um2. DRC and LVS of each: signoff/core.toml, signoff/buffer.toml,
+signoff/bias.toml and signoff/switch.toml (results below from the CI run named in section 5);
+every bench of the macro simulates the four capacitance-only extractions, with the series R
+and L of the core's and the buffer's lines from their drawn length and width. The lines
+between the cells and the passives are not drawn, nor is the fine gain stage (a schematic). Figure 3 is the core's picture, drawn by `make layout PNG=doc/layout.png` (also
 made by `make plots`).
 
 ![Figure 3: the drawn core](layout.png)
@@ -344,7 +345,7 @@ What is not met or not built is listed in signoff/pending, which `make test` pri
 |---|---|
 | input P1dB (stretch row p1db) | unmet at every corner: -24.72 dBm at tt and at worst, -22.02 dBm at best (slow_hot), in the CI run of the tree with the fine stage, against -20 dBm. Out of reach by analysis (the design review, R9): the specification's 1.5 mA follower clips at about -9.6 dBm out into 100 ohm, so -20 dBm in would need at most about 10.4 dB of S21 at every corner, below the gain row's 10 dB at the corners with the least gain. The row gates nothing and is not bought by weakening another |
 | direct operating points | every operating point still takes one dynamic gmin stepping: out of reach after three recorded attempts (design failures, 19 and 41), since the kit's npn13G2 model meets a NaN at the first iteration on devices whose Vbe is 0 or reverse, as the compensation junctions are by design. CI stays within its time (section 5) |
-| drawn switch and fine-stage cells, the lines between the cells, the macro's assembly and views | not built (later work): the bias cell is drawn (signoff/bias.toml); the switch and fine-stage cells are simulated from their schematics; the line from the core to the buffer is an estimate (10 fF a side), the fine stage's lines 5 fF a side at its input and output, the bias rails' lines 20 fF each (10 fF on vbuf) |
+| drawn fine-stage cell, the lines between the cells, the macro's assembly and views | not built (later work): the bias and switch cells are drawn (signoff/bias.toml, signoff/switch.toml); the fine-stage cell is simulated from its schematic; the line from the core to the buffer is an estimate (10 fF a side), the fine stage's lines 5 fF a side at its input and output, the bias rails' lines 20 fF each (10 fF on vbuf), the base nets' lines 15 fF each |
 | the collector line's residual within +-0.04 fF a unit at every corner | not met at slow_hot: +0.078 fF; the other corners +0.005 to +0.039 fF (bomvar design, 5; design failures, 52). The phase spread is under 3 deg at every corner (3.02 deg at slow_cold with every spiral 10 % low) |
 | every row within a tenth of its margin on a 16 um halo extraction | run on the drawing before the fine stage, not repeated since; not met there for two figures at slow_hot with the spirals 10 % high, both moving toward their limits' safe side: NF 5.310 to 5.282 dB (0.15 of its margin), S21 11.14 to 11.27 dB (0.12); the other 131 within a tenth, the phase spread 2.19 deg at tt (5.67 on the unshielded drawing) (bomvar design, 5) |
 | the fine stage's input reflection within 0.05 between settings | not met at fast_cold: 0.0519 (the other corners 0.017 to 0.030) in the CI run of section 5; the word's rows all hold; the signoff of the macro is therefore OPEN, not PASS (design failures, 61) |

@@ -343,6 +343,28 @@ vb_on and vb_off, 10 fF on vbuf) moved from the cell's schematic to the top leve
 schematic and the drawing alike, so LVS matches and the loop bench's phase-margin row
 catches it (-9.7 deg at fast_cold).
 
+**The drawn switch cell.** One KLayout script (layout/bomvar_switch.py, `make layout`) draws
+the five segments alike, one strip each, 44 um apart: a row of the segment's 24 HV MOS (the
+ten NMOS, then the fourteen PMOS in one n-well with the four selectors at the right end),
+each device's source, gate and drain strapped on Metal2 straight up to one Metal3 track a net
+over the row, a track running only between the straps it joins. The shifters' outputs,
+which rise through a pull-up of under 1 uA, are the exception: their devices sit at the
+NMOS-PMOS boundary and their tracks run low, just over the small devices, for about 10 fF of
+wiring each (the first drawing gave them about 20 fF, and the code change settled 47 ns later
+at slow_hot; design failures, 71). The inputs sig_en[i] and
+dump_en[i] are their tracks' left ends, the base nets sb[i] and db[i] their tracks' right
+ends, which run only over the selectors, so the level shifters, in the middle of the row,
+are away from them; vdd, vddd and gnd are Metal4 bars at the left, vb_on and vb_off at the
+right. The NMOS sit over a gnd track on substrate taps; the n-well's taps are a row under the
+PMOS every 8 um (no P+ active more than 20 um from one, the kit's LU.a). 134.1 x 215.7 um
+(28,919 um2, signoff/switch.toml). Its configuration, signoff/switch.toml (tt, slow_hot,
+fast_cold): DRC, LVS (120 devices, 25 ports) and one row on the extracted cell alone
+(layout/switch_levels.sp: the rails from ideal sources, each enable through the sequencer's
+driver, each base net loaded by 6 uA, the segments in the four states at once):
+switch_levels, the largest distance of a base net from the rail its enables select, at most
+10 mV (2.9 mV at slow_hot). The base nets' lines to their columns are not drawn yet: their
+estimates (15 fF each) moved from the cell's schematic to the top level (spice/bomvar.spice).
+
 ## 6. Files, set-up and tests
 
 The project's files, by kind:

@@ -659,3 +659,26 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     0.021 to 0.046 dB); the
     finer stepping (gminfactor 3) stays for every other bench, where the coarser lost a
     mismatch sample once (50).
+
+## The drawn switch cell
+
+70. **The switch cell's first drawing failed three of the kit's rules.** Each is a drawing
+    slip, not a circuit one; LVS matched from the first pass. M1.d: a drain strip of a 0.3 um
+    wide device with its via pad is under Metal1's least area (0.09 um2); fix, each drain strip
+    carried 0.5 um below the device. LU.a: the n-well's one tap at its left end left the
+    selectors, 60 um away, over the 20 um allowed from P+ active to a tap; fix, a row of taps on
+    a Metal1 rail under the PMOS, every 8 um. NBL.a: the taps' own buried layer overlapped the
+    edge of the one the kit derives from the n-well (the well shrunk by 1.5 um and grown by
+    0.5 um), leaving a notch under 1 um; fix, 2 um of well round the taps, so the taps' buried
+    layer lies inside the derived one. The vddd port, which nothing in the cell draws from,
+    needed a drawn pin of its own for the extraction.
+
+71. **The drawn switch cell slowed the code change by 47 ns.** With the cell extracted, the
+    code change settled in 282.8 ns at slow_hot against 236.2 on the schematic (the row allows
+    300). Cause: the shifters' outputs sig_shifted_n and dump_shifted_n rise through a 0.3 um /
+    5 um pull-up of under 1 uA, and the first drawing (the NMOS in the schematic's order, every
+    net on a track 12.5 um over the row) gave them 18.8 and 21.7 fF of wiring, about as much as
+    the gates they drive. The selectors' gate nets (20 to 27 fF of wiring) were tried as the
+    cause first: 24 fF added to each on the schematic moved the settle by 4.8 ns only. Fix, a
+    change of form: the shifters' devices at the NMOS-PMOS boundary and those two nets on low
+    tracks just over the small devices (9.1 and 10.2 fF of wiring).

@@ -13,6 +13,7 @@ worked out in its comments.  The decks:
 | series_r_floating.cir | the same through an ideal 1:1 transformer, port 2 floating | the same |
 | balun_floating.cir | ideal 1:1 balun, floating 100 ohm port | S11 = 1/3, S21 = 0.942809, S22 = -1/3 |
 | balun_3port.cir | ideal centre-tapped 1:1 balun, ports rfin, outp, outn at 50 ohm, DC blocks | single-ended matrix in the deck; mixed mode Sds = 0.942809, Scs = 0, Scc = -1 |
+| series_r_touchstone.cir | 50 ohm from a 50 ohm port to a grounded 100 ohm port, six identical codes, 18 to 30 GHz (the Touchstone writer) | S11 = 0.5, S21 = S12 = 2 sqrt(5000)/200 = 0.707107, S22 = 0, at every frequency |
 | amp_codes.cir | gm amplifier, six codes 3 dB apart, floating 100 ohm port | S21_0 = 11.6272 dB, steps 3, range 15, spread 0, S11 = -20.828 dB |
 | amp_swapped.cir | amp_codes at code 0, port numbers swapped | refused: ports swapped? |
 | amp_steps.cir | amp_codes as the steps bench sees it (.ac, vd) | steps 3.000 dB |

@@ -95,6 +95,10 @@ xdf1 ef1 qf1 vddd 0 enable_driver
 xdf0 ef0 qf0 vddd 0 enable_driver
 
 .options method=gear
+* KLU in place of Sparse for this transient alone: the same figures to the last digit printed,
+* and a steady cost, where Sparse's ordering took 415 s at slow_hot on one drawing of the switch
+* cell and 86 s on another (KLU 59 s; design failures, 72)
+.options klu
 
 .control
 set num_threads=1

@@ -199,7 +199,7 @@ The project's folders:
 |---|---|
 | xschem/ | the leaf cells |
 | spice/ | the levels above, the passives, the generated code table |
-| benches/ | the ngspice decks |
+| benches/ | the ngspice decks; benches/compare/, the plain current-steering form as a patch and the script that runs it beside bomvar's array (the datasheet, 5; outside CI) |
 | python/ | the reduction tools (bomvar_rf, reduce.py), the plots and the datasheet's table |
 | tests/ | pytest; inputs in tests/cases/, planted faults in tests/faults/ |
 | logic/ | the sequencer's SystemVerilog, its bench, its d_cosim wrapper and its flow |

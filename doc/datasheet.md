@@ -291,6 +291,33 @@ codechange --corner tt -j 2`, then python/plots.py), the core extracted.
 
 ![Figure 1: S21 per gain code, 18 to 30 GHz, tt](s21.png)
 
+**The technique side by side.** bomvar's steering array (each unit a signal and an equal dump
+cascode, so the unit's node sees one conducting device of one size at every code, and a
+compensation junction that stands in for an on cascode's Cbc) against the plain
+current-steering form that the specification says fails (each segment switched off at its
+signal cascode, with no dump cascode), both from the same schematic slices: the plain form is
+benches/compare/plain_steering.patch (each slice without its dump cascode and its
+compensation junction), applied to a copy. In both copies every cell is simulated from its
+schematic, with the drawn core's wiring lumped on its ports (cp, cn 110 fF, ep, en 63 fF,
+inp, inn 40 fF, from signoff's extraction of the core), so S21 is below the drawn macro's.
+Made by `benches/compare/plain_steering.sh` (run once outside CI, on the tree of this
+section's CI run; the codes bench at each corner), at 24 GHz:
+
+| form | corner | S21 at code 0 | phase spread over the codes | S11 over the codes |
+|---|---|---|---|---|
+| bomvar | tt | 14.38 dB | 0.81 deg | -18.23 to -17.24 dB |
+| bomvar | slow_hot | 13.23 dB | 1.65 deg | -19.98 to -18.32 dB |
+| bomvar | fast_cold | 14.38 dB | 0.65 deg | -14.69 to -14.27 dB |
+| plain | tt | 8.04 dB | 18.14 deg | -28.83 to -17.50 dB |
+| plain | slow_hot | 5.90 dB | 17.18 deg | -22.37 to -18.58 dB |
+| plain | fast_cold | 9.57 dB | 18.33 deg | -34.90 to -14.38 dB |
+
+The plain form's phase spread is over twice the specification's 8 deg at every corner, and
+its input match moves by up to 20 dB between codes: a segment switched off at its signal
+cascode takes its units' current and their collector-side capacitance out of the line, so
+the load's tuning and the input devices' operating point move with the code. bomvar's array
+holds both within 1.7 deg and 1.7 dB.
+
 ## 6. Code changes
 
 A strobe taken on a clock edge starts a change at once: the sequencer walks the gain through

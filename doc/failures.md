@@ -682,3 +682,10 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     cause first: 24 fF added to each on the schematic moved the settle by 4.8 ns only. Fix, a
     change of form: the shifters' devices at the NMOS-PMOS boundary and those two nets on low
     tracks just over the small devices (9.1 and 10.2 fF of wiring).
+
+72. **The code-change transient's cost hung on Sparse's ordering.** With the second drawing of
+    the switch cell, the transient at slow_hot took 415 s of CPU against 86 s for the first,
+    for the same 21,600 iterations and 6,800 time points: each iteration's factorisation cost
+    five times as much. Fix: KLU for that bench alone (`.options klu`): 59 s there, every
+    figure at the five corners the same as Sparse's to the last digit printed (settle 219.54 to
+    253.75 ns), 332 s of CPU for the five corners together.

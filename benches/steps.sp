@@ -8,9 +8,10 @@
 * python/reduce.py steps gives step1_db .. step5_db = 20 log10 |vd(k-1) / vd(k)|.
 .param code = 0
 * gminfactor 10 (ngspice's default) in place of the configuration's 3, in this bench alone: each
-* operating point's gmin stepping in fewer, larger steps, about 14 % of a sample's CPU. All 150
-* samples converge with it, every figure within 2e-5 dB of the finer stepping's (design
-* failures, 69); the finer stepping stays where a sample was lost with the coarser (50).
+* operating point's gmin stepping in fewer, larger steps, 14 % less of a sample's CPU on the
+* schematic cells, 7 % more on the drawn ones (design failures, 69, 73). All 150 samples
+* converge with it, every figure within 2e-5 dB of the finer stepping's; the finer stepping
+* stays where a sample was lost with the coarser (50).
 .option gminfactor=10
 .include macro.inc
 vsrc src 0 dc 0 ac 1

@@ -920,12 +920,15 @@ drawn buffer and the gain word, L4):
   port; the floating port with the common mode at 25 ohm is run at code 0 as the check of the
   conversion (K and mu within 1.2e-5 of the four runs at tt).
 - The planted fault in the fine stage is caught by the fine bench, which runs the stage alone.
-- The steps bench steps gmin in tenfold steps (gminfactor 10, its deck alone), about 14 % of a
-  sample's CPU, every figure within 2e-5 dB of the finer stepping's over the 150 samples
-  (design failures, 69).
+- The steps bench steps gmin in tenfold steps (gminfactor 10, its deck alone), every figure
+  within 2e-5 dB of the finer stepping's over the 150 samples: 14 % less of a sample's CPU on
+  the schematic cells (design failures, 69), but 7 % more on the netlist with the drawn bias
+  and switch cells (one sample at tt; design failures, 73), so it is to be weighed again.
 - The code-change transient solves with KLU (its deck alone), whose cost does not hang on
   Sparse's ordering of the drawn switch cell's netlist (design failures, 72).
 
-Side by side with a293b16 on one 8-core machine: 211.8 against 258.4 CPU-minutes, 82.0 %
-(README.md, 4). Not done: an operating point found without the stepping (op-direct), and the
+Side by side with a293b16 on one 8-core machine: 211.8 against 258.4 CPU-minutes, 82.0 %, for
+the cost changes alone; 145.9 against 138.4, 105.4 %, for the tree with the drawn bias and
+switch cells (47706cf, on a faster machine), whose extraction gives each finger of the
+selectors a device of its own (README.md, 4; design failures, 73). Not done: an operating point found without the stepping (op-direct), and the
 kick bench's 14 transients a corner, each with its own operating point.

@@ -689,3 +689,14 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     five times as much. Fix: KLU for that bench alone (`.options klu`): 59 s there, every
     figure at the five corners the same as Sparse's to the last digit printed (settle 219.54 to
     253.75 ns), 332 s of CPU for the five corners together.
+
+73. **The drawn cells raised CI's CPU above a293b16's.** Side by side on one 8-core machine,
+    the CI run of 47706cf (the drawn bias and switch cells) took 145.9 CPU-minutes against
+    a293b16's 138.4: 105.4 %, where the cost changes alone had given 82.0 % on an earlier
+    machine. From the run folders, the steps bench grew most (about a third). Cause: the
+    extraction gives each finger of the switch cell's 20 selectors a device of its own (120 HV
+    MOS in place of 20) and each extracted MOS its junction areas, so every operating point of
+    the macro costs more; a steps sample at tt, ngspice alone, 15.4 s of CPU against a293b16's
+    14.3 s. The steps bench's gminfactor 10 (69), measured on the schematic cells, is slower on
+    this netlist: 15.4 s against 14.4 s with the configuration's gminfactor 3 (one sample at
+    tt, measured after the run, not changed since). Not fixed yet: the pending list, ci-cpu.

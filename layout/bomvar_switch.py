@@ -14,10 +14,10 @@
 #              MDON, MDOFF at the right end)
 #   y -3       gnd: a Metal2 track on substrate taps under the NMOS; the n-well's taps on a
 #              Metal1 rail at y -2.5 under the PMOS
-#   y 12.5 ..  one Metal3 track a net (0.4 um wide), 1.5 um apart; each device's source, gate and drain
-#              reach their tracks by Metal2 straps straight up (a source at the device's left,
-#              the gate from a contact over its middle, the drain at its right); a track runs
-#              only between the straps it joins
+#   y 12.5 ..  one Metal3 track a net (0.4 um wide), 1.5 um apart; each device's source, gate
+#              and drain reach their tracks by Metal2 straps straight up (a source at the
+#              device's left, the gate from a contact over its middle, the drain at its
+#              right); a track runs only between the straps it joins
 # The inputs sig_en[i], dump_en[i] are the left ends of their tracks (Metal3), the base nets
 # sb[i], db[i] the right ends; vdd and gnd are Metal4 bars at the left joining every strip's
 # tracks, vb_on and vb_off Metal4 bars at the right. The base nets' tracks run only over the
@@ -30,12 +30,12 @@ from kitdraw import Drawing         # noqa: E402
 
 # ---- sizes: the schematic's (xschem/bomvar_switch.sch); change them here -----------------------
 # (name, kind, w, l, ng, source net, gate net, drain net); nets in one segment, [i] added below
-# The two shifters' outputs, sig_shifted_n and dump_shifted_n, rise through a 0.3 um / 5 um pull-up
-# of under 1 uA (the schematic's ratioed shifter): every fF of their wiring slows a code
-# change, so their devices sit nearest the NMOS-PMOS boundary, where their tracks are
-# shortest, and their tracks run low, just over the devices (LOW below). (Drawn first with the NMOS in the schematic's
-# order, those two nets carried about 20 fF of wiring each and the code change settled 47 ns
-# later at slow_hot; design failures, 71.)
+# The two shifters' outputs, sig_shifted_n and dump_shifted_n, rise through a 0.3 um / 5 um
+# pull-up of under 1 uA (the schematic's ratioed shifter): every fF of their wiring slows a
+# code change, so their devices sit nearest the NMOS-PMOS boundary, where their tracks are
+# shortest, and their tracks run low, just over the devices (LOW below). Drawn first with the
+# NMOS in the schematic's order, those two nets carried about 20 fF of wiring each and the code
+# change settled 47 ns later at slow_hot (design failures, 71).
 NMOS = [
     ("MNGDB", "0.3", "1", 1, "gnd", "sig_level", "dump_off_mid"),     # weak gate pull-downs
     ("MNGSN", "0.3", "2", 1, "gnd", "sig_level", "sig_on_gate"),
@@ -129,9 +129,9 @@ def mos(kind, w, l, ng, x, y0, nets, straps):
     # gate: a poly bar over the fingers' upper ends, a contact on each, Metal1 over them
     wfin = wf / ng
     g0, g1 = x + 0.34, x + 0.34 + (ng - 1) * p + lf
-    a = min(lf / 2, 0.3) if ng == 1 else None
     xg = (g0 + g1) / 2
     if ng == 1:
+        a = min(lf / 2, 0.3)
         top.shapes(L_POLY).insert(pya.DBox(xg - a, y0 + wfin + 0.1, xg + a, y0 + wfin + 0.58))
         xcs = [xg]
     else:
@@ -145,11 +145,11 @@ def mos(kind, w, l, ng, x, y0, nets, straps):
     return x_act
 
 
-def segment(i, y0):
+def segment(y0):
     straps = []
     x = 0.0
     hmax = 0.0
-    for name, w, l, ng, s, g, d in NMOS:
+    for _, w, l, ng, s, g, d in NMOS:
         xr = mos("n", w, l, ng, x, y0, (s, g, d), straps)
         hmax = max(hmax, float(w) / ng)
         x_end_n = xr
@@ -169,7 +169,7 @@ def segment(i, y0):
                         # kit's generated one (NBL.a)
     straps.append(("vdd", x - 2.6, y0 + YN))
     x_p0 = x
-    for name, w, l, ng, s, g, d in PMOS:
+    for _, w, l, ng, s, g, d in PMOS:
         xr = mos("p", w, l, ng, x, y0, (s, g, d), straps)
         hmax = max(hmax, float(w) / ng)
         x_end_p = xr
@@ -203,7 +203,7 @@ def segment(i, y0):
 X_RIGHT = None
 for i in range(NSEG):
     y0 = i * SEG_PITCH
-    xs_of, x_end = segment(i, y0)
+    xs_of, x_end = segment(y0)
     X_RIGHT = x_end + 2.0 if X_RIGHT is None else X_RIGHT
     x_on, x_off = X_RIGHT + 2.0, X_RIGHT + 4.0
     for net, xs in xs_of.items():

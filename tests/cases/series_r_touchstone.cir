@@ -1,6 +1,6 @@
 * bomvar tests: a known two-port for the Touchstone writer, six identical "codes"
 * A 50 ohm series resistor from port 1 (rfin, 50 ohm) to port 2 (100 ohm, its other side on
-* ground). With Z = 50, Z01 = 50, Z02 = 100, worked by hand:
+* ground). With Z = 50, Z01 = 50, Z02 = 100, worked out:
 *   S11 = (Z + Z02 - Z01) / (Z + Z01 + Z02) = 100 / 200 = 0.5
 *   S22 = (Z + Z01 - Z02) / (Z + Z01 + Z02) = 0
 *   S21 = S12 = 2 sqrt(Z01 Z02) / (Z + Z01 + Z02) = 2 sqrt(5000) / 200 = 0.70711

@@ -19,6 +19,7 @@ CORE_CONFIG := signoff/core.toml
 BUFFER_CONFIG := signoff/buffer.toml
 BIAS_CONFIG := signoff/bias.toml
 SWITCH_CONFIG := signoff/switch.toml
+FINE_CONFIG := signoff/fine.toml
 CORNER    ?= tt
 SEED      ?=
 PYTHON    ?= python3
@@ -211,7 +212,7 @@ SHOW_PENDING := echo "== signoff/pending: what is not met or not built yet"; cat
 pending:
 	@$(SHOW_PENDING)
 
-# The sign-off of the drawn core and of the drawn buffer alone (DRC, LVS, extraction, each one's row)
+# The sign-off of the drawn core, buffer, bias cell, switch cell and fine stage alone (DRC, LVS, extraction, each one's row)
 # and of the macro, then
 # the pending list, whatever the verdicts. logic-run, run here without $SIGNOFF_DIR, writes the
 # RTL's code table into build/logic/codes.spice first, for the rebuilt check, which reads it
@@ -222,8 +223,9 @@ signoff: python-deps netlists logic-run layout
 	signoff run $(BUFFER_CONFIG) $(SIGNOFF_J); buffer=$$?; \
 	signoff run $(BIAS_CONFIG) $(SIGNOFF_J); bias=$$?; \
 	signoff run $(SWITCH_CONFIG) $(SIGNOFF_J); switch=$$?; \
+	signoff run $(FINE_CONFIG) $(SIGNOFF_J); fine=$$?; \
 	signoff run $(CONFIG) $(SIGNOFF_J); status=$$?; $(SHOW_PENDING); \
-	for s in $$core $$buffer $$bias $$switch; do if [ $$s -ne 0 ]; then exit $$s; fi; done; exit $$status
+	for s in $$core $$buffer $$bias $$switch $$fine; do if [ $$s -ne 0 ]; then exit $$s; fi; done; exit $$status
 
 # Everything CI runs (the front page, README.md, 4).
 test: netlists pytest logic-synth signoff
@@ -249,7 +251,8 @@ export PDK_ROOT
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/bomvar_core.gds build/layout/bomvar_wiring.spice build/layout/bomvar_buffer.gds \
-	  build/layout/bomvar_buffer_wiring.spice build/layout/bomvar_bias.gds build/layout/bomvar_switch.gds
+	  build/layout/bomvar_buffer_wiring.spice build/layout/bomvar_bias.gds build/layout/bomvar_switch.gds \
+	  build/layout/bomvar_fine.gds build/layout/bomvar_fine_wiring.spice
 	@tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_core.py -rd out=build/layout/bomvar_core.gds \
 	  -rd wiring=build/layout/bomvar_wiring.spice $(if $(PNG),-rd png=$(PNG)) && \
@@ -257,10 +260,13 @@ layout:
 	  -rd wiring=build/layout/bomvar_buffer_wiring.spice && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_bias.py -rd out=build/layout/bomvar_bias.gds && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_switch.py -rd out=build/layout/bomvar_switch.gds && \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/bomvar_fine.py -rd out=build/layout/bomvar_fine.gds \
+	  -rd wiring=build/layout/bomvar_fine_wiring.spice && \
 	test -s build/layout/bomvar_core.gds && test -s build/layout/bomvar_wiring.spice && test -s build/layout/bomvar_buffer.gds && \
 	test -s build/layout/bomvar_buffer_wiring.spice && test -s build/layout/bomvar_bias.gds && \
-	test -s build/layout/bomvar_switch.gds || \
-	  { echo "make layout: KLayout wrote no build/layout/bomvar_core.gds, bomvar_wiring.spice, bomvar_buffer.gds, bomvar_buffer_wiring.spice, bomvar_bias.gds or bomvar_switch.gds" >&2; exit 1; }
+	test -s build/layout/bomvar_switch.gds && test -s build/layout/bomvar_fine.gds && \
+	test -s build/layout/bomvar_fine_wiring.spice || \
+	  { echo "make layout: KLayout wrote no build/layout/bomvar_core.gds, bomvar_wiring.spice, bomvar_buffer.gds, bomvar_buffer_wiring.spice, bomvar_bias.gds, bomvar_switch.gds, bomvar_fine.gds or bomvar_fine_wiring.spice" >&2; exit 1; }
 
 lvs: layout netlists
 	signoff run $(CORE_CONFIG) --only drc,lvs $(SIGNOFF_J)

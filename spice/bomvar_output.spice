@@ -19,9 +19,10 @@ xstepup op on outp outn gnd bomvar_stepup
 
 * The output after the step-up, for the top level, the model bench's buffer block and the fine
 * bench: the fine stage (bomvar_fine, its netlist from xschem) and the output coil
-* (spice/passives.spice). The fine stage's lines, not drawn yet: an estimate of 5 fF a side at
-* its input (from the step-up's spirals) and at its output (to the coil's), until the whole
-* macro is drawn.
+* (spice/passives.spice). The fine stage is drawn (layout/bomvar_fine.py, signoff/fine.toml),
+* but its extraction, about 30 fF a side more, is not taken here until the output network is
+* redesigned for it (design failures, 74): its lines an estimate of 5 fF a side at its input
+* (from the step-up's spirals) and at its output (to the coil's).
 .subckt bomvar_output_fine ap an outp outn fine_en[4] fine_en[3] fine_en[2] fine_en[1]
 + fine_en[0] vddd gnd
 xfine ap an fp fn fine_en[4] fine_en[3] fine_en[2] fine_en[1] fine_en[0] vddd gnd bomvar_fine

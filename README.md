@@ -157,7 +157,7 @@ exit 2 before anything runs or is deleted, so the last good run under build/ sta
 | `make touchstone CORNER=tt` | the codes bench at one corner (CORNER a corner's own name), then one Touchstone 2.0 file a gain code at fine 0: build/touchstone/bomvar_CORNER_c0.s2p .. c5.s2p, 18 to 30 GHz in 0.5 GHz steps, port 1 rfin at 50 ohm, port 2 outp to outn at 100 ohm differential | signoff's figures and rows at that corner, then the files written |
 | `make word CORNER=tt` | the gain word: the whole macro at each of the 36 settings (code and fine) at each corner of CORNER (the model bench's run, which also fits and checks the model) | the model bench's figures and rows; then at each corner the word's table (setting, code, fine, S21, phase against setting 0, S11, S22, the step to the next setting) and the word's row figures |
 | `make mc` | the 30-sample mismatch run of the gain steps at tt: without SEED, the sign-off's own draw; `make mc SEED=7` another, fixed draw | each step's range and sigma over the samples and the five sigma rows; then which draw it was |
-| `make layout lvs pex` | draws the core, the buffer, the bias cell and the switch cell (build/layout/bomvar_core.gds, bomvar_buffer.gds, bomvar_bias.gds, bomvar_switch.gds) and the core's and the buffer's lines' R and L; signoff's DRC and LVS of the core (signoff/core.toml); its capacitance extraction. The buffer's, the bias cell's and the switch cell's DRC, LVS and extraction are in `signoff run signoff/buffer.toml`, `signoff run signoff/bias.toml` and `signoff run signoff/switch.toml`; every bench simulates the four extractions | the checks run (DRC, LVS, pex), each PASS or FAIL, then SIGNOFF PARTIAL: the checks left out (the core's row and its planted fault) make it partial, not a sign-off; only `make test` signs off |
+| `make layout lvs pex` | draws the core, the buffer, the bias cell, the switch cell and the fine stage (build/layout/bomvar_core.gds, bomvar_buffer.gds, bomvar_bias.gds, bomvar_switch.gds, bomvar_fine.gds) and the core's, the buffer's and the fine stage's lines' R and L; signoff's DRC and LVS of the core (signoff/core.toml); its capacitance extraction. The other cells' DRC, LVS and extraction are in `signoff run signoff/buffer.toml`, `signoff run signoff/bias.toml`, `signoff run signoff/switch.toml` and `signoff run signoff/fine.toml`; every bench simulates the extractions of the first four, and the fine stage's schematic stands in for its drawing in the macro's benches (signoff/pending, macro-drawn) | the checks run (DRC, LVS, pex), each PASS or FAIL, then SIGNOFF PARTIAL: the checks left out (the core's row and its planted fault) make it partial, not a sign-off; only `make test` signs off |
 | `make model` | the model bench at CORNER (tt by default): fits the Verilog-A model (model/bomvar.va) from block runs, compiles it with OpenVAF, compares it with the transistors | s21_err_db (the row model_s21) and the model's input P1dB, p1db_in_dbm, which is the stretch row p1db (at least -20 dBm, not met: the design review, R9), reported by signoff as "missed"; the fitted parameters; then its table per setting (model and transistors' S21 and phase, their difference) |
 | `make logic` | Yosys, then the sequencer's Icarus bench and its OpenROAD flow through signoff (benches logic and flow) | the logic rows' figures (failures, setup and hold slack, routing violations, the routed netlist's failures) and whether every row is met |
 | `make plots` | the datasheet's plots (doc/s21.png, doc/codechange.png, doc/word.png, doc/layout.png) from runs at tt; installs matplotlib at its pin | the runs' figures, and the plots written |
@@ -171,11 +171,11 @@ packages, and the rest come with the machine.
 
 | tool | what for |
 |---|---|
-| `signoff` | the project's sign-off (signoff/bomvar.toml, signoff/core.toml, signoff/buffer.toml, signoff/bias.toml, signoff/switch.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, signoff/pending, which `make test` prints; SIGNOFF FAIL that something failing is not |
+| `signoff` | the project's sign-off (signoff/bomvar.toml, signoff/core.toml, signoff/buffer.toml, signoff/bias.toml, signoff/switch.toml, signoff/fine.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, signoff/pending, which `make test` prints; SIGNOFF FAIL that something failing is not |
 | ngspice 45 (with XSPICE's d_cosim) and the IHP SG13G2 kit under `$PDK_ROOT` | every bench; the code-change bench runs the sequencer's RTL inside ngspice |
 | xschem | the leaf cells' netlists |
 | Icarus Verilog, Yosys (with read_slang), OpenROAD (the stock flow) | the sequencer's bench, synthesis check and flow |
-| KLayout (with the kit's PCells), Magic, netgen | the drawn core, buffer, bias cell and switch cell; signoff runs the kit's DRC, Magic's extraction and netgen's LVS |
+| KLayout (with the kit's PCells), Magic, netgen | the drawn core, buffer, bias cell, switch cell and fine stage; signoff runs the kit's DRC, Magic's extraction and netgen's LVS |
 | OpenVAF | the Verilog-A model |
 | GNU make, Python 3 with its venv module | the build; the project's virtual environment (build/venv) with numpy, scikit-rf and pytest at the versions in requirements.txt; matplotlib for `make plots` |
 
@@ -194,12 +194,12 @@ The views a user of the macro gets, each from a command of section 5:
 
 | view | where | from |
 |---|---|---|
-| drawn cells (GDS) | build/layout/bomvar_core.gds, bomvar_buffer.gds, bomvar_bias.gds, bomvar_switch.gds | `make layout` |
+| drawn cells (GDS) | build/layout/bomvar_core.gds, bomvar_buffer.gds, bomvar_bias.gds, bomvar_switch.gds, bomvar_fine.gds | `make layout` |
 | extracted netlists | build/signoff/NAME/cells/CELL/ (signoff's capacitance-only extraction of each drawn cell) | `make test`, or `signoff run signoff/NAME.toml` |
 | Verilog-A model | model/bomvar.va, its parameters fitted at a corner | `make model CORNER=...` |
 | Touchstone 2.0, one file a code at fine 0 | build/touchstone/bomvar_CORNER_cK.s2p | `make touchstone CORNER=...` |
 | the sequencer's routed block | the flow bench's run folder under build/signoff/ (its OpenROAD flow of logic/bomvar_seq.sv) | `make logic` |
-| the whole macro's drawing, its LEF | not built yet: the fine stage and the top-level assembly are not drawn (signoff/pending, macro-drawn) | |
+| the whole macro's drawing, its LEF | not built yet: the top-level assembly is not drawn (signoff/pending, macro-drawn) | |
 
 The project's folders:
 

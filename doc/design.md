@@ -365,6 +365,44 @@ switch_levels, the largest distance of a base net from the rail its enables sele
 10 mV (2.9 mV at slow_hot). The base nets' lines to their columns are not drawn yet: their
 estimates (15 fF each) moved from the cell's schematic to the top level (spice/bomvar.spice).
 
+**The drawn fine stage.** One KLayout script (layout/bomvar_fine.py, `make layout`) draws the P
+half above the axis and the N half as its mirror image below. On the axis the six shunt
+stacks, each one PCell of n fingers whose inner strips are left open, so that its fingers are
+the schematic's n devices in series, each with its gate resistor beside it; the mp and mn bars
+(Metal3 and Metal4) beside them, from the arms to the last stack. Outward: the arms RA and RB
+(RB under the bridge's left end, RA left of it, so that the T's middle is short), the bp bar,
+the bridge's six devices in one row of 70 fingers (sources down to bp, drains up over the gate
+bar to ap), the ap bar, the gate resistors over their devices and the gate tracks. Both bars
+are TopMetal1 alone, each strip's via stack landing on it by its own TopVia1; CB, right of
+the bridge, has its top plate on bp's bar and its bottom plate out to the fp pin. The
+inverters fine_en to fine_enb sit on the axis at the left, and a Metal5 bus of one bar a
+control net joins them, both halves' gate tracks and the axis; a Metal2 gnd ring on substrate
+taps surrounds it all (a tap in each gap of the bridge's row, for the kit's LU.b). Pins: ap
+and an TopMetal1 at the upper and lower edges (a lead straight out from the bar's left end;
+44 um of lead to the left edge cost about 2 fF), fp and fn TopMetal1 at the right edge,
+fine_en[4:0] and vddd the bus bars' lower ends, gnd the ring. 136.5 x 76.0 um (10,374 um2).
+Magic's extraction gives the drawing its capacitance only: the script writes the bridge's
+series R and L into layout/bomvar_fine_wiring.spice (bomvar_fine_wired, under a [[rebuilt]]
+entry), 0.87 ohm and 19.6 pH a side, lumped at the input: each bar a third of its end-to-end
+R (the bridge's current spreads evenly along it), the L of the row's whole length, and the
+strips' vias and diffusion contacts in parallel. The drawing puts about 15 fF from ap and 18
+fF from bp to the substrate a side, most of it the edges of the straps and via stacks that
+join 76 strips to the bars, and 20 fF from ap to bp. Its configuration, signoff/fine.toml
+(tt, slow_hot, fast_cold): DRC, LVS (73 devices, 11 ports), the [[rebuilt]] entry and one row
+on the extracted cell alone (layout/fine_span.sp, floating 100 ohm ports, no coil): fine_span,
+|S21| at fine 0 over fine 5 at 24 GHz, 2.2 to 2.8 dB (2.21 at fast_cold, 2.25 at tt, 2.40 at
+slow_hot; signoff run signoff/fine.toml). The macro's benches do not take the drawn stage yet:
+with the schematic's output network it took 0.6 dB of S21 and left S22 at -9.2 dB at
+slow_hot. A pi-section output coil (350 pH with an 8 um MIM from each pin to gnd), the
+step-up at 230 pH and the shunt stacks S1 to S5 10 % wider met S22, the stage's match and its
+steps at tt, slow_hot and fast_cold, but the sign-off run on them left S21 with every spiral
+10 % high at 9.50 dB at slow_hot, the model's P1dB 1.0 dB from the transistors', the power
+bench's operating point at tt unsolved and the model bench at tt over its time (design
+failures, 74); they are not taken. The schematic's 5 fF estimates at the stage's four RF
+ports stay in spice/bomvar_output.spice until then (the pending list, macro-drawn). The
+planted fault fine_shunt_bit_low patches the schematic and the drawing alike, so LVS matches
+and the fine bench's step row catches it.
+
 ## 6. Files, set-up and tests
 
 The project's files, by kind:
@@ -848,7 +886,10 @@ sequencer does the decoding (section 8), as it does for the code.
 At a it takes the place of the buffer's step-up shunt MIMs (6.4 um, about 65 fF; they are gone
 from the drawn buffer, design failures, 58); at b a series spiral a side to the pin, the
 output coil (bomvar_outcoil, 150 pH, Q = 10, lumped like the others), makes a half-section to
-50 ohm. Without the coil S22 was -6.9 dB at slow_hot, and S21 1.0 dB lower.
+50 ohm. Without the coil S22 was -6.9 dB at slow_hot, and S21 1.0 dB lower. Drawn, the stage
+adds about 30 fF a side of its lines to a and b (section 5), which this half-section does not
+absorb; the macro's benches still simulate the stage's schematic with its 5 fF estimates
+(design failures, 74).
 
 **The load retuned.** The stage costs about 1.1 dB at fine 0 in the macro (the bridged-T's
 0.75 dB, the coil's 0.25 dB): S21 at code 0 went from 17.31 to 16.05 dB at tt and from 13.33 to

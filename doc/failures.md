@@ -700,3 +700,34 @@ T3. **A planted fault went uncaught because its drawing was never made.** In a f
     14.3 s. The steps bench's gminfactor 10 (69), measured on the schematic cells, is slower on
     this netlist: 15.4 s against 14.4 s with the configuration's gminfactor 3 (one sample at
     tt, measured after the run, not changed since). Not fixed yet: the pending list, ci-cpu.
+
+74. **The drawn fine stage took 0.6 dB and the output's match.** With the stage drawn
+    (layout/bomvar_fine.py, first form) and extracted, its loss at fine 0 rose from 1.45 to
+    2.08 dB at tt (fine bench, with the coil), its steps shrank from 0.48 to 0.45 dB, the
+    whole macro's S21 fell by 0.4 to 0.7 dB and S22 at slow_hot went from -14.2 to -9.2 dB,
+    over the row's -10; fine_match rose to 0.062 to 0.070 at tt, slow_hot and fast_cold.
+    Cause: about 15 fF from ap and 18 fF from bp to the substrate a side (and 20 fF from ap to
+    bp across the bridge), against the schematic's 5 fF estimates. The runs on the extracted
+    netlist with groups of capacitors removed put it on ap's and bp's capacitance to the
+    substrate (0.44 dB), CB's bottom plate (0.14 dB) and the rest; ap to bp cost nothing. Magic's
+    rules charge every edge of every layer over bare substrate (28 to 40 aF/um), so the
+    per-finger straps and via stacks that join 76 strips to the bars outside the device
+    carry most of it. Tried: the bars on Metal5 and TopMetal1 only, then TopMetal1 alone (about
+    1 fF less each); CB's bottom plate on bp in place of fp (S22 unchanged, -8.98 dB); the
+    strips' stacks over the device with Metal5 fingers to the bars (ap to gnd 13.8 fF, but ap
+    to bp 105 fF, which took the smallest step to 0.39 dB); the ap pin out of the cell's upper
+    edge in place of a 44 um lead to its left edge (about 2 fF less). Tried in the output
+    network (spice/passives.spice): the coil from 150 to 350 pH with a MIM of 8 um (about 97
+    fF) from each pin to gnd, a pi-section of about 50 ohm with the stage's own output
+    capacitance, the step-up from 200 to 230 pH, and the shunt stacks S1 to S5 10 % wider to
+    restore the steps; the half-section's longer coil alone had traded S22 against fine_match
+    (lco 250 pH: S22 -11.7 dB at slow_hot, fine_match 0.087 at fast_cold). On the extracted
+    netlists at tt, slow_hot and fast_cold that met S22 (-12.0 to -16.4 dB), fine_match (0.015
+    to 0.040) and the stage's steps (0.49 to 0.54 dB), but the sign-off run of the macro on it
+    (signoff run signoff/bomvar.toml, this machine, 8 cores) left S21 with every spiral 10 %
+    high at 9.50 dB at slow_hot (row s21_max_lhi, at least 10), p1db_model at 1.00 dB (at most
+    0.5), the power bench's operating point at tt unsolved (timestep too small) and the model
+    bench at tt over its 30 minutes. Not taken: the macro's benches simulate the stage's
+    schematic with its 5 fF estimates until the output network is redesigned for the drawn
+    stage (the pending list, macro-drawn); the drawn cell is signed off alone
+    (signoff/fine.toml).

@@ -209,7 +209,7 @@ def bridge(s):
     box("TM1", X_RA, Y_AP[0], x_end, Y_AP[1], s)
     # the pin: a TopMetal1 lead 2 um wide from the bar's left end straight out to the cell's
     # upper edge (the N half's to its lower edge), over the gate tracks; drawn first out to
-    # the left edge, 44 um of lead added about 3 fF to ap (design failures, 74)
+    # the left edge, 44 um of lead added about 2 fF to ap (design failures, 74)
     x_pin = X_RA + 1.0
     box("TM1", x_pin - 1.0, Y_AP[0], x_pin + 1.0, Y_RING + 0.5, s)
     label("TM1", "ap" if s > 0 else "an", x_pin, s * Y_RING)
@@ -220,7 +220,8 @@ def bridge(s):
         # lower head to the mp bar
         box("M1", xa + 0.02, Y_MP[1] - 0.8, xa + 3.98, Y_ARM - 0.13, s)
         via("M1", "M4", xa + 2.0, s * (Y_MP[1] - 0.5), 8, 1)
-        # upper head: RB's up to the bp bar's Metal5; RA's by a Metal3 riser to the ap bar
+        # upper head: RB's by Metal5 up to a row of TopVia1 in the bp bar; RA's by a Metal3
+        # riser to the ap bar
         box("M1", xa + 0.02, Y_ARM + 0.63, xa + 3.98, Y_ARM + 1.6, s)
         if upto == "bp":
             via("M1", "M5", xa + 2.0, s * (Y_ARM + 1.3), 8, 1)
@@ -242,8 +243,9 @@ def bridge(s):
     # each finger's path holds one bar's whole length (ap's from the left to it, bp's from it
     # to the right) and the current is spread evenly; the bars then count a third of their
     # end-to-end R each. L: all the current crosses the row's whole length, in ap's bar or
-    # bp's, 4 um apart, so L is that of one strip over both (y 8.5 .. 19) and the row's
-    # length, its return the N half's. The straps, vias and contacts of each side in parallel.
+    # bp's, 3.4 um apart, so L is that of one strip over both (bp's lower edge to ap's upper)
+    # and the row's length, its return the N half's. The straps, vias and contacts of each
+    # side in parallel.
     length = x_end - X_ROW
     r_ap, _ = rl("TM1", Y_AP[1] - Y_AP[0], length, 2 * Y_AP[0])
     r_bp, _ = rl("TM1", Y_BP[1] - Y_BP[0], length, 2 * Y_BP[0])
@@ -348,7 +350,7 @@ def inverters():
 
 x_m, x_out, fig_p = bridge(1)
 bridge(-1)
-x_axis = axis()
+axis()
 inverters()
 
 # ---- the bus: one Metal5 bar a control net; vddd and fine_en[k] are pins at its lower end ----

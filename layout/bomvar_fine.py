@@ -74,7 +74,7 @@ RARM = pcell("rppd", w=RARM_W, l=RARM_L, b="0")
 RHI = pcell("rhigh", w=RHI_W, l=RHI_L, b="0")
 CMIM = pcell("cmim", model="cap_cmim", w="%gu" % CB, l="%gu" % CB)
 
-# ---- the plan's coordinates (um; y of the P half, mirrored for the N half) ---------------------
+# ---- the drawing's coordinates (um; y of the P half, mirrored for the N half) ------------------
 Y_MP = (4.5, 6.5)           # mp bar, Metal3 and Metal4
 Y_ARM = 7.3                 # the arms' origin (lower head 6.87 .. 7.17, upper 7.93 .. 8.23)
 Y_BP = (9.0, 11.9)          # bp bar, TopMetal1
@@ -262,7 +262,7 @@ def bridge(s):
 def axis():
     x = X_STACK
     last_of = {}
-    for i, (name, wf, n, gnet) in enumerate(SHUNT):
+    for _, wf, n, gnet in SHUNT:
         w = "%g" % (float(wf) * n)
         strips, wfin = lv_mos("n", w, n, x, -float(wf) / 2)
         # strip 0 up to mp, strip n down to mn; the inner strips are the stack's inner nets
@@ -291,8 +291,9 @@ def axis():
             continue        # a net that no stack's gate takes has no track on the axis
         box("M4", X_BUS[net] - 0.3, yt - 0.15, last_of[net] + 0.3, yt + 0.15)
         via("M4", "M5", X_BUS[net], yt)
-    # RM: one each for mp and mn, left of the stacks, its far head on a substrate tap
-    # (its m side's Metal1 up into the arms' Metal1 on the mp bar; the tap 1.7 um aside)
+    # RM: one each for mp and mn, left of the stacks (its m side's Metal1 up into the arms'
+    # Metal1 on the m bar), its far head on a substrate tap 1.7 or 2.2 um aside, which a
+    # Metal2 strap takes to the gnd ring
     for xr, s, xt in ((X_RA + 0.5, 1, X_RA - 1.2), (X_RA + 2.5, -1, X_RA + 4.7)):
         place(RHI, xr, -3.5)
         box("M1", xr + 0.02, 3.65, xr + 0.48, Y_MP[1] - 0.6, s)

@@ -5,14 +5,15 @@ bomvar: design review
 The findings of every review of bomvar, one row each: the design review (R1 to R9, one round,
 by reading), the second review of the design (cases 1 to 3), the review of the first cut (F1
 to F11), the review of the signed-off macro (G1 to G6), the review of the later work (H1 to
-H5), the review of the documents and run folders (K1 to K4) and the review of the drawn buffer
-and the gain word (L1 to L8). Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it.
+H5), the review of the documents and run folders (K1 to K4), the review of the drawn buffer
+and the gain word (L1 to L8) and the review of the documents' figures (M1). Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 The reviews of the first cut, of the signed-off macro and of the later work give each finding
-a severity (critical, high, medium or low). The design review and the second review give
-none: the severity of R1 to R9 and of cases 1 to 3 is assigned by reading the finding's
-failing case against the rows it would miss, and is marked "(assigned)".
+a severity (critical, high, medium or low). The design review, the second review and the
+review of the documents' figures give none: the severity of R1 to R9, of cases 1 to 3 and of
+M1 is assigned by reading the finding's failing case against the rows it would miss, and is
+marked "(assigned)".
 
 "Built" means that the fix and the bench or test that covers it are in this tree and run in
 ``make test``; their figures, and whether they meet their limits, are in signoff's report and
@@ -514,6 +515,13 @@ fix and the test named are the ones set for the finding and are not in this tree
        every signoff call. Built.
      - tests/test_make_args.py (make -n: the seed, the corners, -j on every signoff call);
        reading the commands' output. Built.
+
+   * - M1
+     - The macro with the drawn fine stage fails S22, the F5 span and S21 with spirals high
+       at slow_hot; iref 20 % low fails S21 and NF.
+     - medium (assigned)
+     - The datasheet states both (3, 5, 8).
+     - None; pending, macro-drawn.
 
 2. Planted faults
 =================

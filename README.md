@@ -35,9 +35,12 @@ The macro's signal path and blocks:
 
 Every row is checked by signoff at every corner (tt, slow_cold, slow_hot, fast_cold,
 fast_hot), on the extracted core and the extracted buffer with their lines' series R and L
-and the extracted bias and switch cells, the fine-stage cell from its schematic; "worst" is the worst of the five corners and where it fell. The
-datasheet (doc/datasheet.md, 5) has the same table with its notes, the code-change figures at
-every corner and the plots; what is not met or not built is in signoff/pending.
+and the extracted bias and switch cells; the fine stage is simulated from its schematic, with
+5 fF line estimates a side at its ports; with its drawing in place the macro fails S22 at
+slow_hot, the word's F5 span, and S21 at code 0 with every spiral 10 % high at slow_hot.
+"Worst" is the worst of the five corners and where it fell. The datasheet (doc/datasheet.md,
+5) has the same table with its notes, the code-change figures at every corner and the plots;
+what is not met or not built is in signoff/pending.
 
 <!-- results table: written by python/datasheet_table.py, not edited -->
 
@@ -192,7 +195,8 @@ The documents:
 | doc/design_review.rst | the design review table: each finding of every review, its failing case, severity, fix (or the reason for none) and the test or run that covers it |
 | doc/failures.md | the design failures met, each with its cause and fix |
 
-The views a user of the macro gets, each from a command of section 5:
+The views a user of the macro gets, each from a command of section 5; the Touchstone files
+and the model's fit take the fine stage's schematic:
 
 | view | where | from |
 |---|---|---|

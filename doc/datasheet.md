@@ -60,7 +60,7 @@ The macro's ports (spice/bomvar.spice):
 | vdd | supply | analog supply, 1.5 V +- 5 % |
 | vddd | supply | logic supply, 1.2 V +- 10 %: the level shifters' input side and the sequencer |
 | gnd | supply | ground |
-| iref | in | reference current, 180 uA, from the chip's PMOS mirror at vdd; the pin sits about one Vbe above gnd |
+| iref | in | reference current, 180 uA, from the chip's PMOS mirror at vdd; the pin sits about one Vbe above gnd; the rows are met at 180 uA; S21 at code 0 and NF at slow_hot fail their rows with iref 20 % low |
 | sig_en[4:0], dump_en[4:0] | in, vddd levels | per segment: signal path on, dump path on; driven by the sequencer |
 | fine_en[4:0] | in, vddd levels | the fine gain setting, thermometer-coded: fine_en[k] = 1 for fine > k; all 0 is full gain; driven by the sequencer |
 
@@ -121,11 +121,13 @@ vddd absent every segment sits on its dump path (code 5).
 
 Every row is checked by signoff (signoff/bomvar.toml, with the specification's rows from the
 locked signoff/bomvar.limits.toml) at every corner, on the extracted core and the extracted
-buffer with their lines' series R and L and the extracted bias and switch cells; the
-fine-stage cell is simulated from its schematic, as it is not drawn. "tt" is the typical corner's figure, "worst" the worst of the five corners and where it
-fell (for a row bounded on both sides, its least and greatest); the step sigmas are over 30
-fixed-seed mismatch samples. Rows not met or not built are listed in signoff/pending and in
-section 8.
+buffer with their lines' series R and L and the extracted bias and switch cells; the fine
+stage is simulated from its schematic, with 5 fF line estimates a side at its ports; with its
+drawing in place the macro fails S22 at slow_hot, the word's F5 span, and S21 at code 0 with
+every spiral 10 % high at slow_hot. "tt" is the typical corner's figure, "worst" the worst of
+the five corners and where it fell (for a row bounded on both sides, its least and greatest);
+the step sigmas are over 30 fixed-seed mismatch samples. Rows not met or not built are
+listed in signoff/pending and in section 8.
 
 <!-- results table: written by python/datasheet_table.py, not edited -->
 
@@ -216,7 +218,8 @@ is in section 8 and on the front page (README.md, 4).
 The bias cell's helper loop has a phase margin of 62.2 deg at worst (fast_hot), from Tian's
 probe at its sense device with the macro around it, and the cell alone starts from a 1 ms vdd
 ramp at every corner (bomvar design, 10). The spirals' rows hold every row of the
-specification with every spiral's L and own C 10 % low and high (bomvar design, 4).
+specification with every spiral's L and own C 10 % low and high (bomvar design, 4), with the
+fine stage's schematic.
 
 The code-change rows of the same run, at each corner (bench codechange):
 
@@ -374,7 +377,7 @@ What is not met or not built is listed in signoff/pending, which `make test` pri
 |---|---|
 | input P1dB (stretch row p1db) | unmet at every corner: -26.96 dBm at tt and at worst, -24.52 dBm at best (slow_hot), in the CI run of section 5 (554d982), against -20 dBm, with the model's compression fitted into the buffer's 24 GHz load (the review of the drawn buffer and the gain word, L1). Out of reach by analysis (the design review, R9): the specification's 1.5 mA follower clips at about -9.6 dBm out into 100 ohm, so -20 dBm in would need at most about 10.4 dB of S21 at every corner, below the gain row's 10 dB at the corners with the least gain. The row gates nothing and is not bought by weakening another |
 | direct operating points | every operating point still takes one dynamic gmin stepping: out of reach after three recorded attempts (design failures, 19 and 41), since the kit's npn13G2 model meets a NaN at the first iteration on devices whose Vbe is 0 or reverse, as the compensation junctions are by design. CI stays within its time (section 5) |
-| the drawn fine stage in the macro's benches, the lines between the cells, the macro's assembly and views | not built (later work): the bias, switch and fine-stage cells are drawn (signoff/bias.toml, signoff/switch.toml, signoff/fine.toml); the fine stage is simulated from its schematic, since its drawing's 30 fF a side needs the output network redesigned (design failures, 74); the line from the core to the buffer is an estimate (10 fF a side), the fine stage's lines 5 fF a side at its input and output, the bias rails' lines 20 fF each (10 fF on vbuf), the base nets' lines 15 fF each |
+| the drawn fine stage in the macro's benches, the lines between the cells, the macro's assembly and views | not built (later work): the bias, switch and fine-stage cells are drawn (signoff/bias.toml, signoff/switch.toml, signoff/fine.toml); the fine stage is simulated from its schematic, since its drawing's 30 fF a side needs the output network redesigned (design failures, 74): with the present output network, the macro with the drawn stage fails S22 at slow_hot, the word's F5 span, and S21 at code 0 with every spiral 10 % high at slow_hot; the line from the core to the buffer is an estimate (10 fF a side), the fine stage's lines 5 fF a side at its input and output, the bias rails' lines 20 fF each (10 fF on vbuf), the base nets' lines 15 fF each |
 | the collector line's residual within +-0.04 fF a unit at every corner | not met at slow_hot: +0.078 fF; the other corners +0.005 to +0.039 fF (bomvar design, 5; design failures, 52). The phase spread is under 3 deg at every corner (3.02 deg at slow_cold with every spiral 10 % low) |
 | every row within a tenth of its margin on a 16 um halo extraction | run on the drawing before the fine stage, not repeated since; not met there for two figures at slow_hot with the spirals 10 % high, both moving toward their limits' safe side: NF 5.310 to 5.282 dB (0.15 of its margin), S21 11.14 to 11.27 dB (0.12); the other 131 within a tenth, the phase spread 2.19 deg at tt (5.67 on the unshielded drawing) (bomvar design, 5) |
 | the fine stage's input reflection within 0.05 between settings | not met at fast_cold: 0.0516 (the other corners 0.016 to 0.030) in the CI run of section 5; the word's rows all hold; the signoff of the macro is therefore OPEN, not PASS (design failures, 61) |

@@ -129,7 +129,7 @@ The macro's ports, at the top level (spice/bomvar.spice):
 | vdd | supply | 1.5 V +- 5 % analog supply |
 | vddd | supply | 1.2 V +- 10 % logic supply: the level shifters' input side and the sequencer |
 | gnd | supply | ground |
-| iref | in | reference current from the chip's PMOS mirror at vdd; the pin sits about one Vbe above gnd |
+| iref | in | reference current from the chip's PMOS mirror at vdd; the pin sits about one Vbe above gnd; the rows are met at 180 uA; S21 at code 0 and NF at slow_hot fail their rows with iref 20 % low |
 | sig_en[4:0], dump_en[4:0] | in (vddd) | per segment: signal path on, dump path on (section 3) |
 | fine_en[4:0] | in (vddd) | the fine stage's setting, thermometer-coded: fine_en[k] = 1 for fine > k (section 3); 0 gives the macro's full gain |
 

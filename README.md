@@ -146,7 +146,11 @@ the bias cell, the switch cell and the fine stage, SIGNOFF OPEN for the macro (f
 fast_cold, on the pending list), every planted fault caught; 120.1 CPU-minutes (user 117.8,
 sys 2.3) and 21.1 minutes of wall time. It ran alone, so its CPU is not compared with the
 table's side-by-side runs; on 2 cores of that machine a run alone takes about its
-CPU-minutes over 2, about 60 minutes.
+CPU-minutes over 2, about 60 minutes. The run on 8b2483c (documents alone changed), in a fresh
+clone with an empty HOME, alone on another 8-core machine: exit 0, 241 tests, the same
+verdicts; 177.9 CPU-minutes (user 175.8, sys 2.0) and 29.7 minutes of wall time, so on 2 cores
+of that machine about 89 minutes. The two runs took the same benches, so the machines differ,
+but they were not run side by side.
 
 ## 5. Commands
 

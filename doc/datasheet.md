@@ -381,7 +381,7 @@ What is not met or not built is listed in signoff/pending, which `make test` pri
 | the collector line's residual within +-0.04 fF a unit at every corner | not met at slow_hot: +0.078 fF; the other corners +0.005 to +0.039 fF (bomvar design, 5; design failures, 52). The phase spread is under 3 deg at every corner (3.02 deg at slow_cold with every spiral 10 % low) |
 | every row within a tenth of its margin on a 16 um halo extraction | run on the drawing before the fine stage, not repeated since; not met there for two figures at slow_hot with the spirals 10 % high, both moving toward their limits' safe side: NF 5.310 to 5.282 dB (0.15 of its margin), S21 11.14 to 11.27 dB (0.12); the other 131 within a tenth, the phase spread 2.19 deg at tt (5.67 on the unshielded drawing) (bomvar design, 5) |
 | the fine stage's input reflection within 0.05 between settings | not met at fast_cold: 0.0516 (the other corners 0.016 to 0.030) in the CI run of section 5; the word's rows all hold; the signoff of the macro is therefore OPEN, not PASS (design failures, 61) |
-| CI's CPU at 70 % of a293b16's, and within 25 minutes on 8 cores | not met: side by side on one 8-core machine, the CI run of 47706cf took 145.9 CPU-minutes against a293b16's 138.4 (105.4 %; 82.0 % for the cost changes alone, before the bias and switch cells were drawn); the run of ac6f6d2 alone took 28.4 minutes on 8 cores, on an earlier machine about half as fast; the run of 554d982 alone, on the machine of the 47706cf run, 21.1 minutes and 120.1 CPU-minutes (the pending list, ci-cpu and ci-time) |
+| CI's CPU at 70 % of a293b16's, and within 25 minutes on 8 cores | not met: side by side on one 8-core machine, the CI run of 47706cf took 145.9 CPU-minutes against a293b16's 138.4 (105.4 %; 82.0 % for the cost changes alone, before the bias and switch cells were drawn); the run of ac6f6d2 alone took 28.4 minutes on 8 cores, on an earlier machine about half as fast; the run of 554d982 alone, on the machine of the 47706cf run, 21.1 minutes and 120.1 CPU-minutes; the run of 8b2483c (documents alone changed) alone on another 8-core machine, 29.7 minutes and 177.9 CPU-minutes (the pending list, ci-cpu and ci-time) |
 | CI's CPU at 70 % of the earlier tree's | not met: 183.4 CPU-minutes (user 181.3, sys 2.1) against 185.8 (user 183.8, sys 2.0) for the earlier tree (the signed-off macro with the documents in doc/), the two .ci/run in fresh clones with an empty HOME at the same time on one 8-core machine, 47.6 minutes of wall time each: 98.7 %, not the 70 % aimed at. The steps bench is about half of either (150 mismatch samples, six operating points each, each with its dynamic gmin stepping), the kick bench now 20 % less, the stability bench a further lever (the pending list, ci-cpu) |
 
 The per-column ladder of the drawn lines, run outside CI against the lumped R and L that every

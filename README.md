@@ -118,10 +118,11 @@ unless set; any Python 3 with its venv module: on Debian, the python3-venv packa
 the pinned packages of requirements.txt into it, and puts its bin first on PATH for every step
 that make and signoff run, so the benches' Python steps use it whatever python3 the shell
 finds first; it netlists the xschem cells into build/netlist and draws the core, the buffer,
-the bias cell and the switch cell into build/layout. make needs GNU make, bash and the tools of section 6 on PATH.
+the bias cell, the switch cell and the fine stage into build/layout. make needs GNU make, bash
+and the tools of section 6 on PATH.
 
     make codes      # S21, phase, S11 and S22 per code at the typical corner, as a table
-    make test       # pytest, the logic synthesis check, the core's, the buffer's, the bias and switch cells' and the macro's sign-off, then the pending list
+    make test       # pytest, the logic synthesis check, the sign-off of the core, the buffer, the bias, switch and fine-stage cells and the macro, then the pending list
 
 `make test` is the test command that CI (.ci/run) runs. Its cost, measured side by side (the
 two .ci/run in fresh clones with an empty HOME at the same time on one 8-core machine), against

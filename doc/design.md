@@ -86,9 +86,9 @@ capacitance counted; the first cut peaked at 22.2 GHz at slow_hot and 25.4 GHz a
 resistance at resonance is Q / (omega C): the load is the spirals alone (133 pH, about
 Q omega L = 200 ohm a side, no resistor beside them), centred so that code 0 peaks at 24.0 GHz
 at slow_hot and 26.1 GHz at fast_cold; the input match (balun 480 / 520 pH, a 20 um MIM in
-series at rfin, Le 20 pH) is set for noise on the drawn input and emitter lines. The cells
-that are not drawn yet carry an estimated wire load on every long net (F4), and every plain
-resistor and capacitor of the macro is a kit device (F5).
+series at rfin, Le 20 pH) is set for noise on the drawn input and emitter lines. The lines
+between the drawn cells, not drawn yet, carry an estimated wire load on every long net (F4),
+and every plain resistor and capacitor of the macro is a kit device (F5).
 
 **Reference.** iref comes from the chip's PMOS mirror at vdd. The pin sits at about one Vbe,
 at least 0.3 V below vdd at every corner, and the benches feed it from a kit sg13_hv_pmos
